@@ -1,0 +1,287 @@
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import extract, inject, kit, spice, variation
+
+RING_CELL = "sky130_fd_sc_hd__inv_2"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Context:
+    """Where the models and the cell come from: signoff's corner, or the study's own."""
+    header: str
+    netlist: str
+    corner: str
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_signoff(cls):
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            return cls(header, netlist, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]))
+        except KeyError as error:
+            raise BenchError(f"signoff set no {error.args[0]}") from None
+
+    @classmethod
+    def from_study(cls, study, corner=None):
+        corner = corner or study.corner
+        return cls(kit.header(study.kit, corner, study.temp, study.vdd),
+                   kit.cell_netlist(study.kit).read_text(), corner, study.vdd, study.temp)
+
+    @classmethod
+    def current(cls, study):
+        return cls.from_signoff() if "SIGNOFF_HEADER" in os.environ else cls.from_study(study)
+
+
+_templates = jinja2.Environment(loader=jinja2.PackageLoader("oblate_wafer", "benches"),
+                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(name, **values):
+    return _templates.get_template(name).render(**values)
+
+
+def ring_cell(context):
+    return inject.rewrite(kit.subckt_text(context.netlist, RING_CELL))
+
+
+def replica_cells(study):
+    text = render("replicas.sp.j2", w=study.monitor["leak_w"], l=study.monitor["leak_l"])
+    return (inject.rewrite(kit.subckt_text(text, "leak_nfet_01v8")),
+            inject.rewrite(kit.subckt_text(text, "leak_pfet_01v8")))
+
+
+@dataclass
+class MonitorDeck:
+    text: str
+    name: str
+    probes: dict
+    expected: list
+    dl_m: float
+    replicas: int
+
+
+def _assign(instances, offsets):
+    for instance in instances:
+        instance.offsets = {device.path: offsets[f"{instance.name.lower()}.{device.path}"]
+                            for device in instance.cell.devices}
+
+
+def monitor_deck(study, context, site, sample=0, nominal=False, local=True, delta_mv=0.0):
+    """One monitor sample: the ring and the leakage replicas at a site's offsets.
+
+    nominal gives every offset zero; local draws each device's own mismatch;
+    delta_mv is added to the threshold of every leakage replica, for slopes.
+    """
+    stages, replicas = study.monitor["stages"], study.monitor["replicas"]
+    ring = ring_cell(context)
+    leak_n_cell, leak_p_cell = replica_cells(study)
+    nodes = [f"n{k}" for k in range(stages)]
+    ring_instances = [inject.Instance(f"xs{k}", ring, [nodes[k], "0", "0", "vdd", "vdd", nodes[(k + 1) % stages]], {})
+                      for k in range(stages)]
+    leak_n = [inject.Instance(f"xln{k}", leak_n_cell, [f"dln{k}", "0", "0", "0"], {}) for k in range(replicas)]
+    leak_p = [inject.Instance(f"xlp{k}", leak_p_cell, [f"dlp{k}", "vdd", "vdd", "vdd"], {}) for k in range(replicas)]
+    instances = ring_instances + leak_n + leak_p
+    devices = [device for instance in instances for device in instance.devices()]
+    if nominal:
+        offsets = {device.path: 0.0 for device in devices}
+        dl_m = 0.0
+    else:
+        offsets = variation.device_offsets(study, site, devices, sample, local)
+        dl_m = variation.site_shifts(study, site)["dl"] * 1e-9
+    for device in devices:
+        if device.path.startswith(("xln", "xlp")):
+            offsets[device.path] += delta_mv * 1e-3
+    _assign(instances, offsets)
+    readback, probes = inject.readback_probes(instances)
+    label = "nominal" if nominal else f"{site.path}/sample{sample}{'' if local else '/noiseless'}"
+    text = render("monitor.sp.j2", site=label, sample=sample, header=context.header.strip(),
+                  polycd=inject.polycd_line(context.header, dl_m), cells=[ring, leak_n_cell, leak_p_cell],
+                  vdd=context.vdd, ring=ring_instances, ring_nodes=nodes, leak_n=leak_n, leak_p=leak_p,
+                  readback=readback, step=f"{study.monitor['step_ps']}p", tstop=f"{study.monitor['tstop_ns']}n",
+                  settle=study.monitor["settle_periods"], periods=study.monitor["periods"])
+    expected = ["freq", *probes, *[f"leak_n{k}" for k in range(replicas)], *[f"leak_p{k}" for k in range(replicas)]]
+    name = "nominal" if nominal else f"{site.name}_s{sample}"
+    return MonitorDeck(text, name, probes, expected, dl_m, replicas)
+
+
+def log_leakages(values, polarity, replicas):
+    logs = []
+    for k in range(replicas):
+        current = values[f"leak_{polarity}{k}"]
+        if not current > 0:
+            raise BenchError(f"leakage replica {polarity}{k} carries {current:g} A, not a positive drain current")
+        logs.append(math.log(current))
+    return logs
+
+
+def figures(deck, values, nominal_values):
+    """Normalised figures of one sample against the nominal deck of the same corner."""
+    result = {"freq": values["freq"], "freq_norm": values["freq"] / nominal_values["freq"]}
+    for polarity in ("n", "p"):
+        logs = log_leakages(values, polarity, deck.replicas)
+        reference = log_leakages(nominal_values, polarity, deck.replicas)
+        result[f"log_leak_{polarity}"] = logs
+        result[f"leak_{polarity}_norm"] = sum(logs) / len(logs) - sum(reference) / len(reference)
+    return result
+
+
+def run_monitor(study, context, requests, executor=None):
+    """Run monitor samples with the nominal deck and check each sample's readback.
+
+    requests: list of dicts of monitor_deck keyword arguments (site, sample, local, delta_mv).
+    Returns (nominal figures, list of sample figures).
+    """
+    nominal = monitor_deck(study, context, next(iter(study.sites.values())), nominal=True)
+    decks = [monitor_deck(study, context, **request) for request in requests]
+    jobs = [(deck.text, deck.name, deck.expected) for deck in [nominal, *decks]]
+    results = spice.run_all(jobs, executor)
+    nominal_values, sample_values = results[0], results[1:]
+    samples = []
+    for deck, values in zip(decks, sample_values):
+        inject.check_readback(deck.name, values, nominal_values, deck.probes, deck.dl_m)
+        samples.append(figures(deck, values, nominal_values))
+    return figures(nominal, nominal_values, nominal_values), samples
+
+
+def readback_bench(study, context):
+    """Every flavour at a fixed dl and dvth; prints the readback over the intended offset."""
+    dl_nm, dvth_mv = study.benches["readback_dl_nm"], study.benches["readback_dvth_mv"]
+    ring = ring_cell(context)
+    leak_n_cell, leak_p_cell = replica_cells(study)
+
+    def deck(dl, dvth):
+        instances = [inject.Instance("xinv", ring, ["in", "0", "0", "vdd", "vdd", "out"], {}),
+                     inject.Instance("xln", leak_n_cell, ["vdd", "0", "0", "0"], {}),
+                     inject.Instance("xlp", leak_p_cell, ["0", "vdd", "vdd", "vdd"], {})]
+        for instance in instances:
+            instance.offsets = {device.path: dvth * 1e-3 for device in instance.cell.devices}
+        readback, probes = inject.readback_probes(instances)
+        text = render("readback.sp.j2", dl_nm=dl, dvth_mv=dvth, header=context.header.strip(),
+                      polycd=inject.polycd_line(context.header, dl * 1e-9),
+                      cells=[ring, leak_n_cell, leak_p_cell], vdd=context.vdd, instances=instances, readback=readback)
+        return text, probes
+
+    nominal_text, probes = deck(0.0, 0.0)
+    shifted_text, shifted_probes = deck(dl_nm, dvth_mv)
+    nominal, shifted = spice.run_all([(nominal_text, "readback_nominal", list(probes)),
+                                      (shifted_text, "readback_shifted", list(shifted_probes))])
+    result = {}
+    for name, (kind, intended) in shifted_probes.items():
+        if kind == "leff":
+            result[name.replace("rb_leff_", "leff_ratio_")] = (shifted[name] - nominal[name]) / (dl_nm * 1e-9)
+        else:
+            result[name.replace("rb_vg_", "vg_ratio_")] = shifted[name] / intended
+    return result
+
+
+def _sense_ratio(sample):
+    return {"freq_norm": sample["freq_norm"],
+            "leak_n_ratio": math.exp(sample["leak_n_norm"]),
+            "leak_p_ratio": math.exp(sample["leak_p_norm"]),
+            "leak_n_norm": sample["leak_n_norm"],
+            "leak_p_norm": sample["leak_p_norm"]}
+
+
+def sense_bench(study, context):
+    """The monitor at the study's fast and slow sites, normalised to the nominal deck."""
+    fast, slow = study.site(study.benches["fast_site"]), study.site(study.benches["slow_site"])
+    nominal, (fast_figures, slow_figures) = run_monitor(study, context, [{"site": fast}, {"site": slow}])
+    result = {"nominal_freq_ghz": nominal["freq"] * 1e-9}
+    for label, sample in (("fast", fast_figures), ("slow", slow_figures)):
+        for key, value in _sense_ratio(sample).items():
+            result[f"{label}_{key}"] = value
+    return result
+
+
+def mismatch_bench(study, context):
+    """Device-to-device threshold sigma recovered from the replicas, over the planted one."""
+    site = study.site(study.benches["mismatch_site"])
+    samples = study.benches["mismatch_samples"]
+    step_mv = 10.0
+    requests = [{"site": site, "sample": k} for k in range(samples)]
+    requests += [{"site": site, "local": False, "delta_mv": delta} for delta in (-step_mv, step_mv)]
+    _, results = run_monitor(study, context, requests)
+    drawn, (low, high) = results[:samples], results[samples:]
+    result = {}
+    for polarity, key in (("n", "nfet_01v8"), ("p", "pfet_01v8")):
+        slope = extract.log_leak_slope(low[f"leak_{polarity}_norm"], high[f"leak_{polarity}_norm"], 2 * step_mv)
+        sigma_mv = extract.local_sigma([sample[f"log_leak_{polarity}"] for sample in drawn], slope)
+        avt = extract.avt_from_sigma(sigma_mv, study.monitor["leak_w"], study.monitor["leak_l"])
+        result[f"slope_{polarity}_per_mv"] = slope
+        result[f"sigma_{polarity}_mv"] = sigma_mv
+        result[f"sigma_ratio_{polarity}"] = avt / study.avt[key]
+    return result
+
+
+def ringref_bench(study, context):
+    """The rewritten ring at zero offset against a ring of the kit cell itself."""
+    stages = study.monitor["stages"]
+    ring = ring_cell(context)
+    nodes = [f"n{k}" for k in range(stages)]
+    kit_nodes = [f"k{k}" for k in range(stages)]
+    instances = [inject.Instance(f"xs{k}", ring, [nodes[k], "0", "0", "vdd", "vdd", nodes[(k + 1) % stages]], {})
+                 for k in range(stages)]
+    kit_ring = [f"xk{k} {kit_nodes[k]} 0 0 vdd vdd {kit_nodes[(k + 1) % stages]} {RING_CELL}" for k in range(stages)]
+    text = render("ringref.sp.j2", header=context.header.strip(), kit_cell=kit.subckt_text(context.netlist, RING_CELL),
+                  cells=[ring], vdd=context.vdd, ring=instances, ring_nodes=nodes, kit_ring=kit_ring,
+                  kit_nodes=kit_nodes, step=f"{study.monitor['step_ps']}p", tstop=f"{study.monitor['tstop_ns']}n",
+                  settle=study.monitor["settle_periods"], periods=study.monitor["periods"])
+    values = spice.run(text, "ringref", ["freq_rewritten", "freq_kit"])
+    return {"ring_freq_ratio": values["freq_rewritten"] / values["freq_kit"],
+            "ring_freq_ghz": values["freq_kit"] * 1e-9}
+
+
+@dataclass
+class KnobFlavour:
+    key: str
+    model: str
+    polarity: str
+    knob_param: str
+    knob_value: float
+    nominal: object
+    shifted: object
+
+
+def vthref_bench(study, context, dvth_mv=20.0, w=2.0, l=0.15):
+    """A threshold shift through the gate source against the same shift through the kit's knob."""
+    flavours, cells = [], []
+    for model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
+        flavour = inject.FLAVOURS[model]
+        text = f".subckt dev_{flavour.key} d g s b\nX0 d g s b {model} w={w} l={l}\n.ends dev_{flavour.key}\n"
+        cell = inject.rewrite(text)
+        cells.append(cell)
+        factor = kit.knob_geometry_factor(context.header, model, w, l)
+        # the kit's knob raises vth0 itself, which weakens an NMOS and strengthens a PMOS
+        sign = 1.0 if flavour.polarity == "n" else -1.0
+        knob = sign * dvth_mv * 1e-3 / factor
+        gate, rail, drain = (("gn", "0", f"dnom_{flavour.key}") if flavour.polarity == "n"
+                             else ("gp", "vdd", f"dnom_{flavour.key}"))
+        nominal = inject.Instance(f"xnom_{flavour.key}", cell, [drain, gate, rail, rail], {"x0": 0.0})
+        shifted = inject.Instance(f"xsrc_{flavour.key}", cell, [f"dsrc_{flavour.key}", gate, rail, rail],
+                                  {"x0": dvth_mv * 1e-3})
+        flavours.append(KnobFlavour(flavour.key, model, flavour.polarity, f"sw_vth0_{model}_mc", knob,
+                                    nominal, shifted))
+    vgs = context.vdd / 2
+    text = render("vthref.sp.j2", header=context.header.strip(), cells=cells, flavours=flavours, w=w, l=l,
+                  vdd=context.vdd, vgs=vgs)
+    expected = [f"id_{kind}_{flavour.key}" for flavour in flavours for kind in ("nom", "src", "knob")]
+    values = spice.run(text, "vthref", expected)
+    result = {}
+    for flavour in flavours:
+        nominal = values[f"id_nom_{flavour.key}"]
+        by_source = nominal - values[f"id_src_{flavour.key}"]
+        by_knob = nominal - values[f"id_knob_{flavour.key}"]
+        result[f"knob_ratio_{flavour.polarity}"] = by_source / by_knob
+    return result

@@ -1,0 +1,160 @@
+import tomllib
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+
+class StudyError(ValueError):
+    pass
+
+
+PARAMETERS = ("dl", "dvthn", "dvthp")
+UNITS = {"dl": "nm", "dvthn": "mV", "dvthp": "mV"}
+FLAVOUR_KEYS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
+
+# allowed keys of every table; a nested dict is a table, a set lists the leaf keys
+SCHEMA = {
+    "study": {"name", "seed", "corner", "kit", "vdd", "temp"},
+    "grid": {"dies", "tiles"},
+    "monitor": {"stages", "replicas", "settle_periods", "periods", "tstop_ns", "step_ps",
+                "leak_w", "leak_l"},
+    "mismatch": set(FLAVOUR_KEYS),
+    "model": {name: {"wafer_offset", "wafer_sigma", "across", "die_sigma", "within", "pattern"}
+              for name in PARAMETERS},
+    "site": {"name", "wafer", "die", "tile", "pattern"},
+    "benches": {"fast_site", "slow_site", "mismatch_site", "mismatch_samples", "readback_dl_nm",
+                "readback_dvth_mv"},
+}
+POLYNOMIAL_KEYS = {"across": ("u", "v", "uu", "uv", "vv"), "within": ("s", "t", "ss", "st", "tt")}
+
+
+@dataclass(frozen=True)
+class Site:
+    name: str
+    wafer: int
+    die: tuple
+    tile: tuple
+    pattern: str
+
+    @property
+    def path(self):
+        return (f"wafer{self.wafer}/die{self.die[0]:02d}_{self.die[1]:02d}"
+                f"/tile{self.tile[0]:02d}_{self.tile[1]:02d}/{self.pattern}")
+
+
+def _check_keys(table, allowed, where):
+    for key in table:
+        if key not in allowed:
+            raise StudyError(f"unknown key '{where}{key}' in study file")
+
+
+def _check(data):
+    _check_keys(data, SCHEMA, "")
+    for section, allowed in SCHEMA.items():
+        if section not in data:
+            raise StudyError(f"study file has no [{section}] table")
+        value = data[section]
+        if section == "site":
+            if not isinstance(value, list) or not value:
+                raise StudyError("study file needs at least one [[site]]")
+            for index, site in enumerate(value):
+                _check_keys(site, allowed, f"site[{index}].")
+            continue
+        if not isinstance(value, dict):
+            raise StudyError(f"[{section}] must be a table")
+        _check_keys(value, allowed, f"{section}.")
+        if section == "model":
+            for name, keys in allowed.items():
+                if name not in value:
+                    raise StudyError(f"study file has no [model.{name}] table")
+                _check_keys(value[name], keys, f"model.{name}.")
+                for key in keys:
+                    if key not in value[name]:
+                        raise StudyError(f"study file has no model.{name}.{key}")
+                for poly, terms in POLYNOMIAL_KEYS.items():
+                    _check_keys(value[name][poly], set(terms), f"model.{name}.{poly}.")
+                    for term in terms:
+                        if term not in value[name][poly]:
+                            raise StudyError(f"study file has no model.{name}.{poly}.{term}")
+        else:
+            for key in allowed:
+                if key not in value:
+                    raise StudyError(f"study file has no {section}.{key}")
+
+
+class Study:
+    def __init__(self, data, source="<study>"):
+        _check(data)
+        self.source = source
+        self.data = data
+        self.name = data["study"]["name"]
+        self.seed = int(data["study"]["seed"])
+        self.corner = data["study"]["corner"]
+        self.kit = data["study"]["kit"]
+        self.vdd = float(data["study"]["vdd"])
+        self.temp = float(data["study"]["temp"])
+        self.dies = tuple(data["grid"]["dies"])
+        self.tiles = tuple(data["grid"]["tiles"])
+        self.monitor = dict(data["monitor"])
+        self.avt = {key: float(value) for key, value in data["mismatch"].items()}
+        self.model = data["model"]
+        self.benches = dict(data["benches"])
+        if self.monitor["stages"] % 2 == 0 or self.monitor["stages"] < 3:
+            raise StudyError("monitor.stages must be odd and at least 3")
+        if self.monitor["replicas"] < 2:
+            raise StudyError("monitor.replicas must be at least 2")
+        for name in PARAMETERS:
+            pattern = self.model[name]["pattern"]
+            if pattern.get("P1") != 0:
+                raise StudyError(f"model.{name}.pattern.P1 is the reference pattern and must be 0")
+            for key in ("die_sigma", "wafer_sigma"):
+                if self.model[name][key] < 0:
+                    raise StudyError(f"model.{name}.{key} must not be negative")
+        self.sites = {}
+        for entry in data["site"]:
+            site = Site(entry["name"], int(entry["wafer"]), tuple(entry["die"]),
+                        tuple(entry["tile"]), entry["pattern"])
+            for index, count in zip(site.die, self.dies):
+                if not 0 <= index < count:
+                    raise StudyError(f"site {site.name}: die {site.die} is off the {self.dies} grid")
+            for index, count in zip(site.tile, self.tiles):
+                if not 0 <= index < count:
+                    raise StudyError(f"site {site.name}: tile {site.tile} is off the {self.tiles} grid")
+            for name in PARAMETERS:
+                if site.pattern not in self.model[name]["pattern"]:
+                    raise StudyError(f"site {site.name}: pattern {site.pattern} has no model.{name} offset")
+            if site.name in self.sites:
+                raise StudyError(f"site {site.name} is listed twice")
+            self.sites[site.name] = site
+        for key in ("fast_site", "slow_site", "mismatch_site"):
+            if self.benches[key] not in self.sites:
+                raise StudyError(f"benches.{key} names no site: {self.benches[key]}")
+
+    def site(self, name):
+        if name not in self.sites:
+            raise StudyError(f"study {self.name} has no site {name}")
+        return self.sites[name]
+
+
+def loads(text, source="<study>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{source}: not a readable study file: {error}") from None
+    try:
+        return Study(data, source)
+    except StudyError as error:
+        raise StudyError(f"{source}: {error}") from None
+
+
+def load(path=None):
+    if path is None:
+        return loads(resources.files("oblate_wafer.studies").joinpath("default.toml").read_text(),
+                     "default study")
+    if str(path) in ("default", "ci"):
+        return loads(resources.files("oblate_wafer.studies").joinpath(f"{path}.toml").read_text(),
+                     f"{path} study")
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"study file {path} does not exist")
+    return loads(path.read_text(), str(path))
