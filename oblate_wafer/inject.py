@@ -1,5 +1,6 @@
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from .kit import corner_polycd
 
@@ -146,12 +147,12 @@ class Instance:
         return self.nets[[p.lower() for p in self.cell.ports].index(port.lower())]
 
 
-def polycd_line(header_text, dl_m, base="."):
-    """The sw_polycd override: the corner's own value plus dl/2, in metres, after the library."""
-    from pathlib import Path
+def polycd_line(header_text, dl_nm, base="."):
+    """The sw_polycd override after the library: the corner's own value plus dl/2, in metres."""
     expression, tail = corner_polycd(header_text, Path(base))
     tail = tail or "+ 0*AGAUSS(0,1,1)"
-    return f".param sw_polycd = {{{expression} + {dl_m / 2:.9e}}} {tail}"
+    half_m = dl_nm * 1e-9 / 2
+    return f".param sw_polycd = {{{expression} + {half_m:.9e}}} {tail}"
 
 
 def leff_vector(instance, device):

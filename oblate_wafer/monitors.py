@@ -96,10 +96,10 @@ def monitor_deck(study, context, site, sample=0, nominal=False, local=True, delt
     devices = [device for instance in instances for device in instance.devices()]
     if nominal:
         offsets = {device.path: 0.0 for device in devices}
-        dl_m = 0.0
+        dl_nm = 0.0
     else:
         offsets = variation.device_offsets(study, site, devices, sample, local)
-        dl_m = variation.site_shifts(study, site)["dl"] * 1e-9
+        dl_nm = variation.site_shifts(study, site)["dl"]
     for device in devices:
         if device.path.startswith(("xln", "xlp")):
             offsets[device.path] += delta_mv * 1e-3
@@ -107,13 +107,13 @@ def monitor_deck(study, context, site, sample=0, nominal=False, local=True, delt
     readback, probes = inject.readback_probes(instances)
     label = "nominal" if nominal else f"{site.path}/sample{sample}{'' if local else '/noiseless'}"
     text = render("monitor.sp.j2", site=label, sample=sample, header=context.header.strip(),
-                  polycd=inject.polycd_line(context.header, dl_m), cells=[ring, leak_n_cell, leak_p_cell],
+                  polycd=inject.polycd_line(context.header, dl_nm), cells=[ring, leak_n_cell, leak_p_cell],
                   vdd=context.vdd, ring=ring_instances, ring_nodes=nodes, leak_n=leak_n, leak_p=leak_p,
                   readback=readback, step=f"{study.monitor['step_ps']}p", tstop=f"{study.monitor['tstop_ns']}n",
                   settle=study.monitor["settle_periods"], periods=study.monitor["periods"])
     expected = ["freq", *probes, *[f"leak_n{k}" for k in range(replicas)], *[f"leak_p{k}" for k in range(replicas)]]
     name = "nominal" if nominal else f"{site.name}_s{sample}"
-    return MonitorDeck(text, name, probes, expected, dl_m, replicas)
+    return MonitorDeck(text, name, probes, expected, dl_nm * 1e-9, replicas)
 
 
 def log_leakages(values, polarity, replicas):
@@ -169,7 +169,7 @@ def readback_bench(study, context):
             instance.offsets = {device.path: dvth * 1e-3 for device in instance.cell.devices}
         readback, probes = inject.readback_probes(instances)
         text = render("readback.sp.j2", dl_nm=dl, dvth_mv=dvth, header=context.header.strip(),
-                      polycd=inject.polycd_line(context.header, dl * 1e-9),
+                      polycd=inject.polycd_line(context.header, dl),
                       cells=[ring, leak_n_cell, leak_p_cell], vdd=context.vdd, instances=instances, readback=readback)
         return text, probes
 
@@ -244,44 +244,56 @@ def ringref_bench(study, context):
 
 
 @dataclass
-class KnobFlavour:
+class Knob:
     key: str
     model: str
-    polarity: str
-    knob_param: str
-    knob_value: float
-    nominal: object
-    shifted: object
+    parameter: str
+    value: float
+
+
+@dataclass
+class Row:
+    name: str
+    supply: str
+    device: str
 
 
 def vthref_bench(study, context, dvth_mv=20.0, w=2.0, l=0.15):
-    """A threshold shift through the gate source against the same shift through the kit's knob."""
-    flavours, cells = [], []
+    """A threshold shift through the gate source against the same shift through the kit's knob.
+
+    Compared at the off state, where the leakage replicas sit, and at a gate at half the supply.
+    """
+    points = {"off": 0.0, "on": context.vdd / 2}
+    cells, knobs, gates, rows, polarity_of = [], [], [], [], {}
     for model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
         flavour = inject.FLAVOURS[model]
-        text = f".subckt dev_{flavour.key} d g s b\nX0 d g s b {model} w={w} l={l}\n.ends dev_{flavour.key}\n"
-        cell = inject.rewrite(text)
+        polarity_of[flavour.key] = flavour.polarity
+        cell = inject.rewrite(f".subckt dev_{flavour.key} d g s b\nX0 d g s b {model} w={w} l={l}\n"
+                              f".ends dev_{flavour.key}\n")
         cells.append(cell)
         factor = kit.knob_geometry_factor(context.header, model, w, l)
         # the kit's knob raises vth0 itself, which weakens an NMOS and strengthens a PMOS
         sign = 1.0 if flavour.polarity == "n" else -1.0
-        knob = sign * dvth_mv * 1e-3 / factor
-        gate, rail, drain = (("gn", "0", f"dnom_{flavour.key}") if flavour.polarity == "n"
-                             else ("gp", "vdd", f"dnom_{flavour.key}"))
-        nominal = inject.Instance(f"xnom_{flavour.key}", cell, [drain, gate, rail, rail], {"x0": 0.0})
-        shifted = inject.Instance(f"xsrc_{flavour.key}", cell, [f"dsrc_{flavour.key}", gate, rail, rail],
-                                  {"x0": dvth_mv * 1e-3})
-        flavours.append(KnobFlavour(flavour.key, model, flavour.polarity, f"sw_vth0_{model}_mc", knob,
-                                    nominal, shifted))
-    vgs = context.vdd / 2
-    text = render("vthref.sp.j2", header=context.header.strip(), cells=cells, flavours=flavours, w=w, l=l,
-                  vdd=context.vdd, vgs=vgs)
-    expected = [f"id_{kind}_{flavour.key}" for flavour in flavours for kind in ("nom", "src", "knob")]
-    values = spice.run(text, "vthref", expected)
+        knobs.append(Knob(flavour.key, model, f"sw_vth0_{model}_mc", sign * dvth_mv * 1e-3 / factor))
+        rail = "0" if flavour.polarity == "n" else "vdd"
+        supply = "vdd" if flavour.polarity == "n" else "0"
+        for point, volts in points.items():
+            gate = f"g{flavour.polarity}_{point}"
+            gates.append((gate, volts if flavour.polarity == "n" else context.vdd - volts))
+            for kind, offset in (("nom", 0.0), ("src", dvth_mv * 1e-3)):
+                name = f"{kind}_{flavour.key}_{point}"
+                instance = inject.Instance(f"x{name}", cell, [f"d{name}", gate, rail, rail], {"x0": offset})
+                rows.append(Row(name, supply, instance.line()))
+            name = f"knob_{flavour.key}_{point}"
+            rows.append(Row(name, supply, f"x{name} d{name} {gate} {rail} {rail} knob_{flavour.key}"))
+    text = render("vthref.sp.j2", header=context.header.strip(), cells=cells, knobs=knobs, gates=gates,
+                  rows=rows, w=w, l=l, vdd=context.vdd)
+    values = spice.run(text, "vthref", [f"id_{row.name}" for row in rows])
     result = {}
-    for flavour in flavours:
-        nominal = values[f"id_nom_{flavour.key}"]
-        by_source = nominal - values[f"id_src_{flavour.key}"]
-        by_knob = nominal - values[f"id_knob_{flavour.key}"]
-        result[f"knob_ratio_{flavour.polarity}"] = by_source / by_knob
+    for key, polarity in polarity_of.items():
+        for point in points:
+            nominal = values[f"id_nom_{key}_{point}"]
+            by_source = nominal - values[f"id_src_{key}_{point}"]
+            by_knob = nominal - values[f"id_knob_{key}_{point}"]
+            result[f"knob_ratio_{point}_{polarity}"] = by_source / by_knob
     return result
