@@ -12,7 +12,7 @@ BENCHES = {
     "vthref": monitors.vthref_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
-            monitors.BenchError, ExtractError)
+            monitors.BenchError, ExtractError, OSError)
 
 
 def print_figures(figures, prefix=""):
@@ -38,7 +38,10 @@ def command_run(arguments):
     for site, sample in zip(sites, samples):
         shifts = variation.site_shifts(loaded, site)
         print(f"site {site.name} {site.path}: dl {shifts['dl']:+.3f} nm, dvthn {shifts['dvthn']:+.3f} mV, "
-              f"dvthp {shifts['dvthp']:+.3f} mV; readback within tolerance")
+              f"dvthp {shifts['dvthp']:+.3f} mV")
+        readback = ", ".join(f"{name} {value:+.4f} {'nm' if 'leff' in name else 'mV'}"
+                             for name, value in sample["readback"].items())
+        print(f"  readback within tolerance: {readback}")
         print_figures({"freq_norm": sample["freq_norm"], "leak_n_norm": sample["leak_n_norm"],
                        "leak_p_norm": sample["leak_p_norm"]}, f"  {site.name}.")
 

@@ -191,7 +191,9 @@ def readback_probes(instances):
 
 
 def within(measured, intended, floor):
-    return abs(measured - intended) <= RELATIVE_TOLERANCE * abs(intended) + floor
+    limit = RELATIVE_TOLERANCE * abs(intended) + floor
+    # a value printed exactly at the limit must not fail on binary rounding of the difference
+    return abs(measured - intended) <= limit * (1 + 1e-9)
 
 
 def check_readback(deck, values, nominal, probes, dl_m):

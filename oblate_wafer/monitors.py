@@ -151,7 +151,10 @@ def run_monitor(study, context, requests, executor=None):
     samples = []
     for deck, values in zip(decks, sample_values):
         inject.check_readback(deck.name, values, nominal_values, deck.probes, deck.dl_m)
-        samples.append(figures(deck, values, nominal_values))
+        sample = figures(deck, values, nominal_values)
+        sample["readback"] = {name: (values[name] - nominal_values[name]) * 1e9 if kind == "leff"
+                              else values[name] * 1e3 for name, (kind, _) in deck.probes.items()}
+        samples.append(sample)
     return figures(nominal, nominal_values, nominal_values), samples
 
 

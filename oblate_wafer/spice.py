@@ -89,6 +89,9 @@ def parse(output):
 
 def first_error(output):
     for line in output.splitlines():
+        # ngspice echoes the deck's title line, which is free text
+        if line.startswith("Circuit:"):
+            continue
         if ERROR.search(line):
             return line.strip()
     return None

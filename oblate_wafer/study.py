@@ -67,11 +67,17 @@ def _check(data):
             for name, keys in allowed.items():
                 if name not in value:
                     raise StudyError(f"study file has no [model.{name}] table")
+                if not isinstance(value[name], dict):
+                    raise StudyError(f"[model.{name}] must be a table")
                 _check_keys(value[name], keys, f"model.{name}.")
                 for key in keys:
                     if key not in value[name]:
                         raise StudyError(f"study file has no model.{name}.{key}")
+                if not isinstance(value[name]["pattern"], dict):
+                    raise StudyError(f"model.{name}.pattern must be a table")
                 for poly, terms in POLYNOMIAL_KEYS.items():
+                    if not isinstance(value[name][poly], dict):
+                        raise StudyError(f"model.{name}.{poly} must be a table")
                     _check_keys(value[name][poly], set(terms), f"model.{name}.{poly}.")
                     for term in terms:
                         if term not in value[name][poly]:
@@ -114,6 +120,9 @@ class Study:
         for entry in data["site"]:
             site = Site(entry["name"], int(entry["wafer"]), tuple(entry["die"]),
                         tuple(entry["tile"]), entry["pattern"])
+            for key in ("die", "tile"):
+                if len(getattr(site, key)) != 2:
+                    raise StudyError(f"site {site.name}: {key} must hold two indices")
             for index, count in zip(site.die, self.dies):
                 if not 0 <= index < count:
                     raise StudyError(f"site {site.name}: die {site.die} is off the {self.dies} grid")

@@ -1,6 +1,8 @@
 * oblate-wafer monitor, site {{ site }}, sample {{ sample }}
 {{ header }}
 {{ polycd }}
+* ngspice's default gmin puts 1.8 pA across each replica's drain junction, two thirds of the nfet's off current
+.option gmin=1e-15
 
 {% for cell in cells %}{{ cell.text }}
 {% endfor %}

@@ -1,0 +1,4 @@
+[study]
+name = "garbled"
+seed = = 7
+corner = "tt

@@ -1,0 +1,67 @@
+# one site at dl = -4 nm and zero threshold shift, with a short ring for a quick deck
+
+[study]
+name = "negative_dl"
+seed = 101
+corner = "tt"
+kit = "sky130A"
+vdd = 1.8
+temp = 25
+
+[grid]
+dies = [3, 3]
+tiles = [2, 2]
+
+[monitor]
+stages = 5
+replicas = 2
+settle_periods = 2
+periods = 3
+tstop_ns = 4
+step_ps = 2
+leak_w = 2.0
+leak_l = 0.15
+
+[mismatch]
+nfet_01v8 = 6.139
+pfet_01v8 = 5.856
+pfet_01v8_hvt = 5.500
+
+[model.dl]
+wafer_offset = -4.0
+wafer_sigma = 0.0
+die_sigma = 0.0
+across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}
+within = {s = 0.0, t = 0.0, ss = 0.0, st = 0.0, tt = 0.0}
+pattern = {P1 = 0.0}
+
+[model.dvthn]
+wafer_offset = 0.0
+wafer_sigma = 0.0
+die_sigma = 0.0
+across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}
+within = {s = 0.0, t = 0.0, ss = 0.0, st = 0.0, tt = 0.0}
+pattern = {P1 = 0.0}
+
+[model.dvthp]
+wafer_offset = 0.0
+wafer_sigma = 0.0
+die_sigma = 0.0
+across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}
+within = {s = 0.0, t = 0.0, ss = 0.0, st = 0.0, tt = 0.0}
+pattern = {P1 = 0.0}
+
+[benches]
+fast_site = "low"
+slow_site = "low"
+mismatch_site = "low"
+mismatch_samples = 2
+readback_dl_nm = -4.0
+readback_dvth_mv = 20.0
+
+[[site]]
+name = "low"
+wafer = 1
+die = [1, 1]
+tile = [0, 1]
+pattern = "P1"

@@ -1,0 +1,64 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def cli(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "oblate_wafer", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def test_sites_of_ci_study():
+    result = cli("sites", "ci")
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split()[:2] for line in lines] == [
+        ["fast", "wafer1/die02_03/tile02_03/P1"],
+        ["slow", "wafer1/die12_11/tile03_02/P2"],
+        ["centre", "wafer1/die07_07/tile02_02/P1"],
+    ]
+    assert "dl_nm = 3.0290 dvthn_mv = 16.7282 dvthp_mv = 12.1831" in lines[1]
+
+
+def test_sites_of_default_study():
+    result = cli("sites")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout
+
+
+def test_sites_of_case_study(cases):
+    result = cli("sites", str(cases / "negative_dl.toml"))
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split()[:4] == ["low", "wafer1/die01_01/tile00_01/P1", "dl_nm", "="]
+    assert "dl_nm = -4.0000" in result.stdout
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nokit.toml", "kit nokit is not on this machine"),
+    ("garbled.toml", "garbled.toml: not a readable study file"),
+    ("absent.toml", "absent.toml does not exist"),
+])
+def test_run_errors_exit_one(cases, case, message):
+    result = cli("run", str(cases / case))
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("oblate-wafer: ")
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_unknown_bench_is_refused():
+    result = cli("bench", "nosuch")
+
+    assert result.returncode == 2
+    assert "invalid choice" in result.stderr
