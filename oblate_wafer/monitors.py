@@ -158,26 +158,27 @@ def run_monitor(study, context, requests, executor=None):
     return figures(nominal, nominal_values, nominal_values), samples
 
 
+def readback_deck(study, context, dl_nm, dvth_mv):
+    """The inverter and both leakage replicas, every device at one dl and one dvth."""
+    ring = ring_cell(context)
+    leak_n_cell, leak_p_cell = replica_cells(study)
+    instances = [inject.Instance("xinv", ring, ["in", "0", "0", "vdd", "vdd", "out"], {}),
+                 inject.Instance("xln", leak_n_cell, ["vdd", "0", "0", "0"], {}),
+                 inject.Instance("xlp", leak_p_cell, ["0", "vdd", "vdd", "vdd"], {})]
+    for instance in instances:
+        instance.offsets = {device.path: dvth_mv * 1e-3 for device in instance.cell.devices}
+    readback, probes = inject.readback_probes(instances)
+    text = render("readback.sp.j2", dl_nm=dl_nm, dvth_mv=dvth_mv, header=context.header.strip(),
+                  polycd=inject.polycd_line(context.header, dl_nm), cells=[ring, leak_n_cell, leak_p_cell],
+                  vdd=context.vdd, instances=instances, readback=readback)
+    return text, probes
+
+
 def readback_bench(study, context):
     """Every flavour at a fixed dl and dvth; prints the readback over the intended offset."""
     dl_nm, dvth_mv = study.benches["readback_dl_nm"], study.benches["readback_dvth_mv"]
-    ring = ring_cell(context)
-    leak_n_cell, leak_p_cell = replica_cells(study)
-
-    def deck(dl, dvth):
-        instances = [inject.Instance("xinv", ring, ["in", "0", "0", "vdd", "vdd", "out"], {}),
-                     inject.Instance("xln", leak_n_cell, ["vdd", "0", "0", "0"], {}),
-                     inject.Instance("xlp", leak_p_cell, ["0", "vdd", "vdd", "vdd"], {})]
-        for instance in instances:
-            instance.offsets = {device.path: dvth * 1e-3 for device in instance.cell.devices}
-        readback, probes = inject.readback_probes(instances)
-        text = render("readback.sp.j2", dl_nm=dl, dvth_mv=dvth, header=context.header.strip(),
-                      polycd=inject.polycd_line(context.header, dl),
-                      cells=[ring, leak_n_cell, leak_p_cell], vdd=context.vdd, instances=instances, readback=readback)
-        return text, probes
-
-    nominal_text, probes = deck(0.0, 0.0)
-    shifted_text, shifted_probes = deck(dl_nm, dvth_mv)
+    nominal_text, probes = readback_deck(study, context, 0.0, 0.0)
+    shifted_text, shifted_probes = readback_deck(study, context, dl_nm, dvth_mv)
     nominal, shifted = spice.run_all([(nominal_text, "readback_nominal", list(probes)),
                                       (shifted_text, "readback_shifted", list(shifted_probes))])
     result = {}
@@ -237,11 +238,13 @@ def ringref_bench(study, context):
     instances = [inject.Instance(f"xs{k}", ring, [nodes[k], "0", "0", "vdd", "vdd", nodes[(k + 1) % stages]], {})
                  for k in range(stages)]
     kit_ring = [f"xk{k} {kit_nodes[k]} 0 0 vdd vdd {kit_nodes[(k + 1) % stages]} {RING_CELL}" for k in range(stages)]
-    text = render("ringref.sp.j2", header=context.header.strip(), kit_cell=kit.subckt_text(context.netlist, RING_CELL),
+    readback, probes = inject.readback_probes(instances)
+    text = render("ringref.sp.j2", readback=readback, header=context.header.strip(), kit_cell=kit.subckt_text(context.netlist, RING_CELL),
                   cells=[ring], vdd=context.vdd, ring=instances, ring_nodes=nodes, kit_ring=kit_ring,
                   kit_nodes=kit_nodes, step=f"{study.monitor['step_ps']}p", tstop=f"{study.monitor['tstop_ns']}n",
                   settle=study.monitor["settle_periods"], periods=study.monitor["periods"])
-    values = spice.run(text, "ringref", ["freq_rewritten", "freq_kit"])
+    values = spice.run(text, "ringref", ["freq_rewritten", "freq_kit", *probes])
+    inject.check_readback("ringref", values, values, probes, 0.0)
     return {"ring_freq_ratio": values["freq_rewritten"] / values["freq_kit"],
             "ring_freq_ghz": values["freq_kit"] * 1e-9}
 
@@ -267,7 +270,7 @@ def vthref_bench(study, context, dvth_mv=20.0, w=2.0, l=0.15):
     Compared at the off state, where the leakage replicas sit, and at a gate at half the supply.
     """
     points = {"off": 0.0, "on": context.vdd / 2}
-    cells, knobs, gates, rows, polarity_of = [], [], [], [], {}
+    cells, knobs, gates, rows, shifted, polarity_of = [], [], [], [], [], {}
     for model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
         flavour = inject.FLAVOURS[model]
         polarity_of[flavour.key] = flavour.polarity
@@ -287,11 +290,16 @@ def vthref_bench(study, context, dvth_mv=20.0, w=2.0, l=0.15):
                 name = f"{kind}_{flavour.key}_{point}"
                 instance = inject.Instance(f"x{name}", cell, [f"d{name}", gate, rail, rail], {"x0": offset})
                 rows.append(Row(name, supply, instance.line()))
+                if offset:
+                    shifted.append(instance)
             name = f"knob_{flavour.key}_{point}"
             rows.append(Row(name, supply, f"x{name} d{name} {gate} {rail} {rail} knob_{flavour.key}"))
+    readback, probes = inject.readback_probes(shifted)
     text = render("vthref.sp.j2", header=context.header.strip(), cells=cells, knobs=knobs, gates=gates,
-                  rows=rows, w=w, l=l, vdd=context.vdd)
-    values = spice.run(text, "vthref", [f"id_{row.name}" for row in rows])
+                  rows=rows, w=w, l=l, vdd=context.vdd, readback=readback)
+    values = spice.run(text, "vthref", [f"id_{row.name}" for row in rows] + list(probes))
+    # no dl in this deck, so each leff probe is its own nominal
+    inject.check_readback("vthref", values, values, probes, 0.0)
     result = {}
     for key, polarity in polarity_of.items():
         for point in points:

@@ -13,20 +13,8 @@ def ci():
 
 
 def readback_deck(study_, context, dl_nm, dvth_mv):
-    """The readback bench's deck: the inverter and both leakage replicas at one dl and dvth."""
-    ring = monitors.ring_cell(context)
-    leak_n_cell, leak_p_cell = monitors.replica_cells(study_)
-    instances = [inject.Instance("xinv", ring, ["in", "0", "0", "vdd", "vdd", "out"], {}),
-                 inject.Instance("xln", leak_n_cell, ["vdd", "0", "0", "0"], {}),
-                 inject.Instance("xlp", leak_p_cell, ["0", "vdd", "vdd", "vdd"], {})]
-    for instance in instances:
-        instance.offsets = {device.path: dvth_mv * 1e-3 for device in instance.cell.devices}
-    readback, probes = inject.readback_probes(instances)
-    polycd = inject.polycd_line(context.header, dl_nm)
-    text = monitors.render("readback.sp.j2", dl_nm=dl_nm, dvth_mv=dvth_mv, header=context.header.strip(),
-                           polycd=polycd, cells=[ring, leak_n_cell, leak_p_cell], vdd=context.vdd,
-                           instances=instances, readback=readback)
-    return text, probes, polycd
+    text, probes = monitors.readback_deck(study_, context, dl_nm, dvth_mv)
+    return text, probes, inject.polycd_line(context.header, dl_nm)
 
 
 def run_readback(study_, corner, dl_nm, dvth_mv):
@@ -88,3 +76,54 @@ def test_readback_bench_at_tt(ci):
                                "vg_ratio_n", "vg_ratio_p"]
     for name, value in figures.items():
         assert value == pytest.approx(1.0, abs=1e-3), name
+
+
+def test_normalised_figures_by_hand():
+    deck = monitors.MonitorDeck("", "site", {}, [], 0.0, 2)
+    nominal = {"freq": 2.0e9, "leak_n0": 4e-12, "leak_n1": 4e-12, "leak_p0": 1e-10, "leak_p1": 1e-10}
+    values = {"freq": 2.1e9, "leak_n0": 2e-12, "leak_n1": 32e-12, "leak_p0": 1e-10, "leak_p1": 0.25e-10}
+
+    result = monitors.figures(deck, values, nominal)
+
+    assert result["freq_norm"] == pytest.approx(1.05, rel=1e-12)
+    # geometric mean of 2 and 32 pA is 8 pA, twice the nominal 4 pA
+    assert result["leak_n_norm"] == pytest.approx(0.693147, abs=1e-6)
+    # geometric mean of 100 and 25 pA is 50 pA, half the nominal
+    assert result["leak_p_norm"] == pytest.approx(-0.693147, abs=1e-6)
+
+
+def test_reversed_leakage_current_is_refused():
+    deck = monitors.MonitorDeck("", "site", {}, [], 0.0, 2)
+    nominal = {"freq": 2.0e9, "leak_n0": 4e-12, "leak_n1": 4e-12, "leak_p0": 1e-10, "leak_p1": 1e-10}
+    values = dict(nominal, leak_n1=-4e-12)
+
+    with pytest.raises(monitors.BenchError, match="n1 carries -4e-12 A"):
+        monitors.figures(deck, values, nominal)
+
+
+@pytest.mark.parametrize("factor", [1.011, 0.989])
+def test_readback_ratios_land_past_their_bound(ci, monkeypatch, factor):
+    # the deck receives every offset 1.1% off while the bench still expects the study's,
+    # so each printed ratio must land just outside the rows' 0.99 to 1.01
+    written_polycd = inject.polycd_line
+    written_line = inject.Instance.line
+
+    def polycd(header_text, dl_nm, base="."):
+        return written_polycd(header_text, dl_nm * factor, base)
+
+    def line(self):
+        intended = self.offsets
+        self.offsets = {path: value * factor for path, value in intended.items()}
+        try:
+            return written_line(self)
+        finally:
+            self.offsets = intended
+
+    monkeypatch.setattr(inject, "polycd_line", polycd)
+    monkeypatch.setattr(inject.Instance, "line", line)
+    figures = monitors.readback_bench(ci, monitors.Context.from_study(ci, "tt"))
+
+    assert len(figures) == 5
+    for name, value in figures.items():
+        assert value == pytest.approx(factor, abs=2e-4), name
+        assert not 0.99 <= value <= 1.01, name

@@ -13,6 +13,9 @@ vdd vdd 0 {{ vdd }}
 .ic {% for node in ring_nodes %}v({{ node }})={{ vdd if loop.index0 is even else 0 }} {% endfor %}{% for node in kit_nodes %}v({{ node }})={{ vdd if loop.index0 is even else 0 }} {% endfor %}
 
 .control
+op
+{% for line in readback %}{{ line }}
+{% endfor %}
 tran {{ step }} {{ tstop }} 0 {{ step }} uic
 meas tran a_first when v({{ ring_nodes[0] }})={{ vdd / 2 }} rise={{ settle + 1 }}
 meas tran a_last when v({{ ring_nodes[0] }})={{ vdd / 2 }} rise={{ settle + 1 + periods }}

@@ -17,7 +17,8 @@ vdd vdd 0 {{ vdd }}
 
 .control
 op
-{% for row in rows %}let id_{{ row.name }} = i(v{{ row.name }})
+{% for line in readback %}{{ line }}
+{% endfor %}{% for row in rows %}let id_{{ row.name }} = i(v{{ row.name }})
 {% endfor %}print {% for row in rows %}id_{{ row.name }} {% endfor %}
 
 .endc
