@@ -8,6 +8,7 @@ import jinja2
 from . import extract, inject, kit, spice, variation
 
 RING_CELL = "sky130_fd_sc_hd__inv_2"
+LEAST_MISMATCH_SAMPLES = 50
 
 
 class BenchError(RuntimeError):
@@ -213,6 +214,9 @@ def mismatch_bench(study, context):
     """Device-to-device threshold sigma recovered from the replicas, over the planted one."""
     site = study.site(study.benches["mismatch_site"])
     samples = study.benches["mismatch_samples"]
+    if samples < LEAST_MISMATCH_SAMPLES:
+        raise BenchError(f"the mismatch bench needs at least {LEAST_MISMATCH_SAMPLES} samples, "
+                         f"the study gives {samples}")
     step_mv = 10.0
     requests = [{"site": site, "sample": k} for k in range(samples)]
     requests += [{"site": site, "local": False, "delta_mv": delta} for delta in (-step_mv, step_mv)]

@@ -127,3 +127,11 @@ def test_readback_ratios_land_past_their_bound(ci, monkeypatch, factor):
     for name, value in figures.items():
         assert value == pytest.approx(factor, abs=2e-4), name
         assert not 0.99 <= value <= 1.01, name
+
+
+def test_mismatch_bench_refuses_49_samples(cases):
+    loaded = study.load(cases / "negative_dl.toml")
+    loaded.benches["mismatch_samples"] = 49
+
+    with pytest.raises(monitors.BenchError, match="at least 50 samples, the study gives 49"):
+        monitors.mismatch_bench(loaded, monitors.Context.from_study(loaded))
