@@ -87,13 +87,13 @@ Findings of this project's runs
      - finding
      - consequence
    * - F1
-     - At ``ff`` the kit's ``pfet_01v8_hvt`` loses 5.2% of its saturation current at ΔL = -2 nm while its threshold falls 22 mV, so a shorter channel slows the ring. A noise-free sweep gave a normalised frequency of 0.9899 at -1 nm and 1.0073 at +1 nm at ``ff``, against 1.0032 and 0.9970 at ``tt``.
+     - At ``ff`` the kit's ``pfet_01v8_hvt`` loses 5.2% of its saturation current at ΔL = -2 nm (it gains 0.4% at ``tt``), so a shorter channel slows the ring. The noise-free ring gave a normalised frequency of 0.9899 at -1 nm and 1.0073 at +1 nm at ``ff``, against 1.0032 and 0.9970 at ``tt``. Both are measured by ``tests/test_benches.py`` (``test_hvt_pfet_drive_falls_with_shorter_channel_at_ff``, ``test_shorter_channel_slows_the_ring_at_ff_only``).
      - The sense of the frequency response to ΔL depends on the corner. The fast site's frequency row fails at ``ff`` and stands in ``signoff/pending``. The extraction's forward surface must be fitted at the corner that it serves.
    * - F2
-     - A 20 mV gate-series source and the same shift through the kit's ``sw_vth0`` knob move the drain current alike in the off state (ratio 0.997 NMOS, 1.056 PMOS at ``tt``) but not at half the supply on the PMOS (1.20 at ``tt``, 1.33 at ``ff``).
+     - A 20 mV gate-series source and the same shift through the kit's ``sw_vth0`` knob move the drain current alike in the off state (ratio 0.997 NMOS, 1.056 PMOS at ``tt``) but not at half the supply on the PMOS (1.20 at ``tt``, 1.33 at ``ff``). Figures from the vthref bench in ``signoff run signoff/monitors.toml`` within ``.ci/run``.
      - ``knob_ratio_on_p`` stands in ``signoff/pending``. See ``doc/injection.rst``.
    * - F3
-     - A 2 by 0.15 µm ``nfet_01v8`` at Vg = 0 and Vd = 1.8 V carries 2.69 pA, of which 1.81 pA is ngspice's default gmin (1e-12 S) across the drain junction, so its log leakage moved only 0.0084 per mV of threshold.
+     - A 2 by 0.15 µm ``nfet_01v8`` at Vg = 0 and Vd = 1.8 V carries 2.69 pA, of which 1.81 pA is ngspice's default gmin (1e-12 S) across the drain junction, so its log leakage moved only 0.0084 per mV of threshold (``tests/test_hazards.py::test_nmos_off_state_floor``).
      - Fixed: the monitor deck sets ``gmin`` to 1e-15 S, and the slope is 0.0245 per mV (``doc/injection.rst``).
    * - F4
      - The ``nfet_01v8`` card scales its mismatch with geometry, so the kit's A_VT of the ring's 0.65 by 0.15 µm NMOS is 10.05 mV µm against the 6.139 read off at the leakage device.

@@ -135,3 +135,41 @@ def test_mismatch_bench_refuses_49_samples(cases):
 
     with pytest.raises(monitors.BenchError, match="at least 50 samples, the study gives 49"):
         monitors.mismatch_bench(loaded, monitors.Context.from_study(loaded))
+
+
+def ring_at_dl(loaded, corner, dl_nm, monkeypatch):
+    monkeypatch.setattr(variation, "site_shifts", lambda *_: {"dl": dl_nm, "dvthn": 0.0, "dvthp": 0.0})
+    context = monitors.Context.from_study(loaded, corner)
+    _, (sample,) = monitors.run_monitor(loaded, context, [{"site": loaded.site("centre"), "local": False}])
+    return sample["freq_norm"]
+
+
+def test_shorter_channel_slows_the_ring_at_ff_only(ci, monkeypatch):
+    # finding F1: the sense of the ring's response to dl reverses at ff
+    figures = {(corner, dl): ring_at_dl(ci, corner, dl, monkeypatch) for corner in ("tt", "ff") for dl in (-1.0, 1.0)}
+    print(figures)
+
+    assert figures["tt", -1.0] == pytest.approx(1.0032, abs=2e-4)
+    assert figures["tt", 1.0] == pytest.approx(0.9970, abs=2e-4)
+    assert figures["ff", -1.0] == pytest.approx(0.9899, abs=2e-4)
+    assert figures["ff", 1.0] == pytest.approx(1.0073, abs=2e-4)
+
+
+def test_hvt_pfet_drive_falls_with_shorter_channel_at_ff(ci):
+    # finding F1: the drive of a 1 x 0.15 um pfet_01v8_hvt at |Vgs| = |Vds| = 1.8 V
+    currents = {}
+    for corner in ("tt", "ff"):
+        context = monitors.Context.from_study(ci, corner)
+        for dl in (0.0, -2.0):
+            text = "\n".join([f"* pfet_01v8_hvt drive, {corner}, dl {dl} nm", context.header,
+                              inject.polycd_line(context.header, dl),
+                              "xp d 0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+                              "vdd vdd 0 1.8", "vd d 0 0",
+                              ".control", "op", "let drive = -i(vd)", "print drive", ".endc", ".end", ""])
+            currents[corner, dl] = spice.run(text, f"drive_{corner}_{dl:g}", ["drive"])["drive"]
+    tt_change = currents["tt", -2.0] / currents["tt", 0.0] - 1
+    ff_change = currents["ff", -2.0] / currents["ff", 0.0] - 1
+    print(tt_change, ff_change)
+
+    assert tt_change == pytest.approx(0.004, abs=0.001)
+    assert ff_change == pytest.approx(-0.052, abs=0.002)

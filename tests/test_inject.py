@@ -97,27 +97,21 @@ def test_instance_net_count_is_checked(inverter):
         inject.Instance("xinv", inverter, ["in", "0", "0", "vdd", "vdd"], {}).line()
 
 
-# check_readback: 1% of the offset plus 0.01 mV, so 0.21 mV at 20 mV
+# check_readback: 1% of the offset plus 0.01 mV, so 0.21 mV at 20 mV; at the limit and just inside
 GATE_LIMIT = [
     ("rb_vg_n", -0.02, "-2.021000e-02"),
     ("rb_vg_n", -0.02, "-1.979000e-02"),
     ("rb_vg_p", 0.02, "2.021000e-02"),
     ("rb_vg_p", 0.02, "1.979000e-02"),
-]
-
-
-@pytest.mark.parametrize("name, intended, text", GATE_LIMIT)
-def test_gate_readback_at_limit_passes(name, intended, text):
-    inject.check_readback("deck", printed(**{name: text}), {}, {name: ("gate", intended)}, 0.0)
-
-
-@pytest.mark.parametrize("name, intended, text", [
     ("rb_vg_n", -0.02, "-2.020900e-02"),
     ("rb_vg_n", -0.02, "-1.979100e-02"),
     ("rb_vg_p", 0.02, "2.020900e-02"),
     ("rb_vg_p", 0.02, "1.979100e-02"),
-])
-def test_gate_readback_inside_limit_passes(name, intended, text):
+]
+
+
+@pytest.mark.parametrize("name, intended, text", GATE_LIMIT)
+def test_gate_readback_at_or_inside_limit_passes(name, intended, text):
     inject.check_readback("deck", printed(**{name: text}), {}, {name: ("gate", intended)}, 0.0)
 
 
