@@ -3,7 +3,7 @@ CI budget
 
 CI must finish within 60 minutes on a machine with as few as 2 cores, and the stages below must sum to 45 minutes on 2 cores. Each stage is counted in ngspice decks, never looped by time. Every landing that adds decks updates its row with the measured time of its stage.
 
-The times were measured on this machine (8 cores) on 2026-12-19 with an empty cache. Each bench was run as ``python3 -m oblate_wafer bench NAME`` at ``tt`` with a fresh ``OBLATE_WAFER_BUILD`` folder, and the CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. ``.ci/run`` on a clean clone took 172 s of wall time on 8 cores.
+The times were measured on this machine (8 cores) on 2026-12-19 with an empty cache. Each bench was run as ``python3 -m oblate_wafer bench NAME`` at ``tt`` with a fresh ``OBLATE_WAFER_BUILD`` folder, and the CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. ``.ci/run`` on a clean clone took 200 s of wall time on 8 cores.
 
 Per-deck cost
 -------------
@@ -22,11 +22,11 @@ Stages
      - core-s a corner
      - corners
      - core-min
-   * - unit and ngspice tests (``pytest``)
-     - about 30 small decks
-     - 22
+   * - unit and ngspice tests (``pytest``, 2 workers)
+     - about 40 small decks and 12 monitor decks
+     - 50
      - 1
-     - 0.4
+     - 0.8
    * - readback bench
      - 2
      - 2.5
@@ -66,6 +66,6 @@ Stages
      -
      -
      -
-     - 12.5
+     - 12.9
 
-On 2 cores the stages built so far take about 6.3 minutes. The stages of the plan that are not built yet (monitor forward surface, monitor study, slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) keep the estimates of the plan until they are built and measured.
+On 2 cores the stages built so far take about 6.5 minutes. The stages of the plan that are not built yet (monitor forward surface, monitor study, slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) keep the estimates of the plan until they are built and measured.
