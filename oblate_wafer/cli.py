@@ -1,8 +1,36 @@
 import argparse
 import sys
 
-from . import inject, kit, monitors, spice, study, variation
+from . import inject, kit, monitors, odds, spice, study, survey, variation, wafer
 from .extract import ExtractError
+
+
+def odds_bench(loaded, context):
+    """Least odds over the gates of each plan of the study."""
+    response = monitors.response(loaded, context)
+    result = {}
+    for name in loaded.plans:
+        result[f"least_odds_{name}"] = odds.least(odds.odds(loaded, name, response.jacobian, response.noise)).odds
+    return result
+
+
+def study_bench(loaded, context):
+    """Every plan of the study through the monitors: sample counts, and the checkerboard's frequency
+    coefficients in u and v over their first-order prediction."""
+    response = monitors.response(loaded, context)
+    survey.accept(loaded, response)
+    result = {}
+    for name in loaded.plans:
+        surveyed = survey.run(loaded, context, name)
+        result[f"samples_{name}"] = len(surveyed.rows)
+        if name == "checkerboard":
+            fit = survey.fit_metric(surveyed, "freq_norm")
+            for term in ("u", "v"):
+                predicted = survey.predicted_coefficient(loaded, response, "freq_norm", term)
+                result[f"freq_{term}_fitted"] = float(fit[term])
+                result[f"freq_{term}_predicted"] = predicted
+                result[f"freq_{term}_ratio"] = float(fit[term]) / predicted
+    return result
 
 BENCHES = {
     "readback": monitors.readback_bench,
@@ -10,6 +38,8 @@ BENCHES = {
     "mismatch": monitors.mismatch_bench,
     "ringref": monitors.ringref_bench,
     "vthref": monitors.vthref_bench,
+    "odds": odds_bench,
+    "study": study_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, OSError)
@@ -46,6 +76,58 @@ def command_run(arguments):
                        "leak_p_norm": sample["leak_p_norm"]}, f"  {site.name}.")
 
 
+def command_wafer(arguments):
+    loaded = study.load(arguments.study)
+    names = [arguments.plan] if arguments.plan else list(loaded.plans)
+    marked = set()
+    for name in names:
+        plan = wafer.plan(loaded, name)
+        marked |= set(plan.dies)
+        print(f"plan {name}: {len(plan.sites)} sites on {len(plan.dies)} dies, "
+              f"{len({site.tile for site in plan.sites})} tile positions")
+    grid = wafer.die_grid(loaded)
+    for number in range(1, loaded.wafers + 1):
+        print(f"\nwafer {number} of study {loaded.name}, {len(grid)} dies ('#' sampled, '.' not):")
+        print(wafer.die_map(loaded, marked, number))
+
+
+def print_response(loaded, response):
+    print(f"monitor response of study {loaded.name} at {response.corner}: central differences of "
+          f"{loaded.benches['jacobian_dl_nm']:g} nm and {loaded.benches['jacobian_dvth_mv']:g} mV, "
+          f"noise from {response.samples} mismatch samples of site {loaded.benches['mismatch_site']}")
+    print(f"{'':<14}{'dl (1/nm)':>13}{'dvthn (1/mV)':>14}{'dvthp (1/mV)':>14}{'noise sigma':>13}")
+    for row, figure in enumerate(monitors.RESPONSE_FIGURES):
+        cells = "".join(f"{value:>14.5g}" for value in response.jacobian[row])
+        print(f"{figure:<14}{cells}{response.noise[row][row] ** 0.5:>13.4g}")
+
+
+def command_odds(arguments):
+    loaded = study.load(arguments.study)
+    context = monitors.Context.current(loaded)
+    response = monitors.response(loaded, context)
+    print_response(loaded, response)
+    tables = []
+    for name in loaded.plans:
+        found = odds.odds(loaded, name, response.jacobian, response.noise)
+        tables.append(found)
+        print(f"\nodds over {loaded.odds_seeds} seeds, plan {name}:")
+        print(odds.table(found) if found else "no planted value to recover")
+    odds.accept(loaded, tables)
+    print(f"\nstudy {loaded.name} is accepted for planting: every gate's odds are at least {odds.LEAST_ODDS:.2f}")
+
+
+def command_study(arguments):
+    loaded = study.load(arguments.study)
+    context = monitors.Context.current(loaded)
+    response = monitors.response(loaded, context)
+    survey.accept(loaded, response)
+    surveyed = survey.run(loaded, context, arguments.plan)
+    path = spice.build_root() / "survey" / loaded.name / f"{arguments.plan}.tsv"
+    survey.write_table(surveyed, path)
+    print(survey.report(surveyed, response))
+    print(f"\ntable of every site: {path}")
+
+
 def command_bench(arguments):
     loaded = study.load(arguments.study)
     context = monitors.Context.current(loaded)
@@ -62,6 +144,17 @@ def parser():
     sites = commands.add_parser("sites", help="planted shifts of every site of a study")
     sites.add_argument("study", nargs="?", default=None)
     sites.set_defaults(handler=command_sites)
+    plan_view = commands.add_parser("wafer", help="the die map of a study with the dies of its plans")
+    plan_view.add_argument("study", nargs="?", default=None)
+    plan_view.add_argument("--plan", default=None, help="one plan (default: every plan of the study)")
+    plan_view.set_defaults(handler=command_wafer)
+    odds_view = commands.add_parser("odds", help="monitor response and the odds of every recovery gate")
+    odds_view.add_argument("study", nargs="?", default=None)
+    odds_view.set_defaults(handler=command_odds)
+    survey_view = commands.add_parser("study", help="the monitor deck at every site of a plan")
+    survey_view.add_argument("study", nargs="?", default=None)
+    survey_view.add_argument("--plan", required=True, help="checkerboard, edge or exhaustive")
+    survey_view.set_defaults(handler=command_study)
     bench = commands.add_parser("bench", help="one bench; inside signoff it takes signoff's corner")
     bench.add_argument("name", choices=sorted(BENCHES))
     bench.add_argument("--study", default="ci", help="study file (default: the embedded CI study)")

@@ -39,3 +39,64 @@ def avt_from_sigma(sigma_mv, w_um, l_um):
     if w_um <= 0 or l_um <= 0:
         raise ExtractError("device size must be positive")
     return sigma_mv * math.sqrt(w_um * l_um)
+
+
+def solve(design, values):
+    """Least squares of one or more columns of values on a design of full column rank.
+
+    values: (rows,) or (rows, columns). Returns (coefficients, residual sum of squares, degrees of freedom).
+    """
+    matrix = np.asarray(design, dtype=float)
+    data = np.asarray(values, dtype=float)
+    if matrix.ndim != 2 or data.shape[0] != matrix.shape[0]:
+        raise ExtractError(f"a design of {matrix.shape} rows cannot fit {data.shape[0]} values")
+    if not np.all(np.isfinite(data)):
+        raise ExtractError("a value to fit is not finite")
+    rank = np.linalg.matrix_rank(matrix)
+    if rank < matrix.shape[1]:
+        raise ExtractError(f"the design has rank {rank} for {matrix.shape[1]} terms")
+    inverse = np.linalg.pinv(matrix)
+    coefficients = inverse @ data
+    residual = data - matrix @ coefficients
+    return coefficients, np.sum(residual * residual, axis=0), matrix.shape[0] - matrix.shape[1]
+
+
+def nested_fit(within, across=None):
+    """Two-stage fit of nested sites, by least squares and the method of moments.
+
+    within: (design, names) of the sites, whose first columns are one indicator a die;
+    across: (design, names) of the dies in the same order, or None. The die columns of the
+    first stage are the dies' own levels, with pattern and within-die terms taken out, and the
+    second stage fits them across the wafer. The within-die variance is the first stage's
+    residual mean square; the die-to-die variance is the second stage's residual mean square
+    less the part that the within-die variance puts into each die's level.
+
+    Returns a dict of coefficients by name and, where they exist, within_var and die_var,
+    each an array over the columns of values.
+    """
+    def fit(values):
+        design, names = within
+        dies = sum(1 for name in names if name.startswith("D"))
+        coefficients, rss, freedom = solve(design, values)
+        if freedom < 1:
+            raise ExtractError("the within-die fit leaves no degree of freedom for its variance")
+        result = {name: coefficients[k] for k, name in enumerate(names) if not name.startswith("D")}
+        result["within_var"] = rss / freedom
+        if across is not None:
+            matrix, terms = across
+            if matrix.shape[0] != dies:
+                raise ExtractError(f"{matrix.shape[0]} dies across the wafer for {dies} die levels")
+            levels = coefficients[:dies]
+            second, rss_dies, freedom_dies = solve(matrix, levels)
+            if freedom_dies < 1:
+                raise ExtractError("the across-wafer fit leaves no degree of freedom for its variance")
+            share = float(np.mean(np.diag(np.linalg.pinv(design.T @ design))[:dies]))
+            result.update({name: second[k] for k, name in enumerate(terms)})
+            result["die_var"] = rss_dies / freedom_dies - share * result["within_var"]
+        return result
+    return fit
+
+
+def sigma(variance):
+    """The root of a variance estimate, zero where the method of moments gave a negative one."""
+    return np.sqrt(np.maximum(variance, 0.0))

@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import extract, inject, kit, spice, variation
+from .study import PARAMETERS
 
 RING_CELL = "sky130_fd_sc_hd__inv_2"
 LEAST_MISMATCH_SAMPLES = 50
@@ -79,11 +80,12 @@ def _assign(instances, offsets):
                             for device in instance.cell.devices}
 
 
-def monitor_deck(study, context, site, sample=0, nominal=False, local=True, delta_mv=0.0):
+def monitor_deck(study, context, site, sample=0, nominal=False, local=True, delta_mv=0.0, shifts=None):
     """One monitor sample: the ring and the leakage replicas at a site's offsets.
 
     nominal gives every offset zero; local draws each device's own mismatch;
-    delta_mv is added to the threshold of every leakage replica, for slopes.
+    delta_mv is added to the threshold of every leakage replica, for slopes;
+    shifts ({dl, dvthn, dvthp} in nm and mV) replaces the site's planted shifts.
     """
     stages, replicas = study.monitor["stages"], study.monitor["replicas"]
     ring = ring_cell(context)
@@ -99,14 +101,16 @@ def monitor_deck(study, context, site, sample=0, nominal=False, local=True, delt
         offsets = {device.path: 0.0 for device in devices}
         dl_nm = 0.0
     else:
-        offsets = variation.device_offsets(study, site, devices, sample, local)
-        dl_nm = variation.site_shifts(study, site)["dl"]
+        offsets = variation.device_offsets(study, site, devices, sample, local, shifts)
+        dl_nm = (shifts if shifts is not None else variation.site_shifts(study, site))["dl"]
     for device in devices:
         if device.path.startswith(("xln", "xlp")):
             offsets[device.path] += delta_mv * 1e-3
     _assign(instances, offsets)
     readback, probes = inject.readback_probes(instances)
     label = "nominal" if nominal else f"{site.path}/sample{sample}{'' if local else '/noiseless'}"
+    if shifts is not None and not nominal:
+        label = "shifts " + " ".join(f"{key} {value:+.6g}" for key, value in shifts.items())
     text = render("monitor.sp.j2", site=label, sample=sample, header=context.header.strip(),
                   polycd=inject.polycd_line(context.header, dl_nm), cells=[ring, leak_n_cell, leak_p_cell],
                   vdd=context.vdd, ring=ring_instances, ring_nodes=nodes, leak_n=leak_n, leak_p=leak_p,
@@ -114,6 +118,8 @@ def monitor_deck(study, context, site, sample=0, nominal=False, local=True, delt
                   settle=study.monitor["settle_periods"], periods=study.monitor["periods"])
     expected = ["freq", *probes, *[f"leak_n{k}" for k in range(replicas)], *[f"leak_p{k}" for k in range(replicas)]]
     name = "nominal" if nominal else f"{site.name}_s{sample}"
+    if shifts is not None and not nominal:
+        name = "shifts_" + "_".join(f"{value:+.4g}" for value in shifts.values())
     return MonitorDeck(text, name, probes, expected, dl_nm * 1e-9, replicas)
 
 
@@ -312,3 +318,57 @@ def vthref_bench(study, context, dvth_mv=20.0, w=2.0, l=0.15):
             by_knob = nominal - values[f"id_knob_{key}_{point}"]
             result[f"knob_ratio_{point}_{polarity}"] = by_source / by_knob
     return result
+
+
+RESPONSE_FIGURES = ("freq_norm", "leak_n_norm", "leak_p_norm")
+
+
+@dataclass
+class Response:
+    """Linear response of the monitor figures to the three shifts, and the figures' site noise."""
+    jacobian: list
+    noise: list
+    samples: int
+    corner: str
+
+    def figures(self):
+        result = {}
+        for row, figure in enumerate(RESPONSE_FIGURES):
+            for column, shift in enumerate(PARAMETERS):
+                result[f"jacobian_{figure}_{shift}"] = self.jacobian[row][column]
+        for row, figure in enumerate(RESPONSE_FIGURES):
+            result[f"noise_sigma_{figure}"] = math.sqrt(self.noise[row][row])
+        return result
+
+
+def response(study, context):
+    """Jacobian by central differences on noise-free decks, and noise from the mismatch samples.
+
+    The noise decks are the mismatch bench's own samples, so a run of either serves the other.
+    """
+    steps = {"dl": study.benches["jacobian_dl_nm"], "dvthn": study.benches["jacobian_dvth_mv"],
+             "dvthp": study.benches["jacobian_dvth_mv"]}
+    site = study.site(study.benches["mismatch_site"])
+    samples = study.benches["mismatch_samples"]
+    if samples < LEAST_MISMATCH_SAMPLES:
+        raise BenchError(f"the noise needs at least {LEAST_MISMATCH_SAMPLES} samples, the study gives {samples}")
+    requests = [{"site": site, "sample": k} for k in range(samples)]
+    for shift, step in steps.items():
+        if not step > 0:
+            raise BenchError(f"the Jacobian step of {shift} must be positive")
+        for sign in (-1.0, 1.0):
+            shifts = {name: 0.0 for name in PARAMETERS}
+            shifts[shift] = sign * step
+            requests.append({"site": site, "local": False, "shifts": shifts})
+    _, results = run_monitor(study, context, requests)
+    drawn, stepped = results[:samples], results[samples:]
+    jacobian = [[0.0] * 3 for _ in RESPONSE_FIGURES]
+    for column, (shift, step) in enumerate(steps.items()):
+        low, high = stepped[2 * column], stepped[2 * column + 1]
+        for row, figure in enumerate(RESPONSE_FIGURES):
+            jacobian[row][column] = (high[figure] - low[figure]) / (2 * step)
+    table = [[sample[figure] for figure in RESPONSE_FIGURES] for sample in drawn]
+    means = [sum(column) / samples for column in zip(*table)]
+    noise = [[sum((row[i] - means[i]) * (row[j] - means[j]) for row in table) / (samples - 1)
+              for j in range(3)] for i in range(3)]
+    return Response(jacobian, noise, samples, context.corner)

@@ -14,17 +14,22 @@ FLAVOUR_KEYS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 
 # allowed keys of every table; a nested dict is a table, a set lists the leaf keys
 SCHEMA = {
-    "study": {"name", "seed", "corner", "kit", "vdd", "temp"},
-    "grid": {"dies", "tiles"},
+    "study": {"name", "seed", "corner", "kit", "vdd", "temp", "samples"},
+    "grid": {"dies", "tiles", "radius", "wafers"},
     "monitor": {"stages", "replicas", "settle_periods", "periods", "tstop_ns", "step_ps",
                 "leak_w", "leak_l"},
-    "mismatch": set(FLAVOUR_KEYS),
+    "mismatch": set(FLAVOUR_KEYS) | {"scale"},
     "model": {name: {"wafer_offset", "wafer_sigma", "across", "die_sigma", "within", "pattern"}
               for name in PARAMETERS},
     "site": {"name", "wafer", "die", "tile", "pattern"},
     "benches": {"fast_site", "slow_site", "mismatch_site", "mismatch_samples", "readback_dl_nm",
-                "readback_dvth_mv"},
+                "readback_dvth_mv", "jacobian_dl_nm", "jacobian_dvth_mv"},
+    "odds": {"seeds"},
 }
+PLAN_KEYS = {"checkerboard": {"wafers", "tiles", "patterns"},
+             "edge": {"wafers", "dies", "tiles", "patterns", "power"},
+             "exhaustive": {"wafers", "dies", "patterns"}}
+LEAST_ODDS_SEEDS = 1000
 POLYNOMIAL_KEYS = {"across": ("u", "v", "uu", "uv", "vv"), "within": ("s", "t", "ss", "st", "tt")}
 
 
@@ -48,7 +53,40 @@ def _check_keys(table, allowed, where):
             raise StudyError(f"unknown key '{where}{key}' in study file")
 
 
+def _check_plans(plans, wafers, patterns):
+    if not isinstance(plans, dict) or not plans:
+        raise StudyError("[plan] must be a table of at least one plan")
+    for name, plan in plans.items():
+        if name not in PLAN_KEYS:
+            raise StudyError(f"unknown plan '{name}' in study file (plans: {', '.join(PLAN_KEYS)})")
+        if not isinstance(plan, dict):
+            raise StudyError(f"[plan.{name}] must be a table")
+        _check_keys(plan, PLAN_KEYS[name], f"plan.{name}.")
+        for key in PLAN_KEYS[name]:
+            if key not in plan:
+                raise StudyError(f"study file has no plan.{name}.{key}")
+        if (not isinstance(plan["wafers"], list) or not plan["wafers"]
+                or any(not isinstance(w, int) or not 1 <= w <= wafers for w in plan["wafers"])):
+            raise StudyError(f"plan.{name}.wafers must list wafers from 1 to {wafers}")
+        if (not isinstance(plan["patterns"], list) or not plan["patterns"]
+                or any(pattern not in patterns for pattern in plan["patterns"])):
+            raise StudyError(f"plan.{name}.patterns must list patterns of the model ({', '.join(patterns)})")
+        if "tiles" in plan and (not isinstance(plan["tiles"], int) or plan["tiles"] < 1):
+            raise StudyError(f"plan.{name}.tiles must be a whole number of tiles a die, at least 1")
+        if name == "edge" and (not isinstance(plan["dies"], int) or plan["dies"] < 1):
+            raise StudyError("plan.edge.dies must be a whole number of dies, at least 1")
+        if name == "edge" and not isinstance(plan["power"], (int, float)):
+            raise StudyError("plan.edge.power must be a number")
+        if name == "exhaustive" and (not isinstance(plan["dies"], list) or not plan["dies"] or any(
+                not isinstance(index, list) or len(index) != 2 or not all(isinstance(k, int) for k in index)
+                for index in plan["dies"])):
+            raise StudyError("plan.exhaustive.dies must list dies as [i, j] pairs")
+
+
 def _check(data):
+    plans = data.pop("plan", None)
+    if plans is None:
+        raise StudyError("study file has no [plan] table")
     _check_keys(data, SCHEMA, "")
     for section, allowed in SCHEMA.items():
         if section not in data:
@@ -86,6 +124,15 @@ def _check(data):
             for key in allowed:
                 if key not in value:
                     raise StudyError(f"study file has no {section}.{key}")
+    wafers = data["grid"]["wafers"]
+    if not isinstance(wafers, int) or wafers < 1:
+        raise StudyError("grid.wafers must be a whole number, at least 1")
+    for name in PARAMETERS:
+        offsets = data["model"][name]["wafer_offset"]
+        if not isinstance(offsets, list) or len(offsets) != wafers:
+            raise StudyError(f"model.{name}.wafer_offset must list one offset for each of the {wafers} wafers")
+    _check_plans(plans, wafers, list(data["model"]["dl"]["pattern"]))
+    data["plan"] = plans
 
 
 class Study:
@@ -101,8 +148,22 @@ class Study:
         self.temp = float(data["study"]["temp"])
         self.dies = tuple(data["grid"]["dies"])
         self.tiles = tuple(data["grid"]["tiles"])
+        self.radius = float(data["grid"]["radius"])
+        self.wafers = int(data["grid"]["wafers"])
+        self.plans = data["plan"]
+        self.odds_seeds = int(data["odds"]["seeds"])
+        samples = data["study"]["samples"]
+        if (not isinstance(samples, list) or len(samples) != 2 or not all(isinstance(k, int) for k in samples)
+                or not 1 <= samples[0] <= samples[1]):
+            raise StudyError("study.samples must give the least and the most samples of a plan, [least, most]")
+        self.samples = tuple(samples)
+        if self.odds_seeds < LEAST_ODDS_SEEDS:
+            raise StudyError(f"odds.seeds is {self.odds_seeds}; the odds study needs at least {LEAST_ODDS_SEEDS}")
         self.monitor = dict(data["monitor"])
-        self.avt = {key: float(value) for key, value in data["mismatch"].items()}
+        self.avt_scale = float(data["mismatch"]["scale"])
+        if not 0 < self.avt_scale <= 1:
+            raise StudyError("mismatch.scale must lie above 0 and at most 1")
+        self.avt = {key: float(data["mismatch"][key]) * self.avt_scale for key in FLAVOUR_KEYS}
         self.model = data["model"]
         self.benches = dict(data["benches"])
         if self.monitor["stages"] % 2 == 0 or self.monitor["stages"] < 3:
@@ -126,6 +187,11 @@ class Study:
             for index, count in zip(site.die, self.dies):
                 if not 0 <= index < count:
                     raise StudyError(f"site {site.name}: die {site.die} is off the {self.dies} grid")
+            if not 1 <= site.wafer <= self.wafers:
+                raise StudyError(f"site {site.name}: wafer {site.wafer} is not one of the study's {self.wafers}")
+            from .wafer import die_kept
+            if not die_kept(site.die, self.dies, self.radius):
+                raise StudyError(f"site {site.name}: die {site.die} is not wholly inside the usable radius")
             for index, count in zip(site.tile, self.tiles):
                 if not 0 <= index < count:
                     raise StudyError(f"site {site.name}: tile {site.tile} is off the {self.tiles} grid")
@@ -156,11 +222,14 @@ def loads(text, source="<study>"):
         raise StudyError(f"{source}: {error}") from None
 
 
+EMBEDDED = ("default", "ci", "within")
+
+
 def load(path=None):
     if path is None:
         return loads(resources.files("oblate_wafer.studies").joinpath("default.toml").read_text(),
                      "default study")
-    if str(path) in ("default", "ci"):
+    if str(path) in EMBEDDED:
         return loads(resources.files("oblate_wafer.studies").joinpath(f"{path}.toml").read_text(),
                      f"{path} study")
     path = Path(path)

@@ -46,7 +46,8 @@ def components(study, site):
     for name in PARAMETERS:
         model = study.model[name]
         result[name] = {
-            "W": model["wafer_offset"] + model["wafer_sigma"] * standard_normal(study.seed, wafer, name, "W"),
+            "W": (model["wafer_offset"][site.wafer - 1]
+                  + model["wafer_sigma"] * standard_normal(study.seed, wafer, name, "W")),
             "A": polynomial(model["across"], u, v, ("u", "v", "uu", "uv", "vv")),
             "D": model["die_sigma"] * standard_normal(study.seed, die, name, "D"),
             "S": polynomial(model["within"], s, t, ("s", "t", "ss", "st", "tt")),
@@ -60,12 +61,13 @@ def site_shifts(study, site):
     return {name: sum(parts.values()) for name, parts in components(study, site).items()}
 
 
-def device_offsets(study, site, devices, sample=0, local=True):
+def device_offsets(study, site, devices, sample=0, local=True, shifts=None):
     """Threshold offset in volts of each device, with its own Pelgrom draw when local is set.
 
-    devices: iterable of inject.Device. Returns {device.path: volts}.
+    devices: iterable of inject.Device. shifts replaces the site's own die-level shifts.
+    Returns {device.path: volts}.
     """
-    shifts = site_shifts(study, site)
+    shifts = shifts if shifts is not None else site_shifts(study, site)
     offsets = {}
     for device in devices:
         flavour = device.flavour

@@ -20,11 +20,11 @@ def test_sites_of_ci_study():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split()[:2] for line in lines] == [
-        ["fast", "wafer1/die02_03/tile02_03/P1"],
-        ["slow", "wafer1/die12_11/tile03_02/P2"],
-        ["centre", "wafer1/die07_07/tile02_02/P1"],
+        ["fast", "wafer1/die04_02/tile02_03/P1"],
+        ["slow", "wafer1/die15_10/tile03_02/P2"],
+        ["centre", "wafer1/die08_08/tile02_02/P1"],
     ]
-    assert "dl_nm = 3.0290 dvthn_mv = 16.7282 dvthp_mv = 12.1831" in lines[1]
+    assert "dl_nm = 6.9810 dvthn_mv = 31.8760 dvthp_mv = 68.7203" in lines[1]
 
 
 def test_sites_of_default_study():

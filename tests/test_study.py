@@ -21,11 +21,13 @@ def test_ci_study_loads():
     assert loaded.seed == 7275
     assert loaded.kit == "sky130A"
     assert loaded.corner == "tt"
-    assert loaded.dies == (15, 15)
+    assert loaded.dies == (17, 17)
     assert loaded.tiles == (6, 6)
+    assert loaded.wafers == 2
+    assert loaded.samples == (50, 200)
     assert list(loaded.sites) == ["fast", "slow", "centre"]
-    assert loaded.site("slow").path == "wafer1/die12_11/tile03_02/P2"
-    assert loaded.avt == {"nfet_01v8": 6.139, "pfet_01v8": 5.856, "pfet_01v8_hvt": 5.5}
+    assert loaded.site("slow").path == "wafer1/die15_10/tile03_02/P2"
+    assert loaded.avt == pytest.approx({"nfet_01v8": 3.0695, "pfet_01v8": 2.928, "pfet_01v8_hvt": 2.75}, rel=1e-12)
 
 
 def test_garbled_toml_names_file(cases):
@@ -46,7 +48,7 @@ def test_missing_file_names_it(tmp_path):
 
 @pytest.mark.parametrize("old, new, key", [
     ("[study]", "colour = \"blue\"\n\n[study]", "'colour'"),
-    ("across = {u = 1.2, v = 0.8,", "across = {w = 0.1, u = 1.2, v = 0.8,", "'model.dl.across.w'"),
+    ("across = {u = 3.6, v = 3.2,", "across = {w = 0.1, u = 3.6, v = 3.2,", "'model.dl.across.w'"),
     ("name = \"slow\"\n", "name = \"slow\"\nreticle = 2\n", "'site[1].reticle'"),
 ])
 def test_unknown_key_is_named(tmp_path, ci_text, old, new, key):
@@ -61,8 +63,8 @@ def test_unknown_key_is_named(tmp_path, ci_text, old, new, key):
 @pytest.mark.parametrize("old, new, missing", [
     ("seed = 7275\n", "", "study.seed"),
     ("step_ps = 2\n", "", "monitor.step_ps"),
-    ("die_sigma = 2.0\nacross = {u = 9.0", "across = {u = 9.0", "model.dvthn.die_sigma"),
-    ("uv = -5.0, vv = 6.0}", "uv = -5.0}", "model.dvthn.across.vv"),
+    ("die_sigma = 1.65\nacross = {u = 18.0", "across = {u = 18.0", "model.dvthn.die_sigma"),
+    ("uv = -25.0, vv = 20.0}", "uv = -25.0}", "model.dvthn.across.vv"),
 ])
 def test_missing_key_is_named(tmp_path, ci_text, old, new, missing):
     path = load_edit(tmp_path, ci_text, old, new)
@@ -80,15 +82,15 @@ def test_reference_pattern_must_be_zero(tmp_path, ci_text):
 
 
 def test_polynomial_given_as_number_is_refused(tmp_path, ci_text):
-    path = load_edit(tmp_path, ci_text, "across = {u = 1.2, v = 0.8, uu = 0.9, uv = -0.6, vv = 0.7}",
-                     "across = 1.2")
+    path = load_edit(tmp_path, ci_text, "across = {u = 3.6, v = 3.2, uu = 4.0, uv = -5.0, vv = 4.0}",
+                     "across = 3.6")
 
     with pytest.raises(study.StudyError, match="across"):
         study.load(path)
 
 
 def test_die_with_one_index_is_refused(tmp_path, ci_text):
-    path = load_edit(tmp_path, ci_text, "die = [2, 3]", "die = [2]")
+    path = load_edit(tmp_path, ci_text, "die = [4, 2]", "die = [4]")
 
     with pytest.raises(study.StudyError, match="die"):
         study.load(path)
