@@ -7,6 +7,9 @@ class ExtractError(ValueError):
     pass
 
 
+DIE_COLUMN = "D:"
+
+
 def log_leak_slope(low, high, span_mv):
     """Change of log leakage per mV of threshold, from two noise-free decks span_mv apart."""
     if span_mv <= 0:
@@ -76,11 +79,11 @@ def nested_fit(within, across=None):
     """
     def fit(values):
         design, names = within
-        dies = sum(1 for name in names if name.startswith("D"))
+        dies = sum(1 for name in names if name.startswith(DIE_COLUMN))
         coefficients, rss, freedom = solve(design, values)
         if freedom < 1:
             raise ExtractError("the within-die fit leaves no degree of freedom for its variance")
-        result = {name: coefficients[k] for k, name in enumerate(names) if not name.startswith("D")}
+        result = {name: coefficients[k] for k, name in enumerate(names) if not name.startswith(DIE_COLUMN)}
         result["within_var"] = rss / freedom
         if across is not None:
             matrix, terms = across

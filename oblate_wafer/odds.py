@@ -104,7 +104,10 @@ def odds(study, name, jacobian, noise, seeds=None):
     """The share of seeds in which each gate of a plan passes."""
     plan = wafer.plan(study, name)
     found = gates(study, plan)
-    fits = simulate(study, plan, jacobian, noise, seeds or study.odds_seeds)
+    seeds = study.odds_seeds if seeds is None else seeds
+    if seeds < study.odds_seeds:
+        raise StudyError(f"the odds study runs {study.odds_seeds} seeds or more, not {seeds}")
+    fits = simulate(study, plan, jacobian, noise, seeds)
     for gate in found:
         values = ratio(fits, gate)
         gate.odds = float(np.mean(np.abs(values - 1.0) <= gate.band))
@@ -128,6 +131,8 @@ def accept(study, tables):
 def closed_form_se(study, name, jacobian, noise, shift, term):
     """Standard error of one across-wafer coefficient by the least-squares formula."""
     plan = wafer.plan(study, name)
+    if plan.across is None:
+        raise StudyError(f"plan {name} has no across-wafer fit, so no across-wafer coefficient has a standard error")
     column = PARAMETERS.index(shift)
     inverse = np.linalg.inv(np.asarray(jacobian, dtype=float))
     site_var = (inverse @ np.asarray(noise, dtype=float) @ inverse.T)[column, column]

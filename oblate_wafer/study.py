@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from importlib import resources
@@ -53,6 +54,24 @@ def _check_keys(table, allowed, where):
             raise StudyError(f"unknown key '{where}{key}' in study file")
 
 
+def _whole(value, key, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise StudyError(f"{key} must be a whole number, at least {least}")
+    return value
+
+
+def _number(value, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{key} must be a finite number")
+    return float(value)
+
+
+def _pair(value, key):
+    if not isinstance(value, list) or len(value) != 2:
+        raise StudyError(f"{key} must hold two whole numbers")
+    return tuple(_whole(item, key) for item in value)
+
+
 def _check_plans(plans, wafers, patterns):
     if not isinstance(plans, dict) or not plans:
         raise StudyError("[plan] must be a table of at least one plan")
@@ -66,21 +85,27 @@ def _check_plans(plans, wafers, patterns):
             if key not in plan:
                 raise StudyError(f"study file has no plan.{name}.{key}")
         if (not isinstance(plan["wafers"], list) or not plan["wafers"]
-                or any(not isinstance(w, int) or not 1 <= w <= wafers for w in plan["wafers"])):
+                or any(isinstance(w, bool) or not isinstance(w, int) or not 1 <= w <= wafers for w in plan["wafers"])
+                or len(set(plan["wafers"])) != len(plan["wafers"])):
             raise StudyError(f"plan.{name}.wafers must list wafers from 1 to {wafers}")
         if (not isinstance(plan["patterns"], list) or not plan["patterns"]
                 or any(pattern not in patterns for pattern in plan["patterns"])):
             raise StudyError(f"plan.{name}.patterns must list patterns of the model ({', '.join(patterns)})")
-        if "tiles" in plan and (not isinstance(plan["tiles"], int) or plan["tiles"] < 1):
-            raise StudyError(f"plan.{name}.tiles must be a whole number of tiles a die, at least 1")
-        if name == "edge" and (not isinstance(plan["dies"], int) or plan["dies"] < 1):
-            raise StudyError("plan.edge.dies must be a whole number of dies, at least 1")
-        if name == "edge" and not isinstance(plan["power"], (int, float)):
-            raise StudyError("plan.edge.power must be a number")
-        if name == "exhaustive" and (not isinstance(plan["dies"], list) or not plan["dies"] or any(
-                not isinstance(index, list) or len(index) != 2 or not all(isinstance(k, int) for k in index)
-                for index in plan["dies"])):
-            raise StudyError("plan.exhaustive.dies must list dies as [i, j] pairs")
+        if "tiles" in plan:
+            _whole(plan["tiles"], f"plan.{name}.tiles")
+        if name == "edge":
+            _whole(plan["dies"], "plan.edge.dies")
+            if not _number(plan["power"], "plan.edge.power") > 0:
+                raise StudyError("plan.edge.power must be positive, so that weight grows with radius")
+        if name == "exhaustive":
+            if not isinstance(plan["dies"], list) or not plan["dies"]:
+                raise StudyError("plan.exhaustive.dies must list dies as [i, j] pairs")
+            seen = set()
+            for index in plan["dies"]:
+                die = _pair(index, "plan.exhaustive.dies")
+                if die in seen:
+                    raise StudyError(f"plan.exhaustive.dies lists die {list(die)} twice")
+                seen.add(die)
 
 
 def _check(data):
@@ -124,9 +149,7 @@ def _check(data):
             for key in allowed:
                 if key not in value:
                     raise StudyError(f"study file has no {section}.{key}")
-    wafers = data["grid"]["wafers"]
-    if not isinstance(wafers, int) or wafers < 1:
-        raise StudyError("grid.wafers must be a whole number, at least 1")
+    wafers = _whole(data["grid"]["wafers"], "grid.wafers")
     for name in PARAMETERS:
         offsets = data["model"][name]["wafer_offset"]
         if not isinstance(offsets, list) or len(offsets) != wafers:
@@ -146,21 +169,21 @@ class Study:
         self.kit = data["study"]["kit"]
         self.vdd = float(data["study"]["vdd"])
         self.temp = float(data["study"]["temp"])
-        self.dies = tuple(data["grid"]["dies"])
-        self.tiles = tuple(data["grid"]["tiles"])
-        self.radius = float(data["grid"]["radius"])
-        self.wafers = int(data["grid"]["wafers"])
+        self.dies = _pair(data["grid"]["dies"], "grid.dies")
+        self.tiles = _pair(data["grid"]["tiles"], "grid.tiles")
+        self.radius = _number(data["grid"]["radius"], "grid.radius")
+        if not self.radius > 0:
+            raise StudyError("grid.radius must be positive")
+        self.wafers = data["grid"]["wafers"]
         self.plans = data["plan"]
-        self.odds_seeds = int(data["odds"]["seeds"])
-        samples = data["study"]["samples"]
-        if (not isinstance(samples, list) or len(samples) != 2 or not all(isinstance(k, int) for k in samples)
-                or not 1 <= samples[0] <= samples[1]):
+        self.odds_seeds = _whole(data["odds"]["seeds"], "odds.seeds")
+        self.samples = _pair(data["study"]["samples"], "study.samples")
+        if self.samples[0] > self.samples[1]:
             raise StudyError("study.samples must give the least and the most samples of a plan, [least, most]")
-        self.samples = tuple(samples)
         if self.odds_seeds < LEAST_ODDS_SEEDS:
             raise StudyError(f"odds.seeds is {self.odds_seeds}; the odds study needs at least {LEAST_ODDS_SEEDS}")
         self.monitor = dict(data["monitor"])
-        self.avt_scale = float(data["mismatch"]["scale"])
+        self.avt_scale = _number(data["mismatch"]["scale"], "mismatch.scale")
         if not 0 < self.avt_scale <= 1:
             raise StudyError("mismatch.scale must lie above 0 and at most 1")
         self.avt = {key: float(data["mismatch"][key]) * self.avt_scale for key in FLAVOUR_KEYS}

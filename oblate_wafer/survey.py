@@ -48,6 +48,12 @@ def run(study, context, name, report=progress):
         for figure in monitors.RESPONSE_FIGURES:
             row[figure] = sample[figure]
         rows.append(row)
+    normalise_to_reference(rows, name)
+    return Survey(study, plan, rows, nominal, context.corner)
+
+
+def normalise_to_reference(rows, name):
+    """Log leakage less the mean log leakage of pattern P1 on wafer 1, as the reference normalises it."""
     for polarity in ("n", "p"):
         reference = [row[f"log_leak_{polarity}"] for row in rows if row["pattern"] == "P1" and row["wafer"] == 1]
         if not reference:
@@ -55,7 +61,6 @@ def run(study, context, name, report=progress):
         level = sum(reference) / len(reference)
         for row in rows:
             row[f"leak_{polarity}_p1"] = row[f"log_leak_{polarity}"] - level
-    return Survey(study, plan, rows, nominal, context.corner)
 
 
 class _Counter:

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .extract import DIE_COLUMN
 from .study import Site, StudyError
 from .variation import scaled_position
 
@@ -153,7 +154,7 @@ def site_design(study, name, sites, dies):
             s, t = tile_position(study, site.tile)
             row += [s, t, s * s, s * t, t * t]
         rows.append(row)
-    names = [f"D:{die.name}" for die in dies] + patterns + list(terms)
+    names = [f"{DIE_COLUMN}{die.name}" for die in dies] + patterns + list(terms)
     return np.array(rows), names
 
 
@@ -196,6 +197,9 @@ def plan(study, name):
         check_rank(across, name, "across-wafer")
     if "tiles" in plan_fits(name):
         positions = sorted({site.tile for site in sites})
+        if len(positions) < LEAST_TILE_POSITIONS:
+            raise RankError(f"plan {name}: the within-die fit sees {len(positions)} tile positions, "
+                            f"fewer than its {LEAST_TILE_POSITIONS} terms; it is refused")
         rows = [[1.0, s, t, s * s, s * t, t * t] for s, t in (tile_position(study, tile) for tile in positions)]
         check_rank((np.array(rows), ["1", *WITHIN_TERMS]), name, "within-die")
     return Plan(name, sites, dies, within, across)

@@ -11,7 +11,7 @@ samples = [1, 10]
 
 [grid]
 dies = [3, 3]
-tiles = [2, 2]
+tiles = [3, 3]
 radius = 1.5
 wafers = 1
 

@@ -7,10 +7,13 @@ corner = "tt"
 kit = "nokit"
 vdd = 1.8
 temp = 25
+samples = [1, 50]
 
 [grid]
 dies = [3, 3]
-tiles = [2, 2]
+tiles = [3, 3]
+radius = 1.5
+wafers = 1
 
 [monitor]
 stages = 5
@@ -23,12 +26,13 @@ leak_w = 2.0
 leak_l = 0.15
 
 [mismatch]
+scale = 1.0
 nfet_01v8 = 6.139
 pfet_01v8 = 5.856
 pfet_01v8_hvt = 5.500
 
 [model.dl]
-wafer_offset = -4.0
+wafer_offset = [-4.0]
 wafer_sigma = 0.0
 die_sigma = 0.0
 across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}
@@ -36,7 +40,7 @@ within = {s = 0.0, t = 0.0, ss = 0.0, st = 0.0, tt = 0.0}
 pattern = {P1 = 0.0}
 
 [model.dvthn]
-wafer_offset = 0.0
+wafer_offset = [0.0]
 wafer_sigma = 0.0
 die_sigma = 0.0
 across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}
@@ -44,7 +48,7 @@ within = {s = 0.0, t = 0.0, ss = 0.0, st = 0.0, tt = 0.0}
 pattern = {P1 = 0.0}
 
 [model.dvthp]
-wafer_offset = 0.0
+wafer_offset = [0.0]
 wafer_sigma = 0.0
 die_sigma = 0.0
 across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}
@@ -58,6 +62,16 @@ mismatch_site = "low"
 mismatch_samples = 2
 readback_dl_nm = -4.0
 readback_dvth_mv = 20.0
+jacobian_dl_nm = 1.0
+jacobian_dvth_mv = 5.0
+
+[odds]
+seeds = 1000
+
+[plan.exhaustive]
+wafers = [1]
+dies = [[1, 1]]
+patterns = ["P1"]
 
 [[site]]
 name = "low"

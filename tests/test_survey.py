@@ -1,0 +1,107 @@
+import math
+
+import pytest
+
+from oblate_wafer import monitors, spice, study, survey, wafer
+from oblate_wafer.study import StudyError
+
+
+@pytest.fixture(scope="module")
+def ci():
+    return study.load("ci")
+
+
+def rows_of(values):
+    return [{"wafer": wafer_number, "die": die, "pattern": pattern, "log_leak_n": leak, "log_leak_p": -leak,
+             "freq_norm": 1.0 + leak}
+            for wafer_number, die, pattern, leak in values]
+
+
+def test_text_map_marks_least_and_greatest_in_both_orders(ci):
+    for low, high in (((8, 8), (4, 2)), ((4, 2), (8, 8))):
+        text = survey.text_map(ci, {low: -1.0, high: 2.0})
+        lines = text.splitlines()
+        assert lines[-1] == "0 = -1, 9 = 2, steps of 0.3"
+        assert sum(line.count("0") for line in lines[:-1]) == 1
+        assert sum(line.count("9") for line in lines[:-1]) == 1
+
+
+def test_text_map_needs_a_die(ci):
+    with pytest.raises(StudyError, match="no die mean"):
+        survey.text_map(ci, {})
+
+
+def test_die_means_by_wafer():
+    fake = survey.Survey(None, None, rows_of([(1, (2, 2), "P1", 1.0), (1, (2, 2), "P2", 3.0),
+                                              (2, (2, 2), "P1", 7.0)]), {}, "tt")
+    assert survey.die_means(fake, "log_leak_n") == {(2, 2): 2.0}
+    assert survey.die_means(fake, "log_leak_n", 2) == {(2, 2): 7.0}
+
+
+def test_first_order_prediction_by_hand(ci):
+    response = monitors.Response([[-0.003, -0.0006, -0.0008], [0, 0, 0], [0, 0, 0]],
+                                 [[1, 0, 0], [0, 1, 0], [0, 0, 1]], 60, "tt")
+    expected = -0.003 * 3.6 - 0.0006 * 18.0 - 0.0008 * 32.0
+    assert survey.predicted_coefficient(ci, response, "freq_norm", "u") == pytest.approx(expected, rel=1e-12)
+    swapped = -0.003 * 3.2 - 0.0006 * 16.0 - 0.0008 * 29.0
+    assert survey.predicted_coefficient(ci, response, "freq_norm", "v") == pytest.approx(swapped, rel=1e-12)
+
+
+@pytest.mark.spice
+def test_small_survey_normalises_to_p1_of_wafer_one(cases, tmp_path):
+    loaded = study.load(cases / "negative_dl.toml")
+    context = monitors.Context.from_study(loaded)
+    counted = []
+
+    result = survey.run(loaded, context, "exhaustive", report=lambda done, total: counted.append((done, total)))
+
+    assert [row["site"] for row in result.rows] == [site.name for site in wafer.plan(loaded, "exhaustive").sites]
+    assert counted[-1] == (10, 10)
+    reference = sum(row["log_leak_n"] for row in result.rows) / len(result.rows)
+    for row in result.rows:
+        assert row["dl"] == pytest.approx(-4.0, abs=1e-12)
+        assert row["leak_n_p1"] == pytest.approx(row["log_leak_n"] - reference, abs=1e-12)
+        assert row["rb_leff_nfet_01v8"] == pytest.approx(-4.0, abs=0.05)
+        assert row["freq_norm"] == pytest.approx(row["freq_hz"] / result.nominal["freq"], rel=1e-12)
+    # nominal-deck normalisation keeps the wafer's level: a shorter channel leaks more
+    for polarity in ("n", "p"):
+        assert sum(row[f"leak_{polarity}_norm"] for row in result.rows) / len(result.rows) > 0.1
+    path = survey.write_table(result, tmp_path / "exhaustive.tsv")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# oblate-wafer survey, study negative_dl plan exhaustive")
+    assert len(lines) == 2 + len(result.rows)
+
+
+def test_reference_is_p1_of_wafer_one():
+    rows = rows_of([(1, (2, 2), "P1", 1.0), (1, (2, 2), "P2", 5.0), (1, (3, 3), "P1", 3.0), (2, (2, 2), "P1", 9.0)])
+
+    survey.normalise_to_reference(rows, "case")
+
+    assert [row["leak_n_p1"] for row in rows] == [-1.0, 3.0, 1.0, 7.0]
+    assert [row["leak_p_p1"] for row in rows] == [1.0, -3.0, -1.0, -7.0]
+
+
+def test_leakage_reference_needs_p1_on_wafer_one():
+    rows = rows_of([(1, (2, 2), "P2", 1.0), (2, (2, 2), "P1", 2.0)])
+
+    with pytest.raises(StudyError, match="plan case has no site of pattern P1 on wafer 1"):
+        survey.normalise_to_reference(rows, "case")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_short_transient_keeps_frequency(ci, corner):
+    # the study's deck measures one period after one; the longer deck, three then five
+    context = monitors.Context.from_study(ci, corner)
+    site = ci.site("centre")
+    short = monitors.monitor_deck(ci, context, site, nominal=True)
+    ci_long = study.load("ci")
+    ci_long.monitor.update(settle_periods=3, periods=5, tstop_ns=12)
+    long = monitors.monitor_deck(ci_long, context, site, nominal=True)
+
+    quick, slow = spice.run_all([(short.text, f"short_{corner}", ["freq"]), (long.text, f"long_{corner}", ["freq"])])
+
+    assert "tran 2p 4n" in short.text and "tran 2p 12n" in long.text
+    # the readback tolerance of a figure is 1%; the two measurements agree far closer
+    assert abs(quick["freq"] / slow["freq"] - 1) < 0.01
+    assert math.isfinite(quick["freq"])
