@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed eight faults, R1 to R8. A second reading of the plan added two cases (issue 4), and this project's own runs added three findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added five findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -23,13 +23,13 @@ Review findings
    * - R2
      - An 11 by 11 wafer keeps 69 dies, too few for the recovery gates.
      - high
-     - A 15 by 15 grid and the 1,000-seed odds study before planting.
-     - The studies use a 15 by 15 grid. Pending ``oblate-wafer:wafer`` and ``oblate-wafer:odds``
+     - The CI study has two wafers of 17 by 17 dies, and each keeps 185. Its checkerboard plan takes 97 dies of wafer 1 at two sites a die (194 samples), and its edge-weighted plan takes 50 dies of each wafer (200 samples). The odds study of 1,000 seeds (``oblate-wafer odds ci``) gives least odds of 0.915 for the checkerboard plan (the die sigma of dvthp) and 0.918 for the edge plan (the wafer offset of wafer 2).
+     - ``signoff/study.toml`` (rows ``least_odds_checkerboard`` and ``least_odds_edge``), ``tests/test_odds.py``, ``tests/test_wafer.py``
    * - R3
      - A within-die term planted at zero cannot be recovered within 10%, a fixed tile pair gives a rank-deficient fit, and monitor mismatch reads as within-die variance.
      - high
-     - Planted nonzero in its own case, rotating tile subsets, refusal below full rank, mismatch floor subtracted.
-     - The within-die term is in the model (``variation.components``). Pending ``oblate-wafer:plans``, ``oblate-wafer:extraction``, ``oblate-wafer:proof-recovery``
+     - The within-die term is planted nonzero in its own embedded study ``within``, which samples every tile of three dies on a 6 by 6 tile grid (108 samples) and reaches least odds of 0.945 (``oblate-wafer odds within``). Tile subsets rotate from die to die by a stride that is prime to the tile count. A fit below full rank, or one that sees fewer than six tile positions, is refused with the plan, the fit and the rank in the message (``wafer.plan``). The mismatch floor of the within-die ΔL variance is not subtracted yet.
+     - ``tests/test_wafer.py``, pending ``oblate-wafer:extraction`` and ``oblate-wafer:proof-recovery``
    * - R4
      - signoff cannot simulate the macro view on the slice or the full macro in CI.
      - high
@@ -55,6 +55,56 @@ Review findings
      - high
      - The readback bench prints ``leff_ratio_<flavour>`` at +3 nm, held to 0.99 to 1.01.
      - ``signoff run signoff/monitors.toml``: the ``dl_micrometres`` fault gives ``leff_ratio_nfet_01v8`` = 1,000,000 at all three corners
+   * - R9
+     - The lower figures of the stage table summed to 45.75 minutes on 2 cores, over the 45-minute budget before any slice deck was timed.
+     - high
+     - The monitor transient stops at 4 ns and measures one period after one settling period. Each stage is counted in ``doc/budget.rst``.
+     - ``tests/test_survey.py`` (``test_short_transient_keeps_frequency`` compares one deck at each of ``tt``, ``ss`` and ``ff`` with the former 12 ns deck of three settling and five measured periods), ``doc/budget.rst``
+   * - R10
+     - The cache serves identical deck text only. signoff's corner header differs from the project's own, and pytest uses a fresh build folder, so decks counted once in the budget were run twice or more.
+     - high
+     - The CI study's decks run only inside signoff's benches. pytest runs small cases of its own, such as a nine-site survey of ``tests/cases/negative_dl.toml``. The budget counts a deck once for each corner and fault copy that runs it.
+     - ``signoff/study.toml``, ``tests/test_survey.py`` (``test_small_survey_normalises_to_p1_of_wafer_one``), ``doc/budget.rst``
+   * - R11
+     - Two rows of the monitors' limits miss at ``ff``. Their corners are locked and cannot be narrowed, so the monitors cannot reach SIGNOFF PASS while the rows miss.
+     - medium
+     - None. Narrowing a missed row's corners would swap a failing case for a passing one. The rows stay pending with their measured figures.
+     - Pending ``monitors:spec:fast_freq_up`` (the fast site's ring at 0.9847 of the nominal deck at ``ff``) and ``monitors:spec:knob_ratio_on_p`` (ratio 1.33 at ``ff``)
+   * - R12
+     - The output driver's path from the core-side input to the pad holds 1.8 V devices (``nfet_01v8_lvt``, ``nfet_01v8``, ``pfet_01v8_hvt``) beside the 5 V ones. A flavour table of the 5 V devices alone stops the generator.
+     - medium
+     - The output driver's flavour table must be taken from a flattening of the chosen cell. The driver belongs to the next release and is not built.
+     - Pending ``oblate-wafer:next-io-driver``
+   * - R13
+     - Pelgrom's sigma used one finger's area. Port 1's read path holds devices with m up to 40, and such a device got 11.2 mV where the rule gives 1.8 mV. Common random numbers give both sides of the sigma proof the same error, so the proof cannot catch it.
+     - high
+     - The sigma must use the whole device area W L m. This is not built, because every present monitor device has m = 1.
+     - Pending ``oblate-wafer:slice-flavours`` and ``oblate-wafer:slice``
+   * - R14
+     - A nominal arc that misses the shipped median was left out of every view, the die views included. A flop capturing ``dout1[0]`` on a 3 ns clock then showed 1.112 ns of slack and no rise path, where the full view gives -0.743 ns.
+     - high
+     - A missed nominal arc must be left out of the nominal view only. The die views keep their arcs, held to direct slice runs and timed paths.
+     - Pending ``oblate-wafer:liberty``
+   * - R15
+     - Port 0's 46 input pins had no measured capacitance, so OpenSTA took the header's default of 1 pF (145 times the shipped 6.89 fF). A ``buf_1`` driving an address pin then broke its capacitance and slew limits.
+     - medium
+     - Every input pin must get a capacitance measured on the cells it drives, port 0's included.
+     - Pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-sta``
+   * - R16
+     - OpenSTA ignores the LVF sigma (``ocv_sigma_*``) in its default scalar mode. A sigma 1,000 times too large changed nothing there and moved an arrival from 5.19 ns to 125 ns in normal mode. Setting ``pocv_mode normal`` after a first report crashed OpenSTA.
+     - medium
+     - Paths must be timed in normal mode, set before the first update. Each sigma entry must be compared with Monte Carlo, and a sigma in the wrong unit is a planted fault of the Liberty step.
+     - Pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-paths``
+   * - R17
+     - ``dout1`` returns to 0 after every rising edge. A falling-edge capture 1.2 ns after the reset saw 0, and OpenSTA still reported every check met because it takes the reset for new data.
+     - medium
+     - The view's documentation states the validity window, and a separate Tcl check must confirm that every ``dout1`` capture falls inside it.
+     - Pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-paths``
+   * - R18
+     - The die views need 18 more decks at their dies' shifts and predicted-side samples for their LVF, which the nominal grid cannot supply. These took the budget to 44 to 52 minutes on 2 cores.
+     - medium
+     - The view grids must be counted in the stage budget, and the sigma proof's named die is one of the view dies.
+     - Pending ``oblate-wafer:liberty``
 
 Issue 4 cases
 -------------
@@ -70,7 +120,7 @@ Issue 4 cases
    * - 1
      - Subtracting the mean log leakage of the reference pattern's sites removes the wafer's own level before the inverse map, so a wrong wafer offset passes.
      - fixed
-     - Frequency and log leakage are both normalised to the nominal zero-offset deck of the same corner (``monitors.figures``), and the P1 mean is not subtracted. The recovery row for a nonzero wafer offset is pending (``oblate-wafer:proof-recovery``).
+     - Both normalisations are kept. The inverse map takes frequency and log leakage against the nominal zero-offset deck of the same corner (``monitors.figures``). The metric maps take log leakage less the mean of pattern P1 on wafer 1 (``survey.normalise_to_reference``). The CI study plants a wafer offset of +2 nm in ΔL on wafer 2, and its recovery gate has odds of 0.918 in the odds study (edge plan). The recovery row itself is pending (``oblate-wafer:proof-recovery``).
    * - 2
      - A per-die sigma from slice Monte Carlo at every die costs 36 to 73 core-hours a wafer, so one die's sigma would be reused everywhere.
      - not built yet
@@ -98,3 +148,6 @@ Findings of this project's runs
    * - F4
      - The ``nfet_01v8`` card scales its mismatch with geometry, so the kit's A_VT of the ring's 0.65 by 0.15 µm NMOS is 10.05 mV µm against the 6.139 read off at the leakage device.
      - None. The model is Pelgrom's law with one A_VT a flavour, read off at the monitor geometry, and it is applied to every device. The ring's NMOS local sigma is 39% below the kit's own (``tests/test_avt.py``).
+   * - F5
+     - With the kit's own A_VT, a site's monitor noise is 0.0037 of the normalised frequency, or 0.72 nm of ΔL at the site, and ring mismatch dominates it. Every recovery gate of a 200-sample plan reaches 90% odds only with across-wafer terms that pass the ring's frequency peak near ΔL = -7 nm.
+     - Medium. The CI studies plant half the kit's A_VT (``mismatch.scale = 0.5``), which halves the site noise. The default study keeps the kit's A_VT and reaches the odds with eight tiles a die on 69 and 60 dies (1,104 and 960 samples), and it is run outside CI only. Both are in the odds tables of ``doc/wafer.rst`` (``oblate-wafer odds ci`` and ``oblate-wafer odds default``).

@@ -158,7 +158,7 @@ At Vg = 0, Vd = 1.8 V, 25 C and ``tt``, a 2 x 0.15 µm ``nfet_01v8`` carries 2.6
 
 Because 67% of the current is floor, the log leakage moves only 0.00815 per mV of threshold at Vg = 0 (centred over ±10 mV). With gmin at 1e-15 S it moves 0.0245 per mV. These figures are from ``tests/test_hazards.py::test_nmos_off_state_floor``.
 
-The monitor deck therefore sets ``.option gmin=1e-15``. Before that line was added, ``python3 -m oblate_wafer bench mismatch`` measured 0.00844 per mV on the NMOS replicas at the CI study's centre site and recovered 1.069 of the planted NMOS sigma. With it, the same command measured 0.0245 per mV on the NMOS replicas and 0.0191 per mV on the PMOS replicas, and recovered 1.033 and 1.030 of the planted sigmas.
+The monitor deck therefore sets ``.option gmin=1e-15``. Before that line was added, ``python3 -m oblate_wafer bench mismatch`` measured 0.00844 per mV on the NMOS replicas at the CI study's centre site and recovered 1.069 of the planted NMOS sigma. With it, the same command measured 0.0245 per mV on the NMOS replicas and 0.0191 per mV on the PMOS replicas, and recovered 1.033 and 1.030 of the planted sigmas. Both runs used the CI study as it then stood (15 by 15 dies, the kit's own A_VT, a 12 ns ring transient).
 
 ngspice hazards
 ---------------

@@ -14,7 +14,7 @@ Monitor deck
      - figure
    * - ring
      - 11 stages of ``inv_2``, nodes started at alternate rails
-     - frequency over 5 periods after 3 settling periods, counted in rising crossings of half the supply
+     - frequency over one period after one settling period, counted in rising crossings of half the supply
    * - NMOS replicas
      - 8 ``nfet_01v8`` of 2 x 0.15 µm, gate, source and body at 0, drain at the supply
      - drain current of each, at the operating point
@@ -22,7 +22,7 @@ Monitor deck
      - 8 ``pfet_01v8`` of 2 x 0.15 µm, gate, source and body at the supply, drain at 0
      - drain current of each, at the operating point
 
-The transient runs 12 ns with a 2 ps step limit. Both limits are counts. A ring that has not completed its periods by then fails its measure, and the sample stops with the deck's path. The deck sets ``gmin`` to 1e-15 S because the default puts 1.8 pA across each replica's drain junction (finding F3 of ``doc/design_review.rst``).
+The transient runs 4 ns with a 2 ps step limit. Both limits are counts. A ring that has not completed its periods by then fails its measure, and the sample stops with the deck's path. The ring's mismatch is fixed within a deck, so one measured period carries the same figure as five. The 4 ns deck and the former 12 ns deck (three settling and five measured periods) gave nominal frequencies that differ by 1.6e-5 at ``tt``, 1.3e-5 at ``ss`` and -3.1e-6 at ``ff`` (``tests/test_survey.py::test_short_transient_keeps_frequency``, which holds them to the readback tolerance of 1%). The deck sets ``gmin`` to 1e-15 S because the default puts 1.8 pA across each replica's drain junction (finding F3 of ``doc/design_review.rst``).
 
 The nominal deck of a corner has every offset at zero and no device draw. A sample's figures are normalised to it:
 
@@ -36,18 +36,30 @@ The nominal deck of a corner has every offset at zero and no device draw. A samp
    * - ``leak_n_norm``, ``leak_p_norm``
      - mean over the replicas of ln(I), less the same mean of the nominal deck
 
-Both normalisations use the nominal deck, so a wafer's own level stays in the figures. The mean of the reference pattern's sites is not subtracted (issue 4, case 1).
+Both use the nominal deck, so a wafer's own level stays in the figures, as the inverse map needs. The monitor study adds the reference's own normalisation of leakage for the wafer maps and the metric fits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - used by
+   * - ``leak_n_p1``, ``leak_p_p1``
+     - mean over the replicas of ln(I), less the mean of that figure over the plan's sites of pattern P1 on wafer 1
+     - wafer maps, across-wafer fits of each metric
+
+A plan with no site of pattern P1 on wafer 1 is refused.
 
 Replica count
 -------------
 
-Each replica draws its own threshold offset with a sigma of A_VT over sqrt(W L), which is 11.2 mV for the NMOS and 10.7 mV for the PMOS replica. The mean of n replicas carries that noise divided by sqrt(n) into the site's figure, and the pooled spread of the replicas within each sample is what recovers the device-to-device sigma. Eight replicas were chosen for the following reasons.
+Each replica draws its own threshold offset with a sigma of A_VT over sqrt(W L), which is 11.2 mV for the NMOS and 10.7 mV for the PMOS replica at the kit's own A_VT, and half that in the CI studies. The mean of n replicas carries that noise divided by sqrt(n) into the site's figure, and the pooled spread of the replicas within each sample is what recovers the device-to-device sigma. Eight replicas were chosen for the following reasons.
 
-- The replicas are solved at the operating point only, so their cost is small next to the ring's transient.
-- Eight bring the mean's threshold noise to 4.0 mV (NMOS) and 3.8 mV (PMOS) a site.
+- The replicas are read at the operating point, but they stay in the circuit through the ring's transient, so each one adds to the cost of every time step.
+- At the kit's own A_VT, eight bring the mean's threshold noise to 4.0 mV (NMOS) and 3.8 mV (PMOS) a site.
 - At 60 samples they give 420 degrees of freedom to the pooled sigma, a standard error of 3.5% against the 25% band of the mismatch row. Four replicas would give 5.3%.
 
-Whether 4 mV a site is small enough for the die-to-die recovery is for the estimator odds study to show, and that study is not built yet (``signoff/pending``).
+Whether that noise is small enough for the recovery gates is what the odds study of ``doc/wafer.rst`` decides. At the kit's own A_VT it is not, for a plan of at most 200 samples, so the CI studies plant half the kit's A_VT and keep eight replicas. The replicas then carry 2.0 mV (NMOS) and 1.9 mV (PMOS) of threshold noise to a site's mean, and the ring's own mismatch gives the largest share of a site's dL noise.
 
 Device-to-device sigma
 ----------------------
@@ -60,3 +72,28 @@ Runner and cache
 ``spice.run`` writes a deck into the run folder of its worker (``build/run/``) with a ``.spiceinit`` that sets one thread and ``ngbehavior=hsa``, as signoff's own runs do, and runs ``ngspice -b``. A non-zero exit, an output line that reads as an error, or a figure that the deck did not print stops the run with the deck's path and the first error line. ``spice.run_all`` runs a list of decks on a ``concurrent.futures`` executor, which by default is a thread pool with one ngspice process a thread and ``OBLATE_WAFER_WORKERS`` threads.
 
 The output of a deck that passed is kept in ``build/cache/``, keyed by the SHA-256 of the deck's text, the ngspice version and the content of every file that the deck loads, followed through nested includes. Only ngspice output is cached, so a change in the measurement or extraction code is always recomputed from it. Decks carry the model header and the cell's subcircuit as text rather than as paths, so a deck's key does not depend on the folder that signoff runs it in, and a fault's copy of the project reuses every cached run that the fault does not change.
+
+Monitor study
+-------------
+
+``oblate-wafer study [STUDY] --plan NAME`` runs the monitor deck at every site of a plan (``doc/wafer.rst``) and the nominal deck of the study's corner, with the readback of each deck checked by the runner. It first runs the odds study and refuses a study with a gate below 90%. Progress is printed to the standard error as a count of decks done. The table of every site is written to ``build/survey/STUDY/PLAN.tsv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - columns
+     - content
+   * - ``site``, ``wafer``, ``die``, ``tile``, ``pattern``
+     - where the site is
+   * - ``dl_W`` to ``dvthp_P``, ``dl``, ``dvthn``, ``dvthp``
+     - the planted components of each shift and their sum (nm, mV)
+   * - ``rb_leff_*``, ``rb_vg_*``
+     - readback: the Leff shift of each flavour (nm) and the gate source of each polarity (mV)
+   * - ``freq_hz``, ``log_leak_n``, ``log_leak_p``
+     - raw figures, the log leakages as means over the replicas
+   * - ``freq_norm``, ``leak_n_norm``, ``leak_p_norm``, ``leak_n_p1``, ``leak_p_p1``
+     - the normalised figures of both tables above
+
+The report that follows holds, for each wafer, a text map of each metric's die means (one digit a die, 0 the least and 9 the greatest, with the scale below the map) and, for the die-level plans, the across-wafer fit of each metric by the estimators of ``doc/wafer.rst``. For the frequency it also gives the fitted u and v coefficients over their first-order prediction, which is the Jacobian times the planted coefficients of the three shifts.
+
+The CI study's plans run inside signoff's ``study`` and ``study_within`` benches only (``signoff/study.toml``), so that their decks are paid for once, under signoff's header. pytest runs a nine-site survey of its own case (``tests/cases/negative_dl.toml``).

@@ -16,8 +16,8 @@ Components
      - study keys
    * - W
      - wafer offset
-     - ``wafer_offset + wafer_sigma * N``, one draw a wafer
-     - ``wafer_offset``, ``wafer_sigma``
+     - ``wafer_offset[w] + wafer_sigma * N``, one draw a wafer
+     - ``wafer_offset`` (one value a wafer), ``wafer_sigma``
    * - A(u, v)
      - across-wafer quadratic
      - a_u u + a_v v + a_uu u² + a_uv u v + a_vv v² at the die's position (u, v), no constant term
@@ -37,13 +37,39 @@ Components
    * - E
      - device-to-device, thresholds only
      - ``A_VT / sqrt(W L) * N``, one draw a device and sample
-     - ``[mismatch]``, one A_VT a flavour
+     - ``[mismatch]``, one A_VT a flavour and a ``scale`` that the study plants it at
 
 N is a standard normal draw, and a_k is the coefficient that the study gives under key k. The keys of the first five rows are set for each parameter under ``[model.dl]``, ``[model.dvthn]`` and ``[model.dvthp]``. The site's shift is W + A + D + S + P. A device's threshold offset is the shift of its polarity (dVTHn or dVTHp) plus its own E. dL has no device term and reaches the deck as one ``sw_polycd`` value.
 
 Since A and S have no constant term, the across-wafer and within-die components are zero at the centre of the wafer and of the die, and the level of the wafer is carried by W alone. The study file refuses a P1 other than 0 and a negative sigma.
 
-In the embedded studies (``ci`` and ``default``) W is zero (offset and sigma 0), and S is zero because every ``within`` coefficient is 0. S is kept as a term so that a study can plant it.
+The embedded studies set these components as follows. Their across-wafer terms, die sigmas and site counts were set with the odds study of ``doc/wafer.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - study
+     - wafers
+     - W of dL (nm)
+     - S
+     - A_VT planted
+   * - ``default``
+     - 1
+     - 0
+     - zero
+     - the kit's own (``scale = 1.0``)
+   * - ``ci``
+     - 2
+     - 0 and +2
+     - zero
+     - half the kit's (``scale = 0.5``)
+   * - ``within``
+     - 1
+     - 0
+     - planted nonzero
+     - half the kit's (``scale = 0.5``)
+
+W of dVTHn and dVTHp is zero on every wafer, and ``wafer_sigma`` is zero throughout. S is kept as a term in every study, so that a study can plant it, as ``within`` does.
 
 Positions
 ---------
@@ -96,15 +122,17 @@ The E name holds the site's path, the sample number and the device's path in the
 Planted shifts of the CI study
 ------------------------------
 
-Measured with ``python3 -m oblate_wafer sites ci`` (seed 7275, 15 x 15 dies, 6 x 6 tiles):
+Printed by ``python3 -m oblate_wafer sites ci`` (seed 7275, 17 x 17 dies, 6 x 6 tiles):
 
 =======  ===================================  =========  ============  ============
 site     path                                 dL (nm)    dVTHn (mV)    dVTHp (mV)
 =======  ===================================  =========  ============  ============
-fast     ``wafer1/die02_03/tile02_03/P1``     -1.1918    -6.9197       -8.8038
-slow     ``wafer1/die12_11/tile03_02/P2``     3.0290     16.7282       12.1831
-centre   ``wafer1/die07_07/tile02_02/P1``     -0.2595    -1.3773       -0.6755
+fast     ``wafer1/die04_02/tile02_03/P1``     -2.9942    -13.9569      -29.9680
+slow     ``wafer1/die15_10/tile03_02/P2``     6.9810     31.8760       68.7203
+centre   ``wafer1/die08_08/tile02_02/P1``     0.4563     -0.1925       5.6859
 =======  ===================================  =========  ============  ============
+
+The fast and slow sites are the dies of wafer 1 with the least and the greatest sum of the three shifts, each taken over its site noise.
 
 Pelgrom coefficients
 --------------------
@@ -121,8 +149,8 @@ flavour             ``sw_mm_vth0`` (V µm)      multiplier      A_VT (mV µm)
 ``pfet_01v8_hvt``   5.500e-03                  1               5.500
 ==================  =========================  ==============  =================
 
-``tests/test_avt.py::test_study_avt_matches_kit`` reads the constants and the cards from the files that the ``tt`` header loads, works out each multiplier from where the card places the term, and requires the ``[mismatch]`` table of ``ci.toml`` and of ``default.toml`` to match within 0.1%.
+``tests/test_avt.py::test_study_avt_matches_kit`` reads the constants and the cards from the files that the ``tt`` header loads, works out each multiplier from where the card places the term, and requires the ``[mismatch]`` table of every embedded study to match within 0.1%. The value planted is that table times ``mismatch.scale``.
 
 Note that the ``nfet_01v8`` value holds at 2 x 0.15 µm only, because its card scales the mismatch with geometry while the model takes one A_VT a flavour. At the ring's 0.65 x 0.15 µm NMOS the card gives 10.052 mV µm against the study's 6.139 (``tests/test_avt.py::test_nfet_avt_depends_on_geometry``). The PMOS values do not depend on size.
 
-``python3 -m oblate_wafer bench mismatch`` recovered 1.033 of the planted NMOS sigma and 1.030 of the PMOS sigma from the leakage replicas at the CI study's centre site (60 samples of 8 replicas, monitor deck with ``gmin`` at 1e-15 S).
+In ``signoff run signoff/monitors.toml`` (2026-12-20), the mismatch bench recovered 1.080 of the planted NMOS sigma and 0.983 of the PMOS sigma from the leakage replicas at the CI study's centre site (60 samples of 8 replicas at half the kit's A_VT, monitor deck with ``gmin`` at 1e-15 S).

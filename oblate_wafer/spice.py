@@ -51,20 +51,33 @@ def _file_hash(path):
         return _hashes[key]
 
 
+def _included(text, base):
+    paths = []
+    for included, library in INCLUDE.findall(text):
+        name = included or library
+        path = Path(name) if Path(name).is_absolute() else base / name
+        if not path.is_file():
+            raise SpiceError(f"included file {path} does not exist")
+        paths.append(path.resolve())
+    return paths
+
+
+@functools.lru_cache(maxsize=None)
+def _children(path, stamp):
+    """The files that one model file includes; stamp ties the entry to the file's content."""
+    return tuple(_included(path.read_text(errors="replace"), path.parent))
+
+
 def model_files(text, base):
     """Every file that a deck loads, followed through nested includes and library sections."""
-    found, queue = [], [(text, Path(base))]
+    found, queue = [], list(reversed(_included(text, Path(base))))
     while queue:
-        text, base = queue.pop()
-        for included, library in INCLUDE.findall(text):
-            name = included or library
-            path = Path(name) if Path(name).is_absolute() else base / name
-            if not path.is_file():
-                raise SpiceError(f"included file {path} does not exist")
-            path = path.resolve()
-            if path not in found:
-                found.append(path)
-                queue.append((path.read_text(errors="replace"), path.parent))
+        path = queue.pop()
+        if path in found:
+            continue
+        found.append(path)
+        stat = path.stat()
+        queue.extend(reversed(_children(path, (stat.st_mtime_ns, stat.st_size))))
     return found
 
 

@@ -63,7 +63,7 @@ def kit_avt(w_um, l_um):
     return result
 
 
-@pytest.mark.parametrize("name", ["ci", "default"])
+@pytest.mark.parametrize("name", ["ci", "within", "default"])
 def test_study_avt_matches_kit(name):
     study = tomllib.loads((STUDIES / f"{name}.toml").read_text())
     derived = kit_avt(study["monitor"]["leak_w"], study["monitor"]["leak_l"])

@@ -20,11 +20,11 @@ def test_sites_of_ci_study():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split()[:2] for line in lines] == [
-        ["fast", "wafer1/die04_02/tile02_03/P1"],
+        ["fast", "wafer1/die05_03/tile02_03/P1"],
         ["slow", "wafer1/die15_10/tile03_02/P2"],
         ["centre", "wafer1/die08_08/tile02_02/P1"],
     ]
-    assert "dl_nm = 6.9810 dvthn_mv = 31.8760 dvthp_mv = 68.7203" in lines[1]
+    assert "dl_nm = 6.5810 dvthn_mv = 29.8760 dvthp_mv = 64.9703" in lines[1]
 
 
 def test_sites_of_default_study():

@@ -48,7 +48,7 @@ def test_missing_file_names_it(tmp_path):
 
 @pytest.mark.parametrize("old, new, key", [
     ("[study]", "colour = \"blue\"\n\n[study]", "'colour'"),
-    ("across = {u = 3.6, v = 3.2,", "across = {w = 0.1, u = 3.6, v = 3.2,", "'model.dl.across.w'"),
+    ("across = {u = 3.6, v = 1.6,", "across = {w = 0.1, u = 3.6, v = 1.6,", "'model.dl.across.w'"),
     ("name = \"slow\"\n", "name = \"slow\"\nreticle = 2\n", "'site[1].reticle'"),
 ])
 def test_unknown_key_is_named(tmp_path, ci_text, old, new, key):
@@ -82,7 +82,7 @@ def test_reference_pattern_must_be_zero(tmp_path, ci_text):
 
 
 def test_polynomial_given_as_number_is_refused(tmp_path, ci_text):
-    path = load_edit(tmp_path, ci_text, "across = {u = 3.6, v = 3.2, uu = 4.0, uv = -5.0, vv = 4.0}",
+    path = load_edit(tmp_path, ci_text, "across = {u = 3.6, v = 1.6, uu = 4.0, uv = -5.0, vv = 4.0}",
                      "across = 3.6")
 
     with pytest.raises(study.StudyError, match="across"):
@@ -90,7 +90,7 @@ def test_polynomial_given_as_number_is_refused(tmp_path, ci_text):
 
 
 def test_die_with_one_index_is_refused(tmp_path, ci_text):
-    path = load_edit(tmp_path, ci_text, "die = [4, 2]", "die = [4]")
+    path = load_edit(tmp_path, ci_text, "die = [5, 3]", "die = [5]")
 
     with pytest.raises(study.StudyError, match="die"):
         study.load(path)

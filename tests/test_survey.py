@@ -43,7 +43,7 @@ def test_first_order_prediction_by_hand(ci):
                                  [[1, 0, 0], [0, 1, 0], [0, 0, 1]], 60, "tt")
     expected = -0.003 * 3.6 - 0.0006 * 18.0 - 0.0008 * 32.0
     assert survey.predicted_coefficient(ci, response, "freq_norm", "u") == pytest.approx(expected, rel=1e-12)
-    swapped = -0.003 * 3.2 - 0.0006 * 16.0 - 0.0008 * 29.0
+    swapped = -0.003 * 1.6 - 0.0006 * 8.0 - 0.0008 * 14.0
     assert survey.predicted_coefficient(ci, response, "freq_norm", "v") == pytest.approx(swapped, rel=1e-12)
 
 

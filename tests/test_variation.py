@@ -135,12 +135,12 @@ def test_components_by_hand(ci):
     changed = with_model(ci, dl={"wafer_offset": [0.4, 2.0], "within": within})
     site = changed.site("fast")
 
-    # die (4, 2) of 17 x 17, tile (2, 3) of 6 x 6
-    u, v = 2 * 4 / 16 - 1, 2 * 2 / 16 - 1
+    # die (5, 3) of 17 x 17, tile (2, 3) of 6 x 6
+    u, v = 2 * 5 / 16 - 1, 2 * 3 / 16 - 1
     s, t = 2 * 2 / 5 - 1, 2 * 3 / 5 - 1
     parts = variation.components(changed, site)["dl"]
     assert parts["W"] == pytest.approx(0.4, abs=1e-12)
-    assert parts["A"] == pytest.approx(3.6 * u + 3.2 * v + 4.0 * u * u - 5.0 * u * v + 4.0 * v * v, rel=1e-12)
+    assert parts["A"] == pytest.approx(3.6 * u + 1.6 * v + 4.0 * u * u - 5.0 * u * v + 4.0 * v * v, rel=1e-12)
     assert parts["S"] == pytest.approx(1.5 * s - 2.5 * t + 0.75 * s * s + 3.5 * s * t - 0.25 * t * t, rel=1e-12)
     assert parts["P"] == 0.0
     assert parts["D"] != 0.0
@@ -154,8 +154,8 @@ def test_hierarchy_shares_draws(ci):
     changed = with_model(ci, dl={"wafer_sigma": 1.0})
     data = copy.deepcopy(changed.data)
     data["site"] += [
-        {"name": "same_die", "wafer": 1, "die": [4, 2], "tile": [5, 0], "pattern": "P2"},
-        {"name": "other_wafer", "wafer": 2, "die": [4, 2], "tile": [2, 3], "pattern": "P1"},
+        {"name": "same_die", "wafer": 1, "die": [5, 3], "tile": [5, 0], "pattern": "P2"},
+        {"name": "other_wafer", "wafer": 2, "die": [5, 3], "tile": [2, 3], "pattern": "P1"},
     ]
     changed = study.Study(data)
 

@@ -6,22 +6,12 @@ import numpy as np
 import pytest
 
 from oblate_wafer import inject, kit, monitors, study, variation, wafer
+from test_study import edited, load_edit
 
 
 @pytest.fixture(scope="module")
 def ci():
     return study.load("ci")
-
-
-def edited(text, old, new):
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
-
-
-def load_edit(tmp_path, text, old, new):
-    path = tmp_path / "edited.toml"
-    path.write_text(edited(text, old, new))
-    return path
 
 
 def changed(base, samples=None, tiles=None, **plans):
