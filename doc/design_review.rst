@@ -69,7 +69,7 @@ Review findings
      - Two rows of the monitors' limits miss at ``ff``. Their corners are locked and cannot be narrowed, so the monitors cannot reach SIGNOFF PASS while the rows miss.
      - medium
      - None. Narrowing a missed row's corners would swap a failing case for a passing one. The rows stay pending with their measured figures.
-     - Pending ``monitors:spec:fast_freq_up`` (the fast site's ring at 0.9847 of the nominal deck at ``ff``) and ``monitors:spec:knob_ratio_on_p`` (ratio 1.33 at ``ff``)
+     - Pending ``monitors:spec:fast_freq_up`` (the fast site's ring at 0.9953 of the nominal deck at ``ff``) and ``monitors:spec:knob_ratio_on_p`` (ratio 1.33 at ``ff``)
    * - R12
      - The output driver's path from the core-side input to the pad holds 1.8 V devices (``nfet_01v8_lvt``, ``nfet_01v8``, ``pfet_01v8_hvt``) beside the 5 V ones. A flavour table of the 5 V devices alone stops the generator.
      - medium
