@@ -105,3 +105,25 @@ def test_short_transient_keeps_frequency(ci, corner):
     # the readback tolerance of a figure is 1%; the two measurements agree far closer
     assert abs(quick["freq"] / slow["freq"] - 1) < 0.01
     assert math.isfinite(quick["freq"])
+
+
+@pytest.mark.spice
+def test_jacobian_against_replica_shift(cases, monkeypatch):
+    loaded = study.load(cases / "negative_dl.toml")
+    context = monitors.Context.from_study(loaded)
+    monkeypatch.setattr(monitors, "LEAST_MISMATCH_SAMPLES", 2)
+
+    response = monitors.response(loaded, context)
+    site = loaded.site("low")
+    _, (low, high) = monitors.run_monitor(loaded, context, [
+        {"site": site, "local": False, "delta_mv": delta, "shifts": {"dl": 0.0, "dvthn": 0.0, "dvthp": 0.0}}
+        for delta in (-5.0, 5.0)])
+
+    # a shift of every device against a shift of the replicas alone: the leakage rows must agree
+    for row, polarity in ((1, "n"), (2, "p")):
+        column = row
+        by_replicas = (high[f"leak_{polarity}_norm"] - low[f"leak_{polarity}_norm"]) / 10.0
+        assert response.jacobian[row][column] == pytest.approx(by_replicas, rel=0.02)
+        assert response.jacobian[row][column] < 0
+    assert response.jacobian[1][2] == 0 and response.jacobian[2][1] == 0
+    assert response.jacobian[0][0] < 0 and response.jacobian[2][0] < 0
