@@ -109,10 +109,9 @@ def _check_plans(plans, wafers, patterns):
 
 
 def _check(data):
-    plans = data.pop("plan", None)
-    if plans is None:
+    if "plan" not in data:
         raise StudyError("study file has no [plan] table")
-    _check_keys(data, SCHEMA, "")
+    _check_keys({key: value for key, value in data.items() if key != "plan"}, SCHEMA, "")
     for section, allowed in SCHEMA.items():
         if section not in data:
             raise StudyError(f"study file has no [{section}] table")
@@ -154,8 +153,9 @@ def _check(data):
         offsets = data["model"][name]["wafer_offset"]
         if not isinstance(offsets, list) or len(offsets) != wafers:
             raise StudyError(f"model.{name}.wafer_offset must list one offset for each of the {wafers} wafers")
-    _check_plans(plans, wafers, list(data["model"]["dl"]["pattern"]))
-    data["plan"] = plans
+    patterns = [pattern for pattern in data["model"]["dl"]["pattern"]
+                if all(pattern in data["model"][name]["pattern"] for name in PARAMETERS)]
+    _check_plans(data["plan"], wafers, patterns)
 
 
 class Study:
