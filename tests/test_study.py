@@ -118,3 +118,10 @@ def test_empty_pdk_root_fails(tmp_path, monkeypatch):
 def test_unknown_corner_fails():
     with pytest.raises(kit.KitError, match="corner xx"):
         kit.header("sky130A", "xx", 25, 1.8)
+
+
+def test_plan_pattern_needs_an_offset_in_every_parameter(tmp_path, ci_text):
+    path = load_edit(tmp_path, ci_text, "pattern = {P1 = 0.0, P2 = -3.0}", "pattern = {P1 = 0.0}")
+
+    with pytest.raises(study.StudyError, match=r"plan\.checkerboard\.patterns must list patterns of the model \(P1\)"):
+        study.load(path)
