@@ -149,5 +149,5 @@ Findings of this project's runs
      - The ``nfet_01v8`` card scales its mismatch with geometry, so the kit's A_VT of the ring's 0.65 by 0.15 µm NMOS is 10.05 mV µm against the 6.139 read off at the leakage device.
      - None. The model is Pelgrom's law with one A_VT a flavour, read off at the monitor geometry, and it is applied to every device. The ring's NMOS local sigma is 39% below the kit's own (``tests/test_avt.py``).
    * - F5
-     - With the kit's own A_VT, a site's monitor noise is 0.0037 of the normalised frequency, or 0.72 nm of ΔL at the site, and ring mismatch dominates it. Every recovery gate of a 200-sample plan reaches 90% odds only with across-wafer terms that pass the ring's frequency peak near ΔL = -7 nm.
-     - Medium. The CI studies plant half the kit's A_VT (``mismatch.scale = 0.5``), which halves the site noise. The default study keeps the kit's A_VT and reaches the odds with eight tiles a die on 69 and 60 dies (1,104 and 960 samples), and it is run outside CI only. Both are in the odds tables of ``doc/wafer.rst`` (``oblate-wafer odds ci`` and ``oblate-wafer odds default``).
+     - With the kit's own A_VT, a site's monitor noise is 0.0035 of the normalised frequency, twice the CI study's, and ring mismatch gives the largest share of the ΔL noise. The CI study's plans at the kit's A_VT gave odds of 0.51 to 0.55 on the die sigmas and down to 0.79 on the coefficients (``oblate-wafer odds tests/cases/ci_kit_avt.toml``). Restoring the odds would take every planted value doubled, and dL from about -4 to +17 nm across the wafer.
+     - Medium. The CI studies plant half the kit's A_VT (``mismatch.scale = 0.5``), which halves the site noise. The default study keeps the kit's A_VT and reaches the odds with eight tiles a die on 69 and 60 dies (1,104 and 960 samples), and its monitor study is meant for a run outside CI, which has not been made. The odds tables are in ``doc/wafer.rst`` (``oblate-wafer odds ci`` and ``oblate-wafer odds default``).

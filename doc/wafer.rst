@@ -173,7 +173,7 @@ For each seed, the odds study draws every die's die-to-die shift and every site'
 
 The study counts the seeds in which each gate passes, over ``odds.seeds`` seeds (1,000 in every embedded study and never fewer). ``tests/test_odds.py`` compares the spread of dL's u coefficient and dVTHp's uv coefficient over 1,000 seeds with the least-squares standard error of the same fit, computed from the design matrix, the die sigma and the site noise (``odds.closed_form_se``). The ratios lay between 0.97 and 1.03, and the test requires 0.9 to 1.1, so a factor of 2 fails.
 
-With the kit's own A_VT, the site noise is twice the CI study's (0.0037 of the normalised frequency, 0.72 nm of dL). A plan of at most 200 samples would then need across-wafer terms in dL so large that the wafer reached past the ring's frequency peak near dL = -7 nm before every gate reached 90% odds. The CI studies therefore plant half the kit's A_VT (``mismatch.scale = 0.5``). The default study keeps the kit's own and reaches the odds with eight tiles a die, in a run outside CI.
+With the kit's own A_VT, the site noise is twice the CI study's (0.0035 of the normalised frequency). ``oblate-wafer odds tests/cases/ci_kit_avt.toml``, which is the CI study at the kit's own A_VT, gave odds of 0.51 to 0.55 on the die sigmas and down to 0.79 on the coefficients, and refused the study. In the linearised odds study the odds depend only on the planted values over the site noise, so they come back only with every planted value doubled. That would spread the sites' dL over about -4 to +17 nm before the die-to-die draw, where the ring's frequency slope has fallen to about half at the fast end and the slow end passes the kit's own ``ss`` shift of 11 nm. The CI studies therefore plant half the kit's A_VT (``mismatch.scale = 0.5``). The default study keeps the kit's own and reaches the odds with eight tiles a die (1,104 and 960 samples). Its monitor study is meant for a run outside CI and has not been run.
 
 The tables below are the output of ``oblate-wafer odds ci``, ``oblate-wafer odds within`` and ``oblate-wafer odds default`` (seed 7275, 1,000 seeds, ``tt``, 2026-12-20). In signoff, the same figures are judged by the rows ``least_odds_*`` of ``signoff/study.toml`` on the decks of signoff's own header.
 
