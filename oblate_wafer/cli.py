@@ -6,9 +6,9 @@ from .extract import ExtractError
 
 
 def odds_bench(loaded, context):
-    """Least odds over the gates of each plan of the study."""
+    """The monitors' Jacobian and site noise, and the least odds over the gates of each plan."""
     response = monitors.response(loaded, context)
-    result = {}
+    result = response.figures()
     for name in loaded.plans:
         result[f"least_odds_{name}"] = odds.least(odds.odds(loaded, name, response.jacobian, response.noise)).odds
     return result
