@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from oblate_wafer import monitors, spice, study, survey, wafer
+from oblate_wafer import monitors, spice, study, survey, variation, wafer
+from oblate_wafer.study import PARAMETERS
 from oblate_wafer.study import StudyError
 
 
@@ -127,3 +128,32 @@ def test_jacobian_against_replica_shift(cases, monkeypatch):
         assert response.jacobian[row][column] < 0
     assert response.jacobian[1][2] == 0 and response.jacobian[2][1] == 0
     assert response.jacobian[0][0] < 0 and response.jacobian[2][0] < 0
+
+
+def linear_survey(loaded, response, name):
+    plan = wafer.plan(loaded, name)
+    rows = []
+    for site in plan.sites:
+        shifts = variation.components(loaded, site)
+        planted = [sum(value for part, value in shifts[shift].items() if part != "D") for shift in PARAMETERS]
+        row = {"site": site.name, "wafer": site.wafer, "die": site.die, "tile": site.tile, "pattern": site.pattern}
+        for index, figure in enumerate(monitors.RESPONSE_FIGURES):
+            row[figure] = sum(slope * value for slope, value in zip(response.jacobian[index], planted))
+        row["log_leak_n"], row["log_leak_p"] = row["leak_n_norm"], row["leak_p_norm"]
+        rows.append(row)
+    survey.normalise_to_reference(rows, name)
+    return survey.Survey(loaded, plan, rows, {"freq": 1.7e9}, "tt")
+
+
+def test_frequency_fit_of_linear_figures_is_the_first_order_prediction(ci):
+    response = monitors.Response([[-0.0031, -0.0006, -0.00077], [-0.075, -0.0245, 0.0], [-0.202, 0.0, -0.0192]],
+                                 [[1e-6, 0, 0], [0, 1e-4, 0], [0, 0, 1e-4]], 60, "tt")
+    linear = linear_survey(ci, response, "checkerboard")
+
+    fit = survey.fit_metric(linear, "freq_norm")
+    for term in ("u", "v"):
+        assert float(fit[term]) == pytest.approx(survey.predicted_coefficient(ci, response, "freq_norm", term),
+                                                 rel=1e-9)
+    text = survey.report(linear, response)
+    assert "freq_norm u: fitted" in text and "ratio 1.0000" in text
+    assert text.count("die means of leak_p_p1") == 1
