@@ -286,3 +286,23 @@ def test_nokit_study_fails_at_the_kit(cases):
         kit.kit_root(loaded.kit)
     with pytest.raises(kit.KitError, match="nokit"):
         monitors.Context.from_study(loaded)
+
+
+def edge_counts(ci):
+    radius = {index: math.hypot(*wafer.die_position(ci, index)) for index in wafer.die_grid(ci)}
+    median = float(np.median(list(radius.values())))
+    chosen = {die.index for die in wafer.plan_dies(ci, "edge")}
+    return (sum(1 for index in chosen if radius[index] > median),
+            sum(1 for index in chosen if radius[index] <= median))
+
+
+def test_edge_plan_takes_more_dies_outside_the_median_radius(ci):
+    outer, inner = edge_counts(ci)
+    assert outer > inner > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at power 1 the CI edge plan takes 31 dies outside the median "
+                                       "radius and 19 inside, 1.6 to 1, short of the 2 to 1 this case asks")
+def test_edge_plan_takes_twice_as_many_dies_outside_the_median_radius(ci):
+    outer, inner = edge_counts(ci)
+    assert outer > 2 * inner > 0
