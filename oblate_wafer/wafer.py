@@ -7,7 +7,6 @@ from .extract import DIE_COLUMN
 from .study import Site, StudyError
 from .variation import scaled_position
 
-PLANS = ("checkerboard", "edge", "exhaustive")
 ACROSS_TERMS = ("u", "v", "uu", "uv", "vv")
 WITHIN_TERMS = ("s", "t", "ss", "st", "tt")
 LEAST_TILE_POSITIONS = 6
@@ -205,7 +204,7 @@ def plan(study, name):
     return Plan(name, sites, dies, within, across)
 
 
-def die_map(study, marked=(), wafer=1):
+def die_map(study, marked=(), number=1):
     """The wafer as text, one character a die: '#' marked, '.' kept, ' ' off the wafer.
 
     Rows run from the top (largest j) down, so u grows to the right and v upwards.
@@ -217,7 +216,7 @@ def die_map(study, marked=(), wafer=1):
         for i in range(study.dies[0]):
             if (i, j) not in grid:
                 row.append(" ")
-            elif Die(wafer, (i, j)) in marked:
+            elif Die(number, (i, j)) in marked:
                 row.append("#")
             else:
                 row.append(".")
