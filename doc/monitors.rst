@@ -22,7 +22,7 @@ Monitor deck
      - 8 ``pfet_01v8`` of 2 x 0.15 µm, gate, source and body at the supply, drain at 0
      - drain current of each, at the operating point
 
-The transient runs 4 ns with a 2 ps step limit. Both limits are counts. A ring that has not completed its periods by then fails its measure, and the sample stops with the deck's path. The ring's mismatch is fixed within a deck, so one measured period carries the same figure as five. The 4 ns deck and the former 12 ns deck (three settling and five measured periods) gave nominal frequencies that differ by 1.6e-5 at ``tt``, 1.3e-5 at ``ss`` and -3.1e-6 at ``ff`` (``tests/test_survey.py::test_short_transient_keeps_frequency``, which holds them to the readback tolerance of 1%). The deck sets ``gmin`` to 1e-15 S because the default puts 1.8 pA across each replica's drain junction (finding F3 of ``doc/design_review.rst``).
+The transient runs 4 ns with a 2 ps step limit. Both limits are counts. A ring that has not completed its periods by then fails its measure, and the sample stops with the deck's path. The ring's mismatch is fixed within a deck, so one measured period carries the same figure as five. The 4 ns deck and the former 12 ns deck (three settling and five measured periods) gave nominal frequencies that differ by 1.6e-5 at ``tt``, 1.3e-5 at ``ss`` and -3.1e-6 at ``ff``, measured on 2026-12-20 with the two nominal decks that ``tests/test_survey.py::test_short_transient_keeps_frequency`` builds. The test holds the difference to the readback tolerance of 1%. The deck sets ``gmin`` to 1e-15 S because the default puts 1.8 pA across each replica's drain junction (finding F3 of ``doc/design_review.rst``).
 
 The nominal deck of a corner has every offset at zero and no device draw. A sample's figures are normalised to it:
 

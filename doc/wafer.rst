@@ -171,7 +171,7 @@ For each seed, the odds study draws every die's die-to-die shift and every site'
      - 10%
      - exhaustive
 
-The study counts the seeds in which each gate passes, over ``odds.seeds`` seeds (1,000 in every embedded study and never fewer). ``tests/test_odds.py`` compares the spread of dL's u coefficient and dVTHp's uv coefficient over 1,000 seeds with the least-squares standard error of the same fit, computed from the design matrix, the die sigma and the site noise (``odds.closed_form_se``). The ratios lay between 0.97 and 1.03, and the test requires 0.9 to 1.1, so a factor of 2 fails.
+The study counts the seeds in which each gate passes, over ``odds.seeds`` seeds (1,000 in every embedded study and never fewer). ``tests/test_odds.py`` compares the spread of dL's u coefficient and dVTHp's uv coefficient over 1,000 seeds with the least-squares standard error of the same fit, computed from the design matrix, the die sigma and the site noise (``odds.closed_form_se``). On the test's four cases (two Jacobians, each coefficient), spread over standard error came to 1.010 to 1.028 when the cases were run with the planted values above on 2026-12-20, and the test requires 0.9 to 1.1, so a factor of 2 fails.
 
 With the kit's own A_VT, the site noise is twice the CI study's (0.0035 of the normalised frequency). ``oblate-wafer odds tests/cases/ci_kit_avt.toml``, which is the CI study at the kit's own A_VT, gave odds of 0.51 to 0.55 on the die sigmas and down to 0.79 on the coefficients, and refused the study. In the linearised odds study the odds depend only on the planted values over the site noise, so they come back only with every planted value doubled. That would spread the sites' dL over about -4 to +17 nm before the die-to-die draw, where the ring's frequency slope has fallen to about half at the fast end and the slow end passes the kit's own ``ss`` shift of 11 nm. The CI studies therefore plant half the kit's A_VT (``mismatch.scale = 0.5``). The default study keeps the kit's own and reaches the odds with eight tiles a die (1,104 and 960 samples). Its monitor study is meant for a run outside CI and has not been run.
 
