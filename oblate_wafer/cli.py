@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import inject, kit, monitors, odds, spice, study, survey, variation, wafer
+from . import inject, kit, monitors, odds, recovery, spice, study, survey, variation, wafer
 from .extract import ExtractError
 
 
@@ -11,15 +11,19 @@ def odds_bench(loaded, context):
     result = response.figures()
     for name in loaded.plans:
         result[f"least_odds_{name}"] = odds.least(odds.odds(loaded, name, response.jacobian, response.noise)).odds
+        result[f"joint_odds_{name}"] = odds.joint(loaded, name, response.jacobian, response.noise)
     return result
 
 
-def study_bench(loaded, context):
-    """Every plan of the study through the monitors: sample counts, and the checkerboard's frequency
-    coefficients in u and v over their first-order prediction."""
+def extract_bench(loaded, context):
+    """Every plan of the study through the monitors and the extraction: sample counts, the
+    checkerboard's frequency coefficients in u and v over their first-order prediction, the
+    surface's round trip, and every recovery gate of each plan over its planted value."""
     response = monitors.response(loaded, context)
     survey.accept(loaded, response)
-    result = {}
+    recovery.check_span(loaded)
+    found = recovery.forward(loaded, context)
+    result = recovery.roundtrip_figures(loaded, recovery.roundtrip(loaded, context, found))
     for name in loaded.plans:
         surveyed = survey.run(loaded, context, name)
         result[f"samples_{name}"] = len(surveyed.rows)
@@ -30,6 +34,8 @@ def study_bench(loaded, context):
                 result[f"freq_{term}_fitted"] = float(fit[term])
                 result[f"freq_{term}_predicted"] = predicted
                 result[f"freq_{term}_ratio"] = float(fit[term]) / predicted
+        extraction = recovery.extract_plan(loaded, context, surveyed.plan, surveyed.rows, found.surface)
+        result.update(recovery.figures(loaded, extraction))
     return result
 
 BENCHES = {
@@ -39,7 +45,7 @@ BENCHES = {
     "ringref": monitors.ringref_bench,
     "vthref": monitors.vthref_bench,
     "odds": odds_bench,
-    "study": study_bench,
+    "extract": extract_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, OSError)
@@ -112,6 +118,9 @@ def command_odds(arguments):
         tables.append(found)
         print(f"\nodds over {loaded.odds_seeds} seeds, plan {name}:")
         print(odds.table(found) if found else "no planted value to recover")
+        if found:
+            print(f"joint odds, every gate of the plan at once: "
+                  f"{odds.joint(loaded, name, response.jacobian, response.noise):.3f}")
     odds.accept(loaded, tables)
     print(f"\nstudy {loaded.name} is accepted for planting: every gate's odds are at least {odds.LEAST_ODDS:.2f}")
 
@@ -126,6 +135,23 @@ def command_study(arguments):
     survey.write_table(surveyed, path)
     print(survey.report(surveyed, response))
     print(f"\ntable of every site: {path}")
+
+
+def command_extract(arguments):
+    loaded = study.load(arguments.study)
+    context = monitors.Context.current(loaded)
+    response = monitors.response(loaded, context)
+    survey.accept(loaded, response)
+    recovery.check_span(loaded)
+    found = recovery.forward(loaded, context)
+    trip = recovery.roundtrip(loaded, context, found)
+    surveyed = survey.run(loaded, context, arguments.plan)
+    extraction = recovery.extract_plan(loaded, context, surveyed.plan, surveyed.rows, found.surface)
+    study_name = arguments.study or "default"
+    print(f"oblate-wafer extract {study_name} --plan {arguments.plan}, corner {context.corner}")
+    print(recovery.report(loaded, extraction, trip))
+    if extraction.placement.refused:
+        raise ExtractError(f"{len(extraction.placement.refused)} sites of plan {arguments.plan} could not be placed")
 
 
 def command_bench(arguments):
@@ -155,6 +181,10 @@ def parser():
     survey_view.add_argument("study", nargs="?", default=None)
     survey_view.add_argument("--plan", required=True, help="checkerboard, edge or exhaustive")
     survey_view.set_defaults(handler=command_study)
+    extract_view = commands.add_parser("extract", help="shifts of every site of a plan, and the wafer model fitted back")
+    extract_view.add_argument("study", nargs="?", default=None)
+    extract_view.add_argument("--plan", required=True, help="checkerboard, edge or exhaustive")
+    extract_view.set_defaults(handler=command_extract)
     bench = commands.add_parser("bench", help="one bench; inside signoff it takes signoff's corner")
     bench.add_argument("name", choices=sorted(BENCHES))
     bench.add_argument("--study", default="ci", help="study file (default: the embedded CI study)")

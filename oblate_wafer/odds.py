@@ -100,18 +100,30 @@ def ratio(fits, gate):
     return fits[shift][term] / gate.planted
 
 
-def odds(study, name, jacobian, noise, seeds=None):
-    """The share of seeds in which each gate of a plan passes."""
+def _passes(study, name, jacobian, noise, seeds):
     plan = wafer.plan(study, name)
     found = gates(study, plan)
     seeds = study.odds_seeds if seeds is None else seeds
     if seeds < study.odds_seeds:
         raise StudyError(f"the odds study runs {study.odds_seeds} seeds or more, not {seeds}")
     fits = simulate(study, plan, jacobian, noise, seeds)
-    for gate in found:
-        values = ratio(fits, gate)
-        gate.odds = float(np.mean(np.abs(values - 1.0) <= gate.band))
+    return found, np.array([np.abs(ratio(fits, gate) - 1.0) <= gate.band for gate in found]).reshape(len(found), seeds)
+
+
+def odds(study, name, jacobian, noise, seeds=None):
+    """The share of seeds in which each gate of a plan passes."""
+    found, passes = _passes(study, name, jacobian, noise, seeds)
+    for gate, passed in zip(found, passes):
+        gate.odds = float(np.mean(passed))
     return found
+
+
+def joint(study, name, jacobian, noise, seeds=None):
+    """The share of seeds in which every gate of a plan passes at once."""
+    found, passes = _passes(study, name, jacobian, noise, seeds)
+    if not found:
+        raise StudyError(f"plan {name} recovers no planted value, so it has no joint odds")
+    return float(np.mean(np.all(passes, axis=0)))
 
 
 def least(found):

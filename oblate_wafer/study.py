@@ -26,11 +26,13 @@ SCHEMA = {
     "benches": {"fast_site", "slow_site", "mismatch_site", "mismatch_samples", "readback_dl_nm",
                 "readback_dvth_mv", "jacobian_dl_nm", "jacobian_dvth_mv"},
     "odds": {"seeds"},
+    "surface": {"dl", "dvthn", "dvthp", "knot", "margin", "roundtrip"},
 }
 PLAN_KEYS = {"checkerboard": {"wafers", "tiles", "patterns"},
              "edge": {"wafers", "dies", "tiles", "patterns", "power"},
              "exhaustive": {"wafers", "dies", "patterns"}}
 LEAST_ODDS_SEEDS = 1000
+LEAST_ROUNDTRIP = 10
 POLYNOMIAL_KEYS = {"across": ("u", "v", "uu", "uv", "vv"), "within": ("s", "t", "ss", "st", "tt")}
 
 
@@ -70,6 +72,30 @@ def _pair(value, key):
     if not isinstance(value, list) or len(value) != 2:
         raise StudyError(f"{key} must hold two whole numbers")
     return tuple(_whole(item, key) for item in value)
+
+
+def _span(value, key):
+    if not isinstance(value, list) or len(value) != 2:
+        raise StudyError(f"{key} must give the low and the high end of the span")
+    low, high = (_number(item, key) for item in value)
+    if not low < high:
+        raise StudyError(f"{key} must give the low end first, below the high end")
+    return low, high
+
+
+def _surface(table):
+    spans = {name: _span(table[name], f"surface.{name}") for name in PARAMETERS}
+    knot = _number(table["knot"], "surface.knot")
+    if not spans["dl"][0] < knot < spans["dl"][1]:
+        raise StudyError("surface.knot must lie inside the dl span")
+    margin = table["margin"]
+    if not isinstance(margin, list) or len(margin) != len(PARAMETERS):
+        raise StudyError("surface.margin must give one margin a shift, in nm and mV")
+    margin = tuple(_number(item, "surface.margin") for item in margin)
+    if any(item < 0 for item in margin):
+        raise StudyError("surface.margin must not be negative")
+    roundtrip = _whole(table["roundtrip"], "surface.roundtrip", LEAST_ROUNDTRIP)
+    return {"spans": spans, "knot": knot, "margin": margin, "roundtrip": roundtrip}
 
 
 def _check_plans(plans, wafers, patterns):
@@ -189,6 +215,7 @@ class Study:
         self.avt = {key: float(data["mismatch"][key]) * self.avt_scale for key in FLAVOUR_KEYS}
         self.model = data["model"]
         self.benches = dict(data["benches"])
+        self.surface = _surface(data["surface"])
         if self.monitor["stages"] % 2 == 0 or self.monitor["stages"] < 3:
             raise StudyError("monitor.stages must be odd and at least 3")
         if self.monitor["replicas"] < 2:

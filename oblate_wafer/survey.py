@@ -43,8 +43,10 @@ def run(study, context, name, report=progress):
         for probe, value in sample["readback"].items():
             row[probe] = value
         row["freq_hz"] = sample["freq"]
-        row["log_leak_n"] = sum(sample["log_leak_n"]) / len(sample["log_leak_n"])
-        row["log_leak_p"] = sum(sample["log_leak_p"]) / len(sample["log_leak_p"])
+        for polarity in ("n", "p"):
+            logs = np.array(sample[f"log_leak_{polarity}"])
+            row[f"log_leak_{polarity}"] = float(logs.mean())
+            row[f"var_log_leak_{polarity}"] = float(logs.var(ddof=1))
         for figure in monitors.RESPONSE_FIGURES:
             row[figure] = sample[figure]
         rows.append(row)

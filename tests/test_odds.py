@@ -238,3 +238,49 @@ def test_garbled_odds_seeds_is_named(tmp_path, ci_text):
 
     with pytest.raises(study.StudyError, match="odds.seeds"):
         study.load(path)
+
+
+# measured at tt by oblate-wafer odds ci (central differences, 60 mismatch samples of the centre site)
+MEASURED_JACOBIAN = np.array([[-0.003104, -0.000603, -0.000766],
+                              [-0.075116, -0.024508, 0.0],
+                              [-0.202054, 0.0, -0.019237]])
+MEASURED_NOISE = np.array([[3.096111e-06, 1.021699e-05, -1.122855e-05],
+                           [1.021699e-05, 2.111967e-03, -3.445566e-04],
+                           [-1.122855e-05, -3.445566e-04, 1.336636e-03]])
+
+
+def test_joint_odds_are_at_most_the_least_gate(ci):
+    found = odds.odds(ci, "checkerboard", MEASURED_JACOBIAN, MEASURED_NOISE)
+    together = odds.joint(ci, "checkerboard", MEASURED_JACOBIAN, MEASURED_NOISE)
+
+    assert together <= odds.least(found).odds
+    # the gates are not one event: all pass together less often than any one passes
+    assert together < odds.least(found).odds - 0.1
+
+
+def test_joint_odds_of_a_plan_with_no_gate_are_refused(ci_text, tmp_path):
+    path = tmp_path / "flat.toml"
+    text = ci_text
+    for line in ("across = {u = 3.6, v = 1.6, uu = 4.0, uv = -5.0, vv = 4.0}",
+                 "across = {u = 18.0, v = 8.0, uu = 20.0, uv = -25.0, vv = 20.0}",
+                 "across = {u = 32.0, v = 14.0, uu = 36.0, uv = 45.0, vv = -36.0}"):
+        text = text.replace(line, "across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}")
+    text = text.replace("wafer_offset = [0.0, 2.0]", "wafer_offset = [0.0, 0.0]")
+    text = text.replace("die_sigma = 0.31", "die_sigma = 0.0").replace("die_sigma = 1.65", "die_sigma = 0.0")
+    path.write_text(text.replace("die_sigma = 2.62", "die_sigma = 0.0"))
+
+    with pytest.raises(study.StudyError, match="no joint odds"):
+        odds.joint(study.load(path), "checkerboard", MEASURED_JACOBIAN, MEASURED_NOISE)
+
+
+def test_joint_odds_of_the_exhaustive_plan():
+    within = study.load("within")
+
+    assert odds.joint(within, "exhaustive", MEASURED_JACOBIAN, MEASURED_NOISE) >= odds.LEAST_ODDS
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss oblate-wafer:joint-odds: the ci plans' gates pass "
+                                       "together in about half the seeds")
+@pytest.mark.parametrize("name", ["checkerboard", "edge"])
+def test_joint_odds_of_the_ci_plans(ci, name):
+    assert odds.joint(ci, name, MEASURED_JACOBIAN, MEASURED_NOISE) >= odds.LEAST_ODDS

@@ -45,7 +45,7 @@ def test_die_past_radius_by_a_hair_is_dropped():
 @pytest.mark.parametrize("name, plan, sites, dies, wafers", [
     ("ci", "checkerboard", 194, 97, {1}),
     ("ci", "edge", 200, 100, {1, 2}),
-    ("within", "exhaustive", 108, 3, {1}),
+    ("within", "exhaustive", 180, 5, {1}),
 ])
 def test_plan_sizes(name, plan, sites, dies, wafers):
     found = wafer.plan(study.load(name), plan)
@@ -67,14 +67,14 @@ def test_exhaustive_plan_one_term_short_is_refused():
     # two tile columns make t² the die level again
     short = changed(study.load("within"), samples=[10, 200], tiles=[3, 2])
 
-    with pytest.raises(wafer.RankError, match="plan exhaustive: the within-die fit has rank 7 for 8 terms"):
+    with pytest.raises(wafer.RankError, match="plan exhaustive: the within-die fit has rank 9 for 10 terms"):
         wafer.plan(short, "exhaustive")
 
 
 def test_exhaustive_plan_at_full_rank_passes():
     full = changed(study.load("within"), samples=[10, 200], tiles=[3, 3])
 
-    assert len(wafer.plan(full, "exhaustive").sites) == 27
+    assert len(wafer.plan(full, "exhaustive").sites) == 45
 
 
 def test_die_level_plan_one_tile_term_short_is_refused(ci):

@@ -59,6 +59,14 @@ across = {u = 32.0, v = 14.0, uu = 36.0, uv = 45.0, vv = -36.0}
 within = {s = 0.0, t = 0.0, ss = 0.0, st = 0.0, tt = 0.0}
 pattern = {P1 = 0.0, P2 = -3.0}
 
+[surface]
+dl = [-3.5, 10.5]
+dvthn = [-22.0, 52.0]
+dvthp = [-56.0, 84.0]
+knot = 0.0
+margin = [0.9, 5.0, 8.0]
+roundtrip = 12
+
 [benches]
 fast_site = "fast"
 slow_site = "slow"

@@ -55,6 +55,14 @@ across = {u = 0.0, v = 0.0, uu = 0.0, uv = 0.0, vv = 0.0}
 within = {s = 0.0, t = 0.0, ss = 0.0, st = 0.0, tt = 0.0}
 pattern = {P1 = 0.0}
 
+[surface]
+dl = [-6.0, 2.0]
+dvthn = [-10.0, 10.0]
+dvthp = [-10.0, 10.0]
+knot = 0.0
+margin = [1.0, 5.0, 5.0]
+roundtrip = 12
+
 [benches]
 fast_site = "low"
 slow_site = "low"

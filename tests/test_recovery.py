@@ -1,0 +1,363 @@
+import math
+import tomllib
+
+import numpy as np
+import pytest
+
+from oblate_wafer import extract, recovery, study, wafer
+from oblate_wafer.extract import ExtractError
+from oblate_wafer.study import PARAMETERS
+
+SPAN = extract.Box((-3.5, -22.0, -56.0), (10.5, 52.0, 84.0))
+KNOT = 0.0
+# measured at tt on the ci study's monitor (oblate-wafer odds ci): per nm, per mV
+JACOBIAN = np.array([[-0.0031037, -0.00060315, -0.00076642],
+                     [-0.075116, -0.024508, 0.0],
+                     [-0.20205, 0.0, -0.019237]])
+
+
+@pytest.fixture(scope="module")
+def ci():
+    return study.load("ci")
+
+
+def kinked(point):
+    """Figures with the ci monitor's linear response, a kink in frequency at dl = 0 and curvature
+    of the degree that each figure's surface carries."""
+    dl, n, p = point
+    slope = JACOBIAN[0, 0] * (1.08 if dl < 0 else 1.0)
+    freq = (slope * dl + JACOBIAN[0, 1] * n + JACOBIAN[0, 2] * p + 1e-8 * n * p - 2e-5 * dl * dl
+            + 3e-8 * p ** 3 + 1e-7 * dl * n * p)
+    leak_n = JACOBIAN[1, 0] * dl + JACOBIAN[1, 1] * n + 1e-5 * n * n - 2e-6 * dl * n ** 2 + 1e-9 * n ** 4
+    leak_p = JACOBIAN[2, 0] * dl + JACOBIAN[2, 2] * p - 2e-5 * p * p + 1e-4 * dl ** 3 * 0.1 + 3e-10 * dl * p ** 3
+    return np.array([freq, leak_n, leak_p])
+
+
+@pytest.fixture(scope="module")
+def surface():
+    points = extract.surface_design(SPAN, KNOT)
+    return extract.fit_surface(points, [kinked(point) for point in points], SPAN, KNOT)
+
+
+def test_exponents_count_every_monomial():
+    assert len(extract.exponents(3, 3)) == 20
+    assert len(extract.exponents(2, 4)) == 15
+    assert extract.exponents(2, 1) == [(0, 0), (1, 0), (0, 1)]
+
+
+def test_design_shares_the_knot_face_and_stays_in_the_span():
+    points = extract.surface_design(SPAN, KNOT)
+
+    assert len(points) == 58
+    assert len(set(points)) == len(points)
+    assert all(SPAN.contains(point) for point in points)
+    assert sum(1 for point in points if point[0] == KNOT) == 5
+
+
+@pytest.mark.parametrize("pair", [(0, 1), (0, 2), (1, 2)])
+def test_each_piece_sees_every_pair_of_levels(pair):
+    for box in extract.piece_boxes(SPAN, KNOT):
+        grid = [np.linspace(lo, hi, 5) for lo, hi in zip(box.low, box.high)]
+        seen = {(point[pair[0]], point[pair[1]]) for point in extract.surface_design(SPAN, KNOT)
+                if box.contains(point)}
+        wanted = {(round(float(a), 9), round(float(b), 9)) for a in grid[pair[0]] for b in grid[pair[1]]}
+        assert wanted <= seen
+
+
+@pytest.mark.parametrize("point", [
+    (-0.37, 3.1, -7.7),         # off every level in all three shifts, left piece
+    (9.9, 47.3, 79.1),          # the last interval of every shift, right piece
+    (-3.2, -20.5, 82.6),        # the first interval of dl, the last of dvthp
+    (0.01, 51.0, -55.0),        # just right of the knot
+    (-0.01, 51.0, -55.0),       # just left of the knot
+])
+def test_surface_reproduces_figures_off_the_design(surface, point):
+    assert surface.evaluate(point) == pytest.approx(kinked(point), abs=1e-10)
+
+
+def test_surface_jacobian_against_differences(surface):
+    point = np.array([2.3, 11.0, -17.0])
+    steps = np.array([1e-4, 1e-3, 1e-3])
+    for column in range(3):
+        offset = np.eye(3)[column] * steps[column]
+        difference = (surface.evaluate(point + offset) - surface.evaluate(point - offset)) / (2 * steps[column])
+        assert surface.jacobian(point)[:, column] == pytest.approx(difference, rel=1e-6, abs=1e-12)
+
+
+def test_surface_refuses_shifts_outside_its_span(surface):
+    with pytest.raises(ExtractError, match="outside the surface's span"):
+        surface.evaluate((10.6, 0.0, 0.0))
+    surface.evaluate((10.5, 0.0, 0.0))
+
+
+@pytest.mark.parametrize("count, allowed", [(19, False), (20, True)])
+def test_fit_one_point_short_of_the_rank_is_refused(count, allowed):
+    # random points in general position: the left piece's cubic in three shifts has 20 terms
+    generator = np.random.Generator(np.random.PCG64(31))
+    left = generator.uniform([-3.5, -22.0, -56.0], [-0.1, 52.0, 84.0], (count, 3))
+    right = generator.uniform([0.1, -22.0, -56.0], [10.5, 52.0, 84.0], (40, 3))
+    points = np.vstack([left, right])
+    values = [kinked(point) for point in points]
+    if allowed:
+        extract.fit_surface(points, values, SPAN, KNOT)
+    else:
+        with pytest.raises(ExtractError, match="surface of freq_norm on dl -3.5 to 0 nm: the design has rank 19"):
+            extract.fit_surface(points, values, SPAN, KNOT)
+
+
+def test_fit_refuses_a_point_outside_the_span():
+    points = extract.surface_design(SPAN, KNOT) + [(11.0, 0.0, 0.0)]
+    with pytest.raises(ExtractError, match="outside the span"):
+        extract.fit_surface(points, [kinked((min(point[0], 10.5), *point[1:])) for point in points], SPAN, KNOT)
+
+
+def test_knot_outside_the_span_is_refused():
+    with pytest.raises(ExtractError, match="knot"):
+        extract.piece_boxes(SPAN, 10.5)
+
+
+def test_solve_by_hand_at_a_small_shift(surface):
+    # figures of a small shift through the Jacobian alone, rounded by hand
+    shift = np.array([0.2, 1.0, -1.5])
+    row = {"freq_norm": -0.00062074 - 0.00060315 + 0.00114963,
+           "leak_n_norm": -0.0150232 - 0.024508,
+           "leak_p_norm": -0.04041 + 0.0288555}
+
+    solution = extract.invert(surface, recovery.site_figures(row), SPAN)
+
+    # the surface's right piece has the kit-like slope of the Jacobian, so the solve is linear to 1%
+    assert solution.shifts == pytest.approx(shift, rel=0.02, abs=0.004)
+    assert solution.shifts == pytest.approx(np.linalg.solve(JACOBIAN, list(row.values())), rel=0.02, abs=0.004)
+
+
+def test_swapped_leakages_do_not_solve_to_the_shift(surface):
+    row = {"freq_norm": -0.00062074 - 0.00060315 + 0.00114963,
+           "leak_n_norm": -0.0150232 - 0.024508,
+           "leak_p_norm": -0.04041 + 0.0288555}
+    swapped = [row["freq_norm"], row["leak_p_norm"], row["leak_n_norm"]]
+
+    solution = extract.invert(surface, swapped, SPAN)
+
+    assert abs(solution.shifts[1] - 1.0) > 0.2
+
+
+@pytest.mark.parametrize("point", [(-2.0, 40.0, -45.0), (8.5, -13.0, 70.0), (-0.3, 1.0, -7.5), (0.3, 1.0, -7.5)])
+def test_solve_round_trip(surface, point):
+    solution = extract.invert(surface, kinked(point), SPAN)
+
+    assert solution.shifts == pytest.approx(point, abs=1e-7)
+    assert solution.iterations <= extract.SOLVE_ITERATIONS
+    assert solution.condition > 1
+
+
+class Arctangent:
+    """atan of each shift: Newton's method from |x| > 1.39 overshoots further each step."""
+
+    def evaluate(self, point):
+        return np.arctan(np.asarray(point, dtype=float))
+
+    def jacobian(self, point):
+        return np.diag(1.0 / (1.0 + np.asarray(point, dtype=float) ** 2))
+
+
+WIDE = extract.Box((-100.0, -100.0, -100.0), (100.0, 100.0, 100.0))
+
+
+def test_damped_solve_converges_where_the_undamped_one_diverges():
+    start = [1.5, 1.5, 1.5]
+
+    with pytest.raises(ExtractError, match="undamped solve left the span|did not converge"):
+        extract.invert(Arctangent(), [0.0, 0.0, 0.0], WIDE, start=start, halvings=0)
+    solution = extract.invert(Arctangent(), [0.0, 0.0, 0.0], WIDE, start=start)
+
+    assert solution.shifts == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+
+
+def test_iteration_limit_just_past_the_count():
+    solution = extract.invert(Arctangent(), [0.5, -0.2, 0.1], WIDE, start=[1.0, 1.0, 1.0])
+    needed = solution.iterations
+
+    with pytest.raises(ExtractError, match=f"did not converge in {needed - 1} iterations"):
+        extract.invert(Arctangent(), [0.5, -0.2, 0.1], WIDE, start=[1.0, 1.0, 1.0], iterations=needed - 1)
+    assert extract.invert(Arctangent(), [0.5, -0.2, 0.1], WIDE, start=[1.0, 1.0, 1.0],
+                          iterations=needed).shifts == pytest.approx(np.tan([0.5, -0.2, 0.1]), abs=1e-9)
+
+
+def test_figures_beyond_the_span_are_refused(surface):
+    with pytest.raises(ExtractError):
+        extract.invert(surface, kinked((10.5, 0.0, 0.0)) + np.array([0.0, 0.0, -0.3]), SPAN)
+
+
+@pytest.mark.parametrize("target", [[0.0, 0.0], [0.0, float("nan"), 0.0]])
+def test_garbled_figures_are_refused(surface, target):
+    with pytest.raises(ExtractError, match="three finite figures"):
+        extract.invert(surface, target, SPAN)
+
+
+def test_place_refuses_a_site_outside_the_span_by_name(surface):
+    inside = dict(zip(("freq_norm", "leak_n_norm", "leak_p_norm"), kinked((1.0, 2.0, 3.0))), site="inside")
+    beyond = dict(zip(("freq_norm", "leak_n_norm", "leak_p_norm"), kinked((10.5, 0.0, 0.0)) + [0.0, 0.0, -0.3]),
+                  site="beyond")
+
+    placement = recovery.place(surface, [inside, beyond])
+
+    assert [row["site"] for row in placement.rows] == ["inside"]
+    assert placement.rows[0]["dvthp_found"] == pytest.approx(3.0, abs=1e-7)
+    assert [site for site, _ in placement.refused] == ["beyond"]
+
+
+def study_with(ci_text, tmp_path, key, value):
+    """The ci study with one key of its [surface] table set to a TOML value, or the table dropped."""
+    lines, inside = [], False
+    for line in ci_text.splitlines():
+        if line.startswith("["):
+            inside = line == "[surface]"
+            if inside and key is None:
+                continue
+        if inside and (key is None or line.startswith(f"{key} =")):
+            if key is not None:
+                lines.append(f"{key} = {value}")
+            continue
+        lines.append(line)
+    path = tmp_path / "edited.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_check_span_takes_the_ci_study(ci):
+    recovery.check_span(ci)
+
+
+@pytest.mark.parametrize("gap, allowed", [(0.85, False), (0.95, True)])
+def test_check_span_just_past_the_margin(ci, ci_text, tmp_path, gap, allowed):
+    least = min(recovery.planted_point(ci, site)[0] for name in ci.plans for site in wafer.plan(ci, name).sites)
+    path = study_with(ci_text, tmp_path, "dl", f"[{least - gap!r}, 10.5]")
+    loaded = study.load(path)
+    if allowed:
+        recovery.check_span(loaded)
+    else:
+        with pytest.raises(study.StudyError, match="not inside the surface's span by its margin"):
+            recovery.check_span(loaded)
+
+
+@pytest.mark.parametrize("count, allowed", [(9, False), (10, True)])
+def test_roundtrip_count_least(ci_text, tmp_path, count, allowed):
+    path = study_with(ci_text, tmp_path, "roundtrip", str(count))
+    if allowed:
+        assert study.load(path).surface["roundtrip"] == count
+    else:
+        with pytest.raises(study.StudyError, match="surface.roundtrip"):
+            study.load(path)
+
+
+def test_missing_surface_table_is_refused(ci_text, tmp_path):
+    path = study_with(ci_text, tmp_path, None, None)
+    with pytest.raises(study.StudyError, match=r"no \[surface\] table"):
+        study.load(path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("dl", "[10.5, -3.5]", "low end first"),
+    ("dl", '"wide"', "low and the high end"),
+    ("knot", "12.0", "knot must lie inside"),
+    ("margin", "[0.9, 5.0]", "one margin a shift"),
+    ("margin", "[0.9, -5.0, 8.0]", "must not be negative"),
+])
+def test_garbled_surface_table_is_refused(ci_text, tmp_path, key, value, message):
+    path = study_with(ci_text, tmp_path, key, value)
+    with pytest.raises(study.StudyError, match=message):
+        study.load(path)
+
+
+def test_roundtrip_sites_avoid_the_design(ci):
+    design = extract.surface_design(recovery.span_box(ci), ci.surface["knot"])
+    sites = recovery.roundtrip_sites(ci, 12, design)
+
+    assert len({site.name for site in sites}) == 12
+    points = [recovery.planted_point(ci, site) for site in sites]
+    assert min(min(max(abs(a - b) for a, b in zip(point, known)) for known in design) for point in points) > 1e-3
+    with pytest.raises(study.StudyError, match="lies on a design point"):
+        recovery.roundtrip_sites(ci, 12, design + [points[3]])
+
+
+def nested_sites(die_variance, within_variance, seed):
+    generator = np.random.Generator(np.random.PCG64(seed))
+    dies, sites = 150, 4
+    u = generator.uniform(-1.0, 1.0, dies)
+    die_of = np.repeat(np.arange(dies), sites)
+    levels = 0.5 + 3.0 * u + generator.normal(0.0, math.sqrt(die_variance), dies)
+    values = levels[die_of] + generator.normal(0.0, math.sqrt(within_variance), dies * sites)
+    within = (np.eye(dies)[die_of], [f"D:{k}" for k in range(dies)])
+    across = (np.column_stack([np.ones(dies), u]), ["W1", "u"])
+    return values, within, across
+
+
+@pytest.mark.parametrize("die_variance, within_variance", [(4.0, 1.0), (1.0, 4.0)])
+def test_method_of_moments_keeps_unequal_components_apart(die_variance, within_variance):
+    values, within, across = nested_sites(die_variance, within_variance, 9011)
+
+    fit = extract.nested_fit(within, across)(values)
+
+    assert fit["die_var"] == pytest.approx(die_variance, rel=0.25)
+    assert fit["within_var"] == pytest.approx(within_variance, rel=0.15)
+
+
+@pytest.mark.parametrize("die_variance, within_variance", [(4.0, 1.0), (1.0, 4.0)])
+def test_reml_keeps_unequal_components_apart(ci, die_variance, within_variance):
+    plan = wafer.plan(ci, "checkerboard")
+    generator = np.random.Generator(np.random.PCG64(77))
+    draws = {die: generator.normal(0.0, math.sqrt(die_variance)) for die in plan.dies}
+    values = []
+    for site in plan.sites:
+        u, v = wafer.die_position(ci, site.die)
+        level = 2.0 * u - v + draws[wafer.Die(site.wafer, site.die)] + (0.5 if site.pattern == "P2" else 0.0)
+        values.append(level + generator.normal(0.0, math.sqrt(within_variance)))
+
+    found = recovery.reml(ci, plan, plan.sites, plan.dies, values)
+
+    assert found is not None
+    assert found["die_var"] == pytest.approx(die_variance, rel=0.35)
+    assert found["within_var"] == pytest.approx(within_variance, rel=0.25)
+    assert (found["die_var"] > found["within_var"]) == (die_variance > within_variance)
+
+
+def test_local_avt_by_hand(ci, surface):
+    # a log-leakage variance of 0.0018 through the surface's slope at the site, on the 2 by 0.15 um replica
+    rows = [{"site": "a", "dl_found": 1.0, "dvthn_found": 5.0, "dvthp_found": -3.0,
+             "var_log_leak_n": 0.0018, "var_log_leak_p": 0.0011}]
+    slope = surface.jacobian([1.0, 5.0, -3.0])
+
+    avt = recovery.local_avt(ci, surface, rows, "n")
+
+    assert avt == pytest.approx(math.sqrt(0.0018) / abs(slope[1, 1]) * math.sqrt(2.0 * 0.15), rel=1e-12)
+    assert avt == pytest.approx(math.sqrt(0.0018) / 0.0245 * math.sqrt(0.3), rel=0.03)
+
+
+def test_local_avt_needs_a_site(ci, surface):
+    with pytest.raises(ExtractError, match="no placed site"):
+        recovery.local_avt(ci, surface, [], "p")
+
+
+def test_mismatch_floor_of_a_diagonal_map():
+    class Diagonal:
+        def jacobian(self, point):
+            return np.diag([-0.003, -0.025, -0.02])
+
+    rows = [{"dl_found": 0.0, "dvthn_found": 0.0, "dvthp_found": 0.0}]
+    floor = recovery.mismatch_floor(Diagonal(), rows, np.diag([0.003 ** 2, 0.05 ** 2, 0.04 ** 2]))
+
+    assert floor == pytest.approx([1.0, 4.0, 4.0], rel=1e-12)
+
+
+def test_gates_of_a_fit_are_read_by_term(ci):
+    plan = wafer.plan(ci, "checkerboard")
+    fits = {shift: {"u": 1.0, "v": 2.0, "uu": 3.0, "uv": 4.0, "vv": 5.0, "die_var": 0.04, "within_var": 1.0}
+            for shift in PARAMETERS}
+    extraction = recovery.Extraction(plan, recovery.Placement([], [], []), fits,
+                                     {shift: None for shift in PARAMETERS}, {}, np.zeros(3), np.zeros((3, 3)))
+    gate = next(gate for gate in recovery.odds.gates(ci, plan) if gate.name == "dvthp.uv")
+
+    assert extraction.recovered(gate) == 4.0
+    assert extraction.die_sigma("dl") == (pytest.approx(0.2), "moments")
+    extraction.reml["dl"] = {"die_var": 0.09, "within_var": 1.0}
+    assert extraction.die_sigma("dl") == (pytest.approx(0.3), "REML")
