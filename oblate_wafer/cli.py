@@ -21,12 +21,12 @@ def extract_bench(loaded, context):
     surface's round trip, and every recovery gate of each plan over its planted value."""
     response = monitors.response(loaded, context)
     survey.accept(loaded, response)
-    recovery.check_span(loaded)
     found = recovery.forward(loaded, context)
     result = recovery.roundtrip_figures(loaded, recovery.roundtrip(loaded, context, found))
     for name in loaded.plans:
         surveyed = survey.run(loaded, context, name)
         result[f"samples_{name}"] = len(surveyed.rows)
+        result[f"{name}_sites_near_edge"] = len(recovery.near_edge(loaded, surveyed.plan))
         if name == "checkerboard":
             fit = survey.fit_metric(surveyed, "freq_norm")
             for term in ("u", "v"):
@@ -36,6 +36,8 @@ def extract_bench(loaded, context):
                 result[f"freq_{term}_ratio"] = float(fit[term]) / predicted
         extraction = recovery.extract_plan(loaded, context, surveyed.plan, surveyed.rows, found.surface)
         result.update(recovery.figures(loaded, extraction))
+        checked = recovery.noise_check(loaded, context, found.surface, extraction.avt, response.noise)
+        result.update({f"{name}_noise_ratio_{figure}": value for figure, value in checked.items()})
     return result
 
 BENCHES = {
@@ -150,6 +152,9 @@ def command_extract(arguments):
     study_name = arguments.study or "default"
     print(f"oblate-wafer extract {study_name} --plan {arguments.plan}, corner {context.corner}")
     print(recovery.report(loaded, extraction, trip))
+    checked = recovery.noise_check(loaded, context, found.surface, extraction.avt, response.noise)
+    print(f"\nsite noise from the recovered A_VT over the noise of {response.samples} mismatch samples: "
+          + ", ".join(f"{figure} {value:.3f}" for figure, value in checked.items()))
     if extraction.placement.refused:
         raise ExtractError(f"{len(extraction.placement.refused)} sites of plan {arguments.plan} could not be placed")
 

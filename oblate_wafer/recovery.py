@@ -21,18 +21,29 @@ def planted_point(study, site):
     return tuple(shifts[name] for name in PARAMETERS)
 
 
-def check_span(study):
-    """Refuse a study with a planted site shift closer to the span's edge than the margin."""
+def near_edge(study, plan):
+    """Sites of a plan with a planted shift closer to the span's edge than the margin, with the first such shift."""
     box, margin = span_box(study), study.surface["margin"]
     low = [lo + gap for lo, gap in zip(box.low, margin)]
     high = [hi - gap for hi, gap in zip(box.high, margin)]
+    found = []
+    for site in plan.sites:
+        point = planted_point(study, site)
+        for shift, value, lo, hi in zip(PARAMETERS, point, low, high):
+            if not lo <= value <= hi:
+                found.append((site.name, f"{shift} = {value:.4g} {UNITS[shift]}, not inside the surface's span "
+                                         f"by its margin ({lo:.4g} to {hi:.4g})"))
+                break
+    return found
+
+
+def check_span(study):
+    """Refuse a study with a planted site shift closer to the span's edge than the margin."""
     for name in study.plans:
-        for site in wafer.plan(study, name).sites:
-            point = planted_point(study, site)
-            for shift, value, lo, hi in zip(PARAMETERS, point, low, high):
-                if not lo <= value <= hi:
-                    raise StudyError(f"plan {name}: site {site.name} has {shift} = {value:.4g} {UNITS[shift]}, "
-                                     f"not inside the surface's span by its margin ({lo:.4g} to {hi:.4g})")
+        found = near_edge(study, wafer.plan(study, name))
+        if found:
+            site, message = found[0]
+            raise StudyError(f"plan {name}: site {site} has {message}, and {len(found) - 1} more sites")
 
 
 def _request(study, point):
@@ -229,6 +240,15 @@ def figure_noise(study, context, jacobian, avt):
     leak_n = (jacobian[1][1] * avt["n"] / math.sqrt(area)) ** 2 / replicas
     leak_p = (jacobian[2][2] * avt["p"] / math.sqrt(area)) ** 2 / replicas
     return np.diag([frequency, leak_n, leak_p])
+
+
+def noise_check(study, context, surface, avt, measured):
+    """Sigma of each figure from the Pelgrom coefficients over the sigma of the mismatch samples,
+    at the shifts of the site that the samples were drawn at."""
+    point = planted_point(study, study.site(study.benches["mismatch_site"]))
+    predicted = figure_noise(study, context, surface.jacobian(point), avt)
+    measured = np.asarray(measured, dtype=float)
+    return {figure: math.sqrt(predicted[k, k] / measured[k, k]) for k, figure in enumerate(SURFACE_FIGURES)}
 
 
 def mismatch_floor(surface, rows, noise):

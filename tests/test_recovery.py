@@ -236,7 +236,7 @@ def test_check_span_just_past_the_margin(ci, ci_text, tmp_path, gap, allowed):
     if allowed:
         recovery.check_span(loaded)
     else:
-        with pytest.raises(study.StudyError, match="not inside the surface's span by its margin"):
+        with pytest.raises(study.StudyError, match="not inside the surface.s span by its margin"):
             recovery.check_span(loaded)
 
 
@@ -361,3 +361,20 @@ def test_gates_of_a_fit_are_read_by_term(ci):
     assert extraction.die_sigma("dl") == (pytest.approx(0.2), "moments")
     extraction.reml["dl"] = {"die_var": 0.09, "within_var": 1.0}
     assert extraction.die_sigma("dl") == (pytest.approx(0.3), "REML")
+
+
+def test_figure_noise_by_hand(ci):
+    from oblate_wafer import monitors
+
+    jacobian = [[-0.003, -0.0006, -0.0008], [-0.075, -0.0245, 0.0], [-0.2, 0.0, -0.0192]]
+    avt = {"n": 3.0, "p": 2.9}
+
+    noise = recovery.figure_noise(ci, monitors.Context.from_study(ci), jacobian, avt)
+
+    # 11 stages of inv_2: two 0.65 by 0.15 um nfet_01v8 and two 1.0 by 0.15 um pfet_01v8_hvt a stage,
+    # each carrying 1/22 of its polarity's sensitivity; the hvt coefficient is 2.9 * 2.75 / 2.928 mV um
+    assert noise[0, 0] == pytest.approx(1.5107e-6 + 1.4387e-6, rel=1e-3)
+    # eight 2 by 0.15 um replicas a polarity, averaged
+    assert noise[1, 1] == pytest.approx(0.0022509, rel=1e-3)
+    assert noise[2, 2] == pytest.approx(0.0012918, rel=1e-3)
+    assert noise[0, 1] == noise[1, 2] == 0.0
