@@ -67,7 +67,12 @@ Stages
      - 25
      - 1
      - 0.4
-   * - monitor study, CI study (checkerboard and edge-weighted plans)
+   * - forward surface and round trip, CI study (``extract`` bench)
+     - 72
+     - 171
+     - 1
+     - 2.8
+   * - monitor study, CI study (checkerboard and edge-weighted plans, ``extract`` bench)
      - 395
      - 910
      - 1
@@ -77,20 +82,27 @@ Stages
      - 164
      - 1
      - 2.7
-   * - monitor study, within-die case (exhaustive plan)
-     - 109
-     - 282
+   * - round trip, within-die case (its surface decks are the CI study's, from the cache)
+     - 13
+     - 29
      - 1
-     - 4.7
-   * - fault ``transposed_axes`` (monitor study again, every deck from the cache)
+     - 0.5
+   * - monitor study, within-die case (exhaustive plan, five dies, ``extract_within`` bench)
+     - 181
+     - 442
+     - 1
+     - 7.4
+   * - faults ``transposed_axes``, ``leakage_swap`` and ``dropped_terms`` (the ``extract`` bench again, every deck from the cache, 43 core-s each)
      - 0
-     - 25
+     - 129
      - 1
-     - 0.4
+     - 2.1
    * - total built so far
      -
      -
      -
-     - 31.4
+     - 39.1
 
-On 2 cores the stages built so far take about 16 minutes. The monitor study with its odds benches takes 23 core-minutes, against 17 in the plan of the architecture. A deck costs 2.3 core-seconds here against the plan's 2.5, but the CI studies run 502 study decks against the plan's 400, and the within-die case needs 67 noise and Jacobian decks of its own. The stages that are not built yet (monitor forward surface, slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) keep the estimates of the plan until they are built and measured.
+On 2 cores the stages built so far take about 20 minutes. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run. The stages that are not built yet (slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) keep the estimates of the plan until they are built and measured.
+
+The surface and round-trip figures were measured on this machine on 2026-12-20 from an empty cache under the project's own ``tt`` header (``recovery.forward`` and ``recovery.roundtrip``, 24.9 s of wall time on 8 cores), the within-die survey the same way (58.2 s), and the faults' cost as ``python3 -m oblate_wafer bench extract --study ci`` from a full cache (26 s of wall time).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added five findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added seven findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -28,8 +28,8 @@ Review findings
    * - R3
      - A within-die term planted at zero cannot be recovered within 10%, a fixed tile pair gives a rank-deficient fit, and monitor mismatch reads as within-die variance.
      - high
-     - The within-die term is planted nonzero in its own embedded study ``within``, which samples every tile of three dies on a 6 by 6 tile grid (108 samples) and reaches least odds of 0.945 (``oblate-wafer odds within``). Tile subsets rotate from die to die by a stride that is prime to the tile count. A fit below full rank, or one that sees fewer than six tile positions, is refused with the plan, the fit and the rank in the message (``wafer.plan``). The mismatch floor of the within-die ΔL variance is not subtracted yet.
-     - ``tests/test_wafer.py``, pending ``oblate-wafer:extraction`` and ``oblate-wafer:proof-recovery``
+     - The within-die term is planted nonzero in its own embedded study ``within``, which samples every tile of five dies on a 6 by 6 tile grid (180 samples) and reaches least odds of 0.985 and joint odds of 0.943 (``oblate-wafer odds within``). Tile subsets rotate from die to die by a stride that is prime to the tile count. A fit below full rank, or one that sees fewer than six tile positions, is refused with the plan, the fit and the rank in the message (``wafer.plan``). The mismatch floor of the within-die ΔL variance is computed from the recovered A_VT through the inverse map and subtracted (``recovery.mismatch_floor``). What is left is reported and not compared: -0.0185, -0.0024 and -0.0128 nm² on the three plans.
+     - ``signoff run signoff/study.toml`` (rows ``exhaustive_*``, all 15 within-die coefficients within 0.926 to 1.077), ``tests/test_wafer.py``, ``tests/test_recovery.py`` (floor of a diagonal map, figure noise by hand), ``doc/extraction.rst``
    * - R4
      - signoff cannot simulate the macro view on the slice or the full macro in CI.
      - high
@@ -48,8 +48,8 @@ Review findings
    * - R7
      - Fits cached by deck keys hide a fault planted in the extraction.
      - high
-     - Only ngspice output is cached (``spice.run``). Nothing else is.
-     - ``tests/test_spice.py`` (a changed deck or model file misses the cache), pending ``oblate-wafer:fault-leakage-swap`` and ``oblate-wafer:fault-dropped-terms``
+     - Only ngspice output is cached (``spice.run``). The forward surface, the solves, the wafer fits and the variance components are recomputed from the cached runs at every call.
+     - ``tests/test_spice.py`` (a changed deck or model file misses the cache). In ``signoff run signoff/study.toml`` the faults ``leakage_swap`` and ``dropped_terms`` run with every deck from the copied cache and are caught by ``checkerboard_dvthn_u`` (2.83) and ``checkerboard_dl_uu`` (0)
    * - R8
      - ΔL in micrometres stops ngspice or empties the ring's measure, and no figure fails.
      - high
@@ -120,7 +120,7 @@ Issue 4 cases
    * - 1
      - Subtracting the mean log leakage of the reference pattern's sites removes the wafer's own level before the inverse map, so a wrong wafer offset passes.
      - fixed
-     - Both normalisations are kept. The inverse map takes frequency and log leakage against the nominal zero-offset deck of the same corner (``monitors.figures``). The metric maps take log leakage less the mean of pattern P1 on wafer 1 (``survey.normalise_to_reference``). The CI study plants a wafer offset of +2 nm in ΔL on wafer 2, and its recovery gate has odds of 0.918 in the odds study (edge plan). The recovery row itself is pending (``oblate-wafer:proof-recovery``).
+     - Both normalisations are kept. The inverse map takes frequency and log leakage against the nominal zero-offset deck of the same corner (``monitors.figures``). The metric maps take log leakage less the mean of pattern P1 on wafer 1 (``survey.normalise_to_reference``). The CI study plants a wafer offset of +2 nm in ΔL on wafer 2, and its recovery gate has odds of 0.918 in the odds study (edge plan). The recovery row ``edge_dl_W2`` of ``signoff/study.toml`` gives 1.011.
    * - 2
      - A per-die sigma from slice Monte Carlo at every die costs 36 to 73 core-hours a wafer, so one die's sigma would be reused everywhere.
      - not built yet
@@ -151,3 +151,9 @@ Findings of this project's runs
    * - F5
      - With the kit's own A_VT, a site's monitor noise is 0.0035 of the normalised frequency, twice the CI study's, and ring mismatch gives the largest share of the ΔL noise. The CI study's plans at the kit's A_VT gave odds of 0.51 to 0.55 on the die sigmas and down to 0.79 on the coefficients (``oblate-wafer odds tests/cases/ci_kit_avt.toml``). Restoring the odds would take every planted value doubled, and dL from about -4 to +17 nm across the wafer.
      - Medium. The CI studies plant half the kit's A_VT (``mismatch.scale = 0.5``), which halves the site noise. The default study keeps the kit's A_VT and reaches the odds with eight tiles a die on 69 and 60 dies (1,104 and 960 samples), and its monitor study is meant for a run outside CI, which has not been made. The odds tables are in ``doc/wafer.rst`` (``oblate-wafer odds ci`` and ``oblate-wafer odds default``).
+   * - F6
+     - The odds study accepts a plan when each gate alone has odds of 90%, but the signoff rows hold every gate of a plan at once. The CI study's plans pass all their gates together in 0.520 (checkerboard) and 0.508 (edge) of the seeds, and the within study's exhaustive plan on three dies in 0.715. Its first extraction missed the tt coefficient of ΔVTHp at 1.1016.
+     - The within study samples five dies, for joint odds of 0.943, and every row of ``signoff/study.toml`` passed. ``oblate-wafer odds`` prints the joint odds of each plan. The CI study's plans stay a listed miss (``oblate-wafer:joint-odds``, ``tests/test_odds.py``), because their die-sigma gates need lower site noise.
+   * - F7
+     - The ring's frequency has a kink at ΔL = 0: its slope is -0.00314 a nm below and -0.00289 a nm above at ΔVTHn = 1.06 mV and ΔVTHp = -7.53 mV (development scans, ``doc/extraction.rst``). The leakage replicas show none. A single polynomial surface over the span missed the round trip's limit of a tenth of each die sigma, whatever its degree up to four.
+     - The forward surface is split at ``surface.knot`` into two pieces with a cubic frequency and quartic leakages, and its round trip is held by the rows ``roundtrip_*`` (0.050, 0.026 and 0.036 of the die sigmas).

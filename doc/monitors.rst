@@ -96,4 +96,4 @@ Monitor study
 
 The report that follows holds, for each wafer, a text map of each metric's die means (one digit a die, 0 the least and 9 the greatest, with the scale below the map) and, for the die-level plans, the across-wafer fit of each metric by the estimators of ``doc/wafer.rst``. For the frequency it also gives the fitted u and v coefficients over their first-order prediction, which is the Jacobian times the planted coefficients of the three shifts.
 
-The CI study's plans run inside signoff's ``study`` and ``study_within`` benches only (``signoff/study.toml``), so that their decks are paid for once, under signoff's header. pytest runs a nine-site survey of its own case (``tests/cases/negative_dl.toml``).
+The CI study's plans run inside signoff's ``extract`` and ``extract_within`` benches only, which run the extraction on them too (``signoff/study.toml``), so that their decks are paid for once, under signoff's header. pytest runs a nine-site survey of its own case (``tests/cases/negative_dl.toml``).

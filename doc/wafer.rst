@@ -86,9 +86,9 @@ A plan's site count must lie within ``study.samples`` (50 to 200 in the CI studi
      - 50 a wafer
      - 1 tile, P1 and P2
    * - ``within``
-     - exhaustive, dies (4, 8), (8, 8), (12, 8)
-     - 108
-     - 3
+     - exhaustive, dies (4, 8), (8, 8), (12, 8), (8, 4), (8, 12)
+     - 180
+     - 5
      - 36 tiles, P1
    * - ``default``
      - checkerboard
@@ -171,7 +171,9 @@ For each seed, the odds study draws every die's die-to-die shift and every site'
      - 10%
      - exhaustive
 
-The study counts the seeds in which each gate passes, over ``odds.seeds`` seeds (1,000 in every embedded study and never fewer). ``tests/test_odds.py`` compares the spread of dL's u coefficient and dVTHp's uv coefficient over 1,000 seeds with the least-squares standard error of the same fit, computed from the design matrix, the die sigma and the site noise (``odds.closed_form_se``). On the test's four cases (two Jacobians, each coefficient), spread over standard error came to 1.010 to 1.028 when the cases were run with the planted values above on 2026-12-20, and the test requires 0.9 to 1.1, so a factor of 2 fails.
+The study counts the seeds in which each gate passes, and the seeds in which every gate of a plan passes at once (the joint odds), over ``odds.seeds`` seeds (1,000 in every embedded study and never fewer). ``tests/test_odds.py`` compares the spread of dL's u coefficient and dVTHp's uv coefficient over 1,000 seeds with the least-squares standard error of the same fit, computed from the design matrix, the die sigma and the site noise (``odds.closed_form_se``). On the test's four cases (two Jacobians, each coefficient), spread over standard error came to 1.010 to 1.028 when the cases were run with the planted values above on 2026-12-20, and the test requires 0.9 to 1.1, so a factor of 2 fails.
+
+A study is accepted on each gate's odds alone. The joint odds are printed and not gated, because the signoff rows hold every gate of a plan at once and the CI study's plans reach only 0.520 and 0.508 (a listed miss, ``oblate-wafer:joint-odds``). The within study samples five dies, where three gave joint odds of 0.715 (``doc/extraction.rst``).
 
 With the kit's own A_VT, the site noise is twice the CI study's (0.0035 of the normalised frequency). ``oblate-wafer odds tests/cases/ci_kit_avt.toml``, which is the CI study at the kit's own A_VT, gave odds of 0.51 to 0.55 on the die sigmas and down to 0.79 on the coefficients, and refused the study. In the linearised odds study the odds depend only on the planted values over the site noise, so they come back only with every planted value doubled. That would spread the sites' dL over about -4 to +17 nm before the die-to-die draw, where the ring's frequency slope has fallen to about half at the fast end and the slow end passes the kit's own ``ss`` shift of 11 nm. The CI studies therefore plant half the kit's A_VT (``mismatch.scale = 0.5``). The default study keeps the kit's own and reaches the odds with eight tiles a die (1,104 and 960 samples). Its monitor study is meant for a run outside CI and has not been run.
 
@@ -205,6 +207,7 @@ CI study, ``oblate-wafer odds ci``::
    checkerboard dvthp.uv                  45   0.10   0.985
    checkerboard dvthp.vv                 -36   0.10   0.973
    checkerboard dvthp.die_sigma         2.62   0.25   0.915
+   joint odds, every gate of the plan at once: 0.520
 
    odds over 1000 seeds, plan edge:
    plan         gate                 planted   band    odds
@@ -227,6 +230,7 @@ CI study, ``oblate-wafer odds ci``::
    edge         dvthp.uv                  45   0.10   0.980
    edge         dvthp.vv                 -36   0.10   0.975
    edge         dvthp.die_sigma         2.62   0.25   0.944
+   joint odds, every gate of the plan at once: 0.508
 
    study ci is accepted for planting: every gate's odds are at least 0.90
 
@@ -240,21 +244,22 @@ Within-die case, ``oblate-wafer odds within``::
 
    odds over 1000 seeds, plan exhaustive:
    plan         gate                 planted   band    odds
-   exhaustive   dl.s                     1.5   0.10   0.997
-   exhaustive   dl.t                     1.2   0.10   0.982
-   exhaustive   dl.ss                      2   0.10   0.969
-   exhaustive   dl.st                   -1.5   0.10   0.954
-   exhaustive   dl.tt                      2   0.10   0.974
-   exhaustive   dvthn.s                    8   0.10   0.998
-   exhaustive   dvthn.t                    6   0.10   0.979
-   exhaustive   dvthn.ss                  10   0.10   0.970
-   exhaustive   dvthn.st                  -8   0.10   0.959
-   exhaustive   dvthn.tt                  10   0.10   0.960
-   exhaustive   dvthp.s                   12   0.10   0.997
-   exhaustive   dvthp.t                   10   0.10   0.984
-   exhaustive   dvthp.ss                  16   0.10   0.959
-   exhaustive   dvthp.st                  12   0.10   0.945
-   exhaustive   dvthp.tt                 -16   0.10   0.958
+   exhaustive   dl.s                     1.5   0.10   0.999
+   exhaustive   dl.t                     1.2   0.10   0.997
+   exhaustive   dl.ss                      2   0.10   0.993
+   exhaustive   dl.st                   -1.5   0.10   0.987
+   exhaustive   dl.tt                      2   0.10   0.998
+   exhaustive   dvthn.s                    8   0.10   1.000
+   exhaustive   dvthn.t                    6   0.10   0.995
+   exhaustive   dvthn.ss                  10   0.10   0.998
+   exhaustive   dvthn.st                  -8   0.10   0.991
+   exhaustive   dvthn.tt                  10   0.10   0.997
+   exhaustive   dvthp.s                   12   0.10   0.999
+   exhaustive   dvthp.t                   10   0.10   0.998
+   exhaustive   dvthp.ss                  16   0.10   0.994
+   exhaustive   dvthp.st                  12   0.10   0.985
+   exhaustive   dvthp.tt                 -16   0.10   0.996
+   joint odds, every gate of the plan at once: 0.943
 
    study within is accepted for planting: every gate's odds are at least 0.90
 
@@ -286,6 +291,7 @@ Default study, ``oblate-wafer odds default``::
    checkerboard dvthp.uv                  45   0.10   0.967
    checkerboard dvthp.vv                 -36   0.10   0.952
    checkerboard dvthp.die_sigma         2.62   0.25   0.965
+   joint odds, every gate of the plan at once: 0.446
 
    odds over 1000 seeds, plan edge:
    plan         gate                 planted   band    odds
@@ -307,6 +313,7 @@ Default study, ``oblate-wafer odds default``::
    edge         dvthp.uv                  45   0.10   0.996
    edge         dvthp.vv                 -36   0.10   0.951
    edge         dvthp.die_sigma         2.62   0.25   0.926
+   joint odds, every gate of the plan at once: 0.409
 
    odds over 1000 seeds, plan exhaustive:
    no planted value to recover
