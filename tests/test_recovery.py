@@ -378,3 +378,37 @@ def test_figure_noise_by_hand(ci):
     assert noise[1, 1] == pytest.approx(0.0022509, rel=1e-3)
     assert noise[2, 2] == pytest.approx(0.0012918, rel=1e-3)
     assert noise[0, 1] == noise[1, 2] == 0.0
+
+
+def test_condition_number_by_hand():
+    class Diagonal:
+        def jacobian(self, point):
+            return np.diag([-0.003, -0.025, -0.02])
+
+    # each column times its half span: 0.003 * 7, 0.025 * 37, 0.02 * 70 = 0.021, 0.925, 1.4
+    assert extract.condition(Diagonal(), np.zeros(3), SPAN) == pytest.approx(1.4 / 0.021, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_roundtrip_worst_takes_the_largest_error_of_either_sign(order):
+    planted = np.zeros((2, 3))
+    recovered = np.array([[0.1, -0.3, 0.02], [-0.3, 0.1, -0.05]])[::order]
+
+    trip = recovery.Roundtrip(["a", "b"], planted, recovered, [60.0, 80.0])
+
+    assert trip.worst == pytest.approx([0.3, 0.3, 0.05])
+
+
+def test_near_edge_names_the_sites_inside_the_margin(ci, ci_text, tmp_path):
+    plan = wafer.plan(ci, "checkerboard")
+    greatest = max(recovery.planted_point(ci, site)[2] for site in plan.sites)
+    path = study_with(ci_text, tmp_path, "dvthp", f"[-56.0, {greatest + 7.9!r}]")
+    narrowed = study.load(path)
+
+    found = recovery.near_edge(narrowed, wafer.plan(narrowed, "checkerboard"))
+
+    assert recovery.near_edge(ci, plan) == []
+    assert len(found) >= 1
+    assert all("dvthp" in message for _, message in found)
+    top = max(plan.sites, key=lambda site: recovery.planted_point(ci, site)[2])
+    assert top.name in [name for name, _ in found]
