@@ -152,6 +152,8 @@ def command_extract(arguments):
     study_name = arguments.study or "default"
     print(f"oblate-wafer extract {study_name} --plan {arguments.plan}, corner {context.corner}")
     print(recovery.report(loaded, extraction, trip))
+    if surveyed.plan.across is not None:
+        print("\n" + survey.metric_fits(surveyed))
     checked = recovery.noise_check(loaded, context, found.surface, extraction.avt, response.noise)
     print(f"\nsite noise from the recovered A_VT over the noise of {response.samples} mismatch samples: "
           + ", ".join(f"{figure} {value:.3f}" for figure, value in checked.items()))

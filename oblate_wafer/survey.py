@@ -174,18 +174,25 @@ def report(survey, response=None):
         for metric in METRICS:
             lines += ["", f"wafer {number}, die means of {metric}:", text_map(study, die_means(survey, metric, number))]
     if plan.across is not None:
-        lines += ["", "across-wafer fit of each metric (method of moments for the variances):"]
-        for metric in METRICS:
-            fit = fit_metric(survey, metric)
-            terms = " ".join(f"{term} {float(fit[term]):+.5g}" for term in wafer.ACROSS_TERMS)
-            lines.append(f"  {metric}: {terms}, die sigma {float(extract.sigma(fit['die_var'])):.4g}, "
-                         f"within-die sigma {math.sqrt(float(fit['within_var'])):.4g}")
+        lines += ["", metric_fits(survey)]
         if response is not None:
             fit = fit_metric(survey, "freq_norm")
             for term in ("u", "v"):
                 predicted = predicted_coefficient(study, response, "freq_norm", term)
                 lines.append(f"  freq_norm {term}: fitted {float(fit[term]):+.5g}, first-order prediction "
                              f"{predicted:+.5g}, ratio {float(fit[term]) / predicted:.4f}")
+    return "\n".join(lines)
+
+
+def metric_fits(survey):
+    """The across-wafer fit of each metric, with its wafer offsets, as text."""
+    lines = ["across-wafer fit of each metric (method of moments for the variances):"]
+    for metric in METRICS:
+        fit = fit_metric(survey, metric)
+        names = [name for name in fit if name not in ("die_var", "within_var")]
+        terms = " ".join(f"{name} {float(fit[name]):+.5g}" for name in names)
+        lines.append(f"  {metric}: {terms}, die sigma {float(extract.sigma(fit['die_var'])):.4g}, "
+                     f"within-die sigma {math.sqrt(float(fit['within_var'])):.4g}")
     return "\n".join(lines)
 
 

@@ -117,7 +117,7 @@ def test_knot_outside_the_span_is_refused():
 
 
 def test_solve_by_hand_at_a_small_shift(surface):
-    # figures of a small shift through the Jacobian alone, rounded by hand
+    # figures of a small shift through the Jacobian alone, each term written out
     shift = np.array([0.2, 1.0, -1.5])
     row = {"freq_norm": -0.00062074 - 0.00060315 + 0.00114963,
            "leak_n_norm": -0.0150232 - 0.024508,
