@@ -141,10 +141,11 @@ def command_study(arguments):
 
 def command_extract(arguments):
     loaded = study.load(arguments.study)
+    wafer.plan(loaded, arguments.plan)
+    recovery.check_span(loaded)
     context = monitors.Context.current(loaded)
     response = monitors.response(loaded, context)
     survey.accept(loaded, response)
-    recovery.check_span(loaded)
     found = recovery.forward(loaded, context)
     trip = recovery.roundtrip(loaded, context, found)
     surveyed = survey.run(loaded, context, arguments.plan)

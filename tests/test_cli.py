@@ -62,3 +62,20 @@ def test_unknown_bench_is_refused():
 
     assert result.returncode == 2
     assert "invalid choice" in result.stderr
+
+
+def test_extract_of_an_unknown_plan_exits_one():
+    result = cli("extract", "ci", "--plan", "spiral")
+
+    assert result.returncode == 1
+    assert "study ci has no plan spiral" in result.stderr
+
+
+def test_extract_refuses_a_study_with_a_site_near_the_span_edge(tmp_path, ci_text):
+    path = tmp_path / "narrow.toml"
+    path.write_text(ci_text.replace("dl = [-3.5, 10.5]", "dl = [-3.0, 10.5]"))
+
+    result = cli("extract", str(path), "--plan", "checkerboard")
+
+    assert result.returncode == 1
+    assert "not inside the surface's span by its margin" in result.stderr
