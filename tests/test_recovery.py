@@ -1,5 +1,4 @@
 import math
-import tomllib
 
 import numpy as np
 import pytest
