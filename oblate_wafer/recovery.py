@@ -214,7 +214,7 @@ def local_avt(study, surface, rows, polarity):
         ratios.append(row[f"var_log_leak_{polarity}"] / slope ** 2)
     if not ratios:
         raise ExtractError("no placed site to take the replicas' spread from")
-    return math.sqrt(float(np.mean(ratios))) * math.sqrt(study.monitor["leak_w"] * study.monitor["leak_l"])
+    return extract.avt_from_sigma(math.sqrt(float(np.mean(ratios))), study.monitor["leak_w"], study.monitor["leak_l"])
 
 
 def figure_noise(study, context, jacobian, avt):
