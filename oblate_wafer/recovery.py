@@ -234,7 +234,7 @@ def figure_noise(study, context, jacobian, avt):
     for device in ring.devices:
         polarity = device.flavour.polarity
         share = jacobian[0][1 if polarity == "n" else 2] / count[polarity]
-        sigma = variation.pelgrom_sigma(coefficient[device.flavour.key], device.w_um, device.l_um)
+        sigma = variation.pelgrom_sigma(coefficient[device.flavour.key], device.w_um, device.l_um, device.m)
         frequency += stages * (share * sigma) ** 2
     area = study.monitor["leak_w"] * study.monitor["leak_l"]
     leak_n = (jacobian[1][1] * avt["n"] / math.sqrt(area)) ** 2 / replicas

@@ -29,9 +29,13 @@ def polynomial(terms, x, y, names):
     return linear_x * x + linear_y * y + square_x * x * x + cross * x * y + square_y * y * y
 
 
-def pelgrom_sigma(avt_mv_um, w_um, l_um):
-    """Local threshold sigma in mV of a device drawn W by L micrometres."""
-    return avt_mv_um / math.sqrt(w_um * l_um)
+def pelgrom_sigma(avt_mv_um, w_um, l_um, m=1):
+    """Local threshold sigma in mV of m parallel devices, each drawn W by L micrometres.
+
+    The area is the whole device's, W L m, because one finger's area would give an
+    instance of m fingers a sigma sqrt(m) times too large.
+    """
+    return avt_mv_um / math.sqrt(w_um * l_um * m)
 
 
 def components(study, site):
@@ -74,7 +78,7 @@ def device_offsets(study, site, devices, sample=0, local=True, shifts=None):
         base = shifts["dvthn"] if flavour.polarity == "n" else shifts["dvthp"]
         local_mv = 0.0
         if local:
-            sigma = pelgrom_sigma(study.avt[flavour.key], device.w_um, device.l_um)
+            sigma = pelgrom_sigma(study.avt[flavour.key], device.w_um, device.l_um, device.m)
             local_mv = sigma * standard_normal(study.seed, site.path, f"sample{sample}", device.path, "E")
         offsets[device.path] = (base + local_mv) * 1e-3
     return offsets

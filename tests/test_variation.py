@@ -167,3 +167,70 @@ def test_hierarchy_shares_draws(ci):
     assert slow["W"] == fast["W"] and slow["D"] != fast["D"]
     assert other_wafer["W"] != fast["W"] and other_wafer["D"] != fast["D"]
     assert other_wafer["A"] == fast["A"] and other_wafer["S"] == fast["S"]
+
+
+# multiplier m: the area is W L m
+
+def test_pelgrom_sigma_of_fingers_hand_value():
+    # 6.139 / sqrt(0.5 * 0.15 * 4) and 5.856 / sqrt(1 * 0.15 * 4)
+    assert variation.pelgrom_sigma(6.139, 0.5, 0.15, 4) == pytest.approx(11.2082, abs=5e-4)
+    assert variation.pelgrom_sigma(5.856, 1.0, 0.15, m=4) == pytest.approx(7.5601, abs=5e-4)
+
+
+def test_pelgrom_sigma_of_four_fingers_is_that_of_four_times_the_width():
+    fingers = variation.pelgrom_sigma(6.139, 0.5, 0.15, 4)
+
+    assert fingers == pytest.approx(variation.pelgrom_sigma(6.139, 2.0, 0.15), rel=1e-12)
+    assert variation.pelgrom_sigma(6.139, 0.5, 0.15) == pytest.approx(2 * fingers, rel=1e-12)
+    assert variation.pelgrom_sigma(6.139, 0.5, 0.15, 1) == variation.pelgrom_sigma(6.139, 0.5, 0.15)
+
+
+def test_device_offsets_of_fingers(ci):
+    site = ci.site("centre")
+    flavour = inject.FLAVOURS["sky130_fd_pr__nfet_01v8"]
+    base = variation.site_shifts(ci, site)["dvthn"]
+    # every device below has the same path, so the same standard normal
+    draw = variation.standard_normal(ci.seed, site.path, "sample0", "xd.x0", "E")
+
+    def sigma_mv(w_um, m):
+        device = inject.Device("xd.x0", "X0", flavour, w_um, 0.15, "g", m)
+        return (variation.device_offsets(ci, site, [device])["xd.x0"] * 1e3 - base) / draw
+
+    # half of 6.139 / sqrt(0.3)
+    assert sigma_mv(0.5, 4) == pytest.approx(5.6041, abs=5e-4)
+    assert sigma_mv(0.5, 4) == pytest.approx(sigma_mv(2.0, 1), rel=1e-9)
+    assert sigma_mv(0.5, 1) == pytest.approx(2 * sigma_mv(0.5, 4), rel=1e-9)
+
+
+FINGERED = (".subckt inv_fingers A Y VGND VPWR\n"
+            "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4\n"
+            "X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+            "+ M=2\n"
+            "X2 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+            ".ends\n")
+
+
+def test_rewrite_reads_the_multiplier():
+    cell = inject.rewrite(FINGERED)
+
+    assert [device.m for device in cell.devices] == [4, 2, 1]
+    assert "X0 Y ow_g_x0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4" in cell.text.splitlines()
+    instance = inject.Instance("xinv", cell, ["a", "0", "vdd", "y"], {})
+    assert [device.m for device in instance.devices()] == [4, 2, 1]
+
+
+def test_rewritten_fingers_get_the_sigma_of_their_area(ci):
+    site = ci.site("centre")
+    base = variation.site_shifts(ci, site)["dvthn"]
+    devices = inject.Instance("xinv", inject.rewrite(FINGERED), ["a", "0", "vdd", "y"], {}).devices()
+
+    offsets = variation.device_offsets(ci, site, devices)
+    for device in (devices[0], devices[2]):
+        draw = variation.standard_normal(ci.seed, site.path, "sample0", device.path, "E")
+        assert (offsets[device.path] * 1e3 - base) / draw == pytest.approx(3.0695 / math.sqrt(0.3), rel=1e-9)
+
+
+@pytest.mark.parametrize("m", ["2.5", "0"])
+def test_rewrite_refuses_a_multiplier_that_is_not_whole(m):
+    with pytest.raises(inject.InjectError, match=f"inv_fingers: X0 has multiplier {m}, not a whole number"):
+        inject.rewrite(FINGERED.replace("m=4", f"m={m}"))

@@ -1,0 +1,8 @@
+* the first subcircuit is not closed before the second opens
+.subckt top a y vdd vss
+xinv a y vdd vss inverter
+
+.subckt inverter a y vdd vss
+x0 y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+x1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends inverter
