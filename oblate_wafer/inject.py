@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import corner_polycd
+from .kit import corner_parameter, corner_polycd, loaded_files, subckt_text
 
 
 class InjectError(ValueError):
@@ -20,15 +20,26 @@ class Flavour:
     polarity: str
     knob: str
 
+    @property
+    def readback(self):
+        """BSIM4 cards give their effective length, BSIM3 latch cards only their lint through showmod."""
+        return "lint" if self.knob == "lint_diff" else "leff"
 
+
+# knobs: sw_polycd moves Leff by 2 sw_polycd; card is a run-time copy of the card with
+# lint reduced by dl/2; lint_diff moves Leff by -2 lint_diff
 FLAVOURS = {
     flavour.model: flavour
     for flavour in (
         Flavour("sky130_fd_pr__nfet_01v8", "nfet_01v8", "n", "sw_polycd"),
         Flavour("sky130_fd_pr__pfet_01v8", "pfet_01v8", "p", "sw_polycd"),
         Flavour("sky130_fd_pr__pfet_01v8_hvt", "pfet_01v8_hvt", "p", "sw_polycd"),
+        Flavour("sky130_fd_pr__special_nfet_01v8", "special_nfet_01v8", "n", "card"),
+        Flavour("sky130_fd_pr__special_nfet_latch", "special_nfet_latch", "n", "lint_diff"),
+        Flavour("sky130_fd_pr__special_pfet_latch", "special_pfet_latch", "p", "lint_diff"),
     )
 }
+CARD_COPY = "ow_special_nfet_01v8"
 
 # readback tolerance: 1% of the offset plus 0.01 nm or 0.01 mV
 RELATIVE_TOLERANCE = 0.01
@@ -53,6 +64,7 @@ class Device:
     w_um: float
     l_um: float
     gate: str
+    m: int = 1
 
 
 @dataclass
@@ -108,6 +120,9 @@ def rewrite(subckt):
                 raise InjectError(f"{name}: {tokens[0]} has no w or l")
             # the kit's library sets scale=1e-6, so a size is in micrometres as written
             w_um, l_um = spice_number(size["w"]), spice_number(size["l"])
+            m = spice_number(size.get("m", "1"))
+            if m != int(m) or m < 1:
+                raise InjectError(f"{name}: {tokens[0]} has multiplier {size['m']}, not a whole number")
             gate = tokens[2]
             inner = f"ow_g_{instance}"
             flavour = FLAVOURS[model]
@@ -115,7 +130,7 @@ def rewrite(subckt):
             body.append(" ".join([tokens[0], tokens[1], inner, *tokens[3:]]))
             body.append(f"Vdvt_{instance} {inner} {gate} {{{sign}dvt_{instance}}}")
             parameters.append(f"dvt_{instance}=0")
-            devices.append(Device(instance, tokens[0], flavour, w_um, l_um, gate))
+            devices.append(Device(instance, tokens[0], flavour, w_um, l_um, gate, int(m)))
         else:
             body.append(line)
     if not devices:
@@ -141,7 +156,7 @@ class Instance:
 
     def devices(self):
         return [Device(f"{self.name.lower()}.{device.path}", device.name, device.flavour,
-                       device.w_um, device.l_um, device.gate) for device in self.cell.devices]
+                       device.w_um, device.l_um, device.gate, device.m) for device in self.cell.devices]
 
     def net_of(self, port):
         return self.nets[[p.lower() for p in self.cell.ports].index(port.lower())]
@@ -153,6 +168,40 @@ def polycd_line(header_text, dl_nm, base="."):
     tail = tail or "+ 0*AGAUSS(0,1,1)"
     half_m = dl_nm * 1e-9 / 2
     return f".param sw_polycd = {{{expression} + {half_m:.9e}}} {tail}"
+
+
+def lint_diff_lines(header_text, dl_nm, base="."):
+    """The latch cards' lint_diff overrides: the corner's own value less dl/2, in metres."""
+    lines = []
+    for flavour in FLAVOURS.values():
+        if flavour.knob != "lint_diff":
+            continue
+        name = f"{flavour.model}__lint_diff"
+        value = corner_parameter(header_text, name, Path(base))
+        lines.append(f".param {name} = {{{value:.9e} - {dl_nm * 1e-9 / 2:.9e}}}")
+    return lines
+
+
+def card_copy(header_text, dl_nm, base="."):
+    """A run-time copy of the special_nfet_01v8 card with lint reduced by dl/2.
+
+    The kit's card has a fixed lint and no knob, so sw_polycd leaves its Leff where it is.
+    """
+    model = "sky130_fd_pr__special_nfet_01v8"
+    files = loaded_files(header_text, rf"^{model}__\w+\.pm3\.spice$", Path(base))
+    if len(files) != 1:
+        raise InjectError(f"the header loads {len(files)} card files of {model}, one is needed")
+    text = subckt_text(files[0].read_text(errors="replace"), model)
+    lints = re.findall(r"^\+\s*lint\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not lints:
+        raise InjectError(f"{files[0]}: the card of {model} has no plain lint")
+    half_m = dl_nm * 1e-9 / 2
+    text = re.sub(r"^(\+\s*lint\s*=\s*)([-+0-9.eE]+)\s*$",
+                  lambda match: f"{match.group(1)}{{{float(match.group(2)):.9e} - {half_m:.9e}}}", text, flags=re.M)
+    text = re.sub(rf"^\.subckt\s+{model}\b", f".subckt {CARD_COPY}", text, flags=re.M | re.I)
+    text = re.sub(rf"\b{model}__model\b", f"{CARD_COPY}__model", text)
+    text = re.sub(r"^\.ends\b.*$", f".ends {CARD_COPY}", text, flags=re.M)
+    return f"* copy of {model} from {files[0].name}, lint less {dl_nm:g} nm / 2\n{text}\n"
 
 
 def leff_vector(instance, device):
@@ -190,6 +239,15 @@ def readback_probes(instances):
     return lines, probes
 
 
+def leff_shift(kind, value, nominal):
+    """The change of effective length that a readback shows: Leff itself, or lint, which moves it by -2 lint."""
+    if kind == "leff":
+        return value - nominal
+    if kind == "lint":
+        return -2.0 * (value - nominal)
+    raise InjectError(f"no length readback of kind {kind}")
+
+
 def within(measured, intended, floor):
     limit = RELATIVE_TOLERANCE * abs(intended) + floor
     # a value printed exactly at the limit must not fail on binary rounding of the difference
@@ -210,8 +268,10 @@ def check_readback(deck, values, nominal, probes, dl_m):
             if name not in nominal:
                 misses.append(f"{name} not printed by the nominal deck")
                 continue
-            shift = values[name] - nominal[name]
+            shift = leff_shift(kind, values[name], nominal[name])
             if not within(shift, dl_m, LENGTH_FLOOR_M):
-                misses.append(f"{name} moved {shift * 1e9:.4f} nm, intended {dl_m * 1e9:.4f} nm")
+                # a lint probe shows the Leff that its change implies
+                moved = "moved Leff" if kind == "lint" else "moved"
+                misses.append(f"{name} {moved} {shift * 1e9:.4f} nm, intended {dl_m * 1e9:.4f} nm")
     if misses:
         raise ReadbackError(f"{deck}: readback miss: " + "; ".join(misses))

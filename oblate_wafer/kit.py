@@ -109,3 +109,25 @@ def knob_geometry_factor(header_text, model, w_um, l_um):
             raise KitError(f"{model}: unexpected names in the geometry factor {expression}")
         return float(eval(expression, {"__builtins__": {}}, {"w": w_um, "l": l_um}))
     raise KitError(f"{model}: no card in the files that the header loads")
+
+
+def loaded_files(header_text, pattern, base=Path(".")):
+    """The files that a header loads, through every include, whose names match a pattern."""
+    from .spice import model_files
+    return [path for path in model_files(header_text, base) if re.search(pattern, path.name)]
+
+
+def corner_parameter(header_text, name, base=Path(".")):
+    """A plain numeric parameter as the corner's files define it, with the file that does."""
+    number = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+    found = []
+    from .spice import model_files
+    for path in model_files(header_text, base):
+        for match in re.finditer(rf"^(?:\+|\.param)\s*{re.escape(name)}\s*=\s*{number}\s*$",
+                                 path.read_text(errors="replace"), re.M | re.I):
+            found.append((float(match.group(1)), path))
+    if not found:
+        raise KitError(f"the files that the header loads define no {name}")
+    if len({value for value, _ in found}) > 1:
+        raise KitError(f"{name} is defined with different values in {', '.join(str(p) for _, p in found)}")
+    return found[0][0]

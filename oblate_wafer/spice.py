@@ -91,12 +91,31 @@ def cache_key(deck, base):
     return digest.hexdigest()
 
 
+SHOWMOD = re.compile(r"^ow_showmod\s+(\w+)\s+(\w+)\s*$")
+MODEL_VALUE = re.compile(r"^\s*(\w+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
 def parse(output):
-    values = {}
+    """Figures printed as name = value, and model parameters that showmod prints after a marker.
+
+    A deck writes 'echo ow_showmod FIGURE PARAMETER' before each showmod, whose output
+    has no name of its own.
+    """
+    values, pending = {}, None
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
+            continue
+        marker = SHOWMOD.match(line.strip())
+        if marker:
+            pending = (marker.group(1).lower(), marker.group(2).lower())
+            continue
+        if pending:
+            found = MODEL_VALUE.match(line)
+            if found and found.group(1).lower() == pending[1]:
+                values[pending[0]] = float(found.group(2))
+                pending = None
     return values
 
 

@@ -177,3 +177,104 @@ def test_polycd_line(corner, own, dl_nm, half_m):
     assert match.group(1) == own
     assert float(match.group(2)) == pytest.approx(half_m, rel=1e-9)
     assert match.group(3) == "+ process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)"
+
+
+# lint readback of the latch cards
+LATCH = "rb_lint_special_nfet_latch"
+NOMINAL_LINT = "1.7325e-08"
+
+
+def showmod(figure, value, parameter="lint"):
+    """A showmod listing after the deck's marker line, as ngspice prints it for a BSIM3 card."""
+    return (f"ow_showmod {figure} {parameter}\n"
+            " BSIM3 models (Berkeley Short Channel IGFET Model Version-3)\n"
+            "      model                   m.xa.x0.msky130_fd_pr__special_nfet_latch\n"
+            "\n"
+            f"       {parameter}               {value}\n")
+
+
+def check_lint(text, dl_m):
+    inject.check_readback("deck", spice.parse(showmod(LATCH, text)), spice.parse(showmod(LATCH, NOMINAL_LINT)),
+                          {LATCH: ("lint", None)}, dl_m)
+
+
+def test_latch_flavours_read_back_lint():
+    readbacks = {flavour.key: flavour.readback for flavour in inject.FLAVOURS.values()}
+
+    assert readbacks == {"nfet_01v8": "leff", "pfet_01v8": "leff", "pfet_01v8_hvt": "leff",
+                         "special_nfet_01v8": "leff", "special_nfet_latch": "lint", "special_pfet_latch": "lint"}
+
+
+def test_leff_shift_of_lint_is_minus_twice_the_change():
+    assert inject.leff_shift("lint", 1.5825e-08, 1.7325e-08) == pytest.approx(3e-9, rel=1e-9)
+    assert inject.leff_shift("lint", 2e-9, 0.0) == pytest.approx(-4e-9, rel=1e-12)
+    assert inject.leff_shift("leff", 1.29136e-07, 1.26136e-07) == pytest.approx(3e-9, rel=1e-9)
+
+
+def test_leff_shift_of_unknown_kind():
+    with pytest.raises(inject.InjectError, match="no length readback of kind vth0"):
+        inject.leff_shift("vth0", 0.0, 0.0)
+
+
+# lint falls by dl/2; the limit on the shift is 0.04 nm at 3 nm and 0.05 nm at -4 nm
+LINT_PASS = [
+    ("1.5825e-08", 3e-9),
+    ("1.5805e-08", 3e-9),
+    ("1.5845e-08", 3e-9),
+    ("1.9325e-08", -4e-9),
+    ("1.935e-08", -4e-9),
+    ("1.93e-08", -4e-9),
+]
+
+
+@pytest.mark.parametrize("text, dl_m", LINT_PASS)
+def test_lint_readback_within_limit_passes(text, dl_m):
+    check_lint(text, dl_m)
+
+
+@pytest.mark.parametrize("text, dl_m, moved", [
+    ("1.58049e-08", 3e-9, "3.0402"),
+    ("1.58451e-08", 3e-9, "2.9598"),
+    ("1.93501e-08", -4e-9, "-4.0502"),
+    ("1.92999e-08", -4e-9, "-3.9498"),
+    ("1.8825e-08", 3e-9, "-3.0000"),
+    (NOMINAL_LINT, 3e-9, "-?0.0000"),
+])
+def test_lint_readback_past_limit_fails(text, dl_m, moved):
+    intended = f"{dl_m * 1e9:.4f}"
+
+    with pytest.raises(inject.ReadbackError, match=f"deck: readback miss: {LATCH} moved Leff {moved} nm, "
+                                                   f"intended {intended} nm"):
+        check_lint(text, dl_m)
+
+
+def test_lint_not_printed_fails():
+    # the marker was echoed, but showmod printed nothing after it
+    with pytest.raises(inject.ReadbackError, match=f"{LATCH} not printed$"):
+        inject.check_readback("deck", spice.parse(f"ow_showmod {LATCH} lint\n"),
+                              spice.parse(showmod(LATCH, NOMINAL_LINT)), {LATCH: ("lint", None)}, 3e-9)
+
+
+def test_parse_reads_showmod_after_its_marker():
+    output = "rb_vg_n = -2.000000e-02\n" + showmod(LATCH, "1.5825e-08") + showmod(
+        "rb_lint_special_pfet_latch", "-1.2e-9")
+
+    assert spice.parse(output) == {"rb_vg_n": -0.02, LATCH: 1.5825e-08, "rb_lint_special_pfet_latch": -1.2e-9}
+
+
+def test_parse_ignores_lint_without_marker():
+    listing = showmod(LATCH, "1.5825e-08").split("\n", 1)[1]
+
+    assert spice.parse(listing) == {}
+    assert spice.parse("       lint               1.5e-08\n") == {}
+
+
+def test_parse_takes_only_the_marked_parameter_once():
+    listing = showmod(LATCH, "1.5825e-08").replace("\n\n", "\n\n       toxe               4.148e-09\n")
+    assert spice.parse(listing) == {LATCH: 1.5825e-08}
+
+    output = showmod(LATCH, "1.5825e-08", parameter="toxe") + "       lint               1.5e-08\n"
+    assert spice.parse(output) == {LATCH: 1.5825e-08}
+
+    repeated = showmod(LATCH, "1.5825e-08") + "       lint               9e-09\n"
+    assert spice.parse(repeated) == {LATCH: 1.5825e-08}
