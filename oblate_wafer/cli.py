@@ -1,7 +1,12 @@
 import argparse
 import sys
 
-from . import inject, kit, monitors, odds, recovery, spice, study, survey, variation, wafer
+import os
+from pathlib import Path
+
+from . import inject, kit, monitors, netlist, odds, readslice, recovery, spice, study, survey, variation, wafer
+from .globalmodels import ModelError
+from .shipped import ShippedError
 from .extract import ExtractError
 
 
@@ -40,6 +45,17 @@ def extract_bench(loaded, context):
         result.update({f"{name}_noise_ratio_{figure}": value for figure, value in checked.items()})
     return result
 
+def slice_netlist(loaded):
+    """Inside signoff the macro's netlist is the one signoff gives; outside, the kit's."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    return readslice.macro_netlist(loaded.kit)
+
+
+def slice_bench(loaded, context):
+    return readslice.slice_bench(context, slice_netlist(loaded), loaded.kit)
+
+
 BENCHES = {
     "readback": monitors.readback_bench,
     "sense": monitors.sense_bench,
@@ -48,9 +64,11 @@ BENCHES = {
     "vthref": monitors.vthref_bench,
     "odds": odds_bench,
     "extract": extract_bench,
+    "slice": slice_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
-            monitors.BenchError, ExtractError, OSError)
+            monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,
+            OSError)
 
 
 def print_figures(figures, prefix=""):
@@ -162,6 +180,43 @@ def command_extract(arguments):
         raise ExtractError(f"{len(extraction.placement.refused)} sites of plan {arguments.plan} could not be placed")
 
 
+def command_slice(arguments):
+    """Cut the slice, write its report under build/slice/, and run it at the study's corner."""
+    loaded = study.load(arguments.study)
+    context = monitors.Context.from_study(loaded, arguments.corner)
+    choice = readslice.Choice(previous=arguments.previous, value=arguments.value, pattern=arguments.pattern)
+    timing = readslice.Timing() if arguments.step_ps == 20.0 else readslice.Timing(step=arguments.step_ps * 1e-12)
+    piece, transistors = readslice.load_slice(readslice.macro_netlist(loaded.kit, arguments.macro), choice)
+    folder = spice.build_root() / "slice"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.txt").write_text(readslice.report(piece))
+    print(f"slice report: {folder / 'report.txt'} ({len(piece.kept)} kept, {len(piece.loads)} load devices)")
+    if arguments.report_only:
+        return
+    if arguments.whole_macro:
+        header, point = readslice.shipped_point(loaded.kit)
+        text = readslice.macro_deck(transistors, context, piece.choice, point, header, timing)
+        values = spice.run(text, f"macro_{context.corner}", ["read_delay", "read_slew", "reset_delay", "reset_slew"])
+        print_figures({f"macro_{name}_ns": values[name] * 1e9
+                       for name in ("read_delay", "read_slew", "reset_delay", "reset_slew")})
+        return
+    if arguments.nominal_only:
+        header, point = readslice.shipped_point(loaded.kit)
+        _, values = readslice.run_slice(context, piece, header, point, {"nominal": (0.0, 0.0, 0.0)}, timing,
+                                        global_models=not arguments.kit_models)
+        figures = {name: value * 1e9 for name, value in values["nominal"].items()
+                   if name in ("read_delay", "read_slew", "reset_delay", "reset_slew", "sense_delay")}
+        figures.update({name: values["nominal"][name] for name in ("first_read_max_v", "second_read_max_v")
+                        if name in values["nominal"]})
+        figures["read_current_ua"] = values["nominal"]["read_current"] * 1e6
+        print_figures({(f"{name}_ns" if name in ("read_delay", "read_slew", "reset_delay", "reset_slew",
+                                                "sense_delay") else name): value for name, value in figures.items()})
+        return
+    if (choice, timing) != (readslice.Choice(), readslice.Timing()):
+        raise readslice.SliceError("the slow and fast dies run only at the default read; add --nominal-only")
+    print_figures(readslice.slice_bench(context, readslice.macro_netlist(loaded.kit, arguments.macro), loaded.kit))
+
+
 def command_bench(arguments):
     loaded = study.load(arguments.study)
     context = monitors.Context.current(loaded)
@@ -193,6 +248,22 @@ def parser():
     extract_view.add_argument("study", nargs="?", default=None)
     extract_view.add_argument("--plan", required=True, help="checkerboard, edge or exhaustive")
     extract_view.set_defaults(handler=command_extract)
+    slice_view = commands.add_parser("slice", help="the read-path slice of the macro: report, arcs and read current")
+    slice_view.add_argument("study", nargs="?", default="ci")
+    slice_view.add_argument("--corner", default=None, help="process corner (default: the study's)")
+    slice_view.add_argument("--macro", default=readslice.MACRO)
+    slice_view.add_argument("--report-only", action="store_true", help="write the slice report and run nothing")
+    slice_view.add_argument("--nominal-only", action="store_true", help="run the nominal die only")
+    slice_view.add_argument("--pattern", choices=readslice.PATTERNS, default="opposite",
+                            help="data of the column's other cells against the read cell's")
+    slice_view.add_argument("--previous", type=int, choices=(0, 1), default=0, help="data of the first read")
+    slice_view.add_argument("--value", type=int, choices=(0, 1), default=1, help="data of the second read")
+    slice_view.add_argument("--step-ps", type=float, default=20.0, help="largest transient step")
+    slice_view.add_argument("--kit-models", action="store_true",
+                            help="with --nominal-only, the kit's own subcircuits in place of the global-scope library")
+    slice_view.add_argument("--whole-macro", action="store_true",
+                            help="read the whole macro as the slice is read (outside CI; about an hour on one core)")
+    slice_view.set_defaults(handler=command_slice)
     bench = commands.add_parser("bench", help="one bench; inside signoff it takes signoff's corner")
     bench.add_argument("name", choices=sorted(BENCHES))
     bench.add_argument("--study", default="ci", help="study file (default: the embedded CI study)")

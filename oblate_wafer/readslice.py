@@ -1,0 +1,638 @@
+import re
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import inject, kit, netlist
+
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
+MACRO_NETLISTS = "libs.ref/sky130_sram_macros/spice"
+ARRAY = "xbank0.xbitcell_array.xbitcell_array"
+SUPPLY, GROUND = "vccd1", "vssd1"
+PATTERNS = ("opposite", "same")
+
+
+class SliceError(ValueError):
+    pass
+
+
+def macro_netlist(kit_name, macro=MACRO):
+    path = kit.kit_root(kit_name) / MACRO_NETLISTS / f"{macro}.spice"
+    if not path.is_file():
+        raise kit.KitError(f"kit {kit_name} holds no netlist of macro {macro} ({path})")
+    return path
+
+
+def netlist_text(path, depth=0):
+    """The text of a netlist file with its .include lines followed, as signoff's cells file needs."""
+    path = Path(path)
+    if depth > 16:
+        raise SliceError(f"includes nested deeper than 16 at {path}")
+    if not path.is_file():
+        raise SliceError(f"netlist {path} does not exist")
+    parts = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        if match:
+            included = Path(match.group(1))
+            parts.append(netlist_text(included if included.is_absolute() else path.parent / included, depth + 1))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+@dataclass(frozen=True)
+class Choice:
+    """The read of the slice: row, bit, the data of the two reads and the column's other cells.
+
+    The first read is column 0 of the bit's pair and the second column 1, on one row, so
+    a single decode path and wordline serve both reads.
+    """
+    row: int = 0
+    bit: int = 0
+    previous: int = 0
+    value: int = 1
+    pattern: str = "opposite"
+
+    def __post_init__(self):
+        if self.pattern not in PATTERNS:
+            raise SliceError(f"data pattern {self.pattern} is not one of {', '.join(PATTERNS)}")
+        for name in ("previous", "value"):
+            if type(getattr(self, name)) is not int or getattr(self, name) not in (0, 1):
+                raise SliceError(f"{name} data must be 0 or 1, not {getattr(self, name)}")
+
+    @property
+    def columns(self):
+        return (2 * self.bit, 2 * self.bit + 1)
+
+    def addresses(self):
+        return (2 * self.row, 2 * self.row + 1)
+
+    def stored(self, row, column):
+        """The data of a cell of the bit's columns."""
+        first, second = self.columns
+        selected = {first: self.previous, second: self.value}[column]
+        if row == self.row or self.pattern == "same":
+            return selected
+        return 1 - selected
+
+
+def blocks(choice):
+    """Kept blocks of read port 1, as path patterns of the flattened macro."""
+    row, bit = choice.row, choice.bit
+    columns = "|".join(str(c) for c in choice.columns)
+    return [
+        ("control", r"xcontrol1\."),
+        ("address flops", r"x(row|col)_address1\."),
+        ("column decode", r"xbank0\.xcol_address_decoder1\."),
+        ("predecode", r"xbank0\.xport_address1\.xrow_decoder\.xpre"),
+        ("row decode", rf"xbank0\.xport_address1\.xrow_decoder\.xdec_and_{row}\."),
+        ("wordline driver", rf"xbank0\.xport_address1\.xwordline_driver\.xwl_driver_and{row}\."),
+        ("replica wordline driver", r"xbank0\.xport_address1\.xrbl_driver\."),
+        ("bit columns", rf"{re.escape(ARRAY)}\.xbit_r\d+_c({columns})\."),
+        ("replica column", r"xbank0\.xbitcell_array\.xreplica_col_1\."),
+        ("precharge", rf"xbank0\.xport_data1\.xprecharge_array1\.xpre_column_({columns}|64)\."),
+        ("column mux", rf"xbank0\.xport_data1\.xcolumn_mux_array1\.xxmux({columns})\."),
+        ("sense amplifier", rf"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d{bit}\."),
+    ]
+
+
+# nets that hold one level through the read, whichever device touches them
+def static_rules(choice):
+    return STATIC + [(rf"xbank0\.wl_1_(?!{choice.row}$)\d+", "0", "unselected wordlines low")]
+
+
+STATIC = [
+    (rf"{SUPPLY}", "vdd", "supply"),
+    (rf"{GROUND}", "0", "ground"),
+    (r"xbank0\.(wl_0_\d+|rbl_wl0)", "0", "port 0 idle, its wordlines low"),
+    (r"xbank0\.(bl|br)_0_\d+|xbank0\.rbl_(bl|br)_0_\d+", "vdd", "port 0 bitlines precharged"),
+]
+
+# cut nets, reached only through load devices
+CUT = [
+    (r"xbank0\.(bl|br)_1_\d+", "vdd", "other columns' bitlines at the supply"),
+    (rf"{re.escape(ARRAY)}\.xbit_r\d+_c\d+\.(q|q_bar)", "data", "storage node at the data pattern"),
+    (r"xbank0\.xbitcell_array\.xdummy_row_1\.xbit_r\d+_c\d+\.[12]", "vdd",
+     "dummy cell node, on its bitline through the replica wordline"),
+    (r"xbank0\.xbitcell_array\.xdummy_row_0\.xbit_r\d+_c\d+\.[12]", "0",
+     "dummy cell node behind a grounded gate, only the off device's drain bias"),
+    (r"xbank0\.xbitcell_array\.xreplica_col_0\.xrbc_\d+\.q", "0", "replica cell storage, wired to 0"),
+    (r"xbank0\.rbl_bl_1_0|xbank0\.xbitcell_array\.xreplica_col_0\.xrbc_\d+\.[12]", "0",
+     "port 1 side of port 0's replica column, discharged by its replica cells at every read"),
+    (r"xbank0\.rbl_br_1_0", "vdd", "port 1 side of port 0's replica column, pulled up by its replica cells"),
+    (r"xbank0\.xport_data1\.(bl|br)_out_\d+", "vdd", "other bits' mux outputs, precharged"),
+    (r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d\d+\.(dint|dint_bar)", "vdd",
+     "other bits' sense nodes, precharged through the mux"),
+    (r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d\d+\.a_56_432#", "0",
+     "other bits' sense tail, pulled low by the enable"),
+    (r"xbank0\.xport_address1\.xwordline_driver\.xwl_driver_and\d+\.zb_int", "vdd",
+     "unselected rows' driver nand high"),
+    (r"xbank0\.xport_address1\.xwordline_driver\.xwl_driver_and\d+\.xwld_nand\.a_n722_276#", "0",
+     "unselected rows' driver nand stack, its enabled lower device on"),
+    (r"xbank0\.xport_address1\.xrow_decoder\.xdec_and_\d+\.zb_int", "vdd", "unselected rows' decode nand high"),
+    (r"xbank0\.xport_address1\.xrow_decoder\.xdec_and_\d+\.xpand[23]_dec_nand\.a_n\d+_\d+#", "0",
+     "unselected rows' decode nand stack"),
+    (r"xbank0\.xport_address1\.dec_out_\d+", "0", "unselected rows' decode output low"),
+]
+
+
+def _level(rules, net):
+    for pattern, level, reason in rules:
+        if re.fullmatch(pattern, net):
+            return level, reason
+    return None
+
+
+@dataclass
+class Slice:
+    choice: Choice
+    kept: list
+    block_of: dict
+    loads: list
+    ties: dict
+    kept_nets: set
+    storage: dict
+    macro_devices: int
+    load_count: Counter = field(default_factory=Counter)
+
+    @property
+    def devices(self):
+        return self.kept + self.loads
+
+    def flavours(self):
+        return sorted({device.model for device in self.devices})
+
+
+def _data_level(net, choice):
+    match = re.search(r"\.xbit_r(\d+)_c(\d+)\.(q|q_bar)$", net)
+    row, column, side = int(match.group(1)), int(match.group(2)), match.group(3)
+    # cells outside the bit's columns hold 0
+    data = choice.stored(row, column) if column in choice.columns else 0
+    return "vdd" if (data == 1) == (side == "q") else "0"
+
+
+def cut(transistors, choice=Choice()):
+    """Kept devices of the read path, load devices on kept nets, and the level of every cut net."""
+    for device in transistors:
+        if device.model not in inject.FLAVOURS:
+            raise inject.InjectError(f"transistor flavour {device.model} ({device.path}) "
+                                     "is not in the flavour table")
+    patterns = [(name, re.compile(pattern)) for name, pattern in blocks(choice)]
+    kept, block_of = [], {}
+    for device in transistors:
+        for name, pattern in patterns:
+            if pattern.match(device.path):
+                kept.append(device)
+                block_of[device.path] = name
+                break
+    if not kept:
+        raise SliceError("no device of the read path is in the netlist")
+    missing = sorted({name for name, _ in patterns} - set(block_of.values()))
+    if missing:
+        raise SliceError(f"the netlist holds no device of block {', '.join(missing)}")
+
+    rules = static_rules(choice)
+
+    def static(net):
+        return _level(rules, net)
+
+    kept_nets = {net for device in kept for net in device.nets if static(net) is None}
+    kept_paths = set(block_of)
+    loads, load_count = [], Counter()
+    for device in transistors:
+        if device.path in kept_paths:
+            continue
+        touched = [net for net in device.nets if net in kept_nets]
+        if touched:
+            loads.append(device)
+            load_count.update(set(touched))
+
+    ties, unknown = {}, set()
+    for device in kept + loads:
+        for net in device.nets:
+            if net in kept_nets or net in ties:
+                continue
+            found = static(net) or _level(CUT, net)
+            if found is None:
+                unknown.add(net)
+                continue
+            level = found[0]
+            ties[net] = _data_level(net, choice) if level == "data" else level
+    if unknown:
+        raise SliceError(f"no read-time level for cut net {', '.join(sorted(unknown)[:5])}"
+                         f"{' and others' if len(unknown) > 5 else ''}")
+
+    storage = {}
+    for net in kept_nets:
+        if re.search(r"\.xbit_r\d+_c\d+\.(q|q_bar)$", net) and net.startswith(ARRAY):
+            storage[net] = _data_level(net, choice)
+    return Slice(choice, kept, block_of, loads, ties, kept_nets, storage, len(transistors), load_count)
+
+
+def report(piece):
+    """Kept devices by flavour and block, load devices on each kept net, and the count against the macro's."""
+    lines = [f"read-path slice of {MACRO}, read port 1, row {piece.choice.row}, bit {piece.choice.bit}, "
+             f"data pattern {piece.choice.pattern}", ""]
+    total = len(piece.kept) + len(piece.loads)
+    lines.append(f"devices: {len(piece.kept)} kept, {len(piece.loads)} load, {total} in all, "
+                 f"against {piece.macro_devices} in the macro ({100 * total / piece.macro_devices:.2f}%)")
+    lines += ["", "kept devices by block and flavour"]
+    by_block = defaultdict(Counter)
+    for device in piece.kept:
+        by_block[piece.block_of[device.path]][device.model.removeprefix("sky130_fd_pr__")] += 1
+    for block, _ in blocks(piece.choice):
+        counts = by_block[block]
+        detail = ", ".join(f"{flavour} {count}" for flavour, count in sorted(counts.items()))
+        lines.append(f"  {block:24s} {sum(counts.values()):6d}  {detail}")
+    flavours = Counter(device.model.removeprefix("sky130_fd_pr__") for device in piece.devices)
+    lines += ["", "every device by flavour (kept and load)"]
+    lines += [f"  {flavour:24s} {count:6d}" for flavour, count in sorted(flavours.items())]
+    lines += ["", "load devices on each kept net that carries any"]
+    for net, count in sorted(piece.load_count.items(), key=lambda item: (-item[1], item[0])):
+        lines.append(f"  {net:72s} {count:6d}")
+    lines += ["", "cut nets by level"]
+    levels = Counter(piece.ties.values())
+    lines += [f"  {level:4s} {count:6d}" for level, count in sorted(levels.items())]
+    return "\n".join(lines) + "\n"
+
+
+def node_name(net):
+    return re.sub(r"[^a-z0-9_]", "_", net.lower())
+
+
+def instance_name(path):
+    """Kit transistors are subcircuits, so every instance name must start with x."""
+    name = node_name(path)
+    return name if name.startswith("x") else f"x{name}"
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Clock of the two reads: rising edges at start, start + 2 half, start + 4 half."""
+    start: float = 0.3e-9
+    half: float = 5e-9
+    tail: float = 5e-9
+    release: float = 0.1e-9
+    step: float = 20e-12
+
+    def edges(self):
+        return [self.start + k * self.half for k in range(5)]
+
+    @property
+    def stop(self):
+        return self.edges()[-1] + self.tail
+
+
+@dataclass(frozen=True)
+class Point:
+    """Clock slew (Liberty transition) and output load, in seconds and farads."""
+    slew_s: float
+    load_f: float
+
+
+def injected_devices(piece):
+    """The slice's devices as injection devices, kept ones first, with a copy of the read cell."""
+    choice = piece.choice
+    cell = f"{ARRAY}.xbit_r{choice.row}_c{choice.columns[1]}."
+    devices = [inject.Device(device.path, device.path, inject.FLAVOURS[device.model], device.w_um,
+                             device.l_um, device.nets[1], device.m) for device in piece.devices]
+    copies = [inject.Device(f"copy.{device.path}", device.path, inject.FLAVOURS[device.model], device.w_um,
+                            device.l_um, device.nets[1], device.m)
+              for device in piece.kept if device.path.startswith(cell)]
+    if len(copies) != 16:
+        raise SliceError(f"the read cell {cell} holds {len(copies)} devices, 16 expected")
+    return devices, copies
+
+
+@dataclass
+class SliceDeck:
+    text: str
+    name: str
+    probes: dict
+    expected: list
+    dl_m: float
+    value: int
+    copy_device: object
+
+
+def _copy_net(net, choice, cell):
+    row, column = choice.row, choice.columns[1]
+    mapping = {f"xbank0.wl_1_{row}": "vdd", f"xbank0.bl_1_{column}": "bl_copy", f"xbank0.br_1_{column}": "br_copy",
+               f"{cell}q": "copy_q", f"{cell}q_bar": "copy_q_bar"}
+    return mapping.get(net)
+
+
+def geometries(piece):
+    return sorted({(device.model, device.w_um, device.l_um) for device in piece.devices})
+
+
+def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), label="nominal", name="slice",
+               global_models=False):
+    """One slice sample: two reads, the read and reset arcs, read current and readback.
+
+    offsets: {device path: volts} for every device and its copy; a missing one stops.
+    global_models writes the kit's cards at global scope for the slice's geometries.
+    """
+    from . import globalmodels
+    library = globalmodels.library(context.header, geometries(piece), dl_nm) if global_models else None
+    from . import shipped
+    choice = piece.choice
+    by_path = {device.path: device for device in piece.devices}
+    devices, copies = injected_devices(piece)
+    missing = [device.path for device in devices + copies if device.path not in offsets]
+    if missing:
+        raise SliceError(f"no threshold offset for {missing[0]} and {len(missing) - 1} more")
+    cell = f"{ARRAY}.xbit_r{choice.row}_c{choice.columns[1]}."
+    statics = static_rules(choice)
+
+    def node(net):
+        if net in piece.ties:
+            return piece.ties[net]
+        found = _level(statics, net)
+        if found:
+            return found[0]
+        return node_name(net)
+
+    lines = []
+    for device in devices + copies:
+        original = by_path[device.path.removeprefix("copy.")]
+        if device.path.startswith("copy."):
+            nets = []
+            for net in original.nets:
+                mapped = _copy_net(net, choice, cell)
+                nets.append(mapped if mapped else node(net) if net in piece.ties or _level(statics, net) else None)
+            if None in nets:
+                raise SliceError(f"the read cell's copy has no level for a net of {original.path}")
+        else:
+            nets = [node(net) for net in original.nets]
+        instance = instance_name(device.path)
+        inner = f"g_{instance}"
+        dvt = offsets[device.path]
+        sign = -1.0 if device.flavour.polarity == "n" else 1.0
+        if library is None:
+            subcircuit = inject.CARD_COPY if device.flavour.knob == "card" else device.flavour.model
+            lines.append(f"{instance} {nets[0]} {inner} {nets[2]} {nets[3]} {subcircuit} "
+                         f"w={device.w_um:g} l={device.l_um:g} m={device.m}")
+        else:
+            lines.append(library.device(instance, nets[0], inner, nets[2], nets[3], device.flavour.model,
+                                        device.w_um, device.l_um, device.m))
+        lines.append(f"v{instance} {inner} {nets[1]} {sign * dvt:.9e}")
+
+    # readback: one device of each flavour and one gate source of each polarity
+    readback, probes, seen, polarities = [], {}, set(), set()
+    for device in devices:
+        flavour = device.flavour
+        instance = instance_name(device.path)
+        if flavour.key not in seen:
+            seen.add(flavour.key)
+            if flavour.readback == "leff":
+                figure = f"rb_leff_{flavour.key}"
+                vector = (f"@m.{instance}.m{flavour.model}[leff]" if library is None
+                          else library.leff_vector(instance))
+                readback.append(f"let {figure} = {vector}")
+                readback.append(f"print {figure}")
+            else:
+                figure = f"rb_lint_{flavour.key}"
+                readback.append(f"echo ow_showmod {figure} lint")
+                readback.append(f"showmod m.{instance}.m{flavour.model} : lint" if library is None
+                                else library.lint_command(instance))
+            probes[figure] = (flavour.readback, None)
+        if flavour.polarity not in polarities:
+            polarities.add(flavour.polarity)
+            figure = f"rb_vg_{flavour.polarity}"
+            gate = node(by_path[device.path].nets[1])
+            # the source is a constant, so its first time point serves
+            vector = f"v(g_{instance})[0]" if gate == "0" else f"v(g_{instance})[0]-v({gate})[0]"
+            readback.append(f"let {figure} = {vector}")
+            readback.append(f"print {figure}")
+            dvt = offsets[device.path]
+            probes[figure] = ("gate", -dvt if flavour.polarity == "n" else dvt)
+
+    # stimulus
+    vdd = context.vdd
+    edges = timing.edges()
+    ramp = shipped.ramp_time(point.slew_s, header, "rise")
+    fall_ramp = shipped.ramp_time(point.slew_s, header, "fall")
+    clock = ["0 0"]
+    for k, edge in enumerate(edges):
+        low, high = (0, vdd) if k % 2 == 0 else (vdd, 0)
+        width = ramp if k % 2 == 0 else fall_ramp
+        clock += [f"{edge - width / 2:.6e} {low:g}", f"{edge + width / 2:.6e} {high:g}"]
+    change = edges[1] + timing.half / 2
+    first, second = choice.addresses()
+    address = []
+    for bit in range(8):
+        node_of = node_name(f"addr1[{bit}]")
+        a, b = (first >> bit) & 1, (second >> bit) & 1
+        wave = f"0 {a * vdd:g} {change:.6e} {a * vdd:g} {change + 20e-12:.6e} {b * vdd:g}"
+        address.append((f"addr1_{bit}", node_of, wave))
+    rise = shipped.threshold_voltages(header, vdd, "rise")
+    fall = shipped.threshold_voltages(header, vdd, "fall")
+    levels = {"half": vdd / 2, "clock_rise": rise.input_v, "clock_fall": fall.input_v, "out_rise": rise.output_v,
+              "out_fall": fall.output_v, "rise_lower": rise.slew_lower_v, "rise_upper": rise.slew_upper_v,
+              "fall_lower": fall.slew_lower_v, "fall_upper": fall.slew_upper_v}
+    windows = {"first": (edges[1], edges[2]), "second": (edges[3], edges[4]), "reset": (edges[4], timing.stop),
+               "current": edges[1]}
+    low_side = "copy_q_bar" if choice.value == 1 else "copy_q"
+    nodes = {"clk": node_name("clk1"), "csb": node_name("csb1"), "dout": node_name(f"dout1[{choice.bit}]"),
+             "sense": node_name("s_en1"),
+             "copy_source": "vbr_copy" if choice.value == 1 else "vbl_copy", "copy_low": low_side}
+    storage = sorted((node_name(net), level) for net, level in piece.storage.items())
+    copy_data = {"copy_q": "vdd" if choice.value == 1 else "0", "copy_q_bar": "0" if choice.value == 1 else "vdd"}
+    storage += sorted(copy_data.items())
+    if library is None:
+        knobs = "\n".join([inject.polycd_line(context.header, dl_nm), *inject.lint_diff_lines(context.header, dl_nm)])
+        card = inject.card_copy(context.header, dl_nm)
+    else:
+        knobs, card = library.text, ""
+    text = render("slice.sp.j2", macro=MACRO, label=label, header=context.header.strip(), knobs=knobs,
+                  card=card, vdd=vdd, ramp=ramp, nodes=nodes,
+                  clock=" ".join(clock), address=address, load=f"{point.load_f:.6e}", release=timing.release,
+                  storage=storage, kept=len(piece.kept), loads=len(piece.loads), copies=len(copies),
+                  devices=lines, step=f"{timing.step:.3e}", tstop=f"{timing.stop:.6e}",
+                  levels={key: f"{value:.6g}" for key, value in levels.items()},
+                  windows={key: (tuple(f"{t:.6e}" for t in value) if isinstance(value, tuple) else f"{value:.6e}")
+                           for key, value in windows.items()},
+                  value=choice.value, derate=header.slew_derate, readback=readback)
+    expected = ["first_read_max_v", "sense_delay", "read_current", "read_node_v", *probes]
+    expected += ["read_delay", "read_slew", "reset_delay", "reset_slew"] if choice.value == 1 else ["second_read_max_v"]
+    copy_device = next(device for device in copies if _copy_net(by_path[device.path[5:]].nets[0], choice, cell)
+                       in ("copy_q_bar", "copy_q") and by_path[device.path[5:]].nets[1] == f"xbank0.wl_1_{choice.row}"
+                       and _copy_net(by_path[device.path[5:]].nets[2], choice, cell) == nodes["copy_source"][1:])
+    return SliceDeck(text, name, probes, expected, dl_nm * 1e-9, choice.value, copy_device)
+
+
+def render(template, **values):
+    from .monitors import render as monitor_render
+    return monitor_render(template, **values)
+
+
+def macro_storage(transistors, choice):
+    """Every bitcell's storage nodes of the whole macro, at the slice's data pattern."""
+    storage = {}
+    for device in transistors:
+        for net in device.nets:
+            if net.startswith(ARRAY) and re.search(r"\.xbit_r\d+_c\d+\.(q|q_bar)$", net):
+                storage[net] = _data_level(net, choice)
+    return storage
+
+
+def macro_deck(transistors, context, choice, point, header, timing=Timing()):
+    """The whole macro at zero offsets, read as the slice is read, on the global-scope library.
+
+    Port 0 is idle (clk0 low, csb0 and web0 high). Every bitcell is set as the slice
+    sets or ties it. Loading the kit's own subcircuits is quadratic in the device count.
+    """
+    from . import globalmodels, shipped
+    library = globalmodels.library(context.header, sorted({(d.model, d.w_um, d.l_um) for d in transistors}), 0.0)
+
+    def node(net):
+        return {SUPPLY: "vdd", GROUND: "0"}.get(net, node_name(net))
+
+    lines = [library.device(instance_name(device.path), *(node(net) for net in device.nets), device.model,
+                            device.w_um, device.l_um, device.m) for device in transistors]
+    vdd = context.vdd
+    edges = timing.edges()
+    ramp = shipped.ramp_time(point.slew_s, header, "rise")
+    fall_ramp = shipped.ramp_time(point.slew_s, header, "fall")
+    clock = ["0 0"]
+    for k, edge in enumerate(edges):
+        low, high = (0, vdd) if k % 2 == 0 else (vdd, 0)
+        width = ramp if k % 2 == 0 else fall_ramp
+        clock += [f"{edge - width / 2:.6e} {low:g}", f"{edge + width / 2:.6e} {high:g}"]
+    change = edges[1] + timing.half / 2
+    first, second = choice.addresses()
+    sources = [f"vclk1 clk1 0 pwl({' '.join(clock)})", "vcsb1 csb1 0 0", "vclk0 clk0 0 0", f"vcsb0 csb0 0 {vdd:g}",
+               f"vweb0 web0 0 {vdd:g}"]
+    for bit in range(8):
+        a, b = (first >> bit) & 1, (second >> bit) & 1
+        sources.append(f"vaddr1_{bit} {node_name(f'addr1[{bit}]')} 0 pwl(0 {a * vdd:g} {change:.6e} {a * vdd:g} "
+                       f"{change + 20e-12:.6e} {b * vdd:g})")
+        sources.append(f"vaddr0_{bit} {node_name(f'addr0[{bit}]')} 0 0")
+    for bit in range(32):
+        sources.append(f"vdin0_{bit} {node_name(f'din0[{bit}]')} 0 0")
+    for bit in range(4):
+        sources.append(f"vwmask0_{bit} {node_name(f'wmask0[{bit}]')} 0 0")
+    dout = node_name(f"dout1[{choice.bit}]")
+    sources.append(f"cload {dout} 0 {point.load_f:.6e}")
+    storage = sorted((node_name(net), level) for net, level in macro_storage(transistors, choice).items())
+    rise = shipped.threshold_voltages(header, vdd, "rise")
+    fall = shipped.threshold_voltages(header, vdd, "fall")
+    control = [
+        f"tran {timing.step:.3e} {timing.stop:.6e}",
+        f"meas tran clk_read when v(clk1)={fall.input_v:.6g} fall=2",
+        f"meas tran clk_reset when v(clk1)={rise.input_v:.6g} rise=3",
+        f"meas tran dout_read when v({dout})={rise.output_v:.6g} rise=1 td={edges[3]:.6e}",
+        f"meas tran read_lower when v({dout})={rise.slew_lower_v:.6g} rise=1 td={edges[3]:.6e}",
+        f"meas tran read_upper when v({dout})={rise.slew_upper_v:.6g} rise=1 td={edges[3]:.6e}",
+        f"meas tran dout_reset when v({dout})={fall.output_v:.6g} fall=1 td={edges[4]:.6e}",
+        f"meas tran reset_upper when v({dout})={fall.slew_upper_v:.6g} fall=1 td={edges[4]:.6e}",
+        f"meas tran reset_lower when v({dout})={fall.slew_lower_v:.6g} fall=1 td={edges[4]:.6e}",
+        "let read_delay = dout_read - clk_read",
+        f"let read_slew = (read_upper - read_lower) / {header.slew_derate:g}",
+        "let reset_delay = dout_reset - clk_reset",
+        f"let reset_slew = (reset_lower - reset_upper) / {header.slew_derate:g}",
+        "print read_delay read_slew reset_delay reset_slew",
+        "rusage all",
+    ]
+    text = "\n".join([
+        f"* oblate-wafer whole {MACRO}, read as the slice, row {choice.row}, bit {choice.bit}",
+        context.header.strip(), library.text, f"vdd vdd 0 {vdd:g}", *sources, "",
+        f".model ow_set sw vt={vdd / 2:g} vh=0 ron=100 roff=1e15",
+        f"vset ow_set 0 pwl(0 {vdd:g} {timing.release:.6e} {vdd:g} {timing.release + 50e-12:.6e} 0)",
+        *(f"sset{k} {net} {level} ow_set 0 ow_set" for k, (net, level) in enumerate(storage, 1)), "",
+        *lines, "", ".control", *control, ".endc", ".end", ""])
+    return text
+
+
+# die-level shifts of the sense rows: dl in nm, dvthn and dvthp in mV, positive for a weaker device
+SHIFTS = {"nominal": (0.0, 0.0, 0.0), "slow": (3.0, 20.0, 20.0), "fast": (-3.0, -20.0, -20.0)}
+
+
+def uniform_offsets(piece, dvthn_mv, dvthp_mv):
+    devices, copies = injected_devices(piece)
+    return {device.path: (dvthn_mv if device.flavour.polarity == "n" else dvthp_mv) * 1e-3
+            for device in devices + copies}
+
+
+def load_slice(netlist_path, choice=Choice()):
+    transistors = netlist.flatten(netlist.parse(netlist_text(netlist_path)), MACRO)
+    return cut(transistors, choice), transistors
+
+
+def shipped_point(kit_name):
+    from . import shipped
+    header, arc = shipped.read(shipped.liberty_path(kit_name, MACRO))
+    middle = shipped.middle_point(arc)
+    return header, Point(middle.slew_s, middle.load_f)
+
+
+def device_current_deck(context, device, dl_nm, dvt, bias, library_geometry):
+    """The read cell's access device alone, at the bias that the slice's cell copy holds."""
+    from . import globalmodels
+    library = globalmodels.library(context.header, [library_geometry], dl_nm)
+    sign = -1.0 if device.flavour.polarity == "n" else 1.0
+    line = library.device("xaccess", "d", "gi", "s", "0", device.flavour.model, device.w_um, device.l_um, device.m)
+    return "\n".join([
+        "* oblate-wafer read cell access device alone", context.header.strip(), library.text,
+        f"vd d 0 {bias['drain']:.9e}", f"vg g 0 {bias['gate']:.9e}", f"vs s 0 {bias['source']:.9e}",
+        f"vdvt gi g {sign * dvt:.9e}", line, ".control", "op", "let device_current = -i(vd)",
+        "print device_current", ".endc", ".end", ""])
+
+
+def run_slice(context, piece, header, point, runs, timing=Timing(), executor=None, global_models=True):
+    """Slice decks at named die-level shifts on the global-scope library, each with its readback.
+
+    runs: {name: (dl_nm, dvthn_mv, dvthp_mv)}; the name nominal must be among them.
+    """
+    from . import spice
+    decks = {}
+    for name, (dl_nm, dvthn_mv, dvthp_mv) in runs.items():
+        offsets = uniform_offsets(piece, dvthn_mv, dvthp_mv)
+        decks[name] = slice_deck(piece, context, dl_nm, offsets, point, header, timing,
+                                 label=f"{name}, dl {dl_nm:g} nm, dvthn {dvthn_mv:g} mV, dvthp {dvthp_mv:g} mV",
+                                 name=f"slice_{context.corner}_{name}", global_models=global_models)
+    names = list(decks)
+    results = spice.run_all([(deck.text, deck.name, deck.expected) for deck in decks.values()], executor)
+    values = dict(zip(names, results))
+    for name in names:
+        deck = decks[name]
+        inject.check_readback(deck.name, values[name], values["nominal"], deck.probes, deck.dl_m)
+        if deck.value == 1 and not values[name]["sense_delay"] < timing.half:
+            raise SliceError(f"{deck.name}: the sense amplifier fired {values[name]['sense_delay'] * 1e9:.3f} ns "
+                             f"after the falling clock, after the next rising edge")
+    return decks, values
+
+
+def slice_bench(context, netlist_path, kit_name="sky130A", timing=Timing()):
+    """Read and reset arcs, read current, readback of every flavour and the sense under slow and fast shifts."""
+    from . import spice
+    piece, _ = load_slice(netlist_path)
+    header, point = shipped_point(kit_name)
+    decks, values = run_slice(context, piece, header, point, SHIFTS, timing)
+    nominal = values["nominal"]
+    result = {"read_delay_ns": nominal["read_delay"] * 1e9, "read_slew_ns": nominal["read_slew"] * 1e9,
+              "reset_delay_ns": nominal["reset_delay"] * 1e9, "reset_slew_ns": nominal["reset_slew"] * 1e9,
+              "sense_delay_ns": nominal["sense_delay"] * 1e9, "read_current_ua": nominal["read_current"] * 1e6,
+              "first_read_max_share": nominal["first_read_max_v"] / context.vdd}
+    for name in ("slow", "fast"):
+        for figure in ("read_delay", "reset_delay", "read_current"):
+            result[f"{name}_{figure}_ratio"] = values[name][figure] / nominal[figure]
+
+    # readback at +3 nm and +20 mV: what reached each flavour over what was intended
+    slow = decks["slow"]
+    for figure, (kind, intended) in slow.probes.items():
+        if kind == "gate":
+            result[figure.replace("rb_vg_", "vg_ratio_")] = values["slow"][figure] / intended
+        else:
+            key = figure.split("_", 2)[2]
+            result[f"leff_ratio_{key}"] = inject.leff_shift(kind, values["slow"][figure], nominal[figure]) / slow.dl_m
+
+    # read current against the access device alone at the same bias
+    device = decks["nominal"].copy_device
+    bias = {"drain": context.vdd, "gate": context.vdd, "source": nominal["read_node_v"]}
+    text = device_current_deck(context, device, 0.0, 0.0, bias, (device.flavour.model, device.w_um, device.l_um))
+    alone = spice.run(text, f"access_{context.corner}", ["device_current"])
+    result["read_current_over_device"] = nominal["read_current"] / alone["device_current"]
+    return result

@@ -1,0 +1,2 @@
+* cells file whose included netlist is missing
+.include slice_nowhere.spice

@@ -1,0 +1,389 @@
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from oblate_wafer import inject, kit, netlist, readslice
+from oblate_wafer.readslice import Choice, SliceError
+
+CASES = Path(__file__).resolve().parent / "cases"
+TOP = "small_sram"
+ARRAY = "xbank0.xbitcell_array.xbitcell_array"
+ADDRESS = "xbank0.xport_address1"
+DATA = "xbank0.xport_data1"
+BLOCKS = ["control", "address flops", "column decode", "predecode", "row decode", "wordline driver",
+          "replica wordline driver", "bit columns", "replica column", "precharge", "column mux", "sense amplifier"]
+
+
+def paths(groups):
+    return {f"{instance}.{device}" for instance, devices in groups.items() for device in devices.split()}
+
+
+# row 0, bit 0 of the small netlist, counted by hand
+KEPT = paths({
+    "xcontrol1": "x0 x1 x2",
+    "xrow_address1": "x0",
+    "xcol_address1": "x0",
+    "xbank0.xcol_address_decoder1": "x0 x1",
+    f"{ADDRESS}.xrow_decoder.xpre_0": "x0 x1",
+    f"{ADDRESS}.xrow_decoder.xdec_and_0": "x0 x1",
+    f"{ADDRESS}.xwordline_driver.xwl_driver_and0": "x0 x1 x2",
+    f"{ADDRESS}.xrbl_driver": "x0",
+    f"{ARRAY}.xbit_r0_c0": "x0 x1 x2",
+    f"{ARRAY}.xbit_r0_c1": "x0 x1 x2",
+    f"{ARRAY}.xbit_r1_c0": "x0 x1 x2",
+    f"{ARRAY}.xbit_r1_c1": "x0 x1 x2",
+    "xbank0.xbitcell_array.xreplica_col_1": "x0",
+    f"{DATA}.xprecharge_array1.xpre_column_0": "x0 x1",
+    f"{DATA}.xprecharge_array1.xpre_column_1": "x0 x1",
+    f"{DATA}.xprecharge_array1.xpre_column_64": "x0 x1",
+    f"{DATA}.xcolumn_mux_array1.xxmux0": "x0 x1",
+    f"{DATA}.xcolumn_mux_array1.xxmux1": "x0 x1",
+    f"{DATA}.xsense_amp_array1.xsa_d0": "x0 x1 x2",
+})
+
+LOADS = paths({
+    f"{ADDRESS}.xrow_decoder.xdec_and_1": "x0",
+    f"{ADDRESS}.xwordline_driver.xwl_driver_and1": "x0",
+    f"{ARRAY}.xbit_r0_c2": "x0",
+    f"{DATA}.xprecharge_array1.xpre_column_2": "x0 x1",
+    f"{DATA}.xcolumn_mux_array1.xxmux2": "x0 x1",
+    f"{DATA}.xsense_amp_array1.xsa_d1": "x0",
+})
+
+REMOVED = paths({
+    "xcontrol0": "x0 x1 x2",
+    "xbank0.xport_data0": "x0",
+    "xbank0.xport_address0": "x0",
+    f"{ADDRESS}.xrow_decoder.xdec_and_1": "x1",
+    f"{ADDRESS}.xwordline_driver.xwl_driver_and1": "x1 x2",
+    f"{ARRAY}.xbit_r0_c2": "x1 x2",
+    f"{ARRAY}.xbit_r1_c2": "x0 x1 x2",
+    f"{DATA}.xsense_amp_array1.xsa_d1": "x1 x2",
+})
+
+LOAD_COUNT = {"a1[1]": 1, "wl_en1": 1, "xbank0.wl_1_0": 1, "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1}
+
+TIES = {
+    "vccd1": "vdd",
+    "vssd1": "0",
+    "xbank0.wl_1_1": "0",
+    "xbank0.wl_0_0": "0",
+    "xbank0.wl_0_1": "0",
+    "xbank0.bl_0_0": "vdd",
+    "xbank0.bl_0_1": "vdd",
+    f"{ADDRESS}.xrow_decoder.xdec_and_1.zb_int": "vdd",
+    f"{ADDRESS}.xwordline_driver.xwl_driver_and1.zb_int": "vdd",
+    f"{ARRAY}.xbit_r0_c2.q": "0",
+    "xbank0.bl_1_2": "vdd",
+    "xbank0.br_1_2": "vdd",
+    f"{DATA}.bl_out_1": "vdd",
+    f"{DATA}.br_out_1": "vdd",
+    f"{DATA}.xsense_amp_array1.xsa_d1.a_56_432#": "0",
+}
+
+BLOCK_COUNT = {"control": 3, "address flops": 2, "column decode": 2, "predecode": 2, "row decode": 2,
+               "wordline driver": 3, "replica wordline driver": 1, "bit columns": 12, "replica column": 1,
+               "precharge": 6, "column mux": 4, "sense amplifier": 3}
+
+FLAVOURS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__special_nfet_01v8",
+            "sky130_fd_pr__special_nfet_latch", "sky130_fd_pr__special_pfet_latch"]
+
+
+@pytest.fixture(scope="module")
+def small_text():
+    return (CASES / "slice_small.spice").read_text()
+
+
+def flattened(text):
+    return netlist.flatten(netlist.parse(text), TOP)
+
+
+@pytest.fixture(scope="module")
+def small(small_text):
+    return flattened(small_text)
+
+
+@pytest.fixture(scope="module")
+def piece(small):
+    return readslice.cut(small)
+
+
+def storage_levels(data):
+    """Storage node levels of the kept cells from their data bits."""
+    levels = {}
+    for (row, column), bit in data.items():
+        levels[f"{ARRAY}.xbit_r{row}_c{column}.q"] = "vdd" if bit else "0"
+        levels[f"{ARRAY}.xbit_r{row}_c{column}.q_bar"] = "0" if bit else "vdd"
+    return levels
+
+
+def without_lines(text, instance):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(f"{instance} "))
+
+
+# small netlist
+
+def test_small_netlist_holds_every_device(small):
+    assert len(small) == 64
+    assert {device.path for device in small} == KEPT | LOADS | REMOVED
+    assert len(KEPT) == 41 and len(LOADS) == 8 and len(REMOVED) == 15
+
+
+def test_cut_keeps_the_read_path(piece):
+    assert {device.path for device in piece.kept} == KEPT
+    assert len(piece.kept) == 41
+    assert piece.macro_devices == 64
+
+
+def test_cut_keeps_the_load_devices_of_kept_nets(piece):
+    assert {device.path for device in piece.loads} == LOADS
+    assert dict(piece.load_count) == LOAD_COUNT
+    assert len(piece.devices) == 49
+
+
+def test_cut_removes_devices_off_the_path(piece):
+    kept = {device.path for device in piece.devices}
+    assert not kept & REMOVED
+    assert "xcontrol0.x0" not in kept and "xbank0.xport_address0.x0" not in kept
+
+
+def test_device_on_a_net_twice_is_one_load(small):
+    # a gate capacitor with drain and source on the enable
+    capacitor = netlist.Transistor("xbank0.xcap.x0", "sky130_fd_pr__nfet_01v8", ("wl_en1", "vssd1", "wl_en1", "vssd1"),
+                                   1.0, 1.0, 1)
+    piece = readslice.cut(small + [capacitor])
+
+    assert piece.load_count["wl_en1"] == 2
+    assert {device.path for device in piece.loads} == LOADS | {"xbank0.xcap.x0"}
+
+
+def test_kept_blocks(piece):
+    assert Counter(piece.block_of.values()) == BLOCK_COUNT
+    assert piece.block_of[f"{ADDRESS}.xrbl_driver.x0"] == "replica wordline driver"
+    assert piece.block_of[f"{DATA}.xprecharge_array1.xpre_column_64.x1"] == "precharge"
+
+
+def test_kept_nets(piece):
+    for net in ("wl_en1", "p_en_bar1", "s_en1", "clk_buf1", "a1[0]", "a1[1]", "dout1[0]", "xbank0.sel1_0",
+                "xbank0.sel1_1", "xbank0.wl_1_0", "xbank0.rbl_wl1", "xbank0.rbl_bl_1_1", "xbank0.bl_1_0",
+                "xbank0.br_1_1", f"{DATA}.bl_out_0", f"{ADDRESS}.dec_out_0", f"{ARRAY}.xbit_r1_c1.q_bar"):
+        assert net in piece.kept_nets, net
+    for net in ("vccd1", "vssd1", "xbank0.wl_1_1", "xbank0.wl_0_0", "xbank0.bl_1_2", "dout1[1]", "wl_en0"):
+        assert net not in piece.kept_nets, net
+
+
+def test_cut_ties_each_cut_net(piece):
+    assert piece.ties == TIES
+    assert not set(piece.ties) & piece.kept_nets
+
+
+def test_mux_pair_shares_the_sense_amplifier(piece):
+    kept = {device.path: device for device in piece.kept}
+    assert kept[f"{DATA}.xcolumn_mux_array1.xxmux0.x0"].nets[2] == f"{DATA}.bl_out_0"
+    assert kept[f"{DATA}.xcolumn_mux_array1.xxmux1.x0"].nets[2] == f"{DATA}.bl_out_0"
+    assert kept[f"{DATA}.xsense_amp_array1.xsa_d0.x1"].nets[1] == f"{DATA}.bl_out_0"
+
+
+@pytest.mark.parametrize("choice, data", [
+    (Choice(previous=0, value=1, pattern="opposite"), {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    (Choice(previous=0, value=1, pattern="same"), {(0, 0): 0, (0, 1): 1, (1, 0): 0, (1, 1): 1}),
+    (Choice(previous=1, value=0, pattern="opposite"), {(0, 0): 1, (0, 1): 0, (1, 0): 0, (1, 1): 1}),
+    (Choice(previous=1, value=0, pattern="same"), {(0, 0): 1, (0, 1): 0, (1, 0): 1, (1, 1): 0}),
+    (Choice(previous=1, value=1, pattern="opposite"), {(0, 0): 1, (0, 1): 1, (1, 0): 0, (1, 1): 0}),
+    (Choice(row=1, previous=0, value=1, pattern="opposite"), {(1, 0): 0, (1, 1): 1, (0, 0): 1, (0, 1): 0}),
+])
+def test_storage_holds_the_data_pattern(small, choice, data):
+    piece = readslice.cut(small, choice)
+
+    assert piece.storage == storage_levels(data)
+    # cells outside the bit's columns hold 0
+    other = f"{ARRAY}.xbit_r{choice.row}_c2.q"
+    assert piece.ties[other] == "0"
+
+
+def test_row_one_moves_the_decode_path(small):
+    piece = readslice.cut(small, Choice(row=1))
+    kept = {device.path for device in piece.kept}
+
+    moved = paths({f"{ADDRESS}.xrow_decoder.xdec_and_1": "x0 x1",
+                   f"{ADDRESS}.xwordline_driver.xwl_driver_and1": "x0 x1 x2"})
+    left = paths({f"{ADDRESS}.xrow_decoder.xdec_and_0": "x0 x1",
+                  f"{ADDRESS}.xwordline_driver.xwl_driver_and0": "x0 x1 x2"})
+    assert kept == (KEPT - left) | moved
+    assert dict(piece.load_count) == {f"{ADDRESS}.xrow_decoder.predecode_0": 1, "wl_en1": 1, "xbank0.wl_1_1": 1,
+                                      "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1}
+    assert piece.ties["xbank0.wl_1_0"] == "0"
+    assert "xbank0.wl_1_1" in piece.kept_nets
+    assert piece.ties[f"{ARRAY}.xbit_r1_c2.q"] == "0"
+
+
+def test_bit_one_moves_the_column_path(small):
+    piece = readslice.cut(small, Choice(bit=1))
+    kept = {device.path for device in piece.kept}
+
+    assert f"{DATA}.xsense_amp_array1.xsa_d1.x2" in kept
+    assert f"{DATA}.xsense_amp_array1.xsa_d0.x2" not in kept
+    assert {path for path in kept if path.startswith(f"{ARRAY}.")} == paths(
+        {f"{ARRAY}.xbit_r0_c2": "x0 x1 x2", f"{ARRAY}.xbit_r1_c2": "x0 x1 x2"})
+    assert piece.ties[f"{ARRAY}.xbit_r0_c0.q"] == "0"
+    assert piece.ties[f"{DATA}.xsense_amp_array1.xsa_d0.a_56_432#"] == "0"
+
+
+def test_slice_flavours(piece):
+    assert piece.flavours() == FLAVOURS
+    drivers = [device for device in piece.kept if device.path.endswith("xwl_driver_and0.x2")]
+    assert drivers[0].m == 4 and drivers[0].area_um2 == pytest.approx(0.6, rel=1e-12)
+
+
+# refusals
+
+def test_unknown_flavour_is_refused(small_text):
+    line = "x1 sel_1 a gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+    assert small_text.count(line) == 1
+    text = small_text.replace(line, line.replace("nfet_01v8", "nfet_01v8_lvt"))
+
+    with pytest.raises(inject.InjectError,
+                       match=r"flavour sky130_fd_pr__nfet_01v8_lvt \(xbank0\.xcol_address_decoder1\.x1\)"):
+        readslice.cut(flattened(text))
+
+
+def test_cut_net_without_level_is_refused(small_text):
+    text = small_text.replace("a_56_432#", "tail")
+
+    with pytest.raises(SliceError, match=r"no read-time level for cut net "
+                                         r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d1\.tail$"):
+        readslice.cut(flattened(text))
+
+
+@pytest.mark.parametrize("instance, block", [
+    ("xreplica_col_1", "replica column"),
+    ("xrbl_driver", "replica wordline driver"),
+    ("xsa_d0", "sense amplifier"),
+    ("xcol_address_decoder1", "column decode"),
+    ("xcontrol1", "control"),
+])
+def test_missing_block_is_refused(small_text, instance, block):
+    with pytest.raises(SliceError, match=f"holds no device of block {block}$"):
+        readslice.cut(flattened(without_lines(small_text, instance)))
+
+
+def test_netlist_off_the_path_is_refused(small):
+    port0 = [device for device in small if device.path.startswith("xcontrol0.")]
+
+    with pytest.raises(SliceError, match="no device of the read path"):
+        readslice.cut(port0)
+
+
+# report
+
+def test_report_names_every_block_and_the_count(piece):
+    text = readslice.report(piece)
+
+    assert "devices: 41 kept, 8 load, 49 in all, against 64 in the macro (76.56%)" in text
+    for block in BLOCKS:
+        line = re.search(rf"^  {block} +(\d+)  ", text, re.M)
+        assert line, block
+        assert int(line.group(1)) == BLOCK_COUNT[block]
+    assert re.search(r"^  p_en_bar1 +2$", text, re.M)
+    assert re.search(r"^  0 +6$", text, re.M) and re.search(r"^  vdd +9$", text, re.M)
+
+
+# choice
+
+def test_blocks_follow_the_choice():
+    assert [name for name, _ in readslice.blocks(Choice())] == BLOCKS
+    assert Choice(bit=3).columns == (6, 7)
+    assert Choice(row=5).addresses() == (10, 11)
+
+
+@pytest.mark.parametrize("pattern", ["checker", "Opposite", ""])
+def test_unknown_pattern_is_refused(pattern):
+    with pytest.raises(SliceError, match=f"data pattern {pattern} is not one of opposite, same"):
+        Choice(pattern=pattern)
+
+
+@pytest.mark.parametrize("name, data", [("previous", 2), ("value", 2), ("value", -1), ("previous", 0.5)])
+def test_data_other_than_0_or_1_is_refused(name, data):
+    with pytest.raises(SliceError, match=rf"{name} data must be 0 or 1, not {data}$"):
+        Choice(**{name: data})
+
+
+@pytest.mark.parametrize("previous, value", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_data_of_0_and_1_is_taken(previous, value):
+    choice = Choice(previous=previous, value=value)
+
+    assert (choice.previous, choice.value) == (previous, value)
+
+
+# macro netlist and files
+
+def test_macro_netlist_of_the_kit():
+    path = readslice.macro_netlist("sky130A")
+
+    assert path.is_file()
+    assert path.name == "sky130_sram_1kbyte_1rw1r_32x256_8.spice"
+
+
+def test_macro_netlist_of_an_unknown_kit():
+    with pytest.raises(kit.KitError, match="kit nokit is not on this machine"):
+        readslice.macro_netlist("nokit")
+
+
+def test_macro_netlist_of_an_unknown_macro():
+    with pytest.raises(kit.KitError, match="holds no netlist of macro nomacro_32x256"):
+        readslice.macro_netlist("sky130A", "nomacro_32x256")
+
+
+def test_netlist_text_follows_an_include(small):
+    text = readslice.netlist_text(CASES / "slice_cells.spice")
+
+    assert ".include" not in text
+    assert flattened(text) == small
+
+
+def test_netlist_text_of_a_missing_file():
+    with pytest.raises(SliceError, match=r"netlist .*slice_nowhere\.spice does not exist"):
+        readslice.netlist_text(CASES / "slice_nowhere.spice")
+
+
+def test_netlist_text_of_a_missing_include():
+    with pytest.raises(SliceError, match=r"netlist .*cases/slice_nowhere\.spice does not exist"):
+        readslice.netlist_text(CASES / "slice_broken_include.spice")
+
+
+# the kit's macro
+
+@pytest.fixture(scope="module")
+def macro():
+    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
+    return netlist.flatten(netlist.parse(text), readslice.MACRO)
+
+
+@pytest.fixture(scope="module")
+def macro_piece(macro):
+    return readslice.cut(macro)
+
+
+def test_macro_transistor_count(macro):
+    assert len(macro) == 143910
+
+
+def test_macro_flavours_are_in_the_table(macro):
+    flavours = sorted({device.model for device in macro})
+
+    assert flavours == FLAVOURS
+    assert all(flavour in inject.FLAVOURS for flavour in flavours)
+
+
+def test_macro_cut_keeps_every_block(macro_piece):
+    assert set(macro_piece.block_of.values()) == set(BLOCKS)
+    assert all(device.model in inject.FLAVOURS for device in macro_piece.devices)
+
+
+def test_macro_read_cell_is_whole(macro_piece):
+    cell = f"{ARRAY}.xbit_r0_c1."
+
+    assert len([device for device in macro_piece.kept if device.path.startswith(cell)]) == 16
+    assert macro_piece.storage[f"{cell}q"] == "vdd" and macro_piece.storage[f"{cell}q_bar"] == "0"
