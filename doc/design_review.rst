@@ -18,8 +18,8 @@ Review findings
    * - R1
      - ``special_nfet_01v8`` has a fixed ``lint`` and no knob, so its Leff stays put under the ``sw_polycd`` override. The latch devices are BSIM3 and have no ``leff`` to read back. At ``ss`` an override that replaces ``sw_polycd`` drops the corner's own 5.5 nm.
      - high
-     - Every knob is written as the corner's own expression plus the offset (``inject.polycd_line``). The run-time copy of the ``special_nfet_01v8`` card and the ``lint`` readback of the latch devices come with the slice.
-     - ``tests/test_benches.py`` (``ss`` keeps 11 nm and adds 3 nm), ``tests/test_hazards.py`` (hazards 4 and 5), pending ``oblate-wafer:slice-flavours``
+     - Every knob is written as the corner's own value plus the offset: ``sw_polycd`` (``inject.polycd_line``), ``lint_diff`` of the latch cards (``inject.lint_diff_lines``), and ``lint`` of a run-time copy of the ``special_nfet_01v8`` card (``inject.card_copy``). The latch devices are read back through ``showmod ... : lint``, whose change moves Leff by -2 times as much. Every deck of the slice prints the readback of all five of its flavours.
+     - ``signoff run signoff/slice.toml`` (rows ``leff_ratio_*`` of all five flavours at ``tt``, ``ss`` and ``ff``, each 1 to nine digits), ``tests/test_globalmodels.py`` (every flavour moved by ±3 nm at three corners), ``tests/test_inject.py`` (``lint`` readback just inside and just past its limit), ``tests/test_benches.py`` (``ss`` keeps 11 nm and adds 3 nm), ``tests/test_hazards.py`` (hazards 4 and 5)
    * - R2
      - An 11 by 11 wafer keeps 69 dies, too few for the recovery gates.
      - high
@@ -33,13 +33,13 @@ Review findings
    * - R4
      - signoff cannot simulate the macro view on the slice or the full macro in CI.
      - high
-     - The macro gets signoff's stand-in slice bench with a written reason.
-     - Pending ``oblate-wafer:liberty``
+     - The slice is judged by its own configuration, ``signoff/slice.toml``, whose ``command`` bench cuts the slice from the netlist that signoff hands it (the kit's macro netlist, named by its ``[[cell]]``) and whose ``no_liberty`` says why no view is judged yet. The macro view and its stand-in bench come with the Liberty step.
+     - ``signoff run signoff/slice.toml`` (15 rows at three corners), pending ``oblate-wafer:liberty``
    * - R5
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
      - high
-     - A quadratic response surface on 15 to 27 slice decks and a stage budget.
-     - ``doc/budget.rst``, pending ``oblate-wafer:slice-surface``
+     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The slice is built and measured: 8,456 devices, and one deck of 25.3 ns costs about 4 core-minutes on the global-scope library (``doc/budget.rst``), well over the plan's 45 to 90 s, because the netlist's read takes 2.4 ns at ``tt`` and the clock must run 10 ns cycles.
+     - ``doc/budget.rst`` (slice stage measured), pending ``oblate-wafer:slice-surface``
    * - R6
      - Independent draws at 50 samples a side miss the 25% sigma bound on 8% of dies.
      - medium
@@ -78,8 +78,8 @@ Review findings
    * - R13
      - Pelgrom's sigma used one finger's area. Port 1's read path holds devices with m up to 40, and such a device got 11.2 mV where the rule gives 1.8 mV. Common random numbers give both sides of the sigma proof the same error, so the proof cannot catch it.
      - high
-     - The sigma must use the whole device area W L m. This is not built, because every present monitor device has m = 1.
-     - Pending ``oblate-wafer:slice-flavours`` and ``oblate-wafer:slice``
+     - The sigma takes the whole device area W L m (``variation.pelgrom_sigma``). The flattened netlist carries each instance's m, and ``inject.rewrite`` reads it from a cell.
+     - ``tests/test_variation.py`` (an m = 4 device against an m = 1 device of four times the width, through ``pelgrom_sigma`` and ``device_offsets``), ``tests/test_netlist.py`` (m parsed, a non-whole m refused)
    * - R14
      - A nominal arc that misses the shipped median was left out of every view, the die views included. A flop capturing ``dout1[0]`` on a 3 ns clock then showed 1.112 ns of slack and no rise path, where the full view gives -0.743 ns.
      - high

@@ -72,23 +72,29 @@ Flavours
      - built
    * - ``sky130_fd_pr__special_nfet_01v8``
      - n
-     - none (hazard 4)
-     - comes with the read-path slice, not built
+     - run-time copy of its card, ``lint`` less dL/2 (hazard 4)
+     - built
    * - ``sky130_fd_pr__special_nfet_latch``
      - n
-     - ``lint_diff`` of the corner file (hazard 5)
-     - comes with the read-path slice, not built
+     - ``lint_diff``, the corner's value less dL/2 (hazard 5)
+     - built
    * - ``sky130_fd_pr__special_pfet_latch``
      - p
-     - ``lint_diff`` of the corner file (hazard 5)
-     - comes with the read-path slice, not built
+     - ``lint_diff``, the corner's value less dL/2 (hazard 5)
+     - built
 
-The ring of ``sky130_fd_sc_hd__inv_2`` uses ``nfet_01v8`` (0.65 x 0.15 µm) and ``pfet_01v8_hvt`` (1 x 0.15 µm). The leakage replicas are a ``nfet_01v8`` and a ``pfet_01v8`` of 2 x 0.15 µm.
+The ring of ``sky130_fd_sc_hd__inv_2`` uses ``nfet_01v8`` (0.65 x 0.15 µm) and ``pfet_01v8_hvt`` (1 x 0.15 µm). The leakage replicas are a ``nfet_01v8`` and a ``pfet_01v8`` of 2 x 0.15 µm. The macro's netlist holds five flavours (every one but ``pfet_01v8_hvt``), all of them on the read-path slice (``doc/slice.rst``).
+
+The ``special_nfet_01v8`` copy (``inject.card_copy``) is taken at run time from the card file that the corner's header loads, renamed ``ow_special_nfet_01v8`` with its model cards, and given ``lint = {<corner lint> - dL/2}`` in every bin. It is written into the deck, which lives under ``build/``, and nothing of it is committed. The latch knob (``inject.lint_diff_lines``) writes ``.param <model>__lint_diff = {<corner value> - dL/2}`` after the header, with the corner's value read from the files that the header loads (``kit.corner_parameter``).
+
+The slice decks use the global-scope library of hazard 6 (``oblate_wafer/globalmodels.py``), which writes the same knobs and the same shortened ``special_nfet_01v8`` card. Its test (``tests/test_globalmodels.py``) compares, for every flavour and every width and length of the macro's netlist, the drain current of the kit's own subcircuit with that of the global card at an on and an off bias at ``tt``, ``ss`` and ``ff``, and moves every flavour by ±3 nm through the knobs. The worst disagreement seen was 3.5e-6 of the off current of one ``nfet_01v8`` width at ``ss`` (6.9e-18 A). The library refuses a header that sets ``MC_MM_SWITCH``, because its cards are shared by every device of a geometry and cannot carry the kit's own per-device mismatch draw.
+
+The local threshold sigma of a device takes its whole area, W L m (``variation.pelgrom_sigma``), because the read path holds instances with m up to 39.
 
 Readback
 --------
 
-Every deck prints a readback. It holds the Leff of one probe device of each flavour in the deck (``@m.<instance>.<device>.m<model>[leff]``) and the voltage across one gate source of each polarity. The runner compares the sample's Leff with that of the nominal deck of the same corner, in which every offset is zero, and expects the difference to be dL. It expects the NMOS gate source to hold -dVTHn and the PMOS source +dVTHp. A figure that misses by more than 1% of the intended offset plus 0.01 nm (or 0.01 mV) raises ``ReadbackError``, and the sample is refused.
+Every deck prints a readback. It holds the Leff of one probe device of each BSIM4 flavour in the deck (``@m.<instance>.<device>.m<model>[leff]``, or ``@m<device>[leff]`` on the global-scope library), the ``lint`` of one device of each latch flavour, and the voltage across one gate source of each polarity. The latch cards are BSIM3 and report no ``leff``, so the deck prints ``echo ow_showmod <figure> lint`` and then ``showmod <device> : lint``, and ``spice.parse`` takes the first ``lint`` line after the marker. A change of ``lint`` moves Leff by -2 times that change (``inject.leff_shift``). The runner compares the sample's Leff with that of the nominal deck of the same corner, in which every offset is zero, and expects the difference to be dL. It expects the NMOS gate source to hold -dVTHn and the PMOS source +dVTHp. A figure that misses by more than 1% of the intended offset plus 0.01 nm (or 0.01 mV) raises ``ReadbackError``, and the sample is refused.
 
 Note that only one device of each flavour and of each polarity is probed. Because the nominal deck carries the same corner expression, the readback checks the offset and not the corner value.
 
