@@ -599,10 +599,17 @@ def run_slice(context, piece, header, point, runs, timing=Timing(), executor=Non
     for name in names:
         deck = decks[name]
         inject.check_readback(deck.name, values[name], values["nominal"], deck.probes, deck.dl_m)
-        if deck.value == 1 and not values[name]["sense_delay"] < timing.half:
-            raise SliceError(f"{deck.name}: the sense amplifier fired {values[name]['sense_delay'] * 1e9:.3f} ns "
-                             f"after the falling clock, after the next rising edge")
+        check_sense(deck.name, values[name], timing)
     return decks, values
+
+
+def check_sense(name, values, timing):
+    """A read whose sense enable rises after the next rising clock edge is no read."""
+    if "sense_delay" not in values:
+        raise SliceError(f"{name}: no sense enable was measured")
+    if not values["sense_delay"] < timing.half:
+        raise SliceError(f"{name}: the sense amplifier fired {values['sense_delay'] * 1e9:.3f} ns after the "
+                         f"falling clock, after the next rising edge ({timing.half * 1e9:g} ns)")
 
 
 def slice_bench(context, netlist_path, kit_name="sky130A", timing=Timing()):

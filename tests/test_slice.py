@@ -387,3 +387,85 @@ def test_macro_read_cell_is_whole(macro_piece):
 
     assert len([device for device in macro_piece.kept if device.path.startswith(cell)]) == 16
     assert macro_piece.storage[f"{cell}q"] == "vdd" and macro_piece.storage[f"{cell}q_bar"] == "0"
+
+
+# deck of the real slice, written but not simulated
+@pytest.fixture(scope="module")
+def macro_piece():
+    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
+    return readslice.cut(netlist.flatten(netlist.parse(text), readslice.MACRO))
+
+
+@pytest.fixture(scope="module")
+def shipped_header():
+    return readslice.shipped_point("sky130A")
+
+
+def nominal_deck(piece, shipped_header, offsets=None, dl_nm=0.0):
+    from oblate_wafer import monitors
+    header, point = shipped_header
+    context = monitors.Context(kit.header("sky130A", "tt", 25, 1.8), "", "tt", 1.8, 25)
+    offsets = offsets if offsets is not None else readslice.uniform_offsets(piece, 0.0, 0.0)
+    return readslice.slice_deck(piece, context, dl_nm, offsets, point, header, global_models=True)
+
+
+def test_deck_holds_every_storage_switch_and_the_knobs(macro_piece, shipped_header):
+    deck = nominal_deck(macro_piece, shipped_header, dl_nm=3.0)
+
+    assert len(re.findall(r"^sset\d+ ", deck.text, re.M)) == 512 + 2
+    assert re.search(r"^\.param sw_polycd = \{.*1\.500000000e-09\} \+", deck.text, re.M)
+    assert deck.text.count("__lint_diff = {") == 2
+    assert deck.dl_m == pytest.approx(3e-9)
+    assert {kind for kind, _ in deck.probes.values()} == {"leff", "lint", "gate"}
+    assert sorted(name for name in deck.probes if not name.startswith("rb_vg")) == [
+        "rb_leff_nfet_01v8", "rb_leff_pfet_01v8", "rb_leff_special_nfet_01v8",
+        "rb_lint_special_nfet_latch", "rb_lint_special_pfet_latch"]
+
+
+def test_clock_ramp_follows_the_shipped_slew(macro_piece, shipped_header):
+    deck = nominal_deck(macro_piece, shipped_header)
+    clock = re.search(r"^vclk1 clk1 0 pwl\((.*)\)$", deck.text, re.M).group(1).split()
+    times = [float(value) for value in clock[0::2]]
+
+    # 5 ps between 10% and 90% is a 6.25 ps straight ramp
+    assert times[2] - times[1] == pytest.approx(6.25e-12, rel=1e-6)
+    assert times[4] - times[3] == pytest.approx(6.25e-12, rel=1e-6)
+    assert "cload dout1_0_ 0 6.890000e-15" in deck.text
+
+
+def test_read_current_device_follows_the_data(macro_piece, shipped_header):
+    one = nominal_deck(macro_piece, shipped_header)
+    assert one.copy_device.path.endswith(".x4")
+    assert "find i(vbr_copy)" in one.text
+
+    zero_piece = readslice.cut([device for device in netlist.flatten(
+        netlist.parse(readslice.netlist_text(readslice.macro_netlist("sky130A"))), readslice.MACRO)],
+        readslice.Choice(previous=1, value=0))
+    zero = nominal_deck(zero_piece, shipped_header)
+    assert zero.copy_device.path.endswith(".x0")
+    assert "find i(vbl_copy)" in zero.text
+    assert "second_read_max_v" in zero.expected and "read_delay" not in zero.expected
+
+
+def test_missing_offset_is_named(macro_piece, shipped_header):
+    offsets = readslice.uniform_offsets(macro_piece, 0.0, 0.0)
+    removed = sorted(offsets)[0]
+    del offsets[removed]
+
+    with pytest.raises(readslice.SliceError, match=re.escape(removed)):
+        nominal_deck(macro_piece, shipped_header, offsets)
+
+
+@pytest.mark.parametrize("delay, fails", [(4.999e-9, False), (5.0e-9, True), (5.001e-9, True)])
+def test_sense_enable_must_come_before_the_next_rising_edge(delay, fails):
+    timing = readslice.Timing()
+    if fails:
+        with pytest.raises(readslice.SliceError, match="after the next rising edge"):
+            readslice.check_sense("deck", {"sense_delay": delay}, timing)
+    else:
+        readslice.check_sense("deck", {"sense_delay": delay}, timing)
+
+
+def test_missing_sense_enable_fails():
+    with pytest.raises(readslice.SliceError, match="no sense enable"):
+        readslice.check_sense("deck", {}, readslice.Timing())
