@@ -323,6 +323,30 @@ def _copy_net(net, choice, cell):
     return mapping.get(net)
 
 
+def clock_wave(point, header, timing, vdd):
+    """clk1 as a PWL wave of straight ramps whose Liberty transition is the point's clock slew."""
+    from . import shipped
+    ramp = shipped.ramp_time(point.slew_s, header, "rise")
+    fall_ramp = shipped.ramp_time(point.slew_s, header, "fall")
+    clock = ["0 0"]
+    for k, edge in enumerate(timing.edges()):
+        low, high = (0, vdd) if k % 2 == 0 else (vdd, 0)
+        width = ramp if k % 2 == 0 else fall_ramp
+        clock += [f"{edge - width / 2:.6e} {low:g}", f"{edge + width / 2:.6e} {high:g}"]
+    return " ".join(clock), ramp
+
+
+def address_waves(choice, timing, vdd):
+    """Each address bit of port 1: the first read's value, then the second's from the middle of the first low phase."""
+    change = timing.edges()[1] + timing.half / 2
+    first, second = choice.addresses()
+    waves = []
+    for bit in range(8):
+        a, b = (first >> bit) & 1, (second >> bit) & 1
+        waves.append((bit, f"0 {a * vdd:g} {change:.6e} {a * vdd:g} {change + 20e-12:.6e} {b * vdd:g}"))
+    return waves
+
+
 def geometries(piece):
     return sorted({(device.model, device.w_um, device.l_um) for device in piece.devices})
 
@@ -412,21 +436,8 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
     # stimulus
     vdd = context.vdd
     edges = timing.edges()
-    ramp = shipped.ramp_time(point.slew_s, header, "rise")
-    fall_ramp = shipped.ramp_time(point.slew_s, header, "fall")
-    clock = ["0 0"]
-    for k, edge in enumerate(edges):
-        low, high = (0, vdd) if k % 2 == 0 else (vdd, 0)
-        width = ramp if k % 2 == 0 else fall_ramp
-        clock += [f"{edge - width / 2:.6e} {low:g}", f"{edge + width / 2:.6e} {high:g}"]
-    change = edges[1] + timing.half / 2
-    first, second = choice.addresses()
-    address = []
-    for bit in range(8):
-        node_of = node_name(f"addr1[{bit}]")
-        a, b = (first >> bit) & 1, (second >> bit) & 1
-        wave = f"0 {a * vdd:g} {change:.6e} {a * vdd:g} {change + 20e-12:.6e} {b * vdd:g}"
-        address.append((f"addr1_{bit}", node_of, wave))
+    clock, ramp = clock_wave(point, header, timing, vdd)
+    address = [(f"addr1_{bit}", node_name(f"addr1[{bit}]"), wave) for bit, wave in address_waves(choice, timing, vdd)]
     rise = shipped.threshold_voltages(header, vdd, "rise")
     fall = shipped.threshold_voltages(header, vdd, "fall")
     levels = {"half": vdd / 2, "clock_rise": rise.input_v, "clock_fall": fall.input_v, "out_rise": rise.output_v,
@@ -448,7 +459,7 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
         knobs, card = library.text, ""
     text = render("slice.sp.j2", macro=MACRO, label=label, header=context.header.strip(), knobs=knobs,
                   card=card, vdd=vdd, ramp=ramp, nodes=nodes,
-                  clock=" ".join(clock), address=address, load=f"{point.load_f:.6e}", release=timing.release,
+                  clock=clock, address=address, load=f"{point.load_f:.6e}", release=timing.release,
                   storage=storage, kept=len(piece.kept), loads=len(piece.loads), copies=len(copies),
                   devices=lines, step=f"{timing.step:.3e}", tstop=f"{timing.stop:.6e}",
                   levels={key: f"{value:.6g}" for key, value in levels.items()},
@@ -494,21 +505,11 @@ def macro_deck(transistors, context, choice, point, header, timing=Timing()):
                             device.w_um, device.l_um, device.m) for device in transistors]
     vdd = context.vdd
     edges = timing.edges()
-    ramp = shipped.ramp_time(point.slew_s, header, "rise")
-    fall_ramp = shipped.ramp_time(point.slew_s, header, "fall")
-    clock = ["0 0"]
-    for k, edge in enumerate(edges):
-        low, high = (0, vdd) if k % 2 == 0 else (vdd, 0)
-        width = ramp if k % 2 == 0 else fall_ramp
-        clock += [f"{edge - width / 2:.6e} {low:g}", f"{edge + width / 2:.6e} {high:g}"]
-    change = edges[1] + timing.half / 2
-    first, second = choice.addresses()
-    sources = [f"vclk1 clk1 0 pwl({' '.join(clock)})", "vcsb1 csb1 0 0", "vclk0 clk0 0 0", f"vcsb0 csb0 0 {vdd:g}",
+    clock, _ = clock_wave(point, header, timing, vdd)
+    sources = [f"vclk1 clk1 0 pwl({clock})", "vcsb1 csb1 0 0", "vclk0 clk0 0 0", f"vcsb0 csb0 0 {vdd:g}",
                f"vweb0 web0 0 {vdd:g}"]
-    for bit in range(8):
-        a, b = (first >> bit) & 1, (second >> bit) & 1
-        sources.append(f"vaddr1_{bit} {node_name(f'addr1[{bit}]')} 0 pwl(0 {a * vdd:g} {change:.6e} {a * vdd:g} "
-                       f"{change + 20e-12:.6e} {b * vdd:g})")
+    for bit, wave in address_waves(choice, timing, vdd):
+        sources.append(f"vaddr1_{bit} {node_name(f'addr1[{bit}]')} 0 pwl({wave})")
         sources.append(f"vaddr0_{bit} {node_name(f'addr0[{bit}]')} 0 0")
     for bit in range(32):
         sources.append(f"vdin0_{bit} {node_name(f'din0[{bit}]')} 0 0")

@@ -20,7 +20,7 @@ def paths(groups):
     return {f"{instance}.{device}" for instance, devices in groups.items() for device in devices.split()}
 
 
-# row 0, bit 0 of the small netlist, counted by hand
+# row 0, bit 0 of the small netlist: the expected devices and counts
 KEPT = paths({
     "xcontrol1": "x0 x1 x2",
     "xrow_address1": "x0",
