@@ -469,3 +469,25 @@ def test_sense_enable_must_come_before_the_next_rising_edge(delay, fails):
 def test_missing_sense_enable_fails():
     with pytest.raises(readslice.SliceError, match="no sense enable"):
         readslice.check_sense("deck", {}, readslice.Timing())
+
+
+def test_whole_macro_deck_reads_as_the_slice(macro_piece, shipped_header):
+    from oblate_wafer import monitors
+    header, point = shipped_header
+    transistors = netlist.flatten(netlist.parse(readslice.netlist_text(readslice.macro_netlist("sky130A"))),
+                                  readslice.MACRO)
+    context = monitors.Context(kit.header("sky130A", "tt", 25, 1.8), "", "tt", 1.8, 25)
+    text = readslice.macro_deck(transistors, context, macro_piece.choice, point, header)
+    slice_text = nominal_deck(macro_piece, shipped_header).text
+
+    # every bitcell of the array is set, and the slice's own storage levels agree
+    switches = dict(re.findall(r"^sset\d+ (\S+) (\S+) ow_set 0 ow_set$", text, re.M))
+    assert len(switches) == 2 * 128 * 64
+    for net, level in macro_piece.storage.items():
+        assert switches[readslice.node_name(net)] == level
+    assert re.search(r"^vclk1 clk1 0 pwl\((.*)\)$", text, re.M).group(1) == \
+        re.search(r"^vclk1 clk1 0 pwl\((.*)\)$", slice_text, re.M).group(1)
+    for line in ("vcsb1 csb1 0 0", "vclk0 clk0 0 0", "vcsb0 csb0 0 1.8", "vweb0 web0 0 1.8",
+                 "cload dout1_0_ 0 6.890000e-15"):
+        assert line in text
+    assert len(re.findall(r"^m(?!eas )\S+ ", text, re.M)) == 143910
