@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added seven findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added eight findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -157,3 +157,6 @@ Findings of this project's runs
    * - F7
      - The ring's frequency has a kink at ΔL = 0: its slope is -0.00314 a nm below and -0.00289 a nm above at ΔVTHn = 1.06 mV and ΔVTHp = -7.53 mV (development scans, ``doc/extraction.rst``). The leakage replicas show none. A single polynomial surface over the span missed the round trip's limit of a tenth of each die sigma, whatever its degree up to four.
      - The forward surface is split at ``surface.knot`` into two pieces with a cubic frequency and quartic leakages, and its round trip is held by the rows ``roundtrip_*`` (0.050, 0.026 and 0.036 of the die sigmas).
+   * - F8
+     - The macro's plain netlist reads slowly. At the shipped read arc's middle point the slice's read arc is 2.388 ns at ``tt`` (3.562 at ``ss``, 1.796 at ``ff``) against the shipped 0.368 ns. The sense enable comes from a nand3 of 0.74 µm devices driving an inverter of m = 18 and rises 2.845 ns after the falling clock, 0.46 ns after ``dout1`` has crossed 50%: the output inverter turns as the bitline discharges through the sense amplifier's open pass devices. Each clock phase needs about 2 ns at ``tt`` and 3.5 ns at ``ss`` (``doc/slice.rst``).
+     - The slice's clock runs 10 ns cycles, and a slice deck costs 227 core-seconds, four to five times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median. Whether the gap is the slice's or the netlist's is told by the whole-macro read (``doc/slice.rst``).

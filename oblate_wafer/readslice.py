@@ -468,9 +468,10 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
                   value=choice.value, derate=header.slew_derate, readback=readback)
     expected = ["first_read_max_v", "sense_delay", "read_current", "read_node_v", *probes]
     expected += ["read_delay", "read_slew", "reset_delay", "reset_slew"] if choice.value == 1 else ["second_read_max_v"]
-    copy_device = next(device for device in copies if _copy_net(by_path[device.path[5:]].nets[0], choice, cell)
-                       in ("copy_q_bar", "copy_q") and by_path[device.path[5:]].nets[1] == f"xbank0.wl_1_{choice.row}"
-                       and _copy_net(by_path[device.path[5:]].nets[2], choice, cell) == nodes["copy_source"][1:])
+    # the access device between the cell's low node and the bitline that carries the read current
+    wanted = (low_side, "vdd", nodes["copy_source"].removeprefix("v"))
+    copy_device = next(device for device in copies
+                       if tuple(_copy_net(net, choice, cell) for net in by_path[device.path[5:]].nets[:3]) == wanted)
     return SliceDeck(text, name, probes, expected, dl_nm * 1e-9, choice.value, copy_device)
 
 
