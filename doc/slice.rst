@@ -93,7 +93,7 @@ The nets of kept devices are kept nets, except nets that hold one level through 
      - as listed in ``readslice.CUT``
      - each with its reason
 
-The slice holds 6,698 kept devices and 1,758 load devices, 8,456 in all, 5.9% of the macro's 143,910. The architecture's estimate was about 6,700 devices in all. The difference is the load devices: ``wl_en1`` carries 254 of them (the wordline-driver nands of the other 127 rows), the selected wordline 189 (the cells of the other 62 columns and both replica columns), ``p_en_bar1`` 186, the replica wordline 130, ``s_en1`` 93 (the other 31 sense amplifiers), each predecode line 30 to 64, each column select 62, and each of the slice's four bitlines 6 (dummy-row devices). ``oblate-wafer slice --report-only`` writes every kept net's count to ``build/slice/report.txt``.
+The slice holds 6,698 kept devices and 1,758 load devices, 8,456 in all, 5.9% of the macro's 143,910. The architecture's estimate was about 6,700 devices in all. The difference is the load devices: ``wl_en1`` carries 254 of them (the wordline-driver nands of the other 127 rows), the selected wordline 189 (the cells of the other 62 columns and of port 0's replica column), ``p_en_bar1`` 186 (the precharge of the other 62 columns), the replica wordline 130 (the dummy row's cells and the end cells of port 0's replica column), ``s_en1`` 93 (the other 31 sense amplifiers), each predecode line 30 to 64, each column select 62, and each of the slice's four bitlines 6 (dummy-row devices). ``oblate-wafer slice --report-only`` writes every kept net's count to ``build/slice/report.txt``.
 
 Address, bit and data
 ---------------------
