@@ -540,6 +540,8 @@ def macro_deck(transistors, context, choice, point, header, timing=Timing()):
     ]
     text = "\n".join([
         f"* oblate-wafer whole {MACRO}, read as the slice, row {choice.row}, bit {choice.bit}",
+        "* ngspice's own sparse solver took a minute a time point on the whole macro, so KLU solves it",
+        ".option klu",
         context.header.strip(), library.text, f"vdd vdd 0 {vdd:g}", *sources, "",
         f".model ow_set sw vt={vdd / 2:g} vh=0 ron=100 roff=1e15",
         f"vset ow_set 0 pwl(0 {vdd:g} {timing.release:.6e} {vdd:g} {timing.release + 50e-12:.6e} 0)",

@@ -1,4 +1,6 @@
 * oblate-wafer read slice of {{ macro }}, {{ label }}
+* KLU takes a fifth off the slice's transient against ngspice's own sparse solver
+.option klu
 {{ header }}
 {{ knobs }}
 {{ card }}
