@@ -38,7 +38,7 @@ Review findings
    * - R5
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
      - high
-     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The slice is built and measured: 8,456 devices, and one deck of 25.3 ns costs about 4 core-minutes on the global-scope library (``doc/budget.rst``), well over the plan's 45 to 90 s, because the netlist's read takes 2.4 ns at ``tt`` and the clock must run 10 ns cycles.
+     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The slice is built and measured: 8,456 devices, and one deck of 25.3 ns costs about 3 core-minutes on the global-scope library with KLU (``doc/budget.rst``), well over the plan's 45 to 90 s, because the netlist's read takes 2.4 ns at ``tt`` and the clock must run 10 ns cycles.
      - ``doc/budget.rst`` (slice stage measured), pending ``oblate-wafer:slice-surface``
    * - R6
      - Independent draws at 50 samples a side miss the 25% sigma bound on 8% of dies.
@@ -159,4 +159,4 @@ Findings of this project's runs
      - The forward surface is split at ``surface.knot`` into two pieces with a cubic frequency and quartic leakages, and its round trip is held by the rows ``roundtrip_*`` (0.050, 0.026 and 0.036 of the die sigmas).
    * - F8
      - The macro's plain netlist reads slowly. At the shipped read arc's middle point the slice's read arc is 2.388 ns at ``tt`` (3.562 at ``ss``, 1.796 at ``ff``) against the shipped 0.368 ns. The sense enable comes from a nand3 of 0.74 µm devices driving an inverter of m = 18 and rises 2.845 ns after the falling clock, 0.46 ns after ``dout1`` has crossed 50%: the output inverter turns as the bitline discharges through the sense amplifier's open pass devices. Each clock phase needs about 2 ns at ``tt`` and 3.5 ns at ``ss`` (``doc/slice.rst``).
-     - The slice's clock runs 10 ns cycles, and a slice deck costs 227 core-seconds, four to five times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median. Whether the gap is the slice's or the netlist's is told by the whole-macro read (``doc/slice.rst``).
+     - The slice's clock runs 10 ns cycles, and a slice deck costs 177 core-seconds with KLU, three to four times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median. Whether the gap is the slice's or the netlist's is told by the whole-macro read (``doc/slice.rst``).
