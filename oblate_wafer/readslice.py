@@ -90,6 +90,7 @@ def blocks(choice):
         ("wordline driver", rf"xbank0\.xport_address1\.xwordline_driver\.xwl_driver_and{row}\."),
         ("replica wordline driver", r"xbank0\.xport_address1\.xrbl_driver\."),
         ("bit columns", rf"{re.escape(ARRAY)}\.xbit_r\d+_c({columns})\."),
+        ("dummy cells", rf"xbank0\.xbitcell_array\.xdummy_row_[01]\.xbit_r\d+_c({columns})\."),
         ("replica column", r"xbank0\.xbitcell_array\.xreplica_col_1\."),
         ("precharge", rf"xbank0\.xport_data1\.xprecharge_array1\.xpre_column_({columns}|64)\."),
         ("column mux", rf"xbank0\.xport_data1\.xcolumn_mux_array1\.xxmux({columns})\."),

@@ -13,7 +13,7 @@ ARRAY = "xbank0.xbitcell_array.xbitcell_array"
 ADDRESS = "xbank0.xport_address1"
 DATA = "xbank0.xport_data1"
 BLOCKS = ["control", "address flops", "column decode", "predecode", "row decode", "wordline driver",
-          "replica wordline driver", "bit columns", "replica column", "precharge", "column mux", "sense amplifier"]
+          "replica wordline driver", "bit columns", "dummy cells", "replica column", "precharge", "column mux", "sense amplifier"]
 
 
 def paths(groups):
@@ -35,6 +35,8 @@ KEPT = paths({
     f"{ARRAY}.xbit_r1_c0": "x0 x1 x2",
     f"{ARRAY}.xbit_r1_c1": "x0 x1 x2",
     "xbank0.xbitcell_array.xreplica_col_1": "x0",
+    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c0": "x1 x2",
+    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c1": "x1 x2",
     f"{DATA}.xprecharge_array1.xpre_column_0": "x0 x1",
     f"{DATA}.xprecharge_array1.xpre_column_1": "x0 x1",
     f"{DATA}.xprecharge_array1.xpre_column_64": "x0 x1",
@@ -47,6 +49,7 @@ LOADS = paths({
     f"{ADDRESS}.xrow_decoder.xdec_and_1": "x0",
     f"{ADDRESS}.xwordline_driver.xwl_driver_and1": "x0",
     f"{ARRAY}.xbit_r0_c2": "x0",
+    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2": "x2",
     f"{DATA}.xprecharge_array1.xpre_column_2": "x0 x1",
     f"{DATA}.xcolumn_mux_array1.xxmux2": "x0 x1",
     f"{DATA}.xsense_amp_array1.xsa_d1": "x0",
@@ -60,10 +63,12 @@ REMOVED = paths({
     f"{ADDRESS}.xwordline_driver.xwl_driver_and1": "x1 x2",
     f"{ARRAY}.xbit_r0_c2": "x1 x2",
     f"{ARRAY}.xbit_r1_c2": "x0 x1 x2",
+    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2": "x1",
     f"{DATA}.xsense_amp_array1.xsa_d1": "x1 x2",
 })
 
-LOAD_COUNT = {"a1[1]": 1, "wl_en1": 1, "xbank0.wl_1_0": 1, "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1}
+LOAD_COUNT = {"a1[1]": 1, "wl_en1": 1, "xbank0.wl_1_0": 1, "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1,
+              "xbank0.rbl_wl1": 1}
 
 TIES = {
     "vccd1": "vdd",
@@ -81,10 +86,11 @@ TIES = {
     f"{DATA}.bl_out_1": "vdd",
     f"{DATA}.br_out_1": "vdd",
     f"{DATA}.xsense_amp_array1.xsa_d1.a_56_432#": "0",
+    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2.1": "vdd",
 }
 
 BLOCK_COUNT = {"control": 3, "address flops": 2, "column decode": 2, "predecode": 2, "row decode": 2,
-               "wordline driver": 3, "replica wordline driver": 1, "bit columns": 12, "replica column": 1,
+               "wordline driver": 3, "replica wordline driver": 1, "bit columns": 12, "dummy cells": 4, "replica column": 1,
                "precharge": 6, "column mux": 4, "sense amplifier": 3}
 
 FLAVOURS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__special_nfet_01v8",
@@ -126,21 +132,21 @@ def without_lines(text, instance):
 # small netlist
 
 def test_small_netlist_holds_every_device(small):
-    assert len(small) == 64
+    assert len(small) == 70
     assert {device.path for device in small} == KEPT | LOADS | REMOVED
-    assert len(KEPT) == 41 and len(LOADS) == 8 and len(REMOVED) == 15
+    assert len(KEPT) == 45 and len(LOADS) == 9 and len(REMOVED) == 16
 
 
 def test_cut_keeps_the_read_path(piece):
     assert {device.path for device in piece.kept} == KEPT
-    assert len(piece.kept) == 41
-    assert piece.macro_devices == 64
+    assert len(piece.kept) == 45
+    assert piece.macro_devices == 70
 
 
 def test_cut_keeps_the_load_devices_of_kept_nets(piece):
     assert {device.path for device in piece.loads} == LOADS
     assert dict(piece.load_count) == LOAD_COUNT
-    assert len(piece.devices) == 49
+    assert len(piece.devices) == 54
 
 
 def test_cut_removes_devices_off_the_path(piece):
@@ -213,7 +219,7 @@ def test_row_one_moves_the_decode_path(small):
                   f"{ADDRESS}.xwordline_driver.xwl_driver_and0": "x0 x1 x2"})
     assert kept == (KEPT - left) | moved
     assert dict(piece.load_count) == {f"{ADDRESS}.xrow_decoder.predecode_0": 1, "wl_en1": 1, "xbank0.wl_1_1": 1,
-                                      "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1}
+                                      "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1, "xbank0.rbl_wl1": 1}
     assert piece.ties["xbank0.wl_1_0"] == "0"
     assert "xbank0.wl_1_1" in piece.kept_nets
     assert piece.ties[f"{ARRAY}.xbit_r1_c2.q"] == "0"
@@ -281,13 +287,13 @@ def test_netlist_off_the_path_is_refused(small):
 def test_report_names_every_block_and_the_count(piece):
     text = readslice.report(piece)
 
-    assert "devices: 41 kept, 8 load, 49 in all, against 64 in the macro (76.56%)" in text
+    assert "devices: 45 kept, 9 load, 54 in all, against 70 in the macro (77.14%)" in text
     for block in BLOCKS:
         line = re.search(rf"^  {block} +(\d+)  ", text, re.M)
         assert line, block
         assert int(line.group(1)) == BLOCK_COUNT[block]
     assert re.search(r"^  p_en_bar1 +2$", text, re.M)
-    assert re.search(r"^  0 +6$", text, re.M) and re.search(r"^  vdd +9$", text, re.M)
+    assert re.search(r"^  0 +6$", text, re.M) and re.search(r"^  vdd +10$", text, re.M)
 
 
 # choice

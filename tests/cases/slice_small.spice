@@ -89,7 +89,19 @@ x0 z a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xbitcell_array bl_0_0 bl_1_0 bl_0_1 bl_1_1 bl_0_2 bl_1_2 wl_0_0 wl_1_0 wl_0_1 wl_1_1
 + vdd gnd bitcell_array
 xreplica_col_1 rbl_bl rbl_wl gnd replica_cell
+xdummy_row_1 bl_1_0 bl_1_1 bl_1_2 rbl_wl gnd dummy_row
 .ends replica_bitcell_array
+
+.subckt dummy_row bl_1_0 bl_1_1 bl_1_2 wl gnd
+xbit_r0_c0 bl_1_0 wl gnd dummy_cell
+xbit_r0_c1 bl_1_1 wl gnd dummy_cell
+xbit_r0_c2 bl_1_2 wl gnd dummy_cell
+.ends dummy_row
+
+.subckt dummy_cell bl wl gnd
+x1 1 gnd gnd gnd sky130_fd_pr__special_nfet_latch w=0.21 l=0.15
+x2 1 wl bl gnd sky130_fd_pr__special_nfet_latch w=0.21 l=0.15
+.ends dummy_cell
 
 .subckt bitcell_array bl_0_0 bl_1_0 bl_0_1 bl_1_1 bl_0_2 bl_1_2
 + wl_0_0 wl_1_0 wl_0_1 wl_1_1 vdd gnd
