@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added eight findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added nine findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -33,7 +33,10 @@ Review findings
    * - R4
      - signoff cannot simulate the macro view on the slice or the full macro in CI.
      - high
-     - The slice is judged by its own configuration, ``signoff/slice.toml``, whose ``command`` bench cuts the slice from the netlist that signoff hands it (the kit's macro netlist, named by its ``[[cell]]``) and whose ``no_liberty`` says why no view is judged yet. The macro view and its stand-in bench come with the Liberty step.
+     - The slice is judged by its own configuration
+   * - F9
+     - A cut that tied the inner nodes of the dummy-row cells to the supply made the slice's read arc 7.6% slower than the whole macro's. The replica wordline turns on those cells' access devices at every read, so each tied node pulled the bitline up.
+     - The dummy cells of the bit's columns are kept whole, and the read arc is within 0.86% of the whole macro's. The reset arc is still 9.2% slower than the macro's, a listed miss (``oblate-wafer:slice-reset-arc``)., ``signoff/slice.toml``, whose ``command`` bench cuts the slice from the netlist that signoff hands it (the kit's macro netlist, named by its ``[[cell]]``) and whose ``no_liberty`` says why no view is judged yet. The macro view and its stand-in bench come with the Liberty step.
      - ``signoff run signoff/slice.toml`` (15 rows at three corners), pending ``oblate-wafer:liberty``
    * - R5
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
@@ -158,5 +161,5 @@ Findings of this project's runs
      - The ring's frequency has a kink at ΔL = 0: its slope is -0.00314 a nm below and -0.00289 a nm above at ΔVTHn = 1.06 mV and ΔVTHp = -7.53 mV (development scans, ``doc/extraction.rst``). The leakage replicas show none. A single polynomial surface over the span missed the round trip's limit of a tenth of each die sigma, whatever its degree up to four.
      - The forward surface is split at ``surface.knot`` into two pieces with a cubic frequency and quartic leakages, and its round trip is held by the rows ``roundtrip_*`` (0.050, 0.026 and 0.036 of the die sigmas).
    * - F8
-     - The macro's plain netlist reads slowly. At the shipped read arc's middle point the slice's read arc is 2.388 ns at ``tt`` (3.562 at ``ss``, 1.796 at ``ff``) against the shipped 0.368 ns. The sense enable comes from a nand3 of 0.74 µm devices driving an inverter of m = 18 and rises 2.845 ns after the falling clock, 0.46 ns after ``dout1`` has crossed 50%: the output inverter turns as the bitline discharges through the sense amplifier's open pass devices. Each clock phase needs about 2 ns at ``tt`` and 3.5 ns at ``ss`` (``doc/slice.rst``).
-     - The slice's clock runs 10 ns cycles, and a slice deck costs 177 core-seconds with KLU, three to four times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median. Whether the gap is the slice's or the netlist's is told by the whole-macro read (``doc/slice.rst``).
+     - The macro's plain netlist reads slowly. At the shipped read arc's middle point the slice's read arc is 2.200 ns at ``tt`` (3.544 at ``ss``, 1.707 at ``ff``) against the shipped 0.368 ns, and the whole macro's own read gives 2.219 ns at ``tt``. The sense enable comes from a nand3 of 0.74 µm devices driving an inverter of m = 18 and rises 2.845 ns after the falling clock at ``tt``, 0.64 ns after ``dout1`` has crossed 50%: the output inverter turns as the bitline discharges through the sense amplifier's open pass devices. Each clock phase needs about 2 ns at ``tt`` and 3.5 ns at ``ss`` (``doc/slice.rst``).
+     - The slice's clock runs 10 ns cycles, and a slice deck costs 177 core-seconds with KLU, three to four times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median, and the whole-macro read shows that the gap is the netlist's and not the slice's (``doc/slice.rst``).

@@ -48,6 +48,10 @@ Cutting
      - every bitcell of columns 2b and 2b + 1 (128 rows each)
      - 4,096
      - special_nfet_latch 3,072, special_pfet_latch 1,024
+   * - dummy cells
+     - the cells of both dummy rows in columns 2b and 2b + 1
+     - 48
+     - special_nfet_latch 48
    * - replica column
      - ``xbank0.xbitcell_array.xreplica_col_1`` (port 1's replica bitline ``rbl_bl1``)
      - 2,076
@@ -93,14 +97,16 @@ The nets of kept devices are kept nets, except nets that hold one level through 
      - as listed in ``readslice.CUT``
      - each with its reason
 
-The slice holds 6,698 kept devices and 1,758 load devices, 8,456 in all, 5.9% of the macro's 143,910. The architecture's estimate was about 6,700 devices in all. The difference is the load devices: ``wl_en1`` carries 254 of them (the wordline-driver nands of the other 127 rows), the selected wordline 189 (the cells of the other 62 columns and of port 0's replica column), ``p_en_bar1`` 186 (the precharge of the other 62 columns), the replica wordline 130 (the dummy row's cells and the end cells of port 0's replica column), ``s_en1`` 93 (the other 31 sense amplifiers), each predecode line 30 to 64, each column select 62, and each of the slice's four bitlines 6 (dummy-row devices). ``oblate-wafer slice --report-only`` writes every kept net's count to ``build/slice/report.txt``.
+The slice holds 6,746 kept devices and 1,734 load devices, 8,480 in all, 5.9% of the macro's 143,910. The architecture's estimate was about 6,700 devices in all. The difference is the load devices: ``wl_en1`` carries 254 of them (the wordline-driver nands of the other 127 rows), the selected wordline 189 (the cells of the other 62 columns and of port 0's replica column), ``p_en_bar1`` 186 (the precharge of the other 62 columns), the replica wordline 126 (the other columns' dummy cells and the end cells of port 0's replica column), ``s_en1`` 93 (the other 31 sense amplifiers), each predecode line 30 to 64, and each column select 62. ``oblate-wafer slice --report-only`` writes every kept net's count to ``build/slice/report.txt``.
+
+The dummy cells are kept whole, because their inner nodes follow the bitlines. The replica wordline turns on their access devices at every read, so a node tied to the supply would pull the bitline up during the read. A first cut that tied those nodes made the read arc 7.6% slower than the whole macro's (below).
 
 Address, bit and data
 ---------------------
 
 The slice reads row 0 and bit 0. Every row and every bit of the plain netlist carry the same devices and the same loads, so the choice does not move a figure. Both reads use row 0, with the column address (``addr1[0]``) choosing column 0 for the first read and column 1 for the second. One decode path and one wordline therefore serve both reads.
 
-The first read reads a 0 and the second a 1, so the second read's sense amplifier starts from what a real read of the opposite data leaves. Every other cell of a kept column holds the opposite of that column's read cell. Such cells leak onto the bitline that must stay high, which narrows the bitline difference, so this pattern slows the read. The effect is small against a read current of 71 µA: the other pattern (every cell of a column holding the read cell's data) gave a read arc 0.02 ps shorter at ``tt``.
+The first read reads a 0 and the second a 1, so the second read's sense amplifier starts from what a real read of the opposite data leaves. Every other cell of a kept column holds the opposite of that column's read cell. Such cells leak onto the bitline that must stay high, which narrows the bitline difference, so this pattern slows the read. The effect is small against a read current of 71 µA: the other pattern (every cell of a column holding the read cell's data) gave a read arc 0.03 ps shorter at ``tt``.
 
 Stored data is set by voltage-controlled switches that pull each storage node to its level and open 100 ps after the start, well before the first clock edge, because an ``.ic`` on each of the 512 storage nodes would stall the operating point (hazard 7).
 
@@ -130,7 +136,7 @@ Read current is the current of a copy of the second read's cell, holding its dat
 Results
 -------
 
-Nominal die (every offset zero), from ``signoff run signoff/slice.toml`` and from ``oblate-wafer slice --corner C`` (the same decks), 2026-12-20:
+Nominal die (every offset zero), from ``oblate-wafer slice --corner C`` at commit "Slice keeps the dummy-row cells", 2026-12-20 (``signoff run signoff/slice.toml`` runs the same decks under signoff's header):
 
 .. list-table::
    :header-rows: 1
@@ -141,21 +147,21 @@ Nominal die (every offset zero), from ``signoff run signoff/slice.toml`` and fro
      - ``ss``
      - ``ff``
    * - read arc (ns)
-     - 2.388
-     - 3.562
-     - 1.796
+     - 2.200
+     - 3.544
+     - 1.707
    * - read slew (ns)
-     - 1.199
-     - 1.230
-     - 1.056
+     - 1.192
+     - 1.265
+     - 0.637
    * - reset arc (ns)
-     - 1.956
-     - 3.112
-     - 1.452
+     - 1.968
+     - 3.124
+     - 1.461
    * - reset slew (ns)
-     - 0.380
+     - 0.379
      - 0.616
-     - 0.253
+     - 0.254
    * - sense enable after the falling clock (ns)
      - 2.845
      - 3.460
@@ -165,7 +171,7 @@ Nominal die (every offset zero), from ``signoff run signoff/slice.toml`` and fro
      - 48.34
      - 92.07
 
-The read arc crosses 50% before the sense enable rises. With the enable low, the sense amplifier's pass devices connect its nodes to the column-mux outputs, so the output inverter turns as the bitline discharges through the cell, and the amplifier only completes the swing. The shipped table gives 0.368 ns at this point. The comparison with the shipped Liberty belongs to the next step (pending ``oblate-wafer:slice-grid``), and the whole-macro read below shows whether the gap is the slice's.
+At ``tt`` and ``ss`` the read arc crosses 50% before the sense enable rises. With the enable low, the sense amplifier's pass devices connect its nodes to the column-mux outputs, so the output inverter turns as the bitline discharges through the cell, and the amplifier only completes the swing. At ``ff`` the enable rises first, and the read slew is half as long. The shipped table gives 0.368 ns at this point. The comparison with the shipped Liberty belongs to the next step (pending ``oblate-wafer:slice-grid``), and the whole-macro read below shows whether the gap is the slice's.
 
 Slow and fast die
 ~~~~~~~~~~~~~~~~~
@@ -181,21 +187,21 @@ A slow die (dL = +3 nm, ΔVTHn = ΔVTHp = +20 mV) and a fast die (-3 nm, -20 mV)
      - ``ss``
      - ``ff``
    * - read arc, slow
-     - 1.274
-     - 1.051
-     - 1.109
+     - 1.142
+     - 1.054
+     - 1.088
    * - read arc, fast
-     - 0.873
-     - 0.948
-     - 0.929
+     - 0.899
+     - 0.798
+     - 0.939
    * - reset arc, slow
-     - 1.208
-     - 1.339
-     - 1.111
+     - 1.207
+     - 1.338
+     - 1.112
    * - reset arc, fast
      - 0.861
      - 0.794
-     - 0.932
+     - 0.931
    * - read current, slow
      - 0.967
      - 0.965
@@ -210,7 +216,7 @@ Every flavour read back its offset at each corner: the Leff shift of ``nfet_01v8
 Reads at one point
 ~~~~~~~~~~~~~~~~~~
 
-Single nominal decks at ``tt`` (``oblate-wafer slice --corner tt --nominal-only`` with the options shown), 2026-12-20:
+Single nominal decks at ``tt`` (``oblate-wafer slice --corner tt --nominal-only`` with the options shown), 2026-12-20. The rows for the step and the kit's subcircuits were run before the dummy cells were kept (8,456 devices), and the figures of that slice are given for them. Each is compared with the default run of the same slice.
 
 .. list-table::
    :header-rows: 1
@@ -221,31 +227,71 @@ Single nominal decks at ``tt`` (``oblate-wafer slice --corner tt --nominal-only`
      - reset arc (ns)
      - sense enable (ns)
    * - default (first read 0, second read 1, opposite pattern, 20 ps step)
+     - 2.20009
+     - 1.96833
+     - 2.8448
+   * - ``--pattern same``
+     - 2.20006
+     - 1.96832
+     - 2.8448
+   * - ``--previous 1`` (first read of the same data)
+     - 1.99281
+     - 1.96784
+     - 2.8448
+   * - default, before the dummy cells were kept
      - 2.38781
      - 1.95623
      - 2.8449
-   * - ``--pattern same``
-     - 2.38779
-     - 1.95623
-     - 2.8449
-   * - ``--previous 1`` (first read of the same data)
-     - 2.08578
-     - 1.95589
-     - 2.8449
-   * - ``--step-ps 10``
+   * - ``--step-ps 10``, before the dummy cells were kept
      - 2.37998
      - 1.95218
      - 2.8349
-   * - ``--step-ps 5``
+   * - ``--step-ps 5``, before the dummy cells were kept
      - 2.37805
      - 1.95087
      - 2.8324
-   * - ``--kit-models`` (the kit's own subcircuits, 7 minutes and 586 MB)
+   * - ``--kit-models``, before the dummy cells were kept (the kit's own subcircuits)
      - 2.38781
      - 1.95623
      - 2.8449
 
-A previous read of the same data makes the read arc 0.30 ns shorter, because the sense amplifier's nodes start where the new read ends. This is why the arc is measured after a read of the opposite data. The run ``--previous 1 --value 0`` reads a 1 and then a 0: the highest ``dout1`` after the second falling clock was 0.016 V, so a read of 0 shows no output edge. Against a largest step of 5 ps, the 20 ps step of every deck gives a read arc 0.41% and a reset arc 0.27% longer. The kit's own subcircuits give the same figures as the global-scope library to every printed digit, so the library serves the slice.
+A previous read of the same data makes the read arc 0.21 ns shorter, because the sense amplifier's nodes start where the new read ends. This is why the arc is measured after a read of the opposite data. The run ``--previous 1 --value 0`` reads a 1 and then a 0: the highest ``dout1`` after the second falling clock was 0.016 V, so a read of 0 shows no output edge. Against a largest step of 5 ps, the 20 ps step of every deck gives a read arc 0.41% and a reset arc 0.27% longer. The kit's own subcircuits give the same figures as the global-scope library to every printed digit, so the library serves the slice.
+
+Whole-macro read
+----------------
+
+The whole macro (143,910 transistors) was read once outside CI as the slice is read, with the same clock, addresses, stored data (every one of its 8,192 cells set by a switch) and output load, and at zero offsets at ``tt``. Port 0 is idle (``clk0`` low, ``csb0`` and ``web0`` high). Loading the kit's own subcircuits is quadratic in the device count (hazard 6), so the run uses the global-scope library, whose test covers every flavour and geometry of the macro. The run has no time-out. Its length is set by the transient, 25.3 ns with steps of at most 20 ps, which ngspice took in 1,332 accepted and 3 rejected time points. Command: ``oblate-wafer slice --whole-macro`` (study ``ci``, corner ``tt``), 2026-12-20, 2,528 core-seconds and 47.7 minutes of wall time on one core, 1.16 GB at its peak, of which 76 s was loading. An earlier run on ngspice's own sparse solver had reached 0.49 ns after 32 core-minutes and was stopped, so the whole-macro deck sets ``.option klu``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - figure (``tt``)
+     - whole macro
+     - slice
+     - slice over macro
+   * - read arc (ns)
+     - 2.21915
+     - 2.20009
+     - -0.86%
+   * - read slew (ns)
+     - 1.13956
+     - 1.19231
+     - +4.6%
+   * - reset arc (ns)
+     - 1.80264
+     - 1.96833
+     - +9.2%
+   * - reset slew (ns)
+     - 0.35595
+     - 0.37906
+     - +6.5%
+
+The read arc of the slice is within 0.86% of the whole macro's, inside the project's aim of 2% and the specification's 5%. The slice's control path agrees closely. The same kind of run with extra measures (the macro deck with ``meas`` lines added, run with ngspice directly) put the wordline enable, the wordline, the replica bitline and the sense enable 0.755, 0.945, 1.153 and 2.818 ns after the falling clock in the whole macro, against 0.757, 0.947, 1.159 and 2.845 ns in the slice.
+
+The first cut tied the inner nodes of the dummy cells to the supply and gave a read arc of 2.38781 ns, 7.6% over the whole macro. Its bitline reached half the supply 1.8% later than the macro's. Keeping the 48 dummy-row devices of the bit's columns closed the read arc's gap.
+
+The reset arc is a listed miss. The slice's reset is 9.2% slower and its reset slew 6.5% slower than the whole macro's, past the 5% bound, and the read slew is 4.6% slower. The gap is the slice's, and its cause has not been found (``signoff/pending``, ``oblate-wafer:slice-reset-arc``).
 
 Second simulations
 ------------------
