@@ -113,7 +113,7 @@ On 2 cores the stages built so far take about 36 minutes. The monitor study with
 Slice deck
 ----------
 
-One slice deck holds 8,456 transistors, each with its gate source, on the global-scope library, and runs a 25.3 ns transient with a largest step of 20 ps. Run alone with ``/usr/bin/time -v ngspice -b`` on the nominal ``tt`` deck of the slice bench (2026-12-20), it took 227 core-seconds and 230 s of wall time, with a peak of 351 MB, on ngspice's own sparse solver. The same deck with ``.option klu`` took 177 core-seconds and printed the same figures to every digit, so every slice deck now sets it. An operating point of the same deck took 21 core-seconds, of which loading the netlist was 8.9 s, expanding and parsing it 3.3 s, and the operating point 15.2 s. The transient is the rest, about 200 core-seconds. The same deck on the kit's own subcircuits took 7 minutes of wall time and 586 MB beside five other slice runs (``oblate-wafer slice --nominal-only --kit-models``).
+One slice deck holds 8,480 transistors (8,456 in the deck that was timed here, before the dummy cells were kept), each with its gate source, on the global-scope library, and runs a 25.3 ns transient with a largest step of 20 ps. Run alone with ``/usr/bin/time -v ngspice -b`` on the nominal ``tt`` deck of the slice bench (2026-12-20), it took 227 core-seconds and 230 s of wall time, with a peak of 351 MB, on ngspice's own sparse solver. The same deck with ``.option klu`` took 177 core-seconds and printed the same figures to every digit, so every slice deck now sets it. An operating point of the same deck took 21 core-seconds, of which loading the netlist was 8.9 s, expanding and parsing it 3.3 s, and the operating point 15.2 s. The transient is the rest, about 200 core-seconds. The same deck on the kit's own subcircuits took 7 minutes of wall time and 586 MB beside five other slice runs (``oblate-wafer slice --nominal-only --kit-models``).
 
 The plan of the architecture counted 45 to 60 s a slice deck, for about 6,700 devices and a 7 ns read. The measured deck costs three to four times as much (177 core-seconds with KLU). The read of this netlist takes 2.4 ns at ``tt`` and 3.6 ns at ``ss`` from the falling clock (``doc/slice.rst``), and the precharge after a rising clock about 2 ns, so two full reads and the reset need a 25 ns transient. The global-scope library, the first lever that the architecture names, is already in use, and it shortens loading and setup only (21 s of the 227). The stages still to come count 15 to 27 surface decks, 5 unseen dies, 24 sigma decks, 9 shipped-grid decks and 18 view-grid decks, 71 to 83 decks, which at 2.95 core-minutes each come to 209 to 245 core-minutes, 105 to 122 minutes on 2 cores. They cannot be built inside the 45-minute budget as single decks of the whole read. The lever that they need is the third that the architecture names: the arc split into a clock stage, an internal path and an output stage, measured once on the full slice and checked at points off the grid, so that each later deck simulates only the stage that moves and only the nanosecond or two around its edge. The second lever (a slice no larger than the read path needs) would cut less, because the 6,172 devices of the bit and replica columns are the read path itself.
 

@@ -33,15 +33,12 @@ Review findings
    * - R4
      - signoff cannot simulate the macro view on the slice or the full macro in CI.
      - high
-     - The slice is judged by its own configuration
-   * - F9
-     - A cut that tied the inner nodes of the dummy-row cells to the supply made the slice's read arc 7.6% slower than the whole macro's. The replica wordline turns on those cells' access devices at every read, so each tied node pulled the bitline up.
-     - The dummy cells of the bit's columns are kept whole, and the read arc is within 0.86% of the whole macro's. The reset arc is still 9.2% slower than the macro's, a listed miss (``oblate-wafer:slice-reset-arc``)., ``signoff/slice.toml``, whose ``command`` bench cuts the slice from the netlist that signoff hands it (the kit's macro netlist, named by its ``[[cell]]``) and whose ``no_liberty`` says why no view is judged yet. The macro view and its stand-in bench come with the Liberty step.
+     - The slice is judged by its own configuration, ``signoff/slice.toml``, whose ``command`` bench cuts the slice from the netlist that signoff hands it (the kit's macro netlist, named by its ``[[cell]]``) and whose ``no_liberty`` says why no view is judged yet. The macro view and its stand-in bench come with the Liberty step.
      - ``signoff run signoff/slice.toml`` (15 rows at three corners), pending ``oblate-wafer:liberty``
    * - R5
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
      - high
-     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The slice is built and measured: 8,456 devices, and one deck of 25.3 ns costs about 3 core-minutes on the global-scope library with KLU (``doc/budget.rst``), well over the plan's 45 to 90 s, because the netlist's read takes 2.4 ns at ``tt`` and the clock must run 10 ns cycles.
+     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The slice is built and measured: 8,480 devices, and one deck of 25.3 ns costs about 3 core-minutes on the global-scope library with KLU (``doc/budget.rst``), well over the plan's 45 to 90 s, because the netlist's read takes 2.4 ns at ``tt`` and the clock must run 10 ns cycles.
      - ``doc/budget.rst`` (slice stage measured), pending ``oblate-wafer:slice-surface``
    * - R6
      - Independent draws at 50 samples a side miss the 25% sigma bound on 8% of dies.
@@ -163,3 +160,6 @@ Findings of this project's runs
    * - F8
      - The macro's plain netlist reads slowly. At the shipped read arc's middle point the slice's read arc is 2.200 ns at ``tt`` (3.544 at ``ss``, 1.707 at ``ff``) against the shipped 0.368 ns, and the whole macro's own read gives 2.219 ns at ``tt``. The sense enable comes from a nand3 of 0.74 µm devices driving an inverter of m = 18 and rises 2.845 ns after the falling clock at ``tt``, 0.64 ns after ``dout1`` has crossed 50%: the output inverter turns as the bitline discharges through the sense amplifier's open pass devices. Each clock phase needs about 2 ns at ``tt`` and 3.5 ns at ``ss`` (``doc/slice.rst``).
      - The slice's clock runs 10 ns cycles, and a slice deck costs 177 core-seconds with KLU, three to four times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median, and the whole-macro read shows that the gap is the netlist's and not the slice's (``doc/slice.rst``).
+   * - F9
+     - A cut that tied the inner nodes of the dummy-row cells to the supply made the slice's read arc 7.6% slower than the whole macro's. The replica wordline turns on those cells' access devices at every read, so each tied node pulled the bitline up.
+     - The dummy cells of the bit's columns are kept whole, and the read arc is within 0.86% of the whole macro's. The reset arc is still 9.2% slower than the macro's, a listed miss (``oblate-wafer:slice-reset-arc``).
