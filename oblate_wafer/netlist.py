@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 
 from .inject import InjectError, spice_number
