@@ -291,7 +291,41 @@ The read arc of the slice is within 0.86% of the whole macro's, inside the proje
 
 The first cut tied the inner nodes of the dummy cells to the supply and gave a read arc of 2.38781 ns, 7.6% over the whole macro. Its bitline reached half the supply 1.8% later than the macro's. Keeping the 48 dummy-row devices of the bit's columns closed the read arc's gap.
 
-The reset arc is a listed miss. The slice's reset is 9.2% slower and its reset slew 6.5% slower than the whole macro's, past the 5% bound, and the read slew is 4.6% slower. The gap is the slice's, and its cause has not been found (``signoff/pending``, ``oblate-wafer:slice-reset-arc``).
+The reset arc is a listed miss. The slice's reset is 9.2% slower and its reset slew 6.5% slower than the whole macro's, past the 5% bound, and the read slew is 4.6% slower (``signoff/pending``, ``oblate-wafer:slice-reset-arc``). A run of each with measures on the reset path (times after the third rising clock, the whole macro against the slice) locates the gap but not its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - reset path at ``tt`` (50% of vdd)
+     - whole macro (ns)
+     - slice (ns)
+   * - ``clk_buf1`` rises
+     - 0.244
+     - 0.244
+   * - ``gated_clk_bar`` falls
+     - 0.467
+     - 0.467
+   * - ``p_en_bar1`` falls (precharge on)
+     - 0.661
+     - 0.661
+   * - the read column's bitline ``br_1_1`` rises
+     - 0.930
+     - 0.937
+   * - the mux output ``br_out_0`` rises
+     - 0.934
+     - 0.949
+   * - ``s_en1`` falls
+     - 0.985
+     - 0.992
+   * - the sense node ``dint_bar`` rises
+     - 1.631
+     - 1.793
+   * - ``dout1[0]`` falls
+     - 1.803
+     - 1.968
+
+The control and precharge agree within 15 ps, and the gap opens between the mux output and the sense node that the open pass device joins to it. Two trials did not close it: the other bits' sense nodes and mux outputs tied to the levels that a read of 0 leaves (reset arc 1.957 ns), and the other columns' bitline pairs tied to 0 and the supply (1.967 ns).
 
 Second simulations
 ------------------
