@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .inject import InjectError, polycd_line, spice_number
+from .inject import InjectError, lint_diff_lines, polycd_line, spice_number
 from .spice import model_files
 
 CONTINUOUS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
@@ -231,23 +231,6 @@ def _defining_file(model, files):
     return found[0]
 
 
-def _corner_value(name, files):
-    pattern = re.compile(rf"^(?:\.param)?\s*\+?\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M | re.I)
-    found = []
-    for path in files:
-        found += [(path, value) for value in pattern.findall(path.read_text(errors="replace"))]
-    if len(found) != 1:
-        raise ModelError(f"{name}: {len(found)} definitions in the files that the header loads, one is needed")
-    return found[0][1].strip("{}")
-
-
-def lint_knob_line(parameter, corner_value, dl_nm):
-    """The latch length knob: the corner's own lint_diff less dl/2, in metres."""
-    half_m = dl_nm * 1e-9 / 2
-    sign = "-" if half_m >= 0 else "+"
-    return f".param {parameter} = {{{corner_value} {sign} {abs(half_m):.9e}}}"
-
-
 def _mismatch_switch(header_text):
     match = re.search(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)", header_text, re.M | re.I)
     return match and float(match.group(1)) != 0
@@ -271,10 +254,7 @@ class Library:
             subcircuits[model] = _parse_subcircuit(model, path, text)
 
         # knob lines
-        knobs = [polycd_line(header_text, dl_nm, base)]
-        for model in LATCHES:
-            parameter = f"{model}__lint_diff"
-            knobs.append(lint_knob_line(parameter, _corner_value(parameter, files), dl_nm))
+        knobs = [polycd_line(header_text, dl_nm, base), *lint_diff_lines(header_text, dl_nm, base)]
         self.knobs = "\n".join(knobs) + "\n"
 
         # cards and device parameters for each geometry

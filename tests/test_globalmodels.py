@@ -77,9 +77,8 @@ def test_library_text():
     knobs = shifted.knobs.splitlines()
     assert knobs[0].startswith(".param sw_polycd = {0.0+corner_factor*0.0 + 1.500000000e-09} +")
     assert "AGAUSS" in knobs[0]
-    assert knobs[1:] == [f".param {model}__lint_diff = {{0.0 - 1.500000000e-09}}" for model in LATCHES]
+    assert knobs[1:] == [f".param {model}__lint_diff = {{0.000000000e+00 - 1.500000000e-09}}" for model in LATCHES]
     assert shifted.text.index(".param sw_polycd") < shifted.text.index(".model")
-    assert globalmodels.lint_knob_line("x", "0.0", -DL_NM) == ".param x = {0.0 + 1.500000000e-09}"
 
     # the special nfet carries dl in its own lint
     lints = [re.search(r"\blint=(\S+)", library.text.split(".model ow_special_nfet_01v8")[1]).group(1)
