@@ -185,8 +185,12 @@ def command_slice(arguments):
     loaded = study.load(arguments.study)
     context = monitors.Context.from_study(loaded, arguments.corner)
     choice = readslice.Choice(previous=arguments.previous, value=arguments.value, pattern=arguments.pattern)
-    timing = readslice.Timing() if arguments.step_ps == 20.0 else readslice.Timing(step=arguments.step_ps * 1e-12)
-    piece, transistors = readslice.load_slice(readslice.macro_netlist(loaded.kit, arguments.macro), choice)
+    if arguments.period:
+        timing = readslice.Timing(step=arguments.step_ps * 1e-12)
+    else:
+        timing = readslice.corner_timing(context.corner, arguments.step_ps * 1e-12)
+    piece, transistors = readslice.load_slice(readslice.macro_netlist(loaded.kit, arguments.macro), choice,
+                                              merged=not arguments.unmerged)
     folder = spice.build_root() / "slice"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.txt").write_text(readslice.report(piece))
@@ -200,6 +204,21 @@ def command_slice(arguments):
         print_figures({f"macro_{name}_ns": values[name] * 1e9
                        for name in ("read_delay", "read_slew", "reset_delay", "reset_slew")})
         return
+    if arguments.period:
+        header, point = readslice.shipped_point(loaded.kit)
+        die = readslice.PERIOD_DIES.get(context.corner)
+        if die is None:
+            raise readslice.SliceError(f"no period die is set for corner {context.corner}")
+        _, values = readslice.run_slice(context, piece, header, point, {"nominal": (0.0, 0.0, 0.0), "period": die},
+                                        timing)
+        slow = values["period"]
+        high, low = readslice.clock_phases(slow["sense_delay"], slow["reset_delay"], slow["reset_slew"])
+        print_figures({"period_die_sense_delay_ns": slow["sense_delay"] * 1e9,
+                       "period_die_reset_delay_ns": slow["reset_delay"] * 1e9,
+                       "period_die_reset_slew_ns": slow["reset_slew"] * 1e9,
+                       "period_die_read_delay_ns": slow["read_delay"] * 1e9,
+                       "high_ns": high * 1e9, "low_ns": low * 1e9})
+        return
     if arguments.nominal_only:
         header, point = readslice.shipped_point(loaded.kit)
         _, values = readslice.run_slice(context, piece, header, point, {"nominal": (0.0, 0.0, 0.0)}, timing,
@@ -212,7 +231,7 @@ def command_slice(arguments):
         print_figures({(f"{name}_ns" if name in ("read_delay", "read_slew", "reset_delay", "reset_slew",
                                                 "sense_delay") else name): value for name, value in figures.items()})
         return
-    if (choice, timing) != (readslice.Choice(), readslice.Timing()):
+    if (choice, timing) != (readslice.Choice(), readslice.corner_timing(context.corner)) or arguments.unmerged:
         raise readslice.SliceError("the slow and fast dies run only at the default read; add --nominal-only")
     print_figures(readslice.slice_bench(context, readslice.macro_netlist(loaded.kit, arguments.macro), loaded.kit))
 
@@ -261,6 +280,9 @@ def parser():
     slice_view.add_argument("--step-ps", type=float, default=20.0, help="largest transient step")
     slice_view.add_argument("--kit-models", action="store_true",
                             help="with --nominal-only, the kit's own subcircuits in place of the global-scope library")
+    slice_view.add_argument("--unmerged", action="store_true", help="every cell of the slice as it stands, unmerged")
+    slice_view.add_argument("--period", action="store_true",
+                            help="run the corner's period die on a 10 ns clock and print the clock phases it sets")
     slice_view.add_argument("--whole-macro", action="store_true",
                             help="read the whole macro as the slice is read (outside CI; about an hour on one core)")
     slice_view.set_defaults(handler=command_slice)

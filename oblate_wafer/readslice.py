@@ -1,6 +1,7 @@
+import math
 import re
 from collections import Counter, defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import inject, kit, netlist
@@ -145,6 +146,18 @@ def _level(rules, net):
     return None
 
 
+@dataclass(frozen=True)
+class CellClass:
+    """Cells of one block that sit on the same nets and store the same data, written as the first."""
+    block: str
+    members: tuple
+    devices: int
+
+    @property
+    def representative(self):
+        return self.members[0]
+
+
 @dataclass
 class Slice:
     choice: Choice
@@ -156,6 +169,8 @@ class Slice:
     storage: dict
     macro_devices: int
     load_count: Counter = field(default_factory=Counter)
+    classes: tuple = ()
+    before: tuple = ()
 
     @property
     def devices(self):
@@ -163,6 +178,13 @@ class Slice:
 
     def flavours(self):
         return sorted({device.model for device in self.devices})
+
+    def node(self, net):
+        """The deck's node of a net: its tied or static level, or its own name."""
+        if net in self.ties:
+            return self.ties[net]
+        found = _level(static_rules(self.choice), net)
+        return found[0] if found else node_name(net)
 
 
 def _data_level(net, choice):
@@ -231,6 +253,96 @@ def cut(transistors, choice=Choice()):
     return Slice(choice, kept, block_of, loads, ties, kept_nets, storage, len(transistors), load_count)
 
 
+# blocks whose cells repeat in one context
+MERGED_BLOCKS = ("bit columns", "dummy cells", "replica column")
+
+
+def cell_of(path):
+    return path.rsplit(".", 1)[0]
+
+
+def _natural(text):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
+
+
+def _signature(piece, cell, devices):
+    """What a cell's devices connect to: inner nets by local name and stored level, outer nets by node."""
+    def key(net):
+        if net.startswith(f"{cell}."):
+            return ("inner", net[len(cell) + 1:], piece.storage.get(net))
+        return ("outer", piece.node(net))
+    return tuple(sorted((device.path[len(cell) + 1:], device.model, device.w_um, device.l_um, device.m,
+                         tuple(key(net) for net in device.nets)) for device in devices))
+
+
+def _cells(piece):
+    cells = defaultdict(list)
+    for device in piece.kept:
+        if piece.block_of[device.path] in MERGED_BLOCKS:
+            cells[cell_of(device.path)].append(device)
+    return cells
+
+
+def cell_classes(piece):
+    """Classes of two or more cells of one block whose devices sit on the same nets with the same data."""
+    cells = _cells(piece)
+    groups = defaultdict(list)
+    for cell, devices in cells.items():
+        groups[(piece.block_of[devices[0].path], _signature(piece, cell, devices))].append(cell)
+    classes = [CellClass(block, tuple(sorted(members, key=_natural)), len(cells[members[0]]))
+               for (block, _), members in groups.items() if len(members) > 1]
+    return sorted(classes, key=lambda found: _natural(found.representative))
+
+
+def merge(piece, classes=None):
+    """The slice with each cell class written as one cell of m times its size, and equal loads summed.
+
+    A class whose members no longer sit on the representative's nets stops with its name.
+    """
+    if piece.classes:
+        raise SliceError("the slice is merged already")
+    classes = cell_classes(piece) if classes is None else classes
+    cells = _cells(piece)
+    size, dropped = {}, set()
+    for found in classes:
+        if found.representative not in cells:
+            raise SliceError(f"cell class {found.representative}: no such cell in the slice")
+        reference = _signature(piece, found.representative, cells[found.representative])
+        for member in found.members[1:]:
+            if member not in cells or _signature(piece, member, cells[member]) != reference:
+                raise SliceError(f"cell class {found.representative}: member {member} does not sit on the "
+                                 "representative's nets with its data")
+            if member in dropped or member in size:
+                raise SliceError(f"cell class {found.representative}: member {member} is in two classes")
+            dropped.add(member)
+        size[found.representative] = len(found.members)
+
+    kept = []
+    for device in piece.kept:
+        cell = cell_of(device.path)
+        if cell in dropped:
+            continue
+        kept.append(replace(device, m=device.m * size[cell]) if cell in size else device)
+    gone = {net for device in piece.kept if cell_of(device.path) in dropped for net in device.nets
+            if net.startswith(f"{cell_of(device.path)}.")}
+    for device in kept + piece.loads:
+        touched = gone.intersection(device.nets)
+        if touched:
+            raise SliceError(f"{device.path} touches {sorted(touched)[0]}, an inner net of a merged cell")
+
+    # load devices on the same nodes with one flavour and geometry
+    groups = {}
+    for device in piece.loads:
+        key = (device.model, device.w_um, device.l_um, tuple(piece.node(net) for net in device.nets))
+        if key in groups:
+            groups[key] = replace(groups[key], m=groups[key].m + device.m)
+        else:
+            groups[key] = device
+    return replace(piece, kept=kept, loads=list(groups.values()), kept_nets=piece.kept_nets - gone,
+                   storage={net: level for net, level in piece.storage.items() if net not in gone},
+                   classes=tuple(classes), before=(len(piece.kept), len(piece.loads)))
+
+
 def report(piece):
     """Kept devices by flavour and block, load devices on each kept net, and the count against the macro's."""
     lines = [f"read-path slice of {MACRO}, read port 1, row {piece.choice.row}, bit {piece.choice.bit}, "
@@ -255,6 +367,15 @@ def report(piece):
     lines += ["", "cut nets by level"]
     levels = Counter(piece.ties.values())
     lines += [f"  {level:4s} {count:6d}" for level, count in sorted(levels.items())]
+    if piece.before:
+        kept, loads = piece.before
+        lines += ["", f"merge: {kept} kept devices to {len(piece.kept)}, {loads} load devices to {len(piece.loads)}, "
+                  f"{kept + loads} in all to {total}", "", "cell classes (block, representative, cells, devices "
+                  "a cell, devices before and after)"]
+        for found in piece.classes:
+            count = len(found.members)
+            lines.append(f"  {found.block:16s} {found.representative:56s} {count:4d} {found.devices:3d} "
+                         f"{count * found.devices:6d} {found.devices:4d}")
     return "\n".join(lines) + "\n"
 
 
@@ -270,15 +391,22 @@ def instance_name(path):
 
 @dataclass(frozen=True)
 class Timing:
-    """Clock of the two reads: rising edges at start, start + 2 half, start + 4 half."""
+    """Clock of the two reads: rising edges at start, start + period and start + 2 period, high phase first.
+
+    step is the transient's largest step, written in the tran line.
+    """
     start: float = 0.3e-9
-    half: float = 5e-9
+    high: float = 5e-9
+    low: float = 5e-9
     tail: float = 5e-9
     release: float = 0.1e-9
     step: float = 20e-12
 
     def edges(self):
-        return [self.start + k * self.half for k in range(5)]
+        edges = [self.start]
+        for k in range(4):
+            edges.append(edges[-1] + (self.high if k % 2 == 0 else self.low))
+        return edges
 
     @property
     def stop(self):
@@ -339,7 +467,7 @@ def clock_wave(point, header, timing, vdd):
 
 def address_waves(choice, timing, vdd):
     """Each address bit of port 1: the first read's value, then the second's from the middle of the first low phase."""
-    change = timing.edges()[1] + timing.half / 2
+    change = timing.edges()[1] + timing.low / 2
     first, second = choice.addresses()
     waves = []
     for bit in range(8):
@@ -370,14 +498,7 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
         raise SliceError(f"no threshold offset for {missing[0]} and {len(missing) - 1} more")
     cell = f"{ARRAY}.xbit_r{choice.row}_c{choice.columns[1]}."
     statics = static_rules(choice)
-
-    def node(net):
-        if net in piece.ties:
-            return piece.ties[net]
-        found = _level(statics, net)
-        if found:
-            return found[0]
-        return node_name(net)
+    node = piece.node
 
     lines = []
     for device in devices + copies:
@@ -523,7 +644,7 @@ def macro_deck(transistors, context, choice, point, header, timing=Timing()):
     rise = shipped.threshold_voltages(header, vdd, "rise")
     fall = shipped.threshold_voltages(header, vdd, "fall")
     control = [
-        f"tran {timing.step:.3e} {timing.stop:.6e}",
+        f"tran {timing.step:.3e} {timing.stop:.6e} 0 {timing.step:.3e}",
         f"meas tran clk_read when v(clk1)={fall.input_v:.6g} fall=2",
         f"meas tran clk_reset when v(clk1)={rise.input_v:.6g} rise=3",
         f"meas tran dout_read when v({dout})={rise.output_v:.6g} rise=1 td={edges[3]:.6e}",
@@ -554,6 +675,33 @@ def macro_deck(transistors, context, choice, point, header, timing=Timing()):
 # die-level shifts of the sense rows: dl in nm, dvthn and dvthp in mV, positive for a weaker device
 SHIFTS = {"nominal": (0.0, 0.0, 0.0), "slow": (3.0, 20.0, 20.0), "fast": (-3.0, -20.0, -20.0)}
 
+# the slowest die each corner runs: at tt past the CI study's slowest (+8.10 nm, +32.0 mV, +72.4 mV)
+PERIOD_DIES = {"tt": (9.0, 40.0, 80.0), "ss": SHIFTS["slow"], "ff": SHIFTS["slow"]}
+MARGIN = 1.2
+
+
+def clock_phases(sense_delay, reset_delay, reset_slew, step=10e-12):
+    """Low phase from the sense enable's delay, high phase from the precharge, each with the margin."""
+    for name, value in (("sense enable delay", sense_delay), ("reset arc", reset_delay), ("reset slew", reset_slew)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SliceError(f"the {name} of the period die is {value!r}, no positive time")
+
+    def whole(value):
+        return math.ceil(round(MARGIN * value / step, 6)) * step
+    return whole(reset_delay + reset_slew), whole(sense_delay)
+
+
+# clock phases (high, low) from clock_phases() on the merged slice at each corner's period die,
+# run with oblate-wafer slice --period --corner C (doc/slice.rst)
+PHASES = {"tt": (5.73e-9, 3.91e-9), "ss": (6.02e-9, 4.35e-9), "ff": (2.32e-9, 3.06e-9)}
+
+
+def corner_timing(corner, step=20e-12):
+    if corner not in PHASES:
+        raise SliceError(f"no clock period is set for corner {corner}; the slice runs at {', '.join(PHASES)}")
+    high, low = PHASES[corner]
+    return Timing(high=high, low=low, tail=high, step=step)
+
 
 def uniform_offsets(piece, dvthn_mv, dvthp_mv):
     devices, copies = injected_devices(piece)
@@ -561,9 +709,10 @@ def uniform_offsets(piece, dvthn_mv, dvthp_mv):
             for device in devices + copies}
 
 
-def load_slice(netlist_path, choice=Choice()):
+def load_slice(netlist_path, choice=Choice(), merged=True):
     transistors = netlist.flatten(netlist.parse(netlist_text(netlist_path)), MACRO)
-    return cut(transistors, choice), transistors
+    piece = cut(transistors, choice)
+    return (merge(piece) if merged else piece), transistors
 
 
 def shipped_point(kit_name):
@@ -586,41 +735,59 @@ def device_current_deck(context, device, dl_nm, dvt, bias, library_geometry):
         "print device_current", ".endc", ".end", ""])
 
 
-def run_slice(context, piece, header, point, runs, timing=Timing(), executor=None, global_models=True):
+def run_slice(context, piece, header, point, runs, timing=Timing(), executor=None, global_models=True, name="slice"):
     """Slice decks at named die-level shifts on the global-scope library, each with its readback.
 
     runs: {name: (dl_nm, dvthn_mv, dvthp_mv)}; the name nominal must be among them.
     """
     from . import spice
     decks = {}
-    for name, (dl_nm, dvthn_mv, dvthp_mv) in runs.items():
+    for run, (dl_nm, dvthn_mv, dvthp_mv) in runs.items():
         offsets = uniform_offsets(piece, dvthn_mv, dvthp_mv)
-        decks[name] = slice_deck(piece, context, dl_nm, offsets, point, header, timing,
-                                 label=f"{name}, dl {dl_nm:g} nm, dvthn {dvthn_mv:g} mV, dvthp {dvthp_mv:g} mV",
-                                 name=f"slice_{context.corner}_{name}", global_models=global_models)
-    names = list(decks)
+        decks[run] = slice_deck(piece, context, dl_nm, offsets, point, header, timing,
+                                label=f"{run}, dl {dl_nm:g} nm, dvthn {dvthn_mv:g} mV, dvthp {dvthp_mv:g} mV",
+                                name=f"{name}_{context.corner}_{run}", global_models=global_models)
     results = spice.run_all([(deck.text, deck.name, deck.expected) for deck in decks.values()], executor)
-    values = dict(zip(names, results))
-    for name in names:
-        deck = decks[name]
-        inject.check_readback(deck.name, values[name], values["nominal"], deck.probes, deck.dl_m)
-        check_sense(deck.name, values[name], timing)
+    values = dict(zip(decks, results))
+    for run, deck in decks.items():
+        inject.check_readback(deck.name, values[run], values["nominal"], deck.probes, deck.dl_m)
+        check_sense(deck.name, values[run], timing)
     return decks, values
 
 
 def check_sense(name, values, timing):
-    """A read whose sense enable rises after the next rising clock edge is no read."""
+    """A read whose sense enable rises after the next rising clock edge is no read.
+
+    Likewise an output that is not reset within the high phase, because the next read would start from it.
+    """
     if "sense_delay" not in values:
         raise SliceError(f"{name}: no sense enable was measured")
-    if not values["sense_delay"] < timing.half:
+    if not values["sense_delay"] < timing.low:
         raise SliceError(f"{name}: the sense amplifier fired {values['sense_delay'] * 1e9:.3f} ns after the "
-                         f"falling clock, after the next rising edge ({timing.half * 1e9:g} ns)")
+                         f"falling clock, after the next rising edge ({timing.low * 1e9:g} ns)")
+    if "reset_delay" in values and not values["reset_delay"] < timing.high:
+        raise SliceError(f"{name}: the output was reset {values['reset_delay'] * 1e9:.3f} ns after the rising "
+                         f"clock, after the next falling edge ({timing.high * 1e9:g} ns)")
 
 
-def slice_bench(context, netlist_path, kit_name="sky130A", timing=Timing()):
+# figures of the merge's second simulation, and the corners at which the bench runs it
+MERGE_FIGURES = ("read_delay", "read_slew", "reset_delay", "reset_slew", "sense_delay", "read_current")
+MERGE_CORNERS = ("tt",)
+
+
+def merge_ratios(context, whole, merged_values, header, point, timing):
+    """The merged slice's nominal figures over the unmerged slice's."""
+    _, values = run_slice(context, whole, header, point, {"nominal": SHIFTS["nominal"]}, timing, name="unmerged")
+    return {f"merged_over_unmerged_{figure}": merged_values[figure] / values["nominal"][figure]
+            for figure in MERGE_FIGURES}
+
+
+def slice_bench(context, netlist_path, kit_name="sky130A", timing=None, merge_corners=MERGE_CORNERS):
     """Read and reset arcs, read current, readback of every flavour and the sense under slow and fast shifts."""
     from . import spice
-    piece, _ = load_slice(netlist_path)
+    timing = timing or corner_timing(context.corner)
+    whole, _ = load_slice(netlist_path, merged=False)
+    piece = merge(whole)
     header, point = shipped_point(kit_name)
     decks, values = run_slice(context, piece, header, point, SHIFTS, timing)
     nominal = values["nominal"]
@@ -647,4 +814,7 @@ def slice_bench(context, netlist_path, kit_name="sky130A", timing=Timing()):
     text = device_current_deck(context, device, 0.0, 0.0, bias, (device.flavour.model, device.w_um, device.l_um))
     alone = spice.run(text, f"access_{context.corner}", ["device_current"])
     result["read_current_over_device"] = nominal["read_current"] / alone["device_current"]
+
+    if context.corner in merge_corners:
+        result.update(merge_ratios(context, whole, nominal, header, point, timing))
     return result

@@ -497,3 +497,63 @@ def test_whole_macro_deck_reads_as_the_slice(macro_piece, shipped_header):
                  "cload dout1_0_ 0 6.890000e-15"):
         assert line in text
     assert len(re.findall(r"^m(?!eas )\S+ ", text, re.M)) == 143910
+
+
+@pytest.mark.parametrize("delay, fails", [(4.999e-9, False), (5.0e-9, True), (5.001e-9, True)])
+def test_output_must_be_reset_before_the_next_falling_edge(delay, fails):
+    values = {"sense_delay": 3e-9, "reset_delay": delay}
+    timing = readslice.Timing(high=5e-9, low=4e-9)
+    if fails:
+        with pytest.raises(readslice.SliceError, match="after the next falling edge"):
+            readslice.check_sense("deck", values, timing)
+    else:
+        readslice.check_sense("deck", values, timing)
+
+
+def test_sense_check_takes_the_low_phase_and_the_reset_check_the_high_phase():
+    timing = readslice.Timing(high=3e-9, low=4e-9)
+
+    readslice.check_sense("deck", {"sense_delay": 3.5e-9, "reset_delay": 2.9e-9}, timing)
+    with pytest.raises(readslice.SliceError, match="after the next rising edge"):
+        readslice.check_sense("deck", {"sense_delay": 4.1e-9, "reset_delay": 2.9e-9}, timing)
+    with pytest.raises(readslice.SliceError, match="after the next falling edge"):
+        readslice.check_sense("deck", {"sense_delay": 3.5e-9, "reset_delay": 3.1e-9}, timing)
+
+
+def test_clock_edges_follow_the_phases():
+    timing = readslice.Timing(start=0.3e-9, high=2e-9, low=3e-9, tail=2e-9)
+
+    assert timing.edges() == pytest.approx([0.3e-9, 2.3e-9, 5.3e-9, 7.3e-9, 10.3e-9])
+    assert timing.stop == pytest.approx(12.3e-9)
+
+
+def test_clock_phases_against_a_hand_calculation():
+    # 1.2 * (4 + 0.8) = 5.76 ns high, 1.2 * 3.25 = 3.9 ns low
+    high, low = readslice.clock_phases(3.25e-9, 4.0e-9, 0.8e-9)
+
+    assert (high, low) == pytest.approx((5.76e-9, 3.9e-9), abs=1e-15)
+
+
+@pytest.mark.parametrize("sense, expected", [(3.250e-9, 3.90e-9), (3.251e-9, 3.91e-9), (3.241e-9, 3.89e-9)])
+def test_clock_phase_rounds_up_to_10_ps(sense, expected):
+    _, low = readslice.clock_phases(sense, 1e-9, 0.1e-9)
+
+    assert low == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("figures", [(float("nan"), 4e-9, 1e-9), (3e-9, -1e-9, 1e-9), (3e-9, 4e-9, None),
+                                     (0.0, 4e-9, 1e-9)])
+def test_clock_phases_of_a_garbled_figure_fail(figures):
+    with pytest.raises(readslice.SliceError, match="no positive time"):
+        readslice.clock_phases(*figures)
+
+
+def test_corner_timing_of_each_corner():
+    for corner, (high, low) in readslice.PHASES.items():
+        timing = readslice.corner_timing(corner)
+        assert (timing.high, timing.low, timing.tail, timing.step) == (high, low, high, 20e-12)
+
+
+def test_corner_timing_of_an_unknown_corner_fails():
+    with pytest.raises(readslice.SliceError, match="no clock period is set for corner sf"):
+        readslice.corner_timing("sf")

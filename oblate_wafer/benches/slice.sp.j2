@@ -30,7 +30,8 @@ vbr_copy br_copy 0 {{ vdd }}
 {% endfor %}
 
 .control
-tran {{ step }} {{ tstop }}
+* largest step {{ step }} s, set by the step's convergence run
+tran {{ step }} {{ tstop }} 0 {{ step }}
 meas tran clk_read when v({{ nodes.clk }})={{ levels.clock_fall }} fall=2
 meas tran clk_reset when v({{ nodes.clk }})={{ levels.clock_rise }} rise=3
 meas tran first_read_peak max v({{ nodes.dout }}) from={{ windows.first[0] }} to={{ windows.first[1] }}
