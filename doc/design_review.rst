@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed eighteen faults, R1 to R18, in its readings of the first architecture and of two later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added nine findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added nine findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -38,8 +38,8 @@ Review findings
    * - R5
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
      - high
-     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The slice is built and measured: 8,480 devices, and one deck of 25.3 ns costs about 3 core-minutes on the global-scope library with KLU (``doc/budget.rst``), well over the plan's 45 to 90 s, because the netlist's read takes 2.4 ns at ``tt`` and the clock must run 10 ns cycles.
-     - ``doc/budget.rst`` (slice stage measured), pending ``oblate-wafer:slice-surface``
+     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The first cut of 8,480 devices cost about 3 core-minutes a deck on the global-scope library with KLU. Repeated cells are now merged (744 devices), and a deck costs 25.8 core-seconds at ``tt``, 23.7 at ``ss`` and 12.7 at ``ff`` with each corner's clock (``doc/budget.rst``), against the architecture's 20 at ``tt``.
+     - ``doc/budget.rst`` (merged slice deck measured at three corners), ``signoff run signoff/slice.toml`` (rows ``merge_*``, the merged slice against the unmerged at ``tt``), pending ``oblate-wafer:slice-surface``
    * - R6
      - Independent draws at 50 samples a side miss the 25% sigma bound on 8% of dies.
      - medium
@@ -104,6 +104,26 @@ Review findings
      - The die views need 18 more decks at their dies' shifts and predicted-side samples for their LVF, which the nominal grid cannot supply. These took the budget to 44 to 52 minutes on 2 cores.
      - medium
      - The view grids must be counted in the stage budget, and the sigma proof's named die is one of the view dies.
+     - Pending ``oblate-wafer:liberty``
+   * - R19
+     - The read arc has two regimes. At the nominal die the output crosses 645 ps before the sense enable (2.200 against 2.845 ns at ``tt``), and at the CI study's slowest die the sense enable comes first. A quadratic through three levels along that line was 10.3% off at a quarter of the way.
+     - high
+     - Every slice deck prints the sense enable's delay beside the read arc (``sense_delay``), and every figure of ``doc/slice.rst`` is given with its regime. Every fit of the read arc must be split where it equals the sense enable's delay, with enough decks on each side for full rank.
+     - ``signoff run signoff/slice.toml`` (the bench prints ``sense_delay_ns``), ``doc/slice.rst`` (regime of each figure), pending ``oblate-wafer:slice-surface``
+   * - R20
+     - One relative sigma carried from the surface's centre to the slowest die spans a 5.5-fold change of slope, and shared draws hide the error from the sigma proof.
+     - medium
+     - Predicted-side samples must run at each view die's own predicted shifts, the map takes the relative sigma of the view die on its own side of the boundary, and every reported sigma carries its 90% sampling interval.
+     - Pending ``oblate-wafer:prediction`` and ``oblate-wafer:proof-sigma``
+   * - R21
+     - The deck stages summed to 118.5 core-minutes, 59 minutes on 2 cores, with nothing left for installs, pytest's collection, OpenSTA and Yosys. ``ss`` decks were costed at the ``tt`` figure.
+     - medium
+     - The deck stages are capped at 100 core-minutes, and the part of CI that is not decks is measured on 2 cores and stands as a row of its own. Each corner's slice deck is costed at its own measured time.
+     - ``doc/budget.rst`` (the merged slice deck measured at each corner, and the row of installs, collection and signoff's own work)
+   * - R22
+     - Replaying every LVF sigma entry against Monte Carlo would cost about 102 core-minutes that no stage holds.
+     - low
+     - Only the middle entry of the sigma die's view is replayed. The other entries follow the relative-sigma rule unchecked, and the view's documentation must say so.
      - Pending ``oblate-wafer:liberty``
 
 Issue 4 cases

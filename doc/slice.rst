@@ -110,10 +110,44 @@ The first read reads a 0 and the second a 1, so the second read's sense amplifie
 
 Stored data is set by voltage-controlled switches that pull each storage node to its level and open 100 ps after the start, well before the first clock edge, because an ``.ic`` on each of the 512 storage nodes would stall the operating point (hazard 7).
 
+Merge
+-----
+
+Most of the slice's devices sit in cells that repeat in one context. The 127 unselected rows of each kept column share the column's bitlines, their port 1 wordlines are held at ground, and with the slice's data pattern every one of them stores the same value. The replica column's cells of rows 1 to 127 repeat the same way. ``readslice.merge`` writes each such class as one cell whose devices carry m times the class size, with one storage switch, and sums the m of load devices whose four terminals sit on the same nodes with the same flavour, W and L.
+
+Cells are compared by their devices' local names, flavours, W, L and m, and by what each terminal sits on. An outer net counts by its node in the deck (its tied or static level, or its own name), so two cells whose ports reach different nets that the cut ties to one level are alike. An inner net counts by its local name and its stored level, so a cell that stores the other value stands in a class of its own. Only cells of the bit columns, the dummy cells and the replica column are compared. The read cells of both reads, the replica cell on the selected wordline, the replica-wordline cell and every dummy cell differ from their neighbours and stay single, and the sense amplifier, the column mux, the precharge and the control path are never merged.
+
+A class whose members no longer sit on the representative's nets, a cell in two classes and a device that touches an inner net of a cell that the merge removes each stop the merge with the class's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 10 18
+
+   * - block
+     - representative
+     - cells
+     - devices before, after
+   * - bit columns
+     - ``xbank0.xbitcell_array.xbitcell_array.xbit_r1_c0``
+     - 127
+     - 2,032, 16
+   * - bit columns
+     - ``xbank0.xbitcell_array.xbitcell_array.xbit_r1_c1``
+     - 127
+     - 2,032, 16
+   * - replica column
+     - ``xbank0.xbitcell_array.xreplica_col_1.xrbc_3``
+     - 127
+     - 2,032, 16
+
+The merge takes the kept devices from 6,746 to 698 and the load devices from 1,734 to 46, 744 devices in all against 8,480. ``build/slice/report.txt`` lists every class with its size and the counts before and after.
+
+At the nominal die the merged slice is the same circuit: each member of a class starts from the same stored level and sees the same voltages at every terminal, so its devices carry the same currents, and m times one device's current is the class's current. Under device mismatch a merged device draws one threshold offset with the Pelgrom sigma of its whole area W L m, which is that of one device of m times the width (``tests/test_merge.py``). The class's summed current then has the variance of its independent devices to first order, but it loses their spread against each other. The merged cells are the unselected cells of the read columns and the replica column. Their access devices are off, so under mismatch they move only the bitlines' leakage, which is small against the read current of 71 µA. The access time's spread is carried by the devices that are never merged: the selected cell, the sense amplifier, the column mux, the precharge, the decoder and wordline driver, and the control path with the delay chain that times the sense enable.
+
 Measurement
 -----------
 
-The deck (``oblate_wafer/benches/slice.sp.j2``) holds the slice on the global-scope model library of hazard 6 (``doc/injection.rst``), every device with its own gate source, the knobs of every flavour and a readback of every flavour. The clock of port 1 runs three rising edges 10 ns apart (5 ns high, 5 ns low), chip select is held low, and the address changes in the middle of the first low phase. The clock edges are straight ramps whose 10% to 90% time is the middle clock slew of the shipped read arc, and ``dout1[b]`` carries the middle load. Both figures and every threshold are read from the shipped Liberty's header and read arc by liberty-parser (``shipped.read``). The transient's largest step is 20 ps.
+The deck (``oblate_wafer/benches/slice.sp.j2``) holds the merged slice on the global-scope model library of hazard 6 (``doc/injection.rst``), every device with its own gate source, the knobs of every flavour and a readback of every flavour. The clock of port 1 runs three rising edges, each high phase followed by a low phase of the corner's own length (below), chip select is held low, and the address changes in the middle of the first low phase. The clock edges are straight ramps whose 10% to 90% time is the middle clock slew of the shipped read arc, and ``dout1[b]`` carries the middle load. Both figures and every threshold are read from the shipped Liberty's header and read arc by liberty-parser (``shipped.read``). The ``tran`` line gives the largest step, 20 ps, beside the print step, because ngspice would otherwise take the print step as its largest step without saying so.
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +167,122 @@ The deck (``oblate_wafer/benches/slice.sp.j2``) holds the slice on the global-sc
 
 Read current is the current of a copy of the second read's cell, holding its data, with its wordline and both bitlines at the supply, taken at the first falling clock edge (5.3 ns), long after the switches open. Its access device carries the same threshold offset as the cell's, so the figure follows the die.
 
+Step and clock period
+---------------------
+
+The largest step was chosen by a convergence run of the merged slice at the nominal die, at ``tt`` and ``ss`` with each corner's clock phases: the largest of 10, 20, 50 and 100 ps whose arcs and slews lie within 0.5% of a 5 ps run. Command: ``oblate-wafer slice --corner C --nominal-only --step-ps S``, 2026-12-20. The table gives each figure's excess over the 5 ps run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner, step
+     - read arc
+     - read slew
+     - reset arc
+     - reset slew
+     - sense enable
+     - worst arc or slew
+   * - ``tt``, 10 ps
+     - +0.089%
+     - +0.063%
+     - +0.069%
+     - +0.034%
+     - +0.089%
+     - 0.089%
+   * - ``tt``, 20 ps
+     - +0.448%
+     - +0.279%
+     - +0.279%
+     - +0.235%
+     - +0.440%
+     - 0.448%
+   * - ``tt``, 50 ps
+     - +2.100%
+     - +1.651%
+     - +1.327%
+     - +1.455%
+     - +2.365%
+     - 2.100%
+   * - ``tt``, 100 ps
+     - +4.172%
+     - +4.710%
+     - +1.162%
+     - +5.381%
+     - +6.778%
+     - 5.381%
+   * - ``ss``, 10 ps
+     - +0.058%
+     - +0.062%
+     - +0.023%
+     - +0.018%
+     - +0.062%
+     - 0.062%
+   * - ``ss``, 20 ps
+     - +0.211%
+     - +0.276%
+     - +0.089%
+     - +0.104%
+     - +0.264%
+     - 0.276%
+   * - ``ss``, 50 ps
+     - +1.126%
+     - +2.211%
+     - +0.898%
+     - +0.430%
+     - +1.430%
+     - 2.211%
+   * - ``ss``, 100 ps
+     - +3.337%
+     - +6.663%
+     - +1.386%
+     - +1.728%
+     - +4.614%
+     - 6.663%
+
+The largest step is 20 ps, whose worst figure is the read arc at ``tt``, 0.448% over the 5 ps run. At 50 ps the read arc moves by 2.1% at ``tt``, four times the 0.5% that the step may cost.
+
+Each corner's clock has a low phase set by the sense enable and a high phase set by the precharge, both at the slowest die that the corner runs, with a 20% margin, rounded up to 10 ps (``readslice.clock_phases``). The low phase is 1.2 times the sense enable's delay after the falling clock. The high phase is 1.2 times the reset arc plus its slew, which is the time that the precharge takes to return ``dout1`` to 0. The studies run at ``tt``, so the ``tt`` period die lies past the CI study's slowest planted die (+8.10 nm, +32.0 mV, +72.4 mV). At ``ss`` and ``ff`` the slice runs only the nominal die and the bench's slow and fast dies, so their period die is the bench's slow die. Command: ``oblate-wafer slice --corner C --period`` (10 ns clock, 20 ps step), 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 14 14 14 9 9
+
+   * - corner
+     - period die (dL, ΔVTHn, ΔVTHp)
+     - sense enable (ns)
+     - reset arc (ns)
+     - reset slew (ns)
+     - high (ns)
+     - low (ns)
+   * - ``tt``
+     - +9 nm, +40 mV, +80 mV
+     - 3.25073
+     - 3.99456
+     - 0.77737
+     - 5.73
+     - 3.91
+   * - ``ss``
+     - +3 nm, +20 mV, +20 mV
+     - 3.62462
+     - 4.18047
+     - 0.83552
+     - 6.02
+     - 4.35
+   * - ``ff``
+     - +3 nm, +20 mV, +20 mV
+     - 2.54264
+     - 1.62436
+     - 0.30087
+     - 2.32
+     - 3.06
+
+The phases stand in ``readslice.PHASES``. A transient runs three high and two low phases after 0.3 ns and ends one high phase after the third rising edge: 25.31 ns at ``tt``, 27.06 ns at ``ss`` and 13.38 ns at ``ff``. The bench stops a deck whose sense enable rises after the next rising edge, or whose output is reset after the next falling edge, because such a read would start from a state that no real clock leaves. At ``tt`` the period die's precharge sets a high phase longer than the 5 ns of the first cut's clock, so the ``tt`` transient is as long as it was, and the saving at that corner is the merge's.
+
 Results
 -------
 
-Nominal die (every offset zero), from ``oblate-wafer slice --corner C`` at commit "Slice keeps the dummy-row cells", 2026-12-20 (``signoff run signoff/slice.toml`` runs the same decks under signoff's header):
+Nominal die (every offset zero) of the merged slice with each corner's clock, from ``signoff run signoff/slice.toml`` on 2026-12-20 (commit "Slice: repeated cells merged into classes"). ``oblate-wafer slice --corner C`` printed the same figures to every digit, because signoff's header and the project's give the same models.
 
 .. list-table::
    :header-rows: 1
@@ -147,31 +293,37 @@ Nominal die (every offset zero), from ``oblate-wafer slice --corner C`` at commi
      - ``ss``
      - ``ff``
    * - read arc (ns)
-     - 2.200
-     - 3.544
-     - 1.707
+     - 2.19981
+     - 3.54408
+     - 1.70891
    * - read slew (ns)
-     - 1.192
-     - 1.265
-     - 0.637
+     - 1.19326
+     - 1.26888
+     - 0.63712
    * - reset arc (ns)
-     - 1.968
-     - 3.124
-     - 1.461
+     - 1.96595
+     - 3.11769
+     - 1.45298
    * - reset slew (ns)
-     - 0.379
-     - 0.616
-     - 0.254
+     - 0.37946
+     - 0.61648
+     - 0.25448
    * - sense enable after the falling clock (ns)
-     - 2.845
-     - 3.460
-     - 2.448
+     - 2.84480
+     - 3.45990
+     - 2.44771
    * - read current (µA)
-     - 71.35
-     - 48.34
-     - 92.07
+     - 71.348
+     - 48.343
+     - 92.072
+   * - regime of the read arc
+     - bitline
+     - sense enable
+     - bitline
 
-At ``tt`` and ``ss`` the read arc crosses 50% before the sense enable rises. With the enable low, the sense amplifier's pass devices connect its nodes to the column-mux outputs, so the output inverter turns as the bitline discharges through the cell, and the amplifier only completes the swing. At ``ff`` the enable rises first, and the read slew is half as long. The shipped table gives 0.368 ns at this point. The comparison with the shipped Liberty belongs to the next step (pending ``oblate-wafer:slice-grid``), and the whole-macro read below shows whether the gap is the slice's.
+The read arc has two regimes, and each figure is named by the event that crosses first. In the bitline regime ``dout1`` crosses 50% before the sense enable rises. With the enable low, the sense amplifier's pass devices connect its nodes to the column-mux outputs, so the output inverter turns as the bitline discharges through the cell, and the amplifier only completes the swing. In the sense-enable regime the enable rises first and the latch sets the arc. At the nominal die ``tt`` and ``ff`` lie in the bitline regime (the output leads the enable by 645 and 739 ps), and ``ss`` in the sense-enable regime (the enable leads by 84 ps). The shipped table gives 0.368 ns at this point. The comparison with the shipped Liberty belongs to the next step (pending ``oblate-wafer:slice-grid``).
+
+Against the first cut's clock of 10 ns cycles (the nominal deck of ``oblate-wafer slice --period``), the corner's own phases move the nominal read arc by -0.01% at ``tt``, 0.00% at ``ss`` and +0.14% at ``ff``, and the reset arc by -0.12%, -0.19% and -0.55%.
 
 Slow and fast die
 ~~~~~~~~~~~~~~~~~
@@ -197,11 +349,11 @@ A slow die (dL = +3 nm, ΔVTHn = ΔVTHp = +20 mV) and a fast die (-3 nm, -20 mV)
    * - reset arc, slow
      - 1.207
      - 1.338
-     - 1.112
+     - 1.110
    * - reset arc, fast
-     - 0.861
+     - 0.862
      - 0.794
-     - 0.931
+     - 0.932
    * - read current, slow
      - 0.967
      - 0.965
@@ -211,12 +363,14 @@ A slow die (dL = +3 nm, ΔVTHn = ΔVTHp = +20 mV) and a fast die (-3 nm, -20 mV)
      - 1.036
      - 1.035
 
+The bench prints the read arc and the sense enable of both dies beside the ratios. The slow die lies in the bitline regime at ``tt`` (2.513 against 2.972 ns) and ``ff`` (1.860 against 2.543 ns) and in the sense-enable regime at ``ss`` (3.735 against 3.625 ns). The fast die lies in the bitline regime at every corner (1.978 against 2.727, 2.828 against 3.309, 1.605 against 2.379 ns). The ``tt`` period die (+9 nm, +40 mV, +80 mV) lies in the sense-enable regime (3.362 against 3.251 ns).
+
 Every flavour read back its offset at each corner: the Leff shift of ``nfet_01v8``, ``pfet_01v8`` and ``special_nfet_01v8`` (run-time card copy), and -2 times the ``lint`` shift of ``special_nfet_latch`` and ``special_pfet_latch``, each over +3 nm, and both gate sources over 20 mV, all printed as 1 to the bench's nine digits.
 
 Reads at one point
 ~~~~~~~~~~~~~~~~~~
 
-Single nominal decks at ``tt`` (``oblate-wafer slice --corner tt --nominal-only`` with the options shown), 2026-12-20. The rows for the step and the kit's subcircuits were run before the dummy cells were kept (8,456 devices), and the figures of that slice are given for them. Each is compared with the default run of the same slice.
+Single nominal decks at ``tt`` (``oblate-wafer slice --corner tt --nominal-only`` with the options shown), 2026-12-20, run on the unmerged slice with 10 ns cycles before the merge and the step run above. The rows for the step and the kit's subcircuits were run before the dummy cells were kept (8,456 devices), and the figures of that slice are given for them. Each is compared with the default run of the same slice.
 
 .. list-table::
    :header-rows: 1
@@ -329,5 +483,42 @@ The control and precharge agree within 15 ps, and the gap opens between the mux 
 
 Second simulations
 ------------------
+
+The merged slice was compared with the unmerged slice at the nominal die and the middle point of the shipped grid, once at each corner with the corner's own clock (``oblate-wafer slice --corner C --nominal-only``, with and without ``--unmerged``, 2026-12-20). CI repeats the comparison at ``tt`` in ``signoff run signoff/slice.toml`` (rows ``merge_*``, held to 0.995 to 1.005), where the unmerged deck costs 218 core-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - merged over unmerged
+     - ``tt``
+     - ``ss``
+     - ``ff``
+   * - read arc
+     - 1.000000
+     - 1.000000
+     - 0.999995
+   * - read slew
+     - 1.000000
+     - 1.000000
+     - 0.999998
+   * - reset arc
+     - 1.000000
+     - 1.000000
+     - 1.000000
+   * - reset slew
+     - 1.000000
+     - 1.000000
+     - 1.000000
+   * - sense enable
+     - 0.999996
+     - 1.000000
+     - 0.999996
+   * - read current
+     - 1.000000
+     - 1.000000
+     - 1.000000
+
+Every figure agrees to five digits or better, as it should where the merged cells see the same voltages as each of the cells they stand for.
 
 The read current of the cell copy was compared with its access device alone (``readslice.device_current_deck``), held at the same drain, gate and source voltages. The ratio was 1.0000001 at ``tt``, 1.0000000 at ``ss`` and 1.0000002 at ``ff`` (row ``read_current_second_simulation``). The small excess is the leakage of the two tap devices on the bitline.

@@ -798,6 +798,9 @@ def slice_bench(context, netlist_path, kit_name="sky130A", timing=None, merge_co
     for name in ("slow", "fast"):
         for figure in ("read_delay", "reset_delay", "read_current"):
             result[f"{name}_{figure}_ratio"] = values[name][figure] / nominal[figure]
+        # both sides of the read arc's two regimes
+        for figure in ("read_delay", "sense_delay"):
+            result[f"{name}_{figure}_ns"] = values[name][figure] * 1e9
 
     # readback at +3 nm and +20 mV: what reached each flavour over what was intended
     slow = decks["slow"]
