@@ -248,10 +248,30 @@ def surface_design(span, knot, levels=5):
     return points
 
 
+def _face_constraint(powers):
+    """Rows that equate the left piece at coded dl = +1 with the right piece at coded dl = -1, term by term
+    in the other shifts, which both pieces code alike."""
+    faces = sorted({power[1:] for power in powers})
+    rows = np.zeros((len(faces), 2 * len(powers)))
+    for k, power in enumerate(powers):
+        face = faces.index(power[1:])
+        rows[face, k] = 1.0
+        rows[face, len(powers) + k] = -((-1.0) ** power[0])
+    return rows
+
+
+def _null_space(matrix):
+    _, singular, rows = np.linalg.svd(matrix)
+    rank = int(np.sum(singular > 1e-12 * singular[0]))
+    return rows[rank:].T
+
+
 def fit_surface(points, values, span, knot):
     """Least squares of each figure's polynomial on the design points of each piece.
 
-    points: (n, 3) shifts; values: (n, 3) figures in SURFACE_FIGURES order.
+    points: (n, 3) shifts; values: (n, 3) figures in SURFACE_FIGURES order. The two pieces
+    are fitted together under the constraint that they agree on the knot's face, so the
+    surface is continuous there; each piece must still have full rank on its own points.
     """
     points = np.asarray(points, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -261,20 +281,30 @@ def fit_surface(points, values, span, knot):
     for point in points:
         if not span.contains(point):
             raise ExtractError("design point " + _shifts_text(point) + " lies outside the span")
-    pieces = []
-    for box in piece_boxes(span, knot):
-        inside = np.array([box.contains(point) for point in points])
-        coded = np.array([box.coded(point) for point in points[inside]])
-        coefficients = {}
-        for row, figure in enumerate(SURFACE_FIGURES):
-            variables, degree = SURFACE_TERMS[figure]
-            powers = exponents(len(variables), degree)
+    boxes = piece_boxes(span, knot)
+    inside = [np.array([box.contains(point) for point in points]) for box in boxes]
+    coefficients = [{} for _ in boxes]
+    for row, figure in enumerate(SURFACE_FIGURES):
+        variables, degree = SURFACE_TERMS[figure]
+        powers = exponents(len(variables), degree)
+        designs = []
+        for box, held in zip(boxes, inside):
+            coded = np.array([box.coded(point) for point in points[held]])
             design = np.array([_monomials(x[list(variables)], powers) for x in coded]).reshape(len(coded), len(powers))
-            try:
-                coefficients[figure], _, _ = solve(design, values[inside, row])
-            except ExtractError as error:
-                raise ExtractError(f"surface of {figure} on dl {box.low[0]:g} to {box.high[0]:g} nm: {error}") from None
-        pieces.append(Piece(box, coefficients))
+            rank = np.linalg.matrix_rank(design) if len(coded) else 0
+            if rank < len(powers):
+                raise ExtractError(f"surface of {figure} on dl {box.low[0]:g} to {box.high[0]:g} nm: the design has "
+                                   f"rank {rank} for {len(powers)} terms")
+            designs.append(design)
+        joined = np.zeros((sum(len(design) for design in designs), 2 * len(powers)))
+        joined[:len(designs[0]), :len(powers)] = designs[0]
+        joined[len(designs[0]):, len(powers):] = designs[1]
+        data = np.concatenate([values[held, row] for held in inside])
+        null = _null_space(_face_constraint(powers))
+        reduced, _, _ = solve(joined @ null, data)
+        both = null @ reduced
+        coefficients[0][figure], coefficients[1][figure] = both[:len(powers)], both[len(powers):]
+    pieces = [Piece(box, found) for box, found in zip(boxes, coefficients)]
     return Surface(span, knot, pieces)
 
 

@@ -411,3 +411,55 @@ def test_near_edge_names_the_sites_inside_the_margin(ci, ci_text, tmp_path):
     assert all("dvthp" in message for _, message in found)
     top = max(plan.sites, key=lambda site: recovery.planted_point(ci, site)[2])
     assert top.name in [name for name, _ in found]
+
+
+# a continuous response with terms past each figure's degree, so that pieces fitted apart
+# disagree on the knot's face by up to 6e-5 in frequency, as the monitors' own surface does
+def rough(point):
+    dl, n, p = point
+    extra = np.array([3e-4 * math.sin(dl / 2.0) ** 5 + 2e-4 * math.sin(dl) * math.cos(p / 30.0),
+                      4e-3 * math.sin(dl / 3.0) ** 5 + 1e-3 * math.sin(n / 25.0) ** 5,
+                      6e-3 * math.sin(dl / 3.0) ** 5 + 2e-3 * math.sin(p / 40.0) ** 5 * math.cos(dl)])
+    return kinked(point) + 0.2 * extra
+
+
+@pytest.fixture(scope="module")
+def rough_surface():
+    points = extract.surface_design(SPAN, KNOT)
+    return extract.fit_surface(points, [rough(point) for point in points], SPAN, KNOT)
+
+
+@pytest.mark.parametrize("face", [(-4.451, -29.72), (30.0, 60.0), (-15.0, -40.0), (52.0, 84.0)])
+def test_pieces_agree_on_the_knot_face(rough_surface, face):
+    left, right = rough_surface.pieces
+    point = (KNOT, *face)
+
+    assert left.evaluate(point) == pytest.approx(right.evaluate(point), abs=1e-12)
+
+
+# sites on the knot and within 0.01 nm of it, all three shifts nonzero; the first two stalled
+# the solve at dl = -7e-12 before the pieces were joined on the knot's face
+KNOT_SITES = [(0.0, -4.451, -29.72), (-7.337e-12, -4.451, -29.72), (6.0e-13, -16.0, 75.0), (1e-4, 3.0, -3.0),
+              (0.005, -4.451, -29.72), (-0.005, -4.451, -29.72), (0.01, 17.3, 41.0), (-0.01, 17.3, 41.0)]
+# the round trip's bound, a tenth of the ci study's die sigmas
+ROUNDTRIP_BOUND = (0.031, 0.165, 0.262)
+
+
+@pytest.mark.parametrize("point", KNOT_SITES)
+def test_inverse_map_places_sites_at_the_knot(rough_surface, point):
+    solution = extract.invert(rough_surface, rough(point), rough_surface.span)
+
+    assert np.all(np.abs(solution.shifts - np.array(point)) < ROUNDTRIP_BOUND)
+
+
+@pytest.mark.parametrize("point", KNOT_SITES)
+@pytest.mark.parametrize("start", [(-1.0, 0.0, 0.0), (1.0, 0.0, 0.0)])
+def test_inverse_map_places_sites_at_the_knot_from_either_side(rough_surface, point, start):
+    solution = extract.invert(rough_surface, rough(point), rough_surface.span, start=start)
+
+    assert np.all(np.abs(solution.shifts - np.array(point)) < ROUNDTRIP_BOUND)
+
+
+def test_exact_surface_places_sites_at_the_knot_exactly(surface):
+    for point in KNOT_SITES:
+        assert extract.invert(surface, kinked(point), surface.span).shifts == pytest.approx(point, abs=1e-6)
