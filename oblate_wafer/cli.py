@@ -26,12 +26,13 @@ def extract_bench(loaded, context):
     surface's round trip, and every recovery gate of each plan over its planted value."""
     response = monitors.response(loaded, context)
     survey.accept(loaded, response)
-    found = recovery.forward(loaded, context)
+    surveys = {name: survey.run(loaded, context, name) for name in loaded.plans}
+    box = recovery.surface_span(loaded, response, [row for surveyed in surveys.values() for row in surveyed.rows])
+    found = recovery.forward(loaded, context, box)
     result = recovery.roundtrip_figures(loaded, recovery.roundtrip(loaded, context, found))
-    for name in loaded.plans:
-        surveyed = survey.run(loaded, context, name)
+    for name, surveyed in surveys.items():
         result[f"samples_{name}"] = len(surveyed.rows)
-        result[f"{name}_sites_near_edge"] = len(recovery.near_edge(loaded, surveyed.plan))
+        result[f"{name}_sites_near_edge"] = len(recovery.near_edge(loaded, surveyed.plan, box))
         if name == "checkerboard":
             fit = survey.fit_metric(surveyed, "freq_norm")
             for term in ("u", "v"):
@@ -160,16 +161,19 @@ def command_study(arguments):
 def command_extract(arguments):
     loaded = study.load(arguments.study)
     wafer.plan(loaded, arguments.plan)
-    recovery.check_span(loaded)
     context = monitors.Context.current(loaded)
     response = monitors.response(loaded, context)
     survey.accept(loaded, response)
-    found = recovery.forward(loaded, context)
-    trip = recovery.roundtrip(loaded, context, found)
     surveyed = survey.run(loaded, context, arguments.plan)
+    box = recovery.surface_span(loaded, response, surveyed.rows)
+    found = recovery.forward(loaded, context, box)
+    trip = recovery.roundtrip(loaded, context, found)
     extraction = recovery.extract_plan(loaded, context, surveyed.plan, surveyed.rows, found.surface)
     study_name = arguments.study or "default"
     print(f"oblate-wafer extract {study_name} --plan {arguments.plan}, corner {context.corner}")
+    source = "written in the study" if recovery.span_box(loaded) else "derived from the sites' figures"
+    print(f"surface span ({source}): dl {box.low[0]:g} to {box.high[0]:g} nm, dvthn {box.low[1]:g} to "
+          f"{box.high[1]:g} mV, dvthp {box.low[2]:g} to {box.high[2]:g} mV")
     print(recovery.report(loaded, extraction, trip))
     if surveyed.plan.across is not None:
         print("\n" + survey.metric_fits(surveyed))

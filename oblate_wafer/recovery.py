@@ -11,9 +11,67 @@ from .study import PARAMETERS, UNITS, StudyError
 LEAKAGE_CARDS = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
 
+# the derived span is rounded outward to these steps (nm, mV, mV), so a few sites' noise does not move its design
+SPAN_STEP = (0.5, 2.0, 2.0)
+
+
 def span_box(study):
+    """The span written in the study, which overrides the derived one; None where the study gives none."""
     spans = study.surface["spans"]
+    if spans is None:
+        return None
     return extract.Box(tuple(spans[name][0] for name in PARAMETERS), tuple(spans[name][1] for name in PARAMETERS))
+
+
+def linear_shifts(response, rows):
+    """First estimate of each site's shifts: its figures against the nominal deck's, through the inverse of the
+    monitors' Jacobian at the origin."""
+    if not rows:
+        raise StudyError("the surface's span needs at least one site")
+    jacobian = np.array(response.jacobian, dtype=float)
+    figures = np.array([[row["freq_norm"] - 1.0, row["leak_n_norm"], row["leak_p_norm"]] for row in rows], dtype=float)
+    if not np.all(np.isfinite(figures)):
+        raise StudyError("a site's monitor figure is not finite")
+    try:
+        return np.linalg.solve(jacobian, figures.T).T
+    except np.linalg.LinAlgError:
+        raise StudyError("the monitors' Jacobian is singular, so no site can be placed") from None
+
+
+def derived_span(study, estimates):
+    """The span that holds every site's first estimate and the knot by the margin, rounded outward."""
+    margin = np.array(study.surface["margin"])
+    knot = study.surface["knot"]
+    low = np.min(estimates, axis=0) - margin
+    high = np.max(estimates, axis=0) + margin
+    low[0], high[0] = min(low[0], knot - margin[0]), max(high[0], knot + margin[0])
+    step = np.array(SPAN_STEP)
+    low, high = np.floor(low / step) * step, np.ceil(high / step) * step
+    return extract.Box(tuple(float(value) for value in low), tuple(float(value) for value in high))
+
+
+def outside(box, names, points, margin=(0.0, 0.0, 0.0)):
+    """Sites whose point lies closer to the span's edge than the margin, with the first such shift."""
+    low = [lo + gap for lo, gap in zip(box.low, margin)]
+    high = [hi - gap for hi, gap in zip(box.high, margin)]
+    where = "by its margin " if any(margin) else ""
+    found = []
+    for name, point in zip(names, points):
+        for shift, value, lo, hi in zip(PARAMETERS, point, low, high):
+            if not lo <= value <= hi:
+                found.append((name, f"{shift} = {value:.4g} {UNITS[shift]}, not inside the surface's span "
+                                    f"{where}({lo:.4g} to {hi:.4g})"))
+                break
+    return found
+
+
+def surface_span(study, response, rows):
+    """The span of the forward surface: the study's own where it gives one, else derived from the sites' figures.
+
+    Under a written span a site that lies outside it is refused by name when the inverse map places it.
+    """
+    box = span_box(study)
+    return box if box is not None else derived_span(study, linear_shifts(response, rows))
 
 
 def planted_point(study, site):
@@ -21,29 +79,10 @@ def planted_point(study, site):
     return tuple(shifts[name] for name in PARAMETERS)
 
 
-def near_edge(study, plan):
+def near_edge(study, plan, box):
     """Sites of a plan with a planted shift closer to the span's edge than the margin, with the first such shift."""
-    box, margin = span_box(study), study.surface["margin"]
-    low = [lo + gap for lo, gap in zip(box.low, margin)]
-    high = [hi - gap for hi, gap in zip(box.high, margin)]
-    found = []
-    for site in plan.sites:
-        point = planted_point(study, site)
-        for shift, value, lo, hi in zip(PARAMETERS, point, low, high):
-            if not lo <= value <= hi:
-                found.append((site.name, f"{shift} = {value:.4g} {UNITS[shift]}, not inside the surface's span "
-                                         f"by its margin ({lo:.4g} to {hi:.4g})"))
-                break
-    return found
-
-
-def check_span(study):
-    """Refuse a study with a planted site shift closer to the span's edge than the margin."""
-    for name in study.plans:
-        found = near_edge(study, wafer.plan(study, name))
-        if found:
-            site, message = found[0]
-            raise StudyError(f"plan {name}: site {site} has {message}, and {len(found) - 1} more sites")
+    return outside(box, [site.name for site in plan.sites], [planted_point(study, site) for site in plan.sites],
+                   study.surface["margin"])
 
 
 def _request(study, point):
@@ -61,9 +100,9 @@ class Forward:
     points: list
 
 
-def forward(study, context):
-    """The forward surface on its design of noise-free monitor decks."""
-    box, knot = span_box(study), study.surface["knot"]
+def forward(study, context, box):
+    """The forward surface over the span box, on its design of noise-free monitor decks."""
+    knot = study.surface["knot"]
     points = extract.surface_design(box, knot)
     _, results = monitors.run_monitor(study, context, [_request(study, point) for point in points])
     return Forward(extract.fit_surface(points, [_figures(sample) for sample in results], box, knot), points)

@@ -84,9 +84,13 @@ def _span(value, key):
 
 
 def _surface(table):
-    spans = {name: _span(table[name], f"surface.{name}") for name in PARAMETERS}
+    given = [name for name in PARAMETERS if name in table]
+    if given and len(given) != len(PARAMETERS):
+        raise StudyError(f"surface gives the span of {', '.join(given)} only; give all of "
+                         f"{', '.join(PARAMETERS)} or none, and the span is derived from the sites")
+    spans = {name: _span(table[name], f"surface.{name}") for name in PARAMETERS} if given else None
     knot = _number(table["knot"], "surface.knot")
-    if not spans["dl"][0] < knot < spans["dl"][1]:
+    if spans is not None and not spans["dl"][0] < knot < spans["dl"][1]:
         raise StudyError("surface.knot must lie inside the dl span")
     margin = table["margin"]
     if not isinstance(margin, list) or len(margin) != len(PARAMETERS):
@@ -171,7 +175,9 @@ def _check(data):
                         if term not in value[name][poly]:
                             raise StudyError(f"study file has no model.{name}.{poly}.{term}")
         else:
-            for key in allowed:
+            # the surface's span may be left to be derived from the sites
+            optional = set(PARAMETERS) if section == "surface" else set()
+            for key in allowed - optional:
                 if key not in value:
                     raise StudyError(f"study file has no {section}.{key}")
     wafers = _whole(data["grid"]["wafers"], "grid.wafers")

@@ -71,11 +71,11 @@ def test_extract_of_an_unknown_plan_exits_one():
     assert "study ci has no plan spiral" in result.stderr
 
 
-def test_extract_refuses_a_study_with_a_site_near_the_span_edge(tmp_path, ci_text):
-    path = tmp_path / "narrow.toml"
-    path.write_text(ci_text.replace("dl = [-3.5, 10.5]", "dl = [-3.0, 10.5]"))
+def test_extract_refuses_a_study_with_part_of_a_span(tmp_path, ci_text):
+    path = tmp_path / "partial.toml"
+    path.write_text("\n".join(line for line in ci_text.splitlines() if not line.startswith("dvthp = [")) + "\n")
 
     result = cli("extract", str(path), "--plan", "checkerboard")
 
     assert result.returncode == 1
-    assert "not inside the surface's span by its margin" in result.stderr
+    assert "surface gives the span of dl, dvthn only" in result.stderr

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -18,6 +19,11 @@ JACOBIAN = np.array([[-0.0031037, -0.00060315, -0.00076642],
 @pytest.fixture(scope="module")
 def ci():
     return study.load("ci")
+
+
+@pytest.fixture(scope="module")
+def cases_folder():
+    return Path(__file__).resolve().parent / "cases"
 
 
 def kinked(point):
@@ -223,20 +229,152 @@ def study_with(ci_text, tmp_path, key, value):
     return path
 
 
-def test_check_span_takes_the_ci_study(ci):
-    recovery.check_span(ci)
+def site_rows(study_loaded, response=JACOBIAN, truth=kinked):
+    """Monitor rows of every site of a study's plans, from a response with the ci monitor's Jacobian."""
+    rows = []
+    for name in study_loaded.plans:
+        for site in wafer.plan(study_loaded, name).sites:
+            freq, leak_n, leak_p = truth(recovery.planted_point(study_loaded, site))
+            rows.append({"site": site.name, "freq_norm": 1.0 + freq, "leak_n_norm": leak_n, "leak_p_norm": leak_p})
+    return rows
 
 
-@pytest.mark.parametrize("gap, allowed", [(0.85, False), (0.95, True)])
-def test_check_span_just_past_the_margin(ci, ci_text, tmp_path, gap, allowed):
-    least = min(recovery.planted_point(ci, site)[0] for name in ci.plans for site in wafer.plan(ci, name).sites)
-    path = study_with(ci_text, tmp_path, "dl", f"[{least - gap!r}, 10.5]")
-    loaded = study.load(path)
-    if allowed:
-        recovery.check_span(loaded)
-    else:
-        with pytest.raises(study.StudyError, match="not inside the surface.s span by its margin"):
-            recovery.check_span(loaded)
+class Linear:
+    jacobian = JACOBIAN.tolist()
+
+
+def monitor_figures(point):
+    """The kinked response as the survey's normalised figures, whose frequency is 1 at the origin."""
+    return kinked(point) + np.array([1.0, 0.0, 0.0])
+
+
+def linear(point):
+    return JACOBIAN @ np.asarray(point, dtype=float)
+
+
+def test_linear_shifts_invert_the_jacobian_by_hand():
+    # dl 1 nm, dvthn 10 mV, dvthp -20 mV: freq -0.0031037 - 0.0060315 + 0.0153284, leak_n -0.075116 - 0.24508,
+    # leak_p -0.20205 + 0.38474
+    row = {"site": "a", "freq_norm": 1.0 + 0.0061932, "leak_n_norm": -0.320196, "leak_p_norm": 0.18269}
+
+    assert recovery.linear_shifts(Linear, [row])[0] == pytest.approx([1.0, 10.0, -20.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("bad, message", [(math.nan, "not finite"), (None, "at least one site")])
+def test_linear_shifts_refuse_a_garbled_row(bad, message):
+    rows = [] if bad is None else [{"site": "a", "freq_norm": bad, "leak_n_norm": 0.0, "leak_p_norm": 0.0}]
+    with pytest.raises(study.StudyError, match=message):
+        recovery.linear_shifts(Linear, rows)
+
+
+def test_linear_shifts_refuse_a_singular_jacobian():
+    class Flat:
+        jacobian = [[0.0, 0.0, 0.0], [0.0, 1.0, 0.0], [0.0, 0.0, 1.0]]
+    with pytest.raises(study.StudyError, match="singular"):
+        recovery.linear_shifts(Flat, [{"site": "a", "freq_norm": 1.0, "leak_n_norm": 0.0, "leak_p_norm": 0.0}])
+
+
+def test_derived_span_by_hand(ci):
+    # margin 0.9 nm, 5 mV, 8 mV; steps 0.5 nm, 2 mV, 2 mV
+    estimates = np.array([[-1.2, -3.0, 11.0], [6.31, 20.5, -40.1], [2.0, 45.2, 70.3]])
+
+    box = recovery.derived_span(ci, estimates)
+
+    assert box.low == pytest.approx((-2.5, -8.0, -50.0))
+    assert box.high == pytest.approx((7.5, 52.0, 80.0))
+
+
+def test_derived_span_takes_the_extremes_in_either_order(ci):
+    estimates = np.array([[1.0, 2.0, 3.0], [4.0, -6.0, 30.0]])
+
+    assert recovery.derived_span(ci, estimates) == recovery.derived_span(ci, estimates[::-1])
+
+
+def test_derived_span_holds_the_knot_by_its_margin(ci):
+    box = recovery.derived_span(ci, np.array([[2.0, 0.0, 0.0], [3.0, 1.0, 1.0]]))
+
+    assert box.low[0] == pytest.approx(-1.0)
+    assert box.low[0] < ci.surface["knot"] - ci.surface["margin"][0]
+
+
+def test_written_span_overrides_the_derived_one(ci):
+    assert recovery.surface_span(ci, Linear, site_rows(ci, truth=linear)) == recovery.span_box(ci)
+
+
+def test_site_outside_a_written_span_is_refused_by_name(ci, ci_text, tmp_path):
+    rows = site_rows(ci)
+    planted = {site.name: recovery.planted_point(ci, site) for name in ci.plans for site in wafer.plan(ci, name).sites}
+    highest = max(planted, key=lambda name: planted[name][0])
+    narrowed = study.load(study_with(ci_text, tmp_path, "dl", f"[-3.5, {planted[highest][0] - 0.01!r}]"))
+    box = recovery.surface_span(narrowed, Linear, rows)
+    points = extract.surface_design(box, 0.0)
+    surface = extract.fit_surface(points, [monitor_figures(point) for point in points], box, 0.0)
+
+    placement = recovery.place(surface, rows)
+
+    assert box == recovery.span_box(narrowed)
+    # the site of the same die 0.49 nm inside the edge is refused too, where its solve meets the edge
+    assert highest in [name for name, _ in placement.refused]
+    assert all(planted[name][0] > box.high[0] - 0.5 for name, _ in placement.refused)
+    assert len(placement.rows) == len(planted) - len(placement.refused)
+
+
+@pytest.fixture(scope="module")
+def fresh_seed(cases_folder):
+    """The CI study at seed 424242 with no written span, its planted points, and its sites placed on a
+    surface over the span derived from the kinked response."""
+    fresh = study.load(cases_folder / "ci_seed424242.toml")
+    planted = {site.name: recovery.planted_point(fresh, site) for name in fresh.plans
+               for site in wafer.plan(fresh, name).sites}
+    rows = site_rows(fresh)
+    box = recovery.surface_span(fresh, Linear, rows)
+    points = extract.surface_design(box, fresh.surface["knot"])
+    surface = extract.fit_surface(points, [monitor_figures(point) for point in points], box, fresh.surface["knot"])
+    return fresh, planted, box, recovery.place(surface, rows)
+
+
+def test_derived_span_holds_the_site_that_the_written_span_refuses(fresh_seed):
+    # seed 424242 plants wafer1_die07_01_tile02_05_P2 at dvthp = -48.89 mV, inside the written span's
+    # -56 mV less its 8 mV margin
+    fresh, planted, box, placement = fresh_seed
+    written = recovery.span_box(study.load("ci"))
+    site = "wafer1_die07_01_tile02_05_P2"
+
+    near = recovery.outside(written, list(planted), list(planted.values()), fresh.surface["margin"])
+    row = next(row for row in placement.rows if row["site"] == site)
+
+    assert site in [name for name, _ in near]
+    assert planted[site][2] == pytest.approx(-48.89, abs=0.01)
+    assert recovery.outside(box, [site], [planted[site]]) == []
+    assert [row[f"{shift}_found"] for shift in PARAMETERS] == pytest.approx(planted[site], abs=1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss oblate-wafer:span-curvature: the kinked response's dvthp "
+                                       "curvature puts 13 sites past the derived span's high end")
+def test_derived_span_holds_every_site_of_the_fresh_seed(fresh_seed):
+    _, planted, _, placement = fresh_seed
+
+    assert placement.refused == [] and len(placement.rows) == len(planted)
+    for row in placement.rows:
+        assert [row[f"{shift}_found"] for shift in PARAMETERS] == pytest.approx(planted[row["site"]], abs=1e-6)
+
+
+def test_fresh_seed_sites_refused_lie_at_the_high_dvthp_end(fresh_seed):
+    _, planted, box, placement = fresh_seed
+
+    assert len(placement.refused) == 13
+    assert all(planted[name][2] > box.high[2] - 12.0 for name, _ in placement.refused)
+
+
+def test_study_without_a_span_loads_and_one_with_part_of_a_span_is_refused(ci_text, tmp_path):
+    path = tmp_path / "derived.toml"
+    path.write_text("\n".join(line for line in ci_text.splitlines() if not line.startswith(("dl =", "dvthn =", "dvthp ="))))
+    assert study.load(path).surface["spans"] is None
+    assert recovery.span_box(study.load(path)) is None
+
+    path.write_text("\n".join(line for line in ci_text.splitlines() if not line.startswith("dvthn =")))
+    with pytest.raises(study.StudyError, match="surface gives the span of dl, dvthp only"):
+        study.load(path)
 
 
 @pytest.mark.parametrize("count, allowed", [(9, False), (10, True)])
@@ -404,9 +542,9 @@ def test_near_edge_names_the_sites_inside_the_margin(ci, ci_text, tmp_path):
     path = study_with(ci_text, tmp_path, "dvthp", f"[-56.0, {greatest + 7.9!r}]")
     narrowed = study.load(path)
 
-    found = recovery.near_edge(narrowed, wafer.plan(narrowed, "checkerboard"))
+    found = recovery.near_edge(narrowed, wafer.plan(narrowed, "checkerboard"), recovery.span_box(narrowed))
 
-    assert recovery.near_edge(ci, plan) == []
+    assert recovery.near_edge(ci, plan, recovery.span_box(ci)) == []
     assert len(found) >= 1
     assert all("dvthp" in message for _, message in found)
     top = max(plan.sites, key=lambda site: recovery.planted_point(ci, site)[2])
