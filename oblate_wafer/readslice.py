@@ -66,6 +66,11 @@ class Choice:
     def columns(self):
         return (2 * self.bit, 2 * self.bit + 1)
 
+    @property
+    def other(self):
+        """The bit that stands for every bit but the read one: each of them reads the same data alike."""
+        return self.bit ^ 1
+
     def addresses(self):
         return (2 * self.row, 2 * self.row + 1)
 
@@ -96,7 +101,32 @@ def blocks(choice):
         ("precharge", rf"xbank0\.xport_data1\.xprecharge_array1\.xpre_column_({columns}|64)\."),
         ("column mux", rf"xbank0\.xport_data1\.xcolumn_mux_array1\.xxmux({columns})\."),
         ("sense amplifier", rf"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d{bit}\."),
+        *((f"other {name}", pattern) for name, pattern in bit_blocks(choice.other)),
     ]
+
+
+def bit_blocks(bit):
+    """The blocks of one bit's columns, from the cells to its sense amplifier."""
+    columns = f"{2 * bit}|{2 * bit + 1}"
+    return [
+        ("bit columns", rf"{re.escape(ARRAY)}\.xbit_r\d+_c({columns})\."),
+        ("dummy cells", rf"xbank0\.xbitcell_array\.xdummy_row_[01]\.xbit_r\d+_c({columns})\."),
+        ("precharge", rf"xbank0\.xport_data1\.xprecharge_array1\.xpre_column_({columns})\."),
+        ("column mux", rf"xbank0\.xport_data1\.xcolumn_mux_array1\.xxmux({columns})\."),
+        ("sense amplifier", rf"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d{bit}\."),
+    ]
+
+
+SENSE_AMPLIFIER = re.compile(r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d(\d+)\.")
+
+
+def _any_bit(path):
+    """Whether a device belongs to some bit's blocks; the replica column's precharge (column 64) does too."""
+    return (re.match(rf"{re.escape(ARRAY)}\.xbit_r\d+_c\d+\.", path)
+            or re.match(r"xbank0\.xbitcell_array\.xdummy_row_[01]\.xbit_r\d+_c\d+\.", path)
+            or re.match(r"xbank0\.xport_data1\.xprecharge_array1\.xpre_column_\d+\.", path)
+            or re.match(r"xbank0\.xport_data1\.xcolumn_mux_array1\.xxmux\d+\.", path)
+            or SENSE_AMPLIFIER.match(path))
 
 
 # nets that hold one level through the read, whichever device touches them
@@ -113,21 +143,10 @@ STATIC = [
 
 # cut nets, reached only through load devices
 CUT = [
-    (r"xbank0\.(bl|br)_1_\d+", "vdd", "other columns' bitlines at the supply"),
-    (rf"{re.escape(ARRAY)}\.xbit_r\d+_c\d+\.(q|q_bar)", "data", "storage node at the data pattern"),
-    (r"xbank0\.xbitcell_array\.xdummy_row_1\.xbit_r\d+_c\d+\.[12]", "vdd",
-     "dummy cell node, on its bitline through the replica wordline"),
-    (r"xbank0\.xbitcell_array\.xdummy_row_0\.xbit_r\d+_c\d+\.[12]", "0",
-     "dummy cell node behind a grounded gate, only the off device's drain bias"),
     (r"xbank0\.xbitcell_array\.xreplica_col_0\.xrbc_\d+\.q", "0", "replica cell storage, wired to 0"),
     (r"xbank0\.rbl_bl_1_0|xbank0\.xbitcell_array\.xreplica_col_0\.xrbc_\d+\.[12]", "0",
      "port 1 side of port 0's replica column, discharged by its replica cells at every read"),
     (r"xbank0\.rbl_br_1_0", "vdd", "port 1 side of port 0's replica column, pulled up by its replica cells"),
-    (r"xbank0\.xport_data1\.(bl|br)_out_\d+", "vdd", "other bits' mux outputs, precharged"),
-    (r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d\d+\.(dint|dint_bar)", "vdd",
-     "other bits' sense nodes, precharged through the mux"),
-    (r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d\d+\.a_56_432#", "0",
-     "other bits' sense tail, pulled low by the enable"),
     (r"xbank0\.xport_address1\.xwordline_driver\.xwl_driver_and\d+\.zb_int", "vdd",
      "unselected rows' driver nand high"),
     (r"xbank0\.xport_address1\.xwordline_driver\.xwl_driver_and\d+\.xwld_nand\.a_n722_276#", "0",
@@ -135,7 +154,6 @@ CUT = [
     (r"xbank0\.xport_address1\.xrow_decoder\.xdec_and_\d+\.zb_int", "vdd", "unselected rows' decode nand high"),
     (r"xbank0\.xport_address1\.xrow_decoder\.xdec_and_\d+\.xpand[23]_dec_nand\.a_n\d+_\d+#", "0",
      "unselected rows' decode nand stack"),
-    (r"xbank0\.xport_address1\.dec_out_\d+", "0", "unselected rows' decode output low"),
 ]
 
 
@@ -171,6 +189,7 @@ class Slice:
     load_count: Counter = field(default_factory=Counter)
     classes: tuple = ()
     before: tuple = ()
+    others: int = 0
 
     @property
     def devices(self):
@@ -202,11 +221,14 @@ def cut(transistors, choice=Choice()):
             raise inject.InjectError(f"transistor flavour {device.model} ({device.path}) "
                                      "is not in the flavour table")
     patterns = [(name, re.compile(pattern)) for name, pattern in blocks(choice)]
+    bits = {int(found.group(1)) for device in transistors if (found := SENSE_AMPLIFIER.match(device.path))}
+    others = len(bits - {choice.bit})
     kept, block_of = [], {}
     for device in transistors:
         for name, pattern in patterns:
             if pattern.match(device.path):
-                kept.append(device)
+                # the other bit's devices carry every other bit's
+                kept.append(replace(device, m=device.m * others) if name.startswith("other ") else device)
                 block_of[device.path] = name
                 break
     if not kept:
@@ -224,7 +246,7 @@ def cut(transistors, choice=Choice()):
     kept_paths = set(block_of)
     loads, load_count = [], Counter()
     for device in transistors:
-        if device.path in kept_paths:
+        if device.path in kept_paths or _any_bit(device.path):
             continue
         touched = [net for net in device.nets if net in kept_nets]
         if touched:
@@ -250,11 +272,12 @@ def cut(transistors, choice=Choice()):
     for net in kept_nets:
         if re.search(r"\.xbit_r\d+_c\d+\.(q|q_bar)$", net) and net.startswith(ARRAY):
             storage[net] = _data_level(net, choice)
-    return Slice(choice, kept, block_of, loads, ties, kept_nets, storage, len(transistors), load_count)
+    return Slice(choice, kept, block_of, loads, ties, kept_nets, storage, len(transistors), load_count,
+                 others=others)
 
 
 # blocks whose cells repeat in one context
-MERGED_BLOCKS = ("bit columns", "dummy cells", "replica column")
+MERGED_BLOCKS = ("bit columns", "dummy cells", "replica column", "other bit columns", "other dummy cells")
 
 
 def cell_of(path):

@@ -13,7 +13,8 @@ ARRAY = "xbank0.xbitcell_array.xbitcell_array"
 ADDRESS = "xbank0.xport_address1"
 DATA = "xbank0.xport_data1"
 BLOCKS = ["control", "address flops", "column decode", "predecode", "row decode", "wordline driver",
-          "replica wordline driver", "bit columns", "dummy cells", "replica column", "precharge", "column mux", "sense amplifier"]
+          "replica wordline driver", "bit columns", "dummy cells", "replica column", "precharge", "column mux", "sense amplifier",
+          "other bit columns", "other dummy cells", "other precharge", "other column mux", "other sense amplifier"]
 
 
 def paths(groups):
@@ -43,16 +44,18 @@ KEPT = paths({
     f"{DATA}.xcolumn_mux_array1.xxmux0": "x0 x1",
     f"{DATA}.xcolumn_mux_array1.xxmux1": "x0 x1",
     f"{DATA}.xsense_amp_array1.xsa_d0": "x0 x1 x2",
+    # bit 1, the other bit, which stands for every bit but the read one
+    f"{ARRAY}.xbit_r0_c2": "x0 x1 x2",
+    f"{ARRAY}.xbit_r1_c2": "x0 x1 x2",
+    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2": "x1 x2",
+    f"{DATA}.xprecharge_array1.xpre_column_2": "x0 x1",
+    f"{DATA}.xcolumn_mux_array1.xxmux2": "x0 x1",
+    f"{DATA}.xsense_amp_array1.xsa_d1": "x0 x1 x2",
 })
 
 LOADS = paths({
     f"{ADDRESS}.xrow_decoder.xdec_and_1": "x0",
     f"{ADDRESS}.xwordline_driver.xwl_driver_and1": "x0",
-    f"{ARRAY}.xbit_r0_c2": "x0",
-    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2": "x2",
-    f"{DATA}.xprecharge_array1.xpre_column_2": "x0 x1",
-    f"{DATA}.xcolumn_mux_array1.xxmux2": "x0 x1",
-    f"{DATA}.xsense_amp_array1.xsa_d1": "x0",
 })
 
 REMOVED = paths({
@@ -61,14 +64,9 @@ REMOVED = paths({
     "xbank0.xport_address0": "x0",
     f"{ADDRESS}.xrow_decoder.xdec_and_1": "x1",
     f"{ADDRESS}.xwordline_driver.xwl_driver_and1": "x1 x2",
-    f"{ARRAY}.xbit_r0_c2": "x1 x2",
-    f"{ARRAY}.xbit_r1_c2": "x0 x1 x2",
-    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2": "x1",
-    f"{DATA}.xsense_amp_array1.xsa_d1": "x1 x2",
 })
 
-LOAD_COUNT = {"a1[1]": 1, "wl_en1": 1, "xbank0.wl_1_0": 1, "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1,
-              "xbank0.rbl_wl1": 1}
+LOAD_COUNT = {"a1[1]": 1, "wl_en1": 1}
 
 TIES = {
     "vccd1": "vdd",
@@ -80,18 +78,13 @@ TIES = {
     "xbank0.bl_0_1": "vdd",
     f"{ADDRESS}.xrow_decoder.xdec_and_1.zb_int": "vdd",
     f"{ADDRESS}.xwordline_driver.xwl_driver_and1.zb_int": "vdd",
-    f"{ARRAY}.xbit_r0_c2.q": "0",
-    "xbank0.bl_1_2": "vdd",
-    "xbank0.br_1_2": "vdd",
-    f"{DATA}.bl_out_1": "vdd",
-    f"{DATA}.br_out_1": "vdd",
-    f"{DATA}.xsense_amp_array1.xsa_d1.a_56_432#": "0",
-    "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2.1": "vdd",
+    "xbank0.bl_0_2": "vdd",
 }
 
 BLOCK_COUNT = {"control": 3, "address flops": 2, "column decode": 2, "predecode": 2, "row decode": 2,
                "wordline driver": 3, "replica wordline driver": 1, "bit columns": 12, "dummy cells": 4, "replica column": 1,
-               "precharge": 6, "column mux": 4, "sense amplifier": 3}
+               "precharge": 6, "column mux": 4, "sense amplifier": 3, "other bit columns": 6, "other dummy cells": 2,
+               "other precharge": 2, "other column mux": 2, "other sense amplifier": 3}
 
 FLAVOURS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__special_nfet_01v8",
             "sky130_fd_pr__special_nfet_latch", "sky130_fd_pr__special_pfet_latch"]
@@ -287,7 +280,7 @@ def test_netlist_off_the_path_is_refused(small):
 def test_report_names_every_block_and_the_count(piece):
     text = readslice.report(piece)
 
-    assert "devices: 45 kept, 9 load, 54 in all, against 70 in the macro (77.14%)" in text
+    assert "devices: 60 kept, 2 load, 62 in all, against 70 in the macro (88.57%)" in text
     for block in BLOCKS:
         line = re.search(rf"^  {block} +(\d+)  ", text, re.M)
         assert line, block
