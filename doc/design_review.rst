@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added nine findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added eleven findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -182,4 +182,10 @@ Findings of this project's runs
      - The slice's clock runs 10 ns cycles, and a slice deck costs 177 core-seconds with KLU, three to four times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median, and the whole-macro read shows that the gap is the netlist's and not the slice's (``doc/slice.rst``).
    * - F9
      - A cut that tied the inner nodes of the dummy-row cells to the supply made the slice's read arc 7.6% slower than the whole macro's. The replica wordline turns on those cells' access devices at every read, so each tied node pulled the bitline up.
-     - The dummy cells of the bit's columns are kept whole, and the read arc is within 0.86% of the whole macro's. The reset arc is still 9.2% slower than the macro's, a listed miss (``oblate-wafer:slice-reset-arc``).
+     - The dummy cells of the bit's columns are kept whole, and the read arc came within 0.86% of the whole macro's. The reset arc stayed 9.2% slower until F10 was found.
+   * - F10
+     - The slice's reset arc was 9.2% slower than the whole macro's. Every node of the bit's sense amplifier and column mux was written out in a whole-macro run and in the slice, and the first to part was the column select ``sel1_1``: in the macro it rose to 2.02 V during the precharge, against 1.80 V in the slice, and it dipped to 1.67 V during the read. The selected row opens a cell in every column, so every column's bitline discharges and recharges, and 62 mux devices of the other bits couple that swing into each column select. The first cut held those bitlines at the supply. A select above the supply lets the NMOS mux pass ``br_out_0`` higher, which charges the sense node ``dint_bar`` sooner.
+     - One other bit stands for the 31 bits but the read one, with every device at m = 31, and the other bits' devices are dropped (``doc/slice.rst``). At the same clock the reset arc then agrees with the whole macro's within 0.015% and the read arc within 0.06%. ``oblate-wafer:slice-reset-arc`` left ``signoff/pending``.
+   * - F11
+     - The forward surface's two pieces were fitted apart, so they disagreed on the knot's face. A site whose shifts lie at the knot then has no root of either piece near it, and the damped solve stopped at ΔL = -7e-12 nm with no step that lowers the residual. On a test response that is continuous but beyond each figure's degree, the pieces parted by up to 4.2e-4 of frequency on the face, and 19 of 32 knot cases failed that way.
+     - Both pieces are fitted together under the constraint that they agree on the knot's face (``extract.fit_surface``), and every knot case places its site within the round trip's bound (``tests/test_recovery.py``).

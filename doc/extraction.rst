@@ -32,7 +32,7 @@ The surface's figures are those of the monitor deck against the nominal deck of 
 
 The leakage of a polarity does not move with the other polarity's threshold (the Jacobian that ``oblate-wafer odds ci`` prints holds exactly 0 there), so the leakage surfaces leave that shift out.
 
-The span is split at ΔL = 0 into two pieces, each with its own polynomials, because the ring's frequency has a kink there. At ΔVTHn = 1.06 mV and ΔVTHp = -7.53 mV, cubic fits on either side of a scan in steps of 0.125 nm gave a slope of -0.00314 a nm below ΔL = 0 and -0.00289 a nm above, and the same 8% step was seen at ΔVTHn = 30 mV and ΔVTHp = 40 mV. A quartic in ΔL alone over -3.5 to 3.5 nm misses the same scan by 1.3e-4 at ΔL = -0.25 nm, which is 0.15 mV of ΔVTHp through the inverse map. The leakage replicas (``nfet_01v8`` and ``pfet_01v8``) show no kink, and the ring's PMOS is ``pfet_01v8_hvt``. The cause inside the kit's model is not isolated.
+The span is split at ΔL = 0 into two pieces, each with its own polynomials, because the ring's frequency has a kink there. The pieces are fitted together by least squares under the constraint that they agree everywhere on the face ΔL = 0 (one equation for each term of the other shifts), so the surface is continuous across the knot and only its slope in ΔL steps there. Pieces fitted apart disagreed on the face by their fit residuals, and a site at the knot then had no root in either piece near it (``doc/design_review.rst``, F11). At ΔVTHn = 1.06 mV and ΔVTHp = -7.53 mV, cubic fits on either side of a scan in steps of 0.125 nm gave a slope of -0.00314 a nm below ΔL = 0 and -0.00289 a nm above, and the same 8% step was seen at ΔVTHn = 30 mV and ΔVTHp = 40 mV. A quartic in ΔL alone over -3.5 to 3.5 nm misses the same scan by 1.3e-4 at ΔL = -0.25 nm, which is 0.15 mV of ΔVTHp through the inverse map. The leakage replicas (``nfet_01v8`` and ``pfet_01v8``) show no kink, and the ring's PMOS is ``pfet_01v8_hvt``. The cause inside the kit's model is not isolated.
 
 The design of each piece is an orthogonal array of strength 2 on five levels of each shift, so that every pair of shifts sees a full 5 by 5 grid, with the 2 by 2 by 2 cube at a quarter and three quarters of the piece's box (``extract.surface_design``). The two pieces share their face at ΔL = 0, and a cube point that the array already holds is taken once, so the design has 58 decks. A fit whose design has a rank below its term count is refused with the figure, the piece and the rank.
 
@@ -43,19 +43,42 @@ The design of each piece is an orthogonal array of strength 2 on five levels of 
      - meaning
      - CI studies
    * - ``dl``, ``dvthn``, ``dvthp``
-     - span of each shift, nm and mV
+     - span of each shift, nm and mV, all three or none; none derives the span from the sites
      - -3.5 to 10.5, -22 to 52, -56 to 84
    * - ``knot``
      - ΔL where the two pieces meet, nm
      - 0
    * - ``margin``
-     - least distance of every planted site shift from the span's edge
+     - distance of the derived span's edge from every site's first estimate, and the least distance of every planted site shift from the span's edge that the ``<plan>_sites_near_edge`` figure counts
      - 0.9 nm, 5 mV, 8 mV
    * - ``roundtrip``
      - number of round-trip decks, at least 10
      - 12
 
-The planted shifts of the CI studies' sites span -2.35 to 8.81 nm, -13.6 to 45.1 mV and -45.8 to 72.4 mV, so the margins are about 2.5 times each shift's site noise (0.37 nm, 1.9 mV, 3.1 mV). ``oblate-wafer extract`` refuses a study with a planted site closer to the edge than the margin. The extraction bench prints the count of such sites of each plan as ``<plan>_sites_near_edge``, and signoff holds it to 0. The default study has a wider span of its own, and its surface has not been run.
+A study that writes no span gets one derived from its own monitor study (``recovery.surface_span``). Each site's figures against the nominal deck's are taken through the inverse of the monitors' Jacobian at the origin (``recovery.linear_shifts``), and the span runs from the least to the greatest of these first estimates, widened by the margin, made to hold the knot by the margin, and rounded outward to 0.5 nm and 2 mV so that a few sites' noise does not move the design (``recovery.derived_span``). No planted value is read. The extraction bench derives it from every site of the study's plans, and ``oblate-wafer extract`` from the sites of the plan that it extracts. A span written in the study is used as it stands, and a site whose shifts lie outside it is refused by name when the inverse map places it.
+
+The CI studies keep their written span, so the CI figures do not move with the derivation. Their planted site shifts run from -2.35 to 8.81 nm, -13.6 to 45.1 mV and -45.8 to 72.4 mV, so the margins are about 2.5 times each shift's site noise (0.37 nm, 1.9 mV, 3.1 mV). The extraction bench prints the count of sites whose planted shift lies closer to the span's edge than the margin as ``<plan>_sites_near_edge``, and signoff holds it to 0.
+
+The CI study at seed 424242 in place of 7275 (``tests/cases/ci_seed424242.toml``, no written span) plants ``wafer1_die07_01_tile02_05_P2`` at a ΔVTHp of -48.89 mV, inside the CI span's -56 mV less its 8 mV margin. ``oblate-wafer extract tests/cases/ci_seed424242.toml --plan P`` (2026-12-20, outside CI) derived the spans below and placed every site. The derived span of the checkerboard plan reaches 90 mV of ΔVTHp over a highest planted 76.0 mV, because the first estimates of the highest sites read high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 12 28
+
+   * - plan
+     - derived span (nm, mV, mV)
+     - sites placed
+     - rows outside their bound
+   * - checkerboard
+     - -4 to 11, -18 to 48, -54 to 90
+     - 194 of 194
+     - none
+   * - edge
+     - -3 to 10.5, -22 to 40, -54 to 92
+     - 200 of 200
+     - ``dvthn.uu`` 1.180, ``dvthn.vv`` 1.152
+
+The edge plan's two misses are the kind that the listed joint odds of 0.508 predict (``signoff/pending``, ``oblate-wafer:joint-odds``). Every other coefficient, die sigma and A_VT of both plans met its bound: the checkerboard plan's ratios ran from 0.906 (ΔVTHp die sigma) to 1.112 (ΔVTHn die sigma), and A_VT came to 0.981 and 0.982 of the planted values. A response whose log PMOS leakage bends more than the monitors' does can make the first estimates of the highest ΔVTHp sites read low by more than the margin: ``tests/test_recovery.py`` shows 13 of 394 sites of that seed refused under such a response, a listed miss (``oblate-wafer:span-curvature``).
 
 Surfaces that were tried and left
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

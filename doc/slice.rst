@@ -68,6 +68,12 @@ Cutting
      - ``xsa_d<b>``, whose output inverter drives ``dout1[b]``
      - 9
      - nfet_01v8 4, pfet_01v8 5
+   * - other bit (bit columns, dummy cells, precharge, column mux, sense amplifier)
+     - the same blocks of bit b xor 1, every device with m = 31
+     - 4,163
+     - special_nfet_latch 3,120, special_pfet_latch 1,024, nfet_01v8 8, pfet_01v8 11
+
+Every bit but the read one holds 0 in every cell and sees the same clock, wordline, column selects, precharge and sense enable, so the 31 other bits move alike at every node. One of them (bit b xor 1, bit 1 for the read bit 0) is kept whole with every device at m = 31, and the devices of the other 30 are dropped, neither kept nor load devices. The other columns' bitlines therefore discharge through the selected row's cells and recharge through their precharge as they do in the macro, and the column selects, the precharge enable and the sense enable carry the other bits' mux, precharge and sense-amplifier devices with their real terminal voltages.
 
 The nets of kept devices are kept nets, except nets that hold one level through the read wherever they go: the supplies, port 0's wordlines (low, port 0 is idle) and bitlines (at the supply), and the port 1 wordlines of every row but the selected one (low). A device that is not kept but has a terminal on a kept net stays as a load device, and each of its other terminals is tied to the level that it holds during the read. The level rules are ``readslice.STATIC`` and ``readslice.CUT``. A cut net that no rule names stops the cut with its name, as does a flavour that is not in the flavour table, so no level and no model is ever assumed.
 
@@ -78,26 +84,19 @@ The nets of kept devices are kept nets, except nets that hold one level through 
    * - cut net
      - level
      - reason
-   * - other columns' port 1 bitlines, other bits' mux outputs and sense nodes
-     - supply
-     - precharged
-   * - storage nodes of cells outside the bit's columns
-     - data 0
-     - the slice's data pattern
-   * - other bits' sense-amplifier tail
-     - ground
-     - pulled low by the enable
    * - other rows' wordline-driver and decode nand outputs
      - supply
      - one input of each is low
    * - internal nodes of those nands' stacks
      - ground
      - the enabled lower device is on
-   * - dummy-row and port 0 replica-column nodes on the slice's bitlines
+   * - port 0 replica-column nodes on the replica wordline
      - as listed in ``readslice.CUT``
      - each with its reason
 
-The slice holds 6,746 kept devices and 1,734 load devices, 8,480 in all, 5.9% of the macro's 143,910. The architecture's estimate was about 6,700 devices in all. The difference is the load devices: ``wl_en1`` carries 254 of them (the wordline-driver nands of the other 127 rows), the selected wordline 189 (the cells of the other 62 columns and of port 0's replica column), ``p_en_bar1`` 186 (the precharge of the other 62 columns), the replica wordline 126 (the other columns' dummy cells and the end cells of port 0's replica column), ``s_en1`` 93 (the other 31 sense amplifiers), each predecode line 30 to 64, and each column select 62. ``oblate-wafer slice --report-only`` writes every kept net's count to ``build/slice/report.txt``.
+A first cut tied the other columns' bitlines, the other bits' mux outputs and sense nodes to the supply and the other bits' sense-amplifier tails to ground. Its reset arc was 9.2% slower than the whole macro's (below), and those rules went with the other bit.
+
+The slice holds 10,909 kept devices and 1,021 load devices, 11,930 in all, before its repeated cells are merged (below). The load devices sit mostly on ``wl_en1`` (254, the wordline-driver nands of the other 127 rows) and on the predecode lines (30 to 64 each, the decode nands of the other rows). The selected wordline carries 3 load devices and the replica wordline 2, the cells of port 0's replica column. ``oblate-wafer slice --report-only`` writes every kept net's count to ``build/slice/report.txt``.
 
 The dummy cells are kept whole, because their inner nodes follow the bitlines. The replica wordline turns on their access devices at every read, so a node tied to the supply would pull the bitline up during the read. A first cut that tied those nodes made the read arc 7.6% slower than the whole macro's (below).
 
@@ -115,7 +114,7 @@ Merge
 
 Most of the slice's devices sit in cells that repeat in one context. The 127 unselected rows of each kept column share the column's bitlines, their port 1 wordlines are held at ground, and with the slice's data pattern every one of them stores the same value. The replica column's cells of rows 1 to 127 repeat the same way. ``readslice.merge`` writes each such class as one cell whose devices carry m times the class size, with one storage switch, and sums the m of load devices whose four terminals sit on the same nodes with the same flavour, W and L.
 
-Cells are compared by their devices' local names, flavours, W, L and m, and by what each terminal sits on. An outer net counts by its node in the deck (its tied or static level, or its own name), so two cells whose ports reach different nets that the cut ties to one level are alike. An inner net counts by its local name and its stored level, so a cell that stores the other value stands in a class of its own. Only cells of the bit columns, the dummy cells and the replica column are compared. The read cells of both reads, the replica cell on the selected wordline, the replica-wordline cell and every dummy cell differ from their neighbours and stay single, and the sense amplifier, the column mux, the precharge and the control path are never merged.
+Cells are compared by their devices' local names, flavours, W, L and m, and by what each terminal sits on. An outer net counts by its node in the deck (its tied or static level, or its own name), so two cells whose ports reach different nets that the cut ties to one level are alike. An inner net counts by its local name and its stored level, so a cell that stores the other value stands in a class of its own. Only cells of the bit columns, the dummy cells and the replica column, the other bit's included, are compared. The read cells of both reads, the row 0 cells of the other bit, the replica cell on the selected wordline, the replica-wordline cell and every dummy cell differ from their neighbours and stay single, and the sense amplifiers, the column muxes, the precharge and the control path are never merged.
 
 A class whose members no longer sit on the representative's nets, a cell in two classes and a device that touches an inner net of a cell that the merge removes each stop the merge with the class's name.
 
@@ -135,14 +134,22 @@ A class whose members no longer sit on the representative's nets, a cell in two 
      - ``xbank0.xbitcell_array.xbitcell_array.xbit_r1_c1``
      - 127
      - 2,032, 16
+   * - other bit columns
+     - ``xbank0.xbitcell_array.xbitcell_array.xbit_r1_c2``
+     - 127
+     - 2,032, 16
+   * - other bit columns
+     - ``xbank0.xbitcell_array.xbitcell_array.xbit_r1_c3``
+     - 127
+     - 2,032, 16
    * - replica column
      - ``xbank0.xbitcell_array.xreplica_col_1.xrbc_3``
      - 127
      - 2,032, 16
 
-The merge takes the kept devices from 6,746 to 698 and the load devices from 1,734 to 46, 744 devices in all against 8,480. ``build/slice/report.txt`` lists every class with its size and the counts before and after.
+The merge takes the kept devices from 10,909 to 829 and the load devices from 1,021 to 39, 868 devices in all against 11,930. ``build/slice/report.txt`` lists every class with its size and the counts before and after.
 
-At the nominal die the merged slice is the same circuit: each member of a class starts from the same stored level and sees the same voltages at every terminal, so its devices carry the same currents, and m times one device's current is the class's current. Under device mismatch a merged device draws one threshold offset with the Pelgrom sigma of its whole area W L m, which is that of one device of m times the width (``tests/test_merge.py``). The class's summed current then has the variance of its independent devices to first order, but it loses their spread against each other. The merged cells are the unselected cells of the read columns and the replica column. Their access devices are off, so under mismatch they move only the bitlines' leakage, which is small against the read current of 71 µA. The access time's spread is carried by the devices that are never merged: the selected cell, the sense amplifier, the column mux, the precharge, the decoder and wordline driver, and the control path with the delay chain that times the sense enable.
+At the nominal die the merged slice is the same circuit: each member of a class starts from the same stored level and sees the same voltages at every terminal, so its devices carry the same currents, and m times one device's current is the class's current. Under device mismatch a merged device draws one threshold offset with the Pelgrom sigma of its whole area W L m, which is that of one device of m times the width (``tests/test_merge.py``). The class's summed current then has the variance of its independent devices to first order, but it loses their spread against each other. The merged cells are the unselected cells of the read columns, the other bit's columns and the replica column. Their port 1 access devices are off, so under mismatch they move only the bitlines' leakage, which is small against the read current of 71 µA. The other bit's devices draw one offset for the area of all 31 bits in the same way, and they reach the read bit only through the load that they put on the shared column selects and enables. The access time's spread is carried by the devices that are never merged: the selected cell, the sense amplifier, the column mux, the precharge, the decoder and wordline driver, and the control path with the delay chain that times the sense enable.
 
 Measurement
 -----------
@@ -184,63 +191,63 @@ The largest step was chosen by a convergence run of the merged slice at the nomi
      - sense enable
      - worst arc or slew
    * - ``tt``, 10 ps
+     - +0.088%
+     - +0.065%
+     - +0.030%
+     - +0.054%
      - +0.089%
-     - +0.063%
-     - +0.069%
-     - +0.034%
-     - +0.089%
-     - 0.089%
+     - 0.088%
    * - ``tt``, 20 ps
-     - +0.448%
-     - +0.279%
-     - +0.279%
-     - +0.235%
-     - +0.440%
-     - 0.448%
+     - +0.443%
+     - +0.303%
+     - +0.138%
+     - +0.164%
+     - +0.452%
+     - 0.443%
    * - ``tt``, 50 ps
-     - +2.100%
-     - +1.651%
-     - +1.327%
-     - +1.455%
-     - +2.365%
-     - 2.100%
+     - +2.109%
+     - +1.786%
+     - +1.031%
+     - +1.624%
+     - +2.453%
+     - 2.109%
    * - ``tt``, 100 ps
-     - +4.172%
-     - +4.710%
-     - +1.162%
-     - +5.381%
-     - +6.778%
-     - 5.381%
+     - +3.598%
+     - +8.320%
+     - -0.075%
+     - +4.553%
+     - +6.800%
+     - 8.320%
    * - ``ss``, 10 ps
-     - +0.058%
+     - +0.054%
      - +0.062%
-     - +0.023%
-     - +0.018%
-     - +0.062%
+     - -0.004%
+     - +0.005%
+     - +0.064%
      - 0.062%
    * - ``ss``, 20 ps
-     - +0.211%
-     - +0.276%
-     - +0.089%
-     - +0.104%
-     - +0.264%
-     - 0.276%
+     - +0.235%
+     - +0.305%
+     - -0.024%
+     - +0.054%
+     - +0.281%
+     - 0.305%
    * - ``ss``, 50 ps
-     - +1.126%
-     - +2.211%
-     - +0.898%
-     - +0.430%
-     - +1.430%
-     - 2.211%
+     - +1.127%
+     - +1.831%
+     - +0.647%
+     - +0.420%
+     - +1.508%
+     - 1.831%
    * - ``ss``, 100 ps
-     - +3.337%
-     - +6.663%
-     - +1.386%
-     - +1.728%
-     - +4.614%
-     - 6.663%
+     - +3.211%
+     - +6.060%
+     - +0.714%
+     - +3.295%
+     - +4.804%
+     - 6.060%
 
-The largest step is 20 ps, whose worst figure is the read arc at ``tt``, 0.448% over the 5 ps run. At 50 ps the read arc moves by 2.1% at ``tt``, four times the 0.5% that the step may cost.
+The largest step is 20 ps, whose worst figure is the read arc at ``tt``, 0.443% over the 5 ps run. At 50 ps the read arc moves by 2.1% at ``tt``, four times the 0.5% that the step may cost. The run was made on the slice with the other bit and its corners' phases below. A first run on the slice without the other bit gave the same choice, with a worst figure of 0.448%.
 
 Each corner's clock has a low phase set by the sense enable and a high phase set by the precharge, both at the slowest die that the corner runs, with a 20% margin, rounded up to 10 ps (``readslice.clock_phases``). The low phase is 1.2 times the sense enable's delay after the falling clock. The high phase is 1.2 times the reset arc plus its slew, which is the time that the precharge takes to return ``dout1`` to 0. The studies run at ``tt``, so the ``tt`` period die lies past the CI study's slowest planted die (+8.10 nm, +32.0 mV, +72.4 mV). At ``ss`` and ``ff`` the slice runs only the nominal die and the bench's slow and fast dies, so their period die is the bench's slow die. Command: ``oblate-wafer slice --corner C --period`` (10 ns clock, 20 ps step), 2026-12-20.
 
@@ -257,32 +264,32 @@ Each corner's clock has a low phase set by the sense enable and a high phase set
      - low (ns)
    * - ``tt``
      - +9 nm, +40 mV, +80 mV
-     - 3.25073
-     - 3.99456
-     - 0.77737
-     - 5.73
-     - 3.91
+     - 3.21516
+     - 3.73239
+     - 0.76281
+     - 5.40
+     - 3.86
    * - ``ss``
      - +3 nm, +20 mV, +20 mV
-     - 3.62462
-     - 4.18047
-     - 0.83552
-     - 6.02
-     - 4.35
+     - 3.58734
+     - 3.93875
+     - 0.82100
+     - 5.72
+     - 4.31
    * - ``ff``
      - +3 nm, +20 mV, +20 mV
-     - 2.54264
-     - 1.62436
-     - 0.30087
-     - 2.32
-     - 3.06
+     - 2.52082
+     - 1.50550
+     - 0.27184
+     - 2.14
+     - 3.03
 
-The phases stand in ``readslice.PHASES``. A transient runs three high and two low phases after 0.3 ns and ends one high phase after the third rising edge: 25.31 ns at ``tt``, 27.06 ns at ``ss`` and 13.38 ns at ``ff``. The bench stops a deck whose sense enable rises after the next rising edge, or whose output is reset after the next falling edge, because such a read would start from a state that no real clock leaves. At ``tt`` the period die's precharge sets a high phase longer than the 5 ns of the first cut's clock, so the ``tt`` transient is as long as it was, and the saving at that corner is the merge's.
+The phases stand in ``readslice.PHASES``. A transient runs three high and two low phases after 0.3 ns and ends one high phase after the third rising edge: 24.22 ns at ``tt``, 26.08 ns at ``ss`` and 12.78 ns at ``ff``. The bench stops a deck whose sense enable rises after the next rising edge, or whose output is reset after the next falling edge, because such a read would start from a state that no real clock leaves. At ``tt`` the period die's precharge sets a high phase longer than the 5 ns of the first cut's clock, so the ``tt`` transient is 4% shorter than the first cut's 25.3 ns, and the saving at that corner is the merge's.
 
 Results
 -------
 
-Nominal die (every offset zero) of the merged slice with each corner's clock, from ``signoff run signoff/slice.toml`` on 2026-12-20 (commit "Slice: repeated cells merged into classes"). ``oblate-wafer slice --corner C`` printed the same figures to every digit, because signoff's header and the project's give the same models.
+Nominal die (every offset zero) of the merged slice with the other bit and each corner's clock, from ``oblate-wafer slice --corner C --nominal-only`` on 2026-12-20 (commit "Slice: one other bit stands for every bit but the read one"). ``signoff run signoff/slice.toml`` runs the same decks under signoff's header.
 
 .. list-table::
    :header-rows: 1
@@ -293,25 +300,25 @@ Nominal die (every offset zero) of the merged slice with each corner's clock, fr
      - ``ss``
      - ``ff``
    * - read arc (ns)
-     - 2.19981
-     - 3.54408
-     - 1.70891
+     - 2.22008
+     - 3.51689
+     - 1.72919
    * - read slew (ns)
-     - 1.19326
-     - 1.26888
-     - 0.63712
+     - 1.14030
+     - 1.20739
+     - 0.62548
    * - reset arc (ns)
-     - 1.96595
-     - 3.11769
-     - 1.45298
+     - 1.79641
+     - 2.89017
+     - 1.35773
    * - reset slew (ns)
-     - 0.37946
-     - 0.61648
-     - 0.25448
+     - 0.35526
+     - 0.59271
+     - 0.22345
    * - sense enable after the falling clock (ns)
-     - 2.84480
-     - 3.45990
-     - 2.44771
+     - 2.81909
+     - 3.42645
+     - 2.42765
    * - read current (µA)
      - 71.348
      - 48.343
@@ -321,9 +328,9 @@ Nominal die (every offset zero) of the merged slice with each corner's clock, fr
      - sense enable
      - bitline
 
-The read arc has two regimes, and each figure is named by the event that crosses first. In the bitline regime ``dout1`` crosses 50% before the sense enable rises. With the enable low, the sense amplifier's pass devices connect its nodes to the column-mux outputs, so the output inverter turns as the bitline discharges through the cell, and the amplifier only completes the swing. In the sense-enable regime the enable rises first and the latch sets the arc. At the nominal die ``tt`` and ``ff`` lie in the bitline regime (the output leads the enable by 645 and 739 ps), and ``ss`` in the sense-enable regime (the enable leads by 84 ps). The shipped table gives 0.368 ns at this point. The comparison with the shipped Liberty belongs to the next step (pending ``oblate-wafer:slice-grid``).
+The read arc has two regimes, and each figure is named by the event that crosses first. In the bitline regime ``dout1`` crosses 50% before the sense enable rises. With the enable low, the sense amplifier's pass devices connect its nodes to the column-mux outputs, so the output inverter turns as the bitline discharges through the cell, and the amplifier only completes the swing. In the sense-enable regime the enable rises first and the latch sets the arc. At the nominal die ``tt`` and ``ff`` lie in the bitline regime (the output leads the enable by 599 and 698 ps), and ``ss`` in the sense-enable regime (the enable leads by 90 ps). The shipped table gives 0.368 ns at this point. The comparison with the shipped Liberty belongs to the next step (pending ``oblate-wafer:slice-grid``).
 
-Against the first cut's clock of 10 ns cycles (the nominal deck of ``oblate-wafer slice --period``), the corner's own phases move the nominal read arc by -0.01% at ``tt``, 0.00% at ``ss`` and +0.14% at ``ff``, and the reset arc by -0.12%, -0.19% and -0.55%.
+Against a clock of 10 ns cycles, the ``tt`` phases move the nominal read arc by -0.015% and the reset arc by -0.33% (2.22041 and 1.80237 ns on the 10 ns clock, the same slice run at ``tt``).
 
 Slow and fast die
 ~~~~~~~~~~~~~~~~~
@@ -414,72 +421,70 @@ A previous read of the same data makes the read arc 0.21 ns shorter, because the
 Whole-macro read
 ----------------
 
-The whole macro (143,910 transistors) was read once outside CI as the slice is read, with the same clock, addresses, stored data (every one of its 8,192 cells set by a switch) and output load, and at zero offsets at ``tt``. Port 0 is idle (``clk0`` low, ``csb0`` and ``web0`` high). Loading the kit's own subcircuits is quadratic in the device count (hazard 6), so the run uses the global-scope library, whose test covers every flavour and geometry of the macro. The run has no time-out. Its length is set by the transient, 25.3 ns with steps of at most 20 ps, which ngspice took in 1,332 accepted and 3 rejected time points. Command: ``oblate-wafer slice --whole-macro`` (study ``ci``, corner ``tt``), 2026-12-20, 2,528 core-seconds and 47.7 minutes of wall time on one core, 1.16 GB at its peak, of which 76 s was loading. An earlier run on ngspice's own sparse solver had reached 0.49 ns after 32 core-minutes and was stopped, so the whole-macro deck sets ``.option klu``.
+The whole macro (143,910 transistors) is read outside CI as the slice is read, with the same clock, addresses, stored data (every one of its 8,192 cells set by a switch) and output load, at zero offsets at ``tt`` (``oblate-wafer slice --whole-macro``). Port 0 is idle (``clk0`` low, ``csb0`` and ``web0`` high). Loading the kit's own subcircuits is quadratic in the device count (hazard 6), so the run uses the global-scope library, whose test covers every flavour and geometry of the macro. The run has no time-out. Its length is set by the transient at steps of at most 20 ps: one run took 1,332 accepted and 3 rejected time points over 25.3 ns. On 2026-12-20 a run on a 10 ns clock took 2,528 core-seconds and 1.16 GB, and a run on the first ``tt`` phases (5.73 ns high, 3.91 ns low) 2,474 core-seconds and 1.16 GB, each on one core. An earlier run on ngspice's own sparse solver had reached 0.49 ns after 32 core-minutes and was stopped, so the whole-macro deck sets ``.option klu``.
+
+Each comparison below puts the merged slice with the other bit on the same clock as the macro run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 28 18 18 18 18
 
    * - figure (``tt``)
-     - whole macro
-     - slice
-     - slice over macro
+     - 10 ns clock, whole macro
+     - 10 ns clock, slice
+     - first phases, whole macro
+     - first phases, slice
    * - read arc (ns)
      - 2.21915
-     - 2.20009
-     - -0.86%
+     - 2.22041 (+0.057%)
+     - 2.21859
+     - 2.21985 (+0.057%)
    * - read slew (ns)
      - 1.13956
-     - 1.19231
-     - +4.6%
+     - 1.13968 (+0.011%)
+     - 1.14062
+     - 1.14077 (+0.013%)
    * - reset arc (ns)
      - 1.80264
-     - 1.96833
-     - +9.2%
+     - 1.80237 (-0.015%)
+     - 1.79768
+     - 1.79741 (-0.015%)
    * - reset slew (ns)
      - 0.35595
-     - 0.37906
-     - +6.5%
+     - 0.35590 (-0.014%)
+     - 0.35531
+     - 0.35529 (-0.006%)
 
-The read arc of the slice is within 0.86% of the whole macro's, inside the project's aim of 2% and the specification's 5%. The slice's control path agrees closely. The same kind of run with extra measures (the macro deck with ``meas`` lines added, run with ngspice directly) put the wordline enable, the wordline, the replica bitline and the sense enable 0.755, 0.945, 1.153 and 2.818 ns after the falling clock in the whole macro, against 0.757, 0.947, 1.159 and 2.845 ns in the slice.
+The read arc is within 0.06% of the whole macro's, inside the project's aim of 2%, and the reset arc and both slews within 0.02%. The slice runs of this table were made on a 10 ns clock and on the first phases with the project's functions from a short script (``readslice.run_slice`` with a ``Timing`` of those phases), because ``oblate-wafer slice`` takes each corner's own phases. The macro at the final ``tt`` phases (5.40 ns high, 3.86 ns low) is not in this table.
 
-The first cut tied the inner nodes of the dummy cells to the supply and gave a read arc of 2.38781 ns, 7.6% over the whole macro. Its bitline reached half the supply 1.8% later than the macro's. Keeping the 48 dummy-row devices of the bit's columns closed the read arc's gap.
-
-The reset arc is a listed miss. The slice's reset is 9.2% slower and its reset slew 6.5% slower than the whole macro's, past the 5% bound, and the read slew is 4.6% slower (``signoff/pending``, ``oblate-wafer:slice-reset-arc``). A run of each with measures on the reset path (times after the third rising clock, the whole macro against the slice) locates the gap but not its cause.
+The first cut of the slice differed from the macro in two places. It tied the inner nodes of the dummy cells to the supply, which made the read arc 7.6% slower than the macro's, because those nodes pulled the bitlines up through the replica wordline. It also held the other columns' bitlines at the supply, which made the reset arc 9.2% and the reset slew 6.5% slower, with the read arc 0.86% faster and the read slew 4.6% slower. For the second, every node of the bit's sense amplifier and column mux was written out (``wrdata``) in one whole-macro run and in the slice on the 10 ns clock, with ngspice run directly on the project's decks, and compared through the reset.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 40 20 20 20
 
-   * - reset path at ``tt`` (50% of vdd)
-     - whole macro (ns)
-     - slice (ns)
-   * - ``clk_buf1`` rises
-     - 0.244
-     - 0.244
-   * - ``gated_clk_bar`` falls
-     - 0.467
-     - 0.467
-   * - ``p_en_bar1`` falls (precharge on)
-     - 0.661
-     - 0.661
-   * - the read column's bitline ``br_1_1`` rises
-     - 0.930
-     - 0.937
-   * - the mux output ``br_out_0`` rises
-     - 0.934
-     - 0.949
-   * - ``s_en1`` falls
-     - 0.985
-     - 0.992
-   * - the sense node ``dint_bar`` rises
-     - 1.631
-     - 1.793
-   * - ``dout1[0]`` falls
-     - 1.803
-     - 1.968
+   * - node at ``tt``, 10 ns clock (V)
+     - time (ns)
+     - whole macro
+     - first cut
+   * - ``sel1_1`` (column select of the read column), during the read
+     - 17.00
+     - 1.673
+     - 1.800
+   * - ``sel1_1``, during the precharge
+     - 21.25
+     - 2.018
+     - 1.800
+   * - ``br_out_0`` (mux output)
+     - 21.50
+     - 0.999
+     - 0.964
+   * - ``dint_bar`` (sense node)
+     - 21.75
+     - 0.699
+     - 0.522
 
-The control and precharge agree within 15 ps, and the gap opens between the mux output and the sense node that the open pass device joins to it. Two trials did not close it: the other bits' sense nodes and mux outputs tied to the levels that a read of 0 leaves (reset arc 1.957 ns), and the other columns' bitline pairs tied to 0 and the supply (1.967 ns).
+The column select was the first node to part. The selected row opens a cell in every column, so every column's bitline discharges during the read and recharges during the precharge, and the mux devices of the other 31 bits couple that swing into each column select, which falls during the read and rises above the supply during the precharge. A select above the supply lets the NMOS mux pass ``br_out_0`` higher, and the sense node ``dint_bar`` behind the open pass device charges sooner. The other bit of the cut (above) carries that swing, and the reset arc came within 0.015%.
 
 Second simulations
 ------------------

@@ -373,6 +373,8 @@ def report(piece):
     total = len(piece.kept) + len(piece.loads)
     lines.append(f"devices: {len(piece.kept)} kept, {len(piece.loads)} load, {total} in all, "
                  f"against {piece.macro_devices} in the macro ({100 * total / piece.macro_devices:.2f}%)")
+    lines.append(f"other bit: bit {piece.choice.other} stands for the {piece.others} bits but the read one, "
+                 f"its devices with m times {piece.others}")
     lines += ["", "kept devices by block and flavour"]
     by_block = defaultdict(Counter)
     for device in piece.kept:
@@ -716,7 +718,7 @@ def clock_phases(sense_delay, reset_delay, reset_slew, step=10e-12):
 
 # clock phases (high, low) from clock_phases() on the merged slice at each corner's period die,
 # run with oblate-wafer slice --period --corner C (doc/slice.rst)
-PHASES = {"tt": (5.73e-9, 3.91e-9), "ss": (6.02e-9, 4.35e-9), "ff": (2.32e-9, 3.06e-9)}
+PHASES = {"tt": (5.40e-9, 3.86e-9), "ss": (5.72e-9, 4.31e-9), "ff": (2.14e-9, 3.03e-9)}
 
 
 def corner_timing(corner, step=20e-12):

@@ -22,7 +22,7 @@ def paths(groups):
 
 
 # row 0, bit 0 of the small netlist: the expected devices and counts
-KEPT = paths({
+READ_BIT = paths({
     "xcontrol1": "x0 x1 x2",
     "xrow_address1": "x0",
     "xcol_address1": "x0",
@@ -44,7 +44,10 @@ KEPT = paths({
     f"{DATA}.xcolumn_mux_array1.xxmux0": "x0 x1",
     f"{DATA}.xcolumn_mux_array1.xxmux1": "x0 x1",
     f"{DATA}.xsense_amp_array1.xsa_d0": "x0 x1 x2",
-    # bit 1, the other bit, which stands for every bit but the read one
+})
+
+# bit 1, the other bit, which stands for every bit but the read one
+OTHER_BIT = paths({
     f"{ARRAY}.xbit_r0_c2": "x0 x1 x2",
     f"{ARRAY}.xbit_r1_c2": "x0 x1 x2",
     "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2": "x1 x2",
@@ -52,6 +55,8 @@ KEPT = paths({
     f"{DATA}.xcolumn_mux_array1.xxmux2": "x0 x1",
     f"{DATA}.xsense_amp_array1.xsa_d1": "x0 x1 x2",
 })
+
+KEPT = READ_BIT | OTHER_BIT
 
 LOADS = paths({
     f"{ADDRESS}.xrow_decoder.xdec_and_1": "x0",
@@ -127,19 +132,30 @@ def without_lines(text, instance):
 def test_small_netlist_holds_every_device(small):
     assert len(small) == 70
     assert {device.path for device in small} == KEPT | LOADS | REMOVED
-    assert len(KEPT) == 45 and len(LOADS) == 9 and len(REMOVED) == 16
+    assert len(READ_BIT) == 45 and len(OTHER_BIT) == 15
+    assert len(KEPT) == 60 and len(LOADS) == 2 and len(REMOVED) == 8
 
 
 def test_cut_keeps_the_read_path(piece):
     assert {device.path for device in piece.kept} == KEPT
-    assert len(piece.kept) == 45
+    assert len(piece.kept) == 60
     assert piece.macro_devices == 70
+
+
+def test_other_bit_carries_the_count_of_the_other_sense_amplifiers(small, piece):
+    netlist_m = {device.path: device.m for device in small}
+    others = {device.path: device.m for device in piece.kept if piece.block_of[device.path].startswith("other ")}
+
+    # two bits, so bit 1 stands for itself alone
+    assert piece.others == 1
+    assert others == {path: 1 for path in OTHER_BIT}
+    assert all(device.m == netlist_m[device.path] for device in piece.kept)
 
 
 def test_cut_keeps_the_load_devices_of_kept_nets(piece):
     assert {device.path for device in piece.loads} == LOADS
     assert dict(piece.load_count) == LOAD_COUNT
-    assert len(piece.devices) == 54
+    assert len(piece.devices) == 62
 
 
 def test_cut_removes_devices_off_the_path(piece):
@@ -169,7 +185,15 @@ def test_kept_nets(piece):
                 "xbank0.sel1_1", "xbank0.wl_1_0", "xbank0.rbl_wl1", "xbank0.rbl_bl_1_1", "xbank0.bl_1_0",
                 "xbank0.br_1_1", f"{DATA}.bl_out_0", f"{ADDRESS}.dec_out_0", f"{ARRAY}.xbit_r1_c1.q_bar"):
         assert net in piece.kept_nets, net
-    for net in ("vccd1", "vssd1", "xbank0.wl_1_1", "xbank0.wl_0_0", "xbank0.bl_1_2", "dout1[1]", "wl_en0"):
+
+    # the other bit's own nets
+    for net in ("xbank0.bl_1_2", "xbank0.br_1_2", f"{DATA}.bl_out_1", f"{DATA}.br_out_1", "dout1[1]",
+                f"{DATA}.xsense_amp_array1.xsa_d1.a_56_432#", f"{DATA}.xsense_amp_array1.xsa_d1.dint",
+                f"{ARRAY}.xbit_r0_c2.q", "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c2.1"):
+        assert net in piece.kept_nets, net
+
+    for net in ("vccd1", "vssd1", "xbank0.wl_1_1", "xbank0.wl_0_0", "xbank0.bl_0_2", "wl_en0",
+                f"{ADDRESS}.dec_out_1", f"{ADDRESS}.xrow_decoder.xdec_and_1.zb_int"):
         assert net not in piece.kept_nets, net
 
 
@@ -196,10 +220,9 @@ def test_mux_pair_shares_the_sense_amplifier(piece):
 def test_storage_holds_the_data_pattern(small, choice, data):
     piece = readslice.cut(small, choice)
 
-    assert piece.storage == storage_levels(data)
-    # cells outside the bit's columns hold 0
-    other = f"{ARRAY}.xbit_r{choice.row}_c2.q"
-    assert piece.ties[other] == "0"
+    # the other bit's cells hold 0 whatever the read bit holds
+    assert piece.storage == storage_levels({**data, (0, 2): 0, (1, 2): 0})
+    assert not any(net.endswith((".q", ".q_bar")) for net in piece.ties)
 
 
 def test_row_one_moves_the_decode_path(small):
@@ -211,29 +234,168 @@ def test_row_one_moves_the_decode_path(small):
     left = paths({f"{ADDRESS}.xrow_decoder.xdec_and_0": "x0 x1",
                   f"{ADDRESS}.xwordline_driver.xwl_driver_and0": "x0 x1 x2"})
     assert kept == (KEPT - left) | moved
-    assert dict(piece.load_count) == {f"{ADDRESS}.xrow_decoder.predecode_0": 1, "wl_en1": 1, "xbank0.wl_1_1": 1,
-                                      "p_en_bar1": 2, "xbank0.sel1_0": 2, "s_en1": 1, "xbank0.rbl_wl1": 1}
+    assert dict(piece.load_count) == {f"{ADDRESS}.xrow_decoder.predecode_0": 1, "wl_en1": 1}
+    assert {device.path for device in piece.loads} == paths({f"{ADDRESS}.xrow_decoder.xdec_and_0": "x0",
+                                                            f"{ADDRESS}.xwordline_driver.xwl_driver_and0": "x0"})
     assert piece.ties["xbank0.wl_1_0"] == "0"
     assert "xbank0.wl_1_1" in piece.kept_nets
-    assert piece.ties[f"{ARRAY}.xbit_r1_c2.q"] == "0"
+    assert piece.storage[f"{ARRAY}.xbit_r1_c2.q"] == "0"
 
 
 def test_bit_one_moves_the_column_path(small):
     piece = readslice.cut(small, Choice(bit=1))
     kept = {device.path for device in piece.kept}
 
-    assert f"{DATA}.xsense_amp_array1.xsa_d1.x2" in kept
-    assert f"{DATA}.xsense_amp_array1.xsa_d0.x2" not in kept
-    assert {path for path in kept if path.startswith(f"{ARRAY}.")} == paths(
-        {f"{ARRAY}.xbit_r0_c2": "x0 x1 x2", f"{ARRAY}.xbit_r1_c2": "x0 x1 x2"})
-    assert piece.ties[f"{ARRAY}.xbit_r0_c0.q"] == "0"
-    assert piece.ties[f"{DATA}.xsense_amp_array1.xsa_d0.a_56_432#"] == "0"
+    def block(name):
+        return {path for path in kept if piece.block_of[path] == name}
+
+    # with two bits, bit 0 is the other bit, so the same devices are kept
+    assert kept == KEPT and piece.others == 1
+    assert block("bit columns") == paths({f"{ARRAY}.xbit_r0_c2": "x0 x1 x2", f"{ARRAY}.xbit_r1_c2": "x0 x1 x2"})
+    assert block("other bit columns") == paths({f"{ARRAY}.xbit_r{row}_c{column}": "x0 x1 x2"
+                                                for row in (0, 1) for column in (0, 1)})
+    assert block("precharge") == paths({f"{DATA}.xprecharge_array1.xpre_column_2": "x0 x1",
+                                        f"{DATA}.xprecharge_array1.xpre_column_64": "x0 x1"})
+    assert block("column mux") == paths({f"{DATA}.xcolumn_mux_array1.xxmux2": "x0 x1"})
+    assert block("other column mux") == paths({f"{DATA}.xcolumn_mux_array1.xxmux0": "x0 x1",
+                                               f"{DATA}.xcolumn_mux_array1.xxmux1": "x0 x1"})
+    assert block("sense amplifier") == paths({f"{DATA}.xsense_amp_array1.xsa_d1": "x0 x1 x2"})
+    assert block("other sense amplifier") == paths({f"{DATA}.xsense_amp_array1.xsa_d0": "x0 x1 x2"})
+
+    # column 2 holds the read data, columns 0 and 1 hold 0
+    assert piece.storage == storage_levels({(0, 2): 0, (1, 2): 1, (0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 0})
+    assert f"{DATA}.xsense_amp_array1.xsa_d0.a_56_432#" in piece.kept_nets
 
 
 def test_slice_flavours(piece):
     assert piece.flavours() == FLAVOURS
     drivers = [device for device in piece.kept if device.path.endswith("xwl_driver_and0.x2")]
     assert drivers[0].m == 4 and drivers[0].area_um2 == pytest.approx(0.6, rel=1e-12)
+
+
+# three bits: bit 1 stands for bits 1 and 2
+
+def bit_paths(bit):
+    first, second = 2 * bit, 2 * bit + 1
+    return paths({
+        f"{ARRAY}.xbit_r0_c{first}": "x0 x1 x2",
+        f"{ARRAY}.xbit_r0_c{second}": "x0 x1 x2",
+        f"{ARRAY}.xbit_r1_c{first}": "x0 x1 x2",
+        f"{ARRAY}.xbit_r1_c{second}": "x0 x1 x2",
+        f"xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c{first}": "x1 x2",
+        f"xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c{second}": "x1 x2",
+        f"{DATA}.xprecharge_array1.xpre_column_{first}": "x0 x1",
+        f"{DATA}.xprecharge_array1.xpre_column_{second}": "x0 x1",
+        f"{DATA}.xcolumn_mux_array1.xxmux{first}": "x0 x1",
+        f"{DATA}.xcolumn_mux_array1.xxmux{second}": "x0 x1",
+        f"{DATA}.xsense_amp_array1.xsa_d{bit}": "x0 x1 x2",
+    })
+
+
+# the read bit's blocks are those of the small netlist, and each bit's columns hold 27 devices
+THREE_KEPT = READ_BIT | bit_paths(1)
+WIRE_LOADS = paths({"xbank0.xwire_load1": "x0 x1 x2"})
+THREE_LOADS = LOADS | WIRE_LOADS
+
+THREE_TIES = {
+    "vccd1": "vdd",
+    "vssd1": "0",
+    "xbank0.wl_1_1": "0",
+    "xbank0.wl_0_0": "0",
+    "xbank0.wl_0_1": "0",
+    "xbank0.bl_0_0": "vdd",
+    "xbank0.bl_0_1": "vdd",
+    "xbank0.bl_0_2": "vdd",
+    "xbank0.bl_0_3": "vdd",
+    f"{ADDRESS}.xrow_decoder.xdec_and_1.zb_int": "vdd",
+    f"{ADDRESS}.xwordline_driver.xwl_driver_and1.zb_int": "vdd",
+}
+
+# nets that only bit 2's devices touch
+BIT_TWO_NETS = ["xbank0.bl_0_4", "xbank0.bl_0_5", "xbank0.bl_1_4", "xbank0.bl_1_5", "xbank0.br_1_4",
+                "xbank0.br_1_5", f"{DATA}.bl_out_2", f"{DATA}.br_out_2", "dout1[2]",
+                f"{DATA}.xsense_amp_array1.xsa_d2.a_56_432#", f"{DATA}.xsense_amp_array1.xsa_d2.dint",
+                f"{ARRAY}.xbit_r0_c4.q", f"{ARRAY}.xbit_r1_c5.q_bar",
+                "xbank0.xbitcell_array.xdummy_row_1.xbit_r0_c4.1"]
+
+
+@pytest.fixture(scope="module")
+def three():
+    return flattened((CASES / "slice_three_bits.spice").read_text())
+
+
+@pytest.fixture(scope="module")
+def three_piece(three):
+    return readslice.cut(three)
+
+
+def test_three_bit_netlist_holds_every_device(three):
+    assert len(bit_paths(0)) == len(bit_paths(1)) == len(bit_paths(2)) == 27
+    assert {device.path for device in three} == THREE_KEPT | bit_paths(2) | THREE_LOADS | REMOVED
+    assert len(three) == 45 + 27 + 27 + 5 + 8 == 112
+
+
+def test_other_bit_carries_m_of_both_other_bits(three, three_piece):
+    netlist_m = {device.path: device.m for device in three}
+    kept = {device.path: device.m for device in three_piece.kept}
+
+    assert three_piece.others == 2
+    assert set(kept) == THREE_KEPT
+    assert {path: m for path, m in kept.items() if path in bit_paths(1)} == {path: 2 for path in bit_paths(1)}
+    assert all(m == netlist_m[path] for path, m in kept.items() if path in READ_BIT)
+    assert kept[f"{ADDRESS}.xwordline_driver.xwl_driver_and0.x2"] == 4
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_third_bit_is_neither_kept_nor_load(three, bit):
+    piece = readslice.cut(three, Choice(bit=bit))
+    devices = {device.path for device in piece.devices}
+
+    assert not devices & bit_paths(2)
+    assert {device.path for device in piece.kept} == THREE_KEPT
+    assert {device.path for device in piece.loads} == THREE_LOADS
+    assert {path for path, block in piece.block_of.items() if block.startswith("other ")} == bit_paths(1 - bit)
+
+
+def test_no_net_of_the_third_bit_is_tied(three_piece):
+    assert three_piece.ties == THREE_TIES
+    for net in BIT_TWO_NETS:
+        assert net not in three_piece.ties, net
+        assert net not in three_piece.kept_nets, net
+
+
+def test_selects_and_enable_carry_only_loads_outside_the_bits(three, three_piece):
+    def on(net, devices):
+        return {device.path for device in devices if net in device.nets}
+
+    # bit 2's mux pair and sense tail sit on these nets beside the wire's gate loads
+    assert on("xbank0.sel1_0", three) & bit_paths(2) == paths({f"{DATA}.xcolumn_mux_array1.xxmux4": "x0 x1"})
+    assert on("xbank0.sel1_1", three) & bit_paths(2) == paths({f"{DATA}.xcolumn_mux_array1.xxmux5": "x0 x1"})
+    assert on("s_en1", three) & bit_paths(2) == {f"{DATA}.xsense_amp_array1.xsa_d2.x0"}
+
+    assert on("xbank0.sel1_0", three_piece.loads) == {"xbank0.xwire_load1.x0"}
+    assert on("xbank0.sel1_1", three_piece.loads) == {"xbank0.xwire_load1.x1"}
+    assert on("s_en1", three_piece.loads) == {"xbank0.xwire_load1.x2"}
+    assert dict(three_piece.load_count) == {"a1[1]": 1, "wl_en1": 1, "xbank0.sel1_0": 1, "xbank0.sel1_1": 1,
+                                            "s_en1": 1}
+
+
+@pytest.mark.xfail(strict=True, raises=SliceError,
+                   reason="the cut asks for the other bit's blocks even when the netlist holds no other bit, "
+                          "so a one-bit netlist is refused instead of cut with others = 0")
+def test_single_sense_amplifier_has_no_other_bits(small_text):
+    text = small_text
+    for instance in ("xbit_r0_c2", "xbit_r1_c2", "xpre_column_2", "xxmux2", "xsa_d1"):
+        text = without_lines(text, instance)
+    transistors = flattened(text)
+    assert len(transistors) == 70 - len(OTHER_BIT)
+
+    piece = readslice.cut(transistors)
+
+    assert piece.others == 0
+    assert {device.path for device in piece.kept} == READ_BIT
+    assert {device.path for device in piece.loads} == LOADS
+    assert not any(block.startswith("other ") for block in piece.block_of.values())
 
 
 # refusals
@@ -249,10 +411,14 @@ def test_unknown_flavour_is_refused(small_text):
 
 
 def test_cut_net_without_level_is_refused(small_text):
-    text = small_text.replace("a_56_432#", "tail")
+    # the decode nand's output under a name that no level rule knows
+    text = small_text
+    for line in ("x0 zb_int a gnd gnd", "x1 z zb_int vdd vdd"):
+        assert text.count(line) == 1
+        text = text.replace(line, line.replace("zb_int", "nand"))
 
     with pytest.raises(SliceError, match=r"no read-time level for cut net "
-                                         r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d1\.tail$"):
+                                         r"xbank0\.xport_address1\.xrow_decoder\.xdec_and_1\.nand$"):
         readslice.cut(flattened(text))
 
 
@@ -260,6 +426,7 @@ def test_cut_net_without_level_is_refused(small_text):
     ("xreplica_col_1", "replica column"),
     ("xrbl_driver", "replica wordline driver"),
     ("xsa_d0", "sense amplifier"),
+    ("xsa_d1", "other sense amplifier"),
     ("xcol_address_decoder1", "column decode"),
     ("xcontrol1", "control"),
 ])
@@ -285,8 +452,8 @@ def test_report_names_every_block_and_the_count(piece):
         line = re.search(rf"^  {block} +(\d+)  ", text, re.M)
         assert line, block
         assert int(line.group(1)) == BLOCK_COUNT[block]
-    assert re.search(r"^  p_en_bar1 +2$", text, re.M)
-    assert re.search(r"^  0 +6$", text, re.M) and re.search(r"^  vdd +10$", text, re.M)
+    assert re.search(r"^  a1\[1\] +1$", text, re.M) and re.search(r"^  wl_en1 +1$", text, re.M)
+    assert re.search(r"^  0 +4$", text, re.M) and re.search(r"^  vdd +6$", text, re.M)
 
 
 # choice
@@ -381,6 +548,26 @@ def test_macro_cut_keeps_every_block(macro_piece):
     assert all(device.model in inject.FLAVOURS for device in macro_piece.devices)
 
 
+def test_macro_other_bit_stands_for_31_bits(macro, macro_piece):
+    netlist_m = {device.path: device.m for device in macro}
+    others = [device for device in macro_piece.kept if macro_piece.block_of[device.path].startswith("other ")]
+
+    def bits(devices):
+        return {int(found.group(1)) for device in devices
+                if (found := readslice.SENSE_AMPLIFIER.match(device.path))}
+
+    assert macro_piece.others == 31
+    assert (len(macro_piece.kept), len(macro_piece.loads)) == (10909, 1021)
+    # 128 cells of 16 devices in each of two columns, four dummy cells of 12, precharge, mux and sense amplifier
+    assert len(others) == 2 * 128 * 16 + 4 * 12 + 6 + 4 + 9
+    assert all(device.m == 31 * netlist_m[device.path] for device in others)
+    assert bits(others) == {1} and bits(macro_piece.devices) == {0, 1}
+
+    # each device on the selects and the enables is kept or belongs to a dropped bit
+    for net in ("xbank0.sel1_0", "xbank0.sel1_1", "s_en1", "p_en_bar1"):
+        assert net not in macro_piece.load_count, net
+
+
 def test_macro_read_cell_is_whole(macro_piece):
     cell = f"{ARRAY}.xbit_r0_c1."
 
@@ -411,7 +598,8 @@ def nominal_deck(piece, shipped_header, offsets=None, dl_nm=0.0):
 def test_deck_holds_every_storage_switch_and_the_knobs(macro_piece, shipped_header):
     deck = nominal_deck(macro_piece, shipped_header, dl_nm=3.0)
 
-    assert len(re.findall(r"^sset\d+ ", deck.text, re.M)) == 512 + 2
+    # 128 rows of the read bit's two columns and the other bit's two, and the read cell's copy
+    assert len(re.findall(r"^sset\d+ ", deck.text, re.M)) == 2 * 4 * 128 + 2
     assert re.search(r"^\.param sw_polycd = \{.*1\.500000000e-09\} \+", deck.text, re.M)
     assert deck.text.count("__lint_diff = {") == 2
     assert deck.dl_m == pytest.approx(3e-9)

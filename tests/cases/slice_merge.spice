@@ -1,5 +1,5 @@
 * read path of a four-row, three-column memory in the macro's hierarchy, for the merge of repeated cells
-* row 3 of column 0 has its port 1 bitline on column 2's, and column 2's precharge has one wider device
+* row 3 of column 0 has its port 1 bitline on column 2's, and row 3's wordline driver has a wider nand pull-up
 
 .subckt small_sram addr1[0] addr1[1] csb0 clk0 csb1 clk1 dout1[0] dout1[1]
 + vccd1 vssd1
@@ -28,7 +28,7 @@ xport_data0 bl_0_0 p_en_bar0 vdd port_data_w
 xport_data1 rbl_bl_1_1 rbl_br_1_1 bl_1_0 br_1_0 bl_1_1 br_1_1 bl_1_2 br_1_2
 + dout_0 dout_1 sel1_0 sel1_1 s_en p_en_bar vdd gnd port_data
 xport_address0 wl_en0 wl_0_0 gnd port_address_w
-xport_address1 a_1 wl_en wl_1_0 wl_1_1 rbl_wl1 vdd gnd port_address
+xport_address1 a_1 wl_en wl_1_0 wl_1_1 wl_1_2 wl_1_3 rbl_wl1 vdd gnd port_address
 xcol_address_decoder1 a_0 sel1_0 sel1_1 vdd gnd column_decoder
 .ends bank
 
@@ -47,16 +47,19 @@ x0 sel_0 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 x1 sel_1 a gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends column_decoder
 
-.subckt port_address addr wl_en wl_0 wl_1 rbl_wl vdd gnd
-xrow_decoder addr dec_out_0 dec_out_1 vdd gnd row_decoder
-xwordline_driver dec_out_0 dec_out_1 wl_en wl_0 wl_1 vdd gnd wordline_driver_array
+.subckt port_address addr wl_en wl_0 wl_1 wl_2 wl_3 rbl_wl vdd gnd
+xrow_decoder addr dec_out_0 dec_out_1 dec_out_2 dec_out_3 vdd gnd row_decoder
+xwordline_driver dec_out_0 dec_out_1 dec_out_2 dec_out_3 wl_en wl_0 wl_1 wl_2 wl_3 vdd gnd
++ wordline_driver_array
 xrbl_driver wl_en rbl_wl vdd gnd rbl_driver
 .ends port_address
 
-.subckt row_decoder addr decode_0 decode_1 vdd gnd
+.subckt row_decoder addr decode_0 decode_1 decode_2 decode_3 vdd gnd
 xpre_0 addr predecode_0 vdd gnd predecoder
 xdec_and_0 predecode_0 decode_0 vdd gnd and_dec
 xdec_and_1 addr decode_1 vdd gnd and_dec
+xdec_and_2 addr decode_2 vdd gnd and_dec
+xdec_and_3 addr decode_3 vdd gnd and_dec
 .ends row_decoder
 
 .subckt predecoder a z vdd gnd
@@ -69,9 +72,11 @@ x0 zb_int a gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 x1 z zb_int vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends and_dec
 
-.subckt wordline_driver_array in_0 in_1 en wl_0 wl_1 vdd gnd
+.subckt wordline_driver_array in_0 in_1 in_2 in_3 en wl_0 wl_1 wl_2 wl_3 vdd gnd
 xwl_driver_and0 in_0 en wl_0 vdd gnd wordline_and
 xwl_driver_and1 in_1 en wl_1 vdd gnd wordline_and
+xwl_driver_and2 in_2 en wl_2 vdd gnd wordline_and
+xwl_driver_and3 in_3 en wl_3 vdd gnd wordline_and_wide
 .ends wordline_driver_array
 
 .subckt wordline_and a b z vdd gnd
@@ -79,6 +84,12 @@ x0 zb_int b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 x1 zb_int a gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 x2 z zb_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4
 .ends wordline_and
+
+.subckt wordline_and_wide a b z vdd gnd
+x0 zb_int b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+x1 zb_int a gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+x2 z zb_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4
+.ends wordline_and_wide
 
 .subckt rbl_driver a z vdd gnd
 x0 z a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -142,7 +153,7 @@ xsense_amp_array1 dout_0 bl_out_0 dout_1 bl_out_1 s_en vdd gnd sense_amp_array
 .subckt precharge_array bl_0 br_0 bl_1 br_1 bl_2 br_2 bl_64 br_64 en_bar vdd
 xpre_column_0 bl_0 br_0 en_bar vdd precharge
 xpre_column_1 bl_1 br_1 en_bar vdd precharge
-xpre_column_2 bl_2 br_2 en_bar vdd precharge_wide
+xpre_column_2 bl_2 br_2 en_bar vdd precharge
 xpre_column_64 bl_64 br_64 en_bar vdd precharge
 .ends precharge_array
 
@@ -150,12 +161,6 @@ xpre_column_64 bl_64 br_64 en_bar vdd precharge
 x0 bl en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 x1 br en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 .ends precharge
-
-.subckt precharge_wide bl br en_bar vdd
-x0 bl en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-x1 br en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-x2 bl en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
-.ends precharge_wide
 
 .subckt column_mux_array bl_0 br_0 bl_1 br_1 bl_2 br_2 sel_0 sel_1
 + bl_out_0 br_out_0 bl_out_1 br_out_1 gnd
@@ -174,7 +179,6 @@ xsa_d0 bl_0 data_0 en vdd gnd sense_amp
 xsa_d1 bl_1 data_1 en vdd gnd sense_amp
 .ends sense_amp_array
 
-* the tail keeps the macro's extracted name, which the cut's level rules know
 .subckt sense_amp bl dout en vdd gnd
 x0 a_56_432# en gnd gnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 x1 dint bl a_56_432# gnd sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15
