@@ -25,7 +25,7 @@ pip installs the Python packages that the project imports: numpy, Jinja2, statsm
 | `oblate-wafer wafer [STUDY] [--plan NAME]` | the die map of each wafer with the plan's dies marked, and the plan's site count |
 | `oblate-wafer odds [STUDY]` | the monitors' Jacobian and site noise, and the odds of every recovery gate of every plan over the study's seeds; refuses a study with a gate below 90% |
 | `oblate-wafer study [STUDY] --plan NAME` | the monitor deck at every site of a plan (`checkerboard`, `edge`, `exhaustive`), a table of every site under `build/survey/`, text wafer maps of each metric's die means and the metric fits |
-| `oblate-wafer extract [STUDY] --plan NAME` | the forward surface and its round trip, the monitor study of the plan, each site's recovered shifts, and every planted coefficient, wafer offset, variance component and A_VT beside the recovered one with their ratio; exits 1 when a site cannot be placed |
+| `oblate-wafer extract [STUDY] --plan NAME` | the monitor study of the plan, the forward surface over the study's written span or one derived from the sites' own figures, its round trip, each site's recovered shifts, and every planted coefficient, wafer offset, variance component and A_VT beside the recovered one with their ratio; exits 1 when a site cannot be placed |
 | `oblate-wafer slice [STUDY] [--corner C] [--report-only] [--unmerged] [--period] [--whole-macro]` | cuts the read-path slice of `sky130_sram_1kbyte_1rw1r_32x256_8` from the kit's netlist, merges its repeated cells, writes `build/slice/report.txt`, and runs the slice at the nominal, a slow and a fast die with the corner's clock (read and reset arcs, sense enable, read current, readback of every flavour); `--unmerged` runs every cell as cut, `--period` runs the corner's period die on a 10 ns clock and prints the clock phases it sets, and `--whole-macro` reads the whole macro the same way instead (outside CI, about an hour on one core) |
 | `oblate-wafer bench NAME [--study STUDY]` | one bench (`readback`, `sense`, `mismatch`, `ringref`, `vthref`, `odds`, `extract`, `slice`), printing `name = value` lines |
 
