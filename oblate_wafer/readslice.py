@@ -71,6 +71,13 @@ class Choice:
         """The bit that stands for every bit but the read one: each of them reads the same data alike."""
         return self.bit ^ 1
 
+    def other_of(self, bits):
+        """The other bit among the bits that a netlist holds: the read bit's pair, else the least other one."""
+        rest = sorted(set(bits) - {self.bit})
+        if not rest:
+            return -1
+        return self.other if self.other in rest else rest[0]
+
     def addresses(self):
         return (2 * self.row, 2 * self.row + 1)
 
@@ -83,8 +90,10 @@ class Choice:
         return 1 - selected
 
 
-def blocks(choice):
-    """Kept blocks of read port 1, as path patterns of the flattened macro."""
+def blocks(choice, other=None):
+    """Kept blocks of read port 1, as path patterns of the flattened macro; other is the bit that stands for
+    every bit but the read one (choice.other by default), or -1 where the read bit is the only one."""
+    other = choice.other if other is None else other
     row, bit = choice.row, choice.bit
     columns = "|".join(str(c) for c in choice.columns)
     return [
@@ -101,7 +110,7 @@ def blocks(choice):
         ("precharge", rf"xbank0\.xport_data1\.xprecharge_array1\.xpre_column_({columns}|64)\."),
         ("column mux", rf"xbank0\.xport_data1\.xcolumn_mux_array1\.xxmux({columns})\."),
         ("sense amplifier", rf"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d{bit}\."),
-        *((f"other {name}", pattern) for name, pattern in bit_blocks(choice.other)),
+        *((f"other {name}", pattern) for name, pattern in (bit_blocks(other) if other >= 0 else [])),
     ]
 
 
@@ -117,6 +126,7 @@ def bit_blocks(bit):
     ]
 
 
+ARRAY_COLUMN = re.compile(rf"{re.escape(ARRAY)}\.xbit_r\d+_c(\d+)\.")
 SENSE_AMPLIFIER = re.compile(r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d(\d+)\.")
 
 
@@ -190,6 +200,7 @@ class Slice:
     classes: tuple = ()
     before: tuple = ()
     others: int = 0
+    other: int = -1
 
     @property
     def devices(self):
@@ -220,9 +231,12 @@ def cut(transistors, choice=Choice()):
         if device.model not in inject.FLAVOURS:
             raise inject.InjectError(f"transistor flavour {device.model} ({device.path}) "
                                      "is not in the flavour table")
-    patterns = [(name, re.compile(pattern)) for name, pattern in blocks(choice)]
+    # a bit is known by its sense amplifier or by a column of the array
     bits = {int(found.group(1)) for device in transistors if (found := SENSE_AMPLIFIER.match(device.path))}
+    bits |= {int(found.group(1)) // 2 for device in transistors if (found := ARRAY_COLUMN.match(device.path))}
     others = len(bits - {choice.bit})
+    other = choice.other_of(bits)
+    patterns = [(name, re.compile(pattern)) for name, pattern in blocks(choice, other)]
     kept, block_of = [], {}
     for device in transistors:
         for name, pattern in patterns:
@@ -273,7 +287,7 @@ def cut(transistors, choice=Choice()):
         if re.search(r"\.xbit_r\d+_c\d+\.(q|q_bar)$", net) and net.startswith(ARRAY):
             storage[net] = _data_level(net, choice)
     return Slice(choice, kept, block_of, loads, ties, kept_nets, storage, len(transistors), load_count,
-                 others=others)
+                 others=others, other=other)
 
 
 # blocks whose cells repeat in one context
@@ -373,13 +387,14 @@ def report(piece):
     total = len(piece.kept) + len(piece.loads)
     lines.append(f"devices: {len(piece.kept)} kept, {len(piece.loads)} load, {total} in all, "
                  f"against {piece.macro_devices} in the macro ({100 * total / piece.macro_devices:.2f}%)")
-    lines.append(f"other bit: bit {piece.choice.other} stands for the {piece.others} bits but the read one, "
-                 f"its devices with m times {piece.others}")
+    if piece.others:
+        lines.append(f"other bit: bit {piece.other} stands for every bit but the read one ({piece.others}), "
+                     f"its devices with m times {piece.others}")
     lines += ["", "kept devices by block and flavour"]
     by_block = defaultdict(Counter)
     for device in piece.kept:
         by_block[piece.block_of[device.path]][device.model.removeprefix("sky130_fd_pr__")] += 1
-    for block, _ in blocks(piece.choice):
+    for block, _ in blocks(piece.choice, piece.other):
         counts = by_block[block]
         detail = ", ".join(f"{flavour} {count}" for flavour, count in sorted(counts.items()))
         lines.append(f"  {block:24s} {sum(counts.values()):6d}  {detail}")

@@ -10,10 +10,19 @@ from oblate_wafer.readslice import CellClass, SliceError
 from conftest import CASES
 
 ARRAY = "xbank0.xbitcell_array.xbitcell_array"
+ADDRESS = "xbank0.xport_address1"
 
 
 def cell(row, column):
     return f"{ARRAY}.xbit_r{row}_c{column}"
+
+
+def decode(row):
+    return f"{ADDRESS}.xrow_decoder.xdec_and_{row}"
+
+
+def driver(row):
+    return f"{ADDRESS}.xwordline_driver.xwl_driver_and{row}"
 
 
 @pytest.fixture(scope="module")
@@ -40,22 +49,28 @@ def by_path(piece):
 def test_cells_of_one_context_form_a_class(piece):
     classes = readslice.cell_classes(piece)
 
+    # column 2 is the other bit's, whose unselected cells all hold 0
     assert classes == [CellClass("bit columns", (cell(1, 0), cell(2, 0)), 3),
-                       CellClass("bit columns", (cell(1, 1), cell(2, 1), cell(3, 1)), 3)]
+                       CellClass("bit columns", (cell(1, 1), cell(2, 1), cell(3, 1)), 3),
+                       CellClass("other bit columns", (cell(1, 2), cell(2, 2), cell(3, 2)), 3)]
 
 
-def test_merged_cell_carries_m_times_the_class_size(merged):
+def test_merged_cell_carries_m_times_the_class_size(piece, merged):
     devices = by_path(merged)
 
+    assert piece.others == 1
     assert [devices[f"{cell(1, 0)}.x{k}"].m for k in range(3)] == [2, 2, 2]
     assert [devices[f"{cell(1, 1)}.x{k}"].m for k in range(3)] == [3, 3, 3]
-    assert not any(path.startswith((f"{cell(2, 0)}.", f"{cell(2, 1)}.", f"{cell(3, 1)}.")) for path in devices)
+    assert [devices[f"{cell(1, 2)}.x{k}"].m for k in range(3)] == [3, 3, 3]
+    assert not any(path.startswith(tuple(f"{cell(row, column)}." for row, column in
+                                         ((2, 0), (2, 1), (3, 1), (2, 2), (3, 2)))) for path in devices)
 
 
 def test_read_cells_are_never_merged(merged):
     devices = by_path(merged)
 
-    for column in (0, 1):
+    # row 0 of the other bit sits on the selected wordline too
+    for column in (0, 1, 2):
         assert [devices[f"{cell(0, column)}.x{k}"].m for k in range(3)] == [1, 1, 1]
 
 
@@ -80,35 +95,48 @@ def test_cell_that_stores_the_other_value_is_not_merged(piece):
 
 
 def test_merge_keeps_one_storage_switch_a_class(piece, merged):
-    dropped = [f"{cell(2, 0)}.q", f"{cell(2, 1)}.q", f"{cell(3, 1)}.q"]
+    dropped = [f"{cell(row, column)}.q" for row, column in ((2, 0), (2, 1), (3, 1), (2, 2), (3, 2))]
 
     assert all(net in piece.storage for net in dropped)
     assert not any(net in merged.storage for net in dropped)
     assert merged.storage[f"{cell(1, 0)}.q"] == piece.storage[f"{cell(1, 0)}.q"]
-    assert len(piece.storage) - len(merged.storage) == 2 * 3
+    assert merged.storage[f"{cell(1, 2)}.q"] == piece.storage[f"{cell(1, 2)}.q"] == "0"
+    assert len(piece.storage) == 2 * 4 * 3
+    assert len(piece.storage) - len(merged.storage) == 2 * 5
 
 
 # load devices
 
-def test_loads_on_the_same_nodes_are_summed(merged):
+def test_loads_of_the_unselected_rows(piece):
+    assert {device.path for device in piece.loads} == {f"{decode(row)}.x0" for row in (1, 2, 3)} | \
+        {f"{driver(row)}.x0" for row in (1, 2, 3)}
+    assert dict(piece.load_count) == {"a1[1]": 3, "wl_en1": 3}
+
+
+def test_loads_on_the_same_nodes_are_summed(piece, merged):
     devices = by_path(merged)
 
-    assert devices[f"{cell(1, 2)}.x0"].m == 3
-    assert not any(path.startswith((f"{cell(2, 2)}.", f"{cell(3, 2)}.")) for path in devices)
+    # each nand output is a net of its own, but every one is tied to the supply
+    assert {piece.node(f"{decode(row)}.zb_int") for row in (1, 2, 3)} == {"vdd"}
+    assert devices[f"{decode(1)}.x0"].m == 3
+    assert devices[f"{driver(1)}.x0"].m == 2
+    assert not any(path in devices for path in (f"{decode(2)}.x0", f"{decode(3)}.x0", f"{driver(2)}.x0"))
 
 
-def test_loads_that_differ_only_in_w_are_not_merged(merged):
+def test_loads_that_differ_only_in_w_are_not_merged(piece, merged):
     devices = by_path(merged)
-    narrow = devices["xbank0.xport_data1.xprecharge_array1.xpre_column_2.x0"]
-    wide = devices["xbank0.xport_data1.xprecharge_array1.xpre_column_2.x2"]
+    narrow = devices[f"{driver(1)}.x0"]
+    wide = devices[f"{driver(3)}.x0"]
 
-    assert (narrow.w_um, narrow.m, wide.w_um, wide.m) == (0.55, 1, 0.6, 1)
-    assert [merged.node(net) for net in narrow.nets] == [merged.node(net) for net in wide.nets]
+    assert (narrow.w_um, narrow.m, wide.w_um, wide.m) == (0.42, 2, 0.6, 1)
+    assert (narrow.model, narrow.l_um) == (wide.model, wide.l_um)
+    assert [merged.node(net) for net in narrow.nets] == [merged.node(net) for net in wide.nets] == \
+        ["vdd", "wl_en1", "vdd", "vdd"]
 
 
 def test_device_counts_before_and_after(piece, merged):
-    assert merged.before == (len(piece.kept), len(piece.loads)) == (57, 13)
-    assert (len(merged.kept), len(merged.loads)) == (48, 11)
+    assert merged.before == (len(piece.kept), len(piece.loads)) == (78, 6)
+    assert (len(merged.kept), len(merged.loads)) == (63, 3)
     assert sum(device.m for device in merged.kept) == sum(device.m for device in piece.kept)
     assert sum(device.m for device in merged.loads) == sum(device.m for device in piece.loads)
 
@@ -116,9 +144,10 @@ def test_device_counts_before_and_after(piece, merged):
 def test_report_lists_every_class(merged):
     text = readslice.report(merged)
 
-    assert "merge: 57 kept devices to 48, 13 load devices to 11, 70 in all to 59" in text
+    assert "merge: 78 kept devices to 63, 6 load devices to 3, 84 in all to 66" in text
     assert re.search(rf"^  bit columns +{re.escape(cell(1, 0))} +2 +3 +6 +3$", text, re.M)
     assert re.search(rf"^  bit columns +{re.escape(cell(1, 1))} +3 +3 +9 +3$", text, re.M)
+    assert re.search(rf"^  other bit columns +{re.escape(cell(1, 2))} +3 +3 +9 +3$", text, re.M)
 
 
 # mismatch of a merged device
@@ -216,15 +245,20 @@ def macro_merged():
 
 
 def test_macro_merge_counts(macro_merged):
-    assert macro_merged.before == (6746, 1734)
-    assert (len(macro_merged.kept), len(macro_merged.loads)) == (698, 46)
-    assert [(found.block, len(found.members), found.devices) for found in macro_merged.classes] == [
-        ("bit columns", 127, 16), ("bit columns", 127, 16), ("replica column", 127, 16)]
+    assert macro_merged.before == (10909, 1021)
+    assert (len(macro_merged.kept), len(macro_merged.loads)) == (829, 39)
+    # rows 1 to 127 of the read bit's two columns, the other bit's two and the replica column
+    assert [(found.block, found.representative, len(found.members), found.devices)
+            for found in macro_merged.classes] == [
+        ("bit columns", cell(1, 0), 127, 16), ("bit columns", cell(1, 1), 127, 16),
+        ("other bit columns", cell(1, 2), 127, 16), ("other bit columns", cell(1, 3), 127, 16),
+        ("replica column", "xbank0.xbitcell_array.xreplica_col_1.xrbc_3", 127, 16)]
+    assert 10909 - 5 * 126 * 16 == 829
 
 
 def test_macro_merge_keeps_the_read_cells_and_the_dummy_cells_single(macro_merged):
     members = {member for found in macro_merged.classes for member in found.members}
 
-    assert not {cell(0, 0), cell(0, 1)} & members
+    assert not {cell(0, 0), cell(0, 1), cell(0, 2), cell(0, 3)} & members
     assert not any("xdummy_row_" in member for member in members)
     assert "xbank0.xbitcell_array.xreplica_col_1.xrbc_2" not in members

@@ -380,9 +380,6 @@ def test_selects_and_enable_carry_only_loads_outside_the_bits(three, three_piece
                                             "s_en1": 1}
 
 
-@pytest.mark.xfail(strict=True, raises=SliceError,
-                   reason="the cut asks for the other bit's blocks even when the netlist holds no other bit, "
-                          "so a one-bit netlist is refused instead of cut with others = 0")
 def test_single_sense_amplifier_has_no_other_bits(small_text):
     text = small_text
     for instance in ("xbit_r0_c2", "xbit_r1_c2", "xpre_column_2", "xxmux2", "xsa_d1"):
@@ -738,3 +735,12 @@ def test_corner_timing_of_each_corner():
 def test_corner_timing_of_an_unknown_corner_fails():
     with pytest.raises(readslice.SliceError, match="no clock period is set for corner sf"):
         readslice.corner_timing("sf")
+
+
+def test_last_bit_of_an_odd_count_takes_the_least_other_bit(three):
+    piece = readslice.cut(three, Choice(bit=2))
+
+    assert (piece.other, piece.others) == (0, 2)
+    assert any(block == "other sense amplifier" and path.startswith(f"{DATA}.xsense_amp_array1.xsa_d0.")
+               for path, block in piece.block_of.items())
+    assert not any(path.startswith(f"{DATA}.xsense_amp_array1.xsa_d1.") for path in piece.block_of)

@@ -161,7 +161,7 @@ xsa_d0 bl_0 data_0 en vdd gnd sense_amp
 xsa_d1 bl_1 data_1 en vdd gnd sense_amp
 .ends sense_amp_array
 
-* the tail keeps the macro's extracted name, which the cut's level rules know
+* the tail keeps the macro's extracted name
 .subckt sense_amp bl dout en vdd gnd
 x0 a_56_432# en gnd gnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 x1 dint bl a_56_432# gnd sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15
