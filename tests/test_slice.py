@@ -297,19 +297,7 @@ THREE_KEPT = READ_BIT | bit_paths(1)
 WIRE_LOADS = paths({"xbank0.xwire_load1": "x0 x1 x2"})
 THREE_LOADS = LOADS | WIRE_LOADS
 
-THREE_TIES = {
-    "vccd1": "vdd",
-    "vssd1": "0",
-    "xbank0.wl_1_1": "0",
-    "xbank0.wl_0_0": "0",
-    "xbank0.wl_0_1": "0",
-    "xbank0.bl_0_0": "vdd",
-    "xbank0.bl_0_1": "vdd",
-    "xbank0.bl_0_2": "vdd",
-    "xbank0.bl_0_3": "vdd",
-    f"{ADDRESS}.xrow_decoder.xdec_and_1.zb_int": "vdd",
-    f"{ADDRESS}.xwordline_driver.xwl_driver_and1.zb_int": "vdd",
-}
+THREE_TIES = {**TIES, "xbank0.bl_0_3": "vdd"}
 
 # nets that only bit 2's devices touch
 BIT_TWO_NETS = ["xbank0.bl_0_4", "xbank0.bl_0_5", "xbank0.bl_1_4", "xbank0.bl_1_5", "xbank0.br_1_4",
