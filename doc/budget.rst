@@ -3,7 +3,7 @@ CI budget
 
 CI must finish within 60 minutes on a machine with as few as 2 cores. The deck stages below must sum to at most 100 core-minutes, so that installs, pytest's collection, OpenSTA, Yosys and signoff's own work fit in the other 20 of the 120 core-minutes that 2 cores give in an hour. Each stage is counted in ngspice decks, never looped by time. A deck is counted once for each corner and each fault copy that runs it. Every landing that adds decks updates its row with the measured time of its stage.
 
-The times were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with each corner's clock it took 268 s of wall time and 437 core-seconds, of which the unmerged deck of the merge's second simulation was 218 (2026-12-20, beside two whole-macro runs).
+The times were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
 
 Per-deck cost
 -------------
@@ -99,31 +99,31 @@ Stages
      - 2.1
    * - slice bench, merged slice (nominal, slow and fast die, and the access device alone, ``signoff/slice.toml``)
      - 3 slice decks and 1 operating point
-     - 85 (``tt``), 79 (``ss``), 46 (``ff``)
+     - 89 (``tt``), 115 (``ss``), 51 (``ff``)
      - 3
-     - 3.5
+     - 4.3
    * - unmerged slice at ``tt``, the merge's second simulation (``signoff/slice.toml``)
      - 1
-     - 218
+     - 305
      - 1
-     - 3.6
+     - 5.1
    * - total built so far
      -
      -
      -
-     - 48.1
+     - 50.4
    * - part of CI that is not decks, measured on 2 cores (``taskset -c 6,7``, 2026-12-20, empty HOME): ``pip install -e '.[test]'`` into a fresh venv 70 s of wall time, pytest's collection of 495 tests 2.6 s, and ``signoff run signoff/slice.toml`` from a full cache 23 s (signoff's own work and the bench's netlist parsing). The monitor and study configurations were not timed from a full cache.
      -
      -
      -
      - 1.6 of wall time on 2 cores, for the parts measured
 
-On 2 cores the stages built so far take about 24 minutes. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run. The stages that are not built yet (slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) are counted below at the measured cost of a slice deck.
+On 2 cores the stages built so far take about 25 minutes. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run. The stages that are not built yet (slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) are counted below at the measured cost of a slice deck.
 
 Slice deck
 ----------
 
-The merged slice holds 744 transistors, each with its gate source, on the global-scope library, and runs the corner's own clock with a largest step of 20 ps (``doc/slice.rst``). Run alone with ``/usr/bin/time -v ngspice -b`` on the nominal deck of each corner (2026-12-20, while other runs shared the machine), it took:
+The merged slice holds 868 transistors, each with its gate source, on the global-scope library, and runs the corner's own clock with a largest step of 20 ps (``doc/slice.rst``). Run alone with ``/usr/bin/time -v ngspice -b`` on the nominal deck of each corner (2026-12-20, while other runs shared the machine), it took:
 
 .. list-table::
    :header-rows: 1
@@ -135,25 +135,25 @@ The merged slice holds 744 transistors, each with its gate source, on the global
      - peak memory (MB)
      - against 20 core-seconds
    * - ``tt``
-     - 25.31
-     - 25.8
-     - 69
-     - +29%
-   * - ``ss``
-     - 27.06
-     - 23.7
+     - 24.22
+     - 27.0
      - 71
+     - +35%
+   * - ``ss``
+     - 26.08
+     - 35.6
+     - 74
      - costed at its own time
    * - ``ff``
-     - 13.38
-     - 12.7
-     - 52
+     - 12.78
+     - 14.3
+     - 54
      - costed at its own time
 
-The unmerged slice of 8,480 devices took 218 core-seconds at ``tt``, 196 at ``ss`` and 156 at ``ff`` with the same clocks (``oblate-wafer slice --nominal-only --unmerged``, under ``/usr/bin/time -v``). The merge divides the cost by 8.4 at ``tt``.
+The unmerged slice of 11,930 devices took 305 core-seconds at ``tt``, 353 at ``ss`` and 174 at ``ff`` with the same clocks (``oblate-wafer slice --nominal-only --unmerged`` under ``/usr/bin/time -v``, on the same busy machine). The merge divides the cost by 11 at ``tt``. Before the other bit was kept, the merged slice of 744 devices took 25.8 core-seconds at ``tt``.
 
-The merged ``tt`` deck misses the architecture's 20 core-seconds by 5.8 core-seconds (29%). The ``tt`` clock is set by the period die, whose precharge takes 4.8 ns, so the transient is as long as the first cut's 25.3 ns. The next lever of the architecture is shared decks: the grid's middle point serves the slice bench's nominal die, and the slowest die's predicted-side samples serve its view's LVF. The lever after it is the arc split into a clock stage, an internal path and an output stage, measured once on the full slice, so that each later deck simulates only the stage that moves.
+The merged ``tt`` deck misses the architecture's 20 core-seconds by 7.0 core-seconds (35%). The ``tt`` clock is set by the period die, whose precharge takes 4.5 ns, so the transient is 24.2 ns long. The next lever of the architecture is shared decks: the grid's middle point serves the slice bench's nominal die, and the slowest die's predicted-side samples serve its view's LVF. The lever after it is the arc split into a clock stage, an internal path and an output stage, measured once on the full slice, so that each later deck simulates only the stage that moves.
 
-At the measured costs the stages still to come (the shipped grid of 27 decks at three corners, setup and hold of about 16 decks, 30 to 40 surface decks, 8 unseen dies, 37 sigma decks, 18 view-grid decks, 6 replay decks and 2 timed paths, all at ``tt`` but the grid) come to 61 to 65 core-minutes. With the 45 core-minutes of deck stages built so far, that is 106 to 110 core-minutes, 6 to 10 over the cap of 100, before shared decks are counted.
+At the measured costs the stages still to come (the shipped grid of 27 decks at three corners, setup and hold of about 16 decks, 30 to 40 surface decks, 8 unseen dies, 37 sigma decks, 18 view-grid decks, 6 replay decks and 2 timed paths, all at ``tt`` but the grid) come to 65 to 70 core-minutes. With the 47 core-minutes of deck stages built so far, that is 112 to 117 core-minutes, 12 to 17 over the cap of 100, before shared decks are counted.
 
 The first cut's deck, of 8,480 transistors on a clock of 10 ns cycles, took 227 core-seconds on ngspice's own sparse solver and 177 with ``.option klu``, with the same figures to every digit, so every slice deck sets KLU. An operating point of that deck took 21 core-seconds, of which loading the netlist was 8.9 s, expanding and parsing it 3.3 s, and the operating point 15.2 s.

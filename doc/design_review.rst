@@ -38,7 +38,7 @@ Review findings
    * - R5
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
      - high
-     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The first cut of 8,480 devices cost about 3 core-minutes a deck on the global-scope library with KLU. Repeated cells are now merged (744 devices), and a deck costs 25.8 core-seconds at ``tt``, 23.7 at ``ss`` and 12.7 at ``ff`` with each corner's clock (``doc/budget.rst``), against the architecture's 20 at ``tt``.
+     - A quadratic response surface on 15 to 27 slice decks and a stage budget. The first cut of 8,480 devices cost about 3 core-minutes a deck on the global-scope library with KLU. The slice now keeps one other bit for the 31 others (F10) and merges its repeated cells (868 devices), and a deck costs 27.0 core-seconds at ``tt``, 35.6 at ``ss`` and 14.3 at ``ff`` with each corner's clock (``doc/budget.rst``), against the architecture's 20 at ``tt``.
      - ``doc/budget.rst`` (merged slice deck measured at three corners), ``signoff run signoff/slice.toml`` (rows ``merge_*``, the merged slice against the unmerged at ``tt``), pending ``oblate-wafer:slice-surface``
    * - R6
      - Independent draws at 50 samples a side miss the 25% sigma bound on 8% of dies.

@@ -335,7 +335,7 @@ Against a clock of 10 ns cycles, the ``tt`` phases move the nominal read arc by 
 Slow and fast die
 ~~~~~~~~~~~~~~~~~
 
-A slow die (dL = +3 nm, ΔVTHn = ΔVTHp = +20 mV) and a fast die (-3 nm, -20 mV) over the nominal, same runs:
+A slow die (dL = +3 nm, ΔVTHn = ΔVTHp = +20 mV) and a fast die (-3 nm, -20 mV) over the nominal, from ``signoff run signoff/slice.toml`` (2026-12-20, the commit of the nominal table):
 
 .. list-table::
    :header-rows: 1
@@ -346,21 +346,21 @@ A slow die (dL = +3 nm, ΔVTHn = ΔVTHp = +20 mV) and a fast die (-3 nm, -20 mV)
      - ``ss``
      - ``ff``
    * - read arc, slow
-     - 1.142
-     - 1.054
+     - 1.143
+     - 1.053
      - 1.088
    * - read arc, fast
      - 0.899
-     - 0.798
+     - 0.811
      - 0.939
    * - reset arc, slow
-     - 1.207
-     - 1.338
-     - 1.110
+     - 1.209
+     - 1.353
+     - 1.091
    * - reset arc, fast
-     - 0.862
-     - 0.794
-     - 0.932
+     - 0.866
+     - 0.789
+     - 0.946
    * - read current, slow
      - 0.967
      - 0.965
@@ -370,7 +370,7 @@ A slow die (dL = +3 nm, ΔVTHn = ΔVTHp = +20 mV) and a fast die (-3 nm, -20 mV)
      - 1.036
      - 1.035
 
-The bench prints the read arc and the sense enable of both dies beside the ratios. The slow die lies in the bitline regime at ``tt`` (2.513 against 2.972 ns) and ``ff`` (1.860 against 2.543 ns) and in the sense-enable regime at ``ss`` (3.735 against 3.625 ns). The fast die lies in the bitline regime at every corner (1.978 against 2.727, 2.828 against 3.309, 1.605 against 2.379 ns). The ``tt`` period die (+9 nm, +40 mV, +80 mV) lies in the sense-enable regime (3.362 against 3.251 ns).
+The bench prints the read arc and the sense enable of both dies beside the ratios. The slow die lies in the bitline regime at ``tt`` (2.538 against 2.943 ns) and ``ff`` (1.882 against 2.521 ns) and in the sense-enable regime at ``ss`` (3.703 against 3.587 ns). The fast die lies in the bitline regime at every corner (1.997 against 2.704, 2.853 against 3.279, 1.623 against 2.361 ns). The ``tt`` period die (+9 nm, +40 mV, +80 mV) lies in the sense-enable regime (3.332 against 3.215 ns).
 
 Every flavour read back its offset at each corner: the Leff shift of ``nfet_01v8``, ``pfet_01v8`` and ``special_nfet_01v8`` (run-time card copy), and -2 times the ``lint`` shift of ``special_nfet_latch`` and ``special_pfet_latch``, each over +3 nm, and both gate sources over 20 mV, all printed as 1 to the bench's nine digits.
 
@@ -489,7 +489,7 @@ The column select was the first node to part. The selected row opens a cell in e
 Second simulations
 ------------------
 
-The merged slice was compared with the unmerged slice at the nominal die and the middle point of the shipped grid, once at each corner with the corner's own clock (``oblate-wafer slice --corner C --nominal-only``, with and without ``--unmerged``, 2026-12-20). CI repeats the comparison at ``tt`` in ``signoff run signoff/slice.toml`` (rows ``merge_*``, held to 0.995 to 1.005), where the unmerged deck costs 218 core-seconds.
+The merged slice was compared with the unmerged slice (the same cut, the other bit included, every cell as it stands) at the nominal die and the middle point of the shipped grid, once at each corner with the corner's own clock (``oblate-wafer slice --corner C --nominal-only``, with and without ``--unmerged``, 2026-12-20). CI repeats the comparison at ``tt`` in ``signoff run signoff/slice.toml`` (rows ``merge_*``, held to 0.995 to 1.005).
 
 .. list-table::
    :header-rows: 1
@@ -501,23 +501,23 @@ The merged slice was compared with the unmerged slice at the nominal die and the
      - ``ff``
    * - read arc
      - 1.000000
-     - 1.000000
-     - 0.999995
+     - 0.999997
+     - 0.999998
    * - read slew
-     - 1.000000
-     - 1.000000
+     - 0.999991
+     - 0.999992
      - 0.999998
    * - reset arc
      - 1.000000
-     - 1.000000
-     - 1.000000
+     - 0.999993
+     - 1.000007
    * - reset slew
      - 1.000000
      - 1.000000
      - 1.000000
    * - sense enable
      - 0.999996
-     - 1.000000
+     - 0.999997
      - 0.999996
    * - read current
      - 1.000000
