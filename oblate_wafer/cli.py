@@ -4,7 +4,7 @@ import sys
 import os
 from pathlib import Path
 
-from . import inject, kit, monitors, netlist, odds, readslice, recovery, spice, study, survey, variation, wafer
+from . import grid, inject, kit, monitors, netlist, odds, readslice, recovery, shipped, spice, study, survey, variation, wafer
 from .globalmodels import ModelError
 from .shipped import ShippedError
 from .extract import ExtractError
@@ -57,6 +57,10 @@ def slice_bench(loaded, context):
     return readslice.slice_bench(context, slice_netlist(loaded), loaded.kit)
 
 
+def grid_bench(loaded, context):
+    return grid.grid_bench(context, slice_netlist(loaded), loaded.kit)
+
+
 BENCHES = {
     "readback": monitors.readback_bench,
     "sense": monitors.sense_bench,
@@ -66,10 +70,11 @@ BENCHES = {
     "odds": odds_bench,
     "extract": extract_bench,
     "slice": slice_bench,
+    "grid": grid_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,
-            OSError)
+            grid.GridError, OSError)
 
 
 def print_figures(figures, prefix=""):
@@ -240,6 +245,35 @@ def command_slice(arguments):
     print_figures(readslice.slice_bench(context, readslice.macro_netlist(loaded.kit, arguments.macro), loaded.kit))
 
 
+def command_grid(arguments):
+    """The nominal slice over the shipped read arc's index at a corner, and at tt the shipped comparison."""
+    loaded = study.load(arguments.study)
+    context = monitors.Context.from_study(loaded, arguments.corner)
+    piece, _ = readslice.load_slice(readslice.macro_netlist(loaded.kit))
+    header, arc = shipped.read(shipped.liberty_path(loaded.kit, readslice.MACRO))
+    timing = readslice.corner_timing(context.corner)
+    found = grid.run_grid(context, piece, header, arc, timing)
+    print(f"oblate-wafer grid {arguments.study} --corner {context.corner}: nominal die, merged slice")
+    for figure in grid.FIGURES:
+        print("\n" + grid.table_text(found, figure))
+    print(f"\nread arc's least ratio in load {grid.least_load_ratio(found, 'read_delay'):.6f}, "
+          f"reset arc's {grid.least_load_ratio(found, 'reset_delay'):.6f}")
+    if context.corner == "tt":
+        print("\n" + grid.shipped_report(found, arc))
+    if arguments.check:
+        places = grid.midpoints(found.index_1, found.index_2)
+        results = grid.run_points(context, piece, header, arc, timing, places)
+        checks = grid.check(found, places, results)
+        print("\ninterpolated against direct runs halfway between neighbours (5% or 2 ps)")
+        for item in checks:
+            print(f"  {'pass' if item.passes else 'MISS'} slew {item.place[0]:g}, load {item.place[1]:g} "
+                  f"{item.figure:12s} direct {item.direct * 1e9:.5f} ns, interpolated {item.interpolated * 1e9:.5f} ns, "
+                  f"{item.error * 1e12:+.2f} ps")
+        worst = max(checks, key=lambda item: abs(item.error) / grid.bound(item.direct))
+        print(f"worst: {worst.figure} at slew {worst.place[0]:g}, load {worst.place[1]:g}, "
+              f"{abs(worst.error) / grid.bound(worst.direct):.3f} of its bound")
+
+
 def command_bench(arguments):
     loaded = study.load(arguments.study)
     context = monitors.Context.current(loaded)
@@ -290,6 +324,12 @@ def parser():
     slice_view.add_argument("--whole-macro", action="store_true",
                             help="read the whole macro as the slice is read (outside CI; about an hour on one core)")
     slice_view.set_defaults(handler=command_slice)
+    grid_view = commands.add_parser("grid", help="the nominal slice over the shipped read arc's index")
+    grid_view.add_argument("study", nargs="?", default="ci")
+    grid_view.add_argument("--corner", default=None, help="process corner (default: the study's)")
+    grid_view.add_argument("--check", action="store_true",
+                           help="also run the points halfway between neighbours and compare the interpolation")
+    grid_view.set_defaults(handler=command_grid)
     bench = commands.add_parser("bench", help="one bench; inside signoff it takes signoff's corner")
     bench.add_argument("name", choices=sorted(BENCHES))
     bench.add_argument("--study", default="ci", help="study file (default: the embedded CI study)")

@@ -775,6 +775,13 @@ def device_current_deck(context, device, dl_nm, dvt, bias, library_geometry):
         "print device_current", ".endc", ".end", ""])
 
 
+def deck_label(run, shifts, point):
+    """The deck's title: its die's shifts and its grid point, so that two stages that need one deck write it alike."""
+    dl_nm, dvthn_mv, dvthp_mv = shifts
+    return (f"{run}, dl {dl_nm:g} nm, dvthn {dvthn_mv:g} mV, dvthp {dvthp_mv:g} mV, clock slew "
+            f"{point.slew_s * 1e12:.6g} ps, load {point.load_f * 1e15:.6g} fF")
+
+
 def run_slice(context, piece, header, point, runs, timing=Timing(), executor=None, global_models=True, name="slice"):
     """Slice decks at named die-level shifts on the global-scope library, each with its readback.
 
@@ -785,7 +792,7 @@ def run_slice(context, piece, header, point, runs, timing=Timing(), executor=Non
     for run, (dl_nm, dvthn_mv, dvthp_mv) in runs.items():
         offsets = uniform_offsets(piece, dvthn_mv, dvthp_mv)
         decks[run] = slice_deck(piece, context, dl_nm, offsets, point, header, timing,
-                                label=f"{run}, dl {dl_nm:g} nm, dvthn {dvthn_mv:g} mV, dvthp {dvthp_mv:g} mV",
+                                label=deck_label(run, (dl_nm, dvthn_mv, dvthp_mv), point),
                                 name=f"{name}_{context.corner}_{run}", global_models=global_models)
     results = spice.run_all([(deck.text, deck.name, deck.expected) for deck in decks.values()], executor)
     values = dict(zip(decks, results))
