@@ -261,10 +261,10 @@ def command_grid(arguments):
     if context.corner == "tt":
         print("\n" + grid.shipped_report(found, arc))
     if arguments.check:
-        places = grid.midpoints(found.index_1, found.index_2)
-        results = grid.run_points(context, piece, header, arc, timing, places)
-        checks = grid.check(found, places, results)
-        print("\ninterpolated against direct runs halfway between neighbours (5% or 2 ps)")
+        refined, checks, extra = grid.refine(context, piece, header, arc, timing, arguments.check)
+        print(f"\ninterpolated against direct runs halfway between neighbours (5% or 2 ps), after "
+              f"{arguments.check} rounds at most; points added: clock slew {extra['index_1'] or 'none'}, "
+              f"load {extra['index_2'] or 'none'}; index now {refined.index_1} by {refined.index_2}")
         for item in checks:
             print(f"  {'pass' if item.passes else 'MISS'} slew {item.place[0]:g}, load {item.place[1]:g} "
                   f"{item.figure:12s} direct {item.direct * 1e9:.5f} ns, interpolated {item.interpolated * 1e9:.5f} ns, "
@@ -327,8 +327,9 @@ def parser():
     grid_view = commands.add_parser("grid", help="the nominal slice over the shipped read arc's index")
     grid_view.add_argument("study", nargs="?", default="ci")
     grid_view.add_argument("--corner", default=None, help="process corner (default: the study's)")
-    grid_view.add_argument("--check", action="store_true",
-                           help="also run the points halfway between neighbours and compare the interpolation")
+    grid_view.add_argument("--check", type=int, default=0, metavar="ROUNDS",
+                           help="run the points halfway between neighbours, compare the interpolation, and add the "
+                                "points that miss, for at most ROUNDS rounds")
     grid_view.set_defaults(handler=command_grid)
     bench = commands.add_parser("bench", help="one bench; inside signoff it takes signoff's corner")
     bench.add_argument("name", choices=sorted(BENCHES))

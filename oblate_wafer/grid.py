@@ -30,14 +30,16 @@ class Grid:
 
 # index points added to the shipped grid at a corner, where a direct run halfway between neighbours missed
 # the interpolation by more than 5% or 2 ps (oblate-wafer grid --corner C --check, doc/slice.rst)
-ADDED = {}
+ADDED = {"ff": {"index_2": [0.017225]}}
 
 
-def grid_index(arc, corner):
-    """The shipped index of each axis with the points added at the corner, in the shipped table's units."""
+def grid_index(arc, corner, extra=None):
+    """The shipped index of each axis with the points added at the corner and any extra ones, in the shipped
+    table's units."""
     added = ADDED.get(corner, {})
-    return (sorted(set(arc.index_1) | set(added.get("index_1", ()))),
-            sorted(set(arc.index_2) | set(added.get("index_2", ()))))
+    extra = extra or {}
+    return tuple(sorted(set(getattr(arc, axis)) | set(added.get(axis, ())) | set(extra.get(axis, ())))
+                 for axis in ("index_1", "index_2"))
 
 
 def points(arc, index_1, index_2):
@@ -47,10 +49,10 @@ def points(arc, index_1, index_2):
             for row, slew in enumerate(index_1) for column, load in enumerate(index_2)]
 
 
-def run_grid(context, piece, header, arc, timing, executor=None):
+def run_grid(context, piece, header, arc, timing, executor=None, extra=None):
     """The nominal slice at every index point, both arcs and the previous read in each deck."""
     from . import spice
-    index_1, index_2 = grid_index(arc, context.corner)
+    index_1, index_2 = grid_index(arc, context.corner, extra)
     decks = []
     offsets = readslice.uniform_offsets(piece, 0.0, 0.0)
     for row, column, point in points(arc, index_1, index_2):
@@ -65,7 +67,7 @@ def run_grid(context, piece, header, arc, timing, executor=None):
         readslice.check_sense(deck.name, values, timing)
         for figure in FIGURES:
             tables[figure][row][column] = values[figure]
-    return Grid(context.corner, index_1, index_2, tables)
+    return Grid(context.corner, list(index_1), list(index_2), tables)
 
 
 def _bracket(index, value):
@@ -246,3 +248,35 @@ def shipped_report(grid, arc):
                 lines.append(f"  miss {table}[{slew:g}, {load:g}] shipped {getattr(arc, table)[row][column]:g} ns, "
                              f"no simulated edge; {figure} {value * 1e9:.5f} ns")
     return "\n".join(lines)
+
+
+def corner_order(middles, order=("ss", "tt", "ff")):
+    """Whether a figure at the middle point falls from corner to corner in the given order, slowest first."""
+    missing = [corner for corner in order if corner not in middles]
+    if missing:
+        raise GridError(f"no figure at corner {', '.join(missing)}")
+    values = [middles[corner] for corner in order]
+    return all(a > b for a, b in zip(values, values[1:]))
+
+
+def refine(context, piece, header, arc, timing, rounds, executor=None):
+    """The grid with points added halfway between neighbours wherever a direct run there misses the
+    interpolation, checked again after each addition, for at most rounds rounds. Returns the last grid, its
+    checks (misses left where the rounds ran out) and the points added to it."""
+    if rounds < 1:
+        raise GridError("refinement needs at least one round")
+    extra = {"index_1": set(), "index_2": set()}
+    for count in range(1, rounds + 1):
+        found = run_grid(context, piece, header, arc, timing, executor, extra)
+        places = midpoints(found.index_1, found.index_2)
+        checks = check(found, places, run_points(context, piece, header, arc, timing, places, executor))
+        missed = [item for item in checks if not item.passes]
+        if not missed or count == rounds:
+            break
+        for item in missed:
+            x, y = item.place
+            if x in found.index_1:
+                extra["index_2"].add(y)
+            else:
+                extra["index_1"].add(x)
+    return found, checks, {axis: sorted(values) for axis, values in extra.items()}

@@ -182,3 +182,101 @@ def test_compare_takes_the_shipped_points_of_a_grid_with_an_added_load():
     entries = grid.compare(wider, small_arc())
 
     assert [entry.measured for entry in entries] == [0.6e-9, 0.8e-9, 0.7e-9, 1.0e-9]
+
+
+# corner order at the middle point
+
+@pytest.mark.parametrize("middles, ordered", [
+    ({"ss": 3.5, "tt": 2.2, "ff": 1.7}, True),
+    ({"tt": 2.2, "ff": 1.7, "ss": 3.5}, True),
+    ({"ss": 2.2, "tt": 3.5, "ff": 1.7}, False),
+    ({"ss": 3.5, "tt": 1.7, "ff": 2.2}, False),
+    ({"ss": 3.5, "tt": 3.5, "ff": 1.7}, False),
+])
+def test_corner_order_of_unequal_and_equal_figures(middles, ordered):
+    assert grid.corner_order(middles) is ordered
+
+
+def test_corner_order_without_a_corner_fails():
+    with pytest.raises(GridError, match="no figure at corner ff"):
+        grid.corner_order({"ss": 3.5, "tt": 2.2})
+
+
+@pytest.mark.spice
+def test_corners_order_both_arcs_at_the_middle_point():
+    # signoff holds a row at one corner at a time, so the order of the corners is checked here
+    from oblate_wafer import kit, monitors, readslice
+    piece, _ = readslice.load_slice(readslice.macro_netlist("sky130A"))
+    header, point = readslice.shipped_point("sky130A")
+    middles = {}
+    for corner in ("tt", "ss", "ff"):
+        context = monitors.Context(kit.header("sky130A", corner, 25, 1.8), "", corner, 1.8, 25)
+        _, values = readslice.run_slice(context, piece, header, point, {"nominal": readslice.SHIFTS["nominal"]},
+                                        readslice.corner_timing(corner))
+        middles[corner] = values["nominal"]
+
+    assert grid.corner_order({corner: values["read_delay"] for corner, values in middles.items()})
+    assert grid.corner_order({corner: values["reset_delay"] for corner, values in middles.items()})
+
+
+# refinement, on a response with a steep ramp between the first two loads
+
+def stepped(x, y):
+    return (1.0 + 0.01 * x + 0.6 * min(max(y - 3.0, 0.0), 1.0) + 0.02 * y) * 1e-9
+
+
+def fake_runs(monkeypatch, response):
+    def run_grid(context, piece, header, arc, timing, executor=None, extra=None):
+        index_1, index_2 = grid.grid_index(arc, context.corner, extra)
+        tables = {figure: [[response(x, y) for y in index_2] for x in index_1] for figure in grid.FIGURES}
+        return grid.Grid(context.corner, list(index_1), list(index_2), tables)
+
+    def run_points(context, piece, header, arc, timing, places, executor=None):
+        return [{figure: response(x, y) for figure in grid.FIGURES} for x, y in places]
+
+    monkeypatch.setattr(grid, "run_grid", run_grid)
+    monkeypatch.setattr(grid, "run_points", run_points)
+
+
+class Context:
+    corner = "tt"
+
+
+def wide_arc():
+    rows = [[0.3, 0.4, 0.5]] * 2
+    header = small_arc().header
+    return shipped.ReadArc(header, "dout1", "clk1", [1.0, 4.0], [2.0, 8.0, 32.0], rows, rows, rows, rows)
+
+
+def test_refine_adds_loads_where_the_step_lies_until_the_interpolation_holds(monkeypatch):
+    fake_runs(monkeypatch, stepped)
+
+    found, checks, extra = grid.refine(Context(), None, None, wide_arc(), None, rounds=8)
+
+    assert all(item.passes for item in checks)
+    assert extra["index_1"] == []
+    assert extra["index_2"][0] == 5.0 and all(2.0 < load < 8.0 for load in extra["index_2"])
+    assert found.index_2 == sorted([2.0, 8.0, 32.0] + extra["index_2"])
+
+
+def test_refine_stops_after_its_rounds_with_the_misses_left(monkeypatch):
+    fake_runs(monkeypatch, stepped)
+
+    found, checks, extra = grid.refine(Context(), None, None, wide_arc(), None, rounds=1)
+
+    assert extra == {"index_1": [], "index_2": []} and found.index_2 == [2.0, 8.0, 32.0]
+    assert {item.place for item in checks if not item.passes} == {(1.0, 5.0), (4.0, 5.0)}
+
+
+def test_refine_of_a_smooth_response_adds_nothing(monkeypatch):
+    fake_runs(monkeypatch, lambda x, y: (1.0 + 0.01 * x + 0.02 * y) * 1e-9)
+
+    found, checks, extra = grid.refine(Context(), None, None, wide_arc(), None, rounds=3)
+
+    assert extra == {"index_1": [], "index_2": []} and all(item.passes for item in checks)
+    assert (found.index_1, found.index_2) == ([1.0, 4.0], [2.0, 8.0, 32.0])
+
+
+def test_refine_of_no_round_fails():
+    with pytest.raises(GridError, match="at least one round"):
+        grid.refine(Context(), None, None, wide_arc(), None, rounds=0)
