@@ -83,13 +83,13 @@ Review findings
    * - R14
      - A nominal arc that misses the shipped median was left out of every view, the die views included. A flop capturing ``dout1[0]`` on a 3 ns clock then showed 1.112 ns of slack and no rise path, where the full view gives -0.743 ns.
      - high
-     - A missed nominal arc must be left out of the nominal view only. The die views keep their arcs, held to direct slice runs and timed paths.
-     - Pending ``oblate-wafer:liberty``
+     - A missed nominal arc must be left out of the nominal view only. The die views keep their arcs, held to direct slice runs and timed paths. The nominal read arc's misses against the shipped table are measured entry by entry (``doc/slice.rst``, Grid).
+     - ``oblate-wafer grid --corner tt`` and ``tests/test_grid.py`` (median and misses), pending ``oblate-wafer:shipped-read-arc``, ``oblate-wafer:shipped-falling-edge`` and ``oblate-wafer:liberty``
    * - R15
      - Port 0's 46 input pins had no measured capacitance, so OpenSTA took the header's default of 1 pF (145 times the shipped 6.89 fF). A ``buf_1`` driving an address pin then broke its capacitance and slew limits.
      - medium
      - Every input pin must get a capacitance measured on the cells it drives, port 0's included.
-     - Pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-sta``
+     - Pending ``oblate-wafer:slice-constraints``, ``oblate-wafer:liberty`` and ``oblate-wafer:proof-sta``
    * - R16
      - OpenSTA ignores the LVF sigma (``ocv_sigma_*``) in its default scalar mode. A sigma 1,000 times too large changed nothing there and moved an arrival from 5.19 ns to 125 ns in normal mode. Setting ``pocv_mode normal`` after a first report crashed OpenSTA.
      - medium

@@ -418,6 +418,364 @@ Single nominal decks at ``tt`` (``oblate-wafer slice --corner tt --nominal-only`
 
 A previous read of the same data makes the read arc 0.21 ns shorter, because the sense amplifier's nodes start where the new read ends. This is why the arc is measured after a read of the opposite data. The run ``--previous 1 --value 0`` reads a 1 and then a 0: the highest ``dout1`` after the second falling clock was 0.016 V, so a read of 0 shows no output edge. Against a largest step of 5 ps, the 20 ps step of every deck gives a read arc 0.41% and a reset arc 0.27% longer. The kit's own subcircuits give the same figures as the global-scope library to every printed digit, so the library serves the slice.
 
+Grid
+----
+
+The nominal die is run at every index point of the shipped read arc, the clock slew of ``clk1`` (1.25, 5 and 40 ps) by the load on ``dout1[b]`` (1.7225, 6.89 and 27.56 fF), at ``tt``, ``ss`` and ``ff`` with each corner's clock (``oblate-wafer grid ci --corner C``, ``grid.run_grid``). Every deck carries both arcs, the read of the opposite data that the read arc needs before it, and the sense enable's delay, so each entry is named with its regime. The middle point's deck is the slice bench's nominal deck to the letter, so the cache serves one to the other within a run.
+
+One deck was shown once to give the figures of separate decks. At ``tt`` and the middle point, a deck cut from the combined one with the reset measures removed and the transient stopped at the third rising edge gave a read arc of 2.220080 ns and a read slew of 1.140300 ns, and a deck with the read measures removed gave a reset arc of 1.796410 ns and a reset slew of 0.355260 ns, each equal to the combined deck's to the printed digit (ngspice run directly on the project's decks with the lines removed, 2026-12-20).
+
+Between every two neighbours of each index, at every value of the other index, a direct run halfway between them is compared with the bilinear interpolation of the grid (``grid.interpolate``, as OpenSTA reads a table), and where a figure misses by more than 5% or 2 ps, whichever is larger, the halfway point is added to the index and the check runs again (``oblate-wafer grid --check ROUNDS``, ``grid.refine``). The points added stand in ``grid.ADDED``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - corner
+     - points added
+     - worst halfway check after them
+   * - ``tt``
+     - none
+     - read slew at 5 ps and 17.225 fF, 0.232 of its bound
+   * - ``ss``
+     - loads 3.014375, 3.6603125 and 4.30625 fF
+     - read arc at 40 ps and 3.98328 fF, 0.969 of its bound
+   * - ``ff``
+     - load 17.225 fF
+     - read slew at 40 ps and 12.0575 fF, 0.521 of its bound
+
+Without the added load at ``ff`` the read slew at 17.225 fF was 0.975 ns against 0.819 ns interpolated, 156 ps off (3.2 times its bound). At ``ss`` the read arc changes regime between 1.7225 and 6.89 fF: with a small load the output flips on the bitline before the sense enable, and with a larger one it waits for the enable. Three rounds of halfway points put three loads in that interval. The arc still jumps by about 0.36 ns between 3.98 and 4.14 fF, so a point next to the jump can be off by up to half of it, close to the 5% bound. Direct runs at a quarter, a half and three quarters of the last interval (3.66 to 4.31 fF, 5 ps) were off by 0.519, 0.964 and 0.598 of the bound (a short script on the project's functions, 2026-12-20).
+
+Both arcs rise with the load at every clock slew and corner (rows ``grid_read_rises_with_load`` and ``grid_reset_rises_with_load`` of ``signoff/slice.toml``, each the least ratio of an arc to the arc at the load below). The least ratios were 1.115 and 1.063 at ``tt``, 1.003 and 1.008 at ``ss`` and 1.084 and 1.052 at ``ff``. The read slew does not rise with load at ``tt`` and ``ss``, because in the bitline regime the output follows the bitline. At the middle point both arcs order the corners ``ss`` slower than ``tt`` slower than ``ff`` (``tests/test_grid.py``, because a signoff row holds one corner at a time).
+
+.. list-table:: ``tt``, nominal die (ns)
+   :header-rows: 1
+
+   * - clock slew (ns), load (pF)
+     - read arc
+     - read slew
+     - reset arc
+     - reset slew
+     - regime
+   * - 0.00125, 0.0017225
+     - 1.98910
+     - 1.16247
+     - 1.68814
+     - 0.21839
+     - bitline
+   * - 0.00125, 0.00689
+     - 2.21874
+     - 1.14038
+     - 1.79576
+     - 0.35526
+     - bitline
+   * - 0.00125, 0.02756
+     - 2.88081
+     - 1.14843
+     - 2.11140
+     - 0.83211
+     - sense enable
+   * - 0.005, 0.0017225
+     - 1.99046
+     - 1.16257
+     - 1.68880
+     - 0.21794
+     - bitline
+   * - 0.005, 0.00689
+     - 2.22008
+     - 1.14030
+     - 1.79641
+     - 0.35526
+     - bitline
+   * - 0.005, 0.02756
+     - 2.88216
+     - 1.14839
+     - 2.11206
+     - 0.83209
+     - sense enable
+   * - 0.04, 0.0017225
+     - 1.99585
+     - 1.16285
+     - 1.69516
+     - 0.21958
+     - bitline
+   * - 0.04, 0.00689
+     - 2.22554
+     - 1.14050
+     - 1.80279
+     - 0.35572
+     - bitline
+   * - 0.04, 0.02756
+     - 2.88781
+     - 1.14852
+     - 2.11843
+     - 0.83208
+     - sense enable
+
+
+.. list-table:: ``ss``, nominal die (ns)
+   :header-rows: 1
+
+   * - clock slew (ns), load (pF)
+     - read arc
+     - read slew
+     - reset arc
+     - reset slew
+     - regime
+   * - 0.00125, 0.0017225
+     - 2.88845
+     - 1.24891
+     - 2.71659
+     - 0.39086
+     - bitline
+   * - 0.00125, 0.00301438
+     - 3.00872
+     - 1.23850
+     - 2.76665
+     - 0.44384
+     - bitline
+   * - 0.00125, 0.00366031
+     - 3.08442
+     - 1.23143
+     - 2.78936
+     - 0.46982
+     - bitline
+   * - 0.00125, 0.00430625
+     - 3.50621
+     - 1.22645
+     - 2.81097
+     - 0.49537
+     - sense enable
+   * - 0.00125, 0.00689
+     - 3.51597
+     - 1.20743
+     - 2.88976
+     - 0.59275
+     - sense enable
+   * - 0.00125, 0.02756
+     - 3.60059
+     - 1.14269
+     - 3.37856
+     - 1.29336
+     - sense enable
+   * - 0.005, 0.0017225
+     - 2.88921
+     - 1.24933
+     - 2.71700
+     - 0.39081
+     - bitline
+   * - 0.005, 0.00301438
+     - 3.00949
+     - 1.23870
+     - 2.76707
+     - 0.44398
+     - bitline
+   * - 0.005, 0.00366031
+     - 3.08516
+     - 1.23182
+     - 2.78978
+     - 0.46977
+     - bitline
+   * - 0.005, 0.00430625
+     - 3.50695
+     - 1.22623
+     - 2.81138
+     - 0.49534
+     - sense enable
+   * - 0.005, 0.00689
+     - 3.51689
+     - 1.20739
+     - 2.89017
+     - 0.59271
+     - sense enable
+   * - 0.005, 0.02756
+     - 3.60140
+     - 1.14282
+     - 3.37898
+     - 1.29332
+     - sense enable
+   * - 0.04, 0.0017225
+     - 2.89979
+     - 1.25060
+     - 2.72850
+     - 0.39072
+     - bitline
+   * - 0.04, 0.00301438
+     - 3.02008
+     - 1.23630
+     - 2.77858
+     - 0.44408
+     - bitline
+   * - 0.04, 0.00366031
+     - 3.09530
+     - 1.23267
+     - 2.80129
+     - 0.46982
+     - bitline
+   * - 0.04, 0.00430625
+     - 3.51812
+     - 1.22701
+     - 2.82288
+     - 0.49494
+     - sense enable
+   * - 0.04, 0.00689
+     - 3.52698
+     - 1.20691
+     - 2.90168
+     - 0.59295
+     - sense enable
+   * - 0.04, 0.02756
+     - 3.61197
+     - 1.14321
+     - 3.39050
+     - 1.29341
+     - sense enable
+
+.. list-table:: ``ff``, nominal die (ns)
+   :header-rows: 1
+
+   * - clock slew (ns), load (pF)
+     - read arc
+     - read slew
+     - reset arc
+     - reset slew
+     - regime
+   * - 0.00125, 0.0017225
+     - 1.59301
+     - 0.50310
+     - 1.28990
+     - 0.13479
+     - bitline
+   * - 0.00125, 0.00689
+     - 1.72836
+     - 0.62548
+     - 1.35662
+     - 0.22319
+     - bitline
+   * - 0.00125, 0.017225
+     - 1.93185
+     - 0.97499
+     - 1.46213
+     - 0.39138
+     - bitline
+   * - 0.00125, 0.02756
+     - 2.09505
+     - 1.01245
+     - 1.55726
+     - 0.55192
+     - bitline
+   * - 0.005, 0.0017225
+     - 1.59384
+     - 0.50337
+     - 1.29101
+     - 0.13468
+     - bitline
+   * - 0.005, 0.00689
+     - 1.72919
+     - 0.62548
+     - 1.35773
+     - 0.22345
+     - bitline
+   * - 0.005, 0.017225
+     - 1.93267
+     - 0.97500
+     - 1.46326
+     - 0.39135
+     - bitline
+   * - 0.005, 0.02756
+     - 2.09587
+     - 1.01247
+     - 1.55839
+     - 0.55200
+     - bitline
+   * - 0.04, 0.0017225
+     - 1.60356
+     - 0.50352
+     - 1.29226
+     - 0.13473
+     - bitline
+   * - 0.04, 0.00689
+     - 1.73873
+     - 0.62500
+     - 1.35897
+     - 0.22314
+     - bitline
+   * - 0.04, 0.017225
+     - 1.94225
+     - 0.97560
+     - 1.46447
+     - 0.39130
+     - bitline
+   * - 0.04, 0.02756
+     - 2.10546
+     - 1.01287
+     - 1.55959
+     - 0.55187
+     - bitline
+
+
+Against the shipped Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shipped macro Liberty is the kit's reference at the nominal corner only, and its file carries no note of how its tables were made. The nominal read arc at every index point at ``tt`` against the shipped ``cell_rise``, and the read slew against ``rise_transition``, from ``oblate-wafer grid ci --corner tt`` (2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - clock slew (ns), load (pF)
+     - read arc (ns)
+     - shipped ``cell_rise`` (ns)
+     - error
+     - shipped ``rise_transition`` (ns)
+   * - 0.00125, 0.0017225
+     - 1.98910
+     - 0.339
+     - +486.8%
+     - 0.002
+   * - 0.00125, 0.00689
+     - 2.21874
+     - 0.368
+     - +502.9%
+     - 0.005
+   * - 0.00125, 0.02756
+     - 2.88081
+     - 0.484
+     - +495.2%
+     - 0.016
+   * - 0.005, 0.0017225
+     - 1.99046
+     - 0.339
+     - +487.2%
+     - 0.002
+   * - 0.005, 0.00689
+     - 2.22008
+     - 0.368
+     - +503.3%
+     - 0.005
+   * - 0.005, 0.02756
+     - 2.88216
+     - 0.484
+     - +495.5%
+     - 0.016
+   * - 0.04, 0.0017225
+     - 1.99585
+     - 0.339
+     - +488.7%
+     - 0.002
+   * - 0.04, 0.00689
+     - 2.22554
+     - 0.368
+     - +504.8%
+     - 0.005
+   * - 0.04, 0.02756
+     - 2.88781
+     - 0.484
+     - +496.7%
+     - 0.016
+
+The median absolute error of the read arc is 495.5%, against the specification's 25% for plain netlists, and every entry misses. The read slew's median error is 22,707.6% (1.14 ns against 5 ps at the middle point). The shipped ``cell_fall`` and ``fall_transition`` of the falling-edge arc repeat ``cell_rise`` and ``rise_transition``, and no simulation of this netlist shows an output edge after the falling clock on a read of 0, so every one of their entries is a miss by name. The reset arc beside them runs from 1.688 to 2.118 ns at ``tt``. The whole macro's own read arc at the middle point is within 0.06% of the slice's (Whole-macro read, below), so the gap lies between the netlist and the shipped table, and not in the slice. The misses stand in ``signoff/pending`` (``oblate-wafer:shipped-read-arc``, ``oblate-wafer:shipped-falling-edge``) until the nominal view is written without them. signoff's reference check compares only the kit's standard-cell tables, so this comparison is the project's own (``oblate-wafer:tool-reference``).
+
 Whole-macro read
 ----------------
 

@@ -252,7 +252,11 @@ def command_grid(arguments):
     piece, _ = readslice.load_slice(readslice.macro_netlist(loaded.kit))
     header, arc = shipped.read(shipped.liberty_path(loaded.kit, readslice.MACRO))
     timing = readslice.corner_timing(context.corner)
-    found = grid.run_grid(context, piece, header, arc, timing)
+    checks = None
+    if arguments.check:
+        found, checks, extra = grid.refine(context, piece, header, arc, timing, arguments.check)
+    else:
+        found = grid.run_grid(context, piece, header, arc, timing)
     print(f"oblate-wafer grid {arguments.study} --corner {context.corner}: nominal die, merged slice")
     for figure in grid.FIGURES:
         print("\n" + grid.table_text(found, figure))
@@ -260,11 +264,10 @@ def command_grid(arguments):
           f"reset arc's {grid.least_load_ratio(found, 'reset_delay'):.6f}")
     if context.corner == "tt":
         print("\n" + grid.shipped_report(found, arc))
-    if arguments.check:
-        refined, checks, extra = grid.refine(context, piece, header, arc, timing, arguments.check)
+    if checks is not None:
         print(f"\ninterpolated against direct runs halfway between neighbours (5% or 2 ps), after "
-              f"{arguments.check} rounds at most; points added: clock slew {extra['index_1'] or 'none'}, "
-              f"load {extra['index_2'] or 'none'}; index now {refined.index_1} by {refined.index_2}")
+              f"{arguments.check} rounds at most; points added to grid.ADDED: clock slew {extra['index_1'] or 'none'}, "
+              f"load {extra['index_2'] or 'none'}; index now {found.index_1} by {found.index_2}")
         for item in checks:
             print(f"  {'pass' if item.passes else 'MISS'} slew {item.place[0]:g}, load {item.place[1]:g} "
                   f"{item.figure:12s} direct {item.direct * 1e9:.5f} ns, interpolated {item.interpolated * 1e9:.5f} ns, "

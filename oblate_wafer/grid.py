@@ -30,7 +30,7 @@ class Grid:
 
 # index points added to the shipped grid at a corner, where a direct run halfway between neighbours missed
 # the interpolation by more than 5% or 2 ps (oblate-wafer grid --corner C --check, doc/slice.rst)
-ADDED = {"ff": {"index_2": [0.017225]}}
+ADDED = {"ss": {"index_2": [0.003014375, 0.0036603125, 0.00430625]}, "ff": {"index_2": [0.017225]}}
 
 
 def grid_index(arc, corner, extra=None):
