@@ -131,7 +131,7 @@ SENSE_AMPLIFIER = re.compile(r"xbank0\.xport_data1\.xsense_amp_array1\.xsa_d(\d+
 
 
 def _any_bit(path):
-    """Whether a device belongs to some bit's blocks; the replica column's precharge (column 64) does too."""
+    """Whether a device sits in any column's cells, dummy cells, precharge or mux, or in any sense amplifier."""
     return (re.match(rf"{re.escape(ARRAY)}\.xbit_r\d+_c\d+\.", path)
             or re.match(r"xbank0\.xbitcell_array\.xdummy_row_[01]\.xbit_r\d+_c\d+\.", path)
             or re.match(r"xbank0\.xport_data1\.xprecharge_array1\.xpre_column_\d+\.", path)
