@@ -4,7 +4,7 @@ import sys
 import os
 from pathlib import Path
 
-from . import grid, inject, kit, monitors, netlist, odds, readslice, recovery, shipped, spice, study, survey, variation, wafer
+from . import grid, inject, pins, kit, monitors, netlist, odds, readslice, recovery, shipped, spice, study, survey, variation, wafer
 from .globalmodels import ModelError
 from .shipped import ShippedError
 from .extract import ExtractError
@@ -61,6 +61,10 @@ def grid_bench(loaded, context):
     return grid.grid_bench(context, slice_netlist(loaded), loaded.kit)
 
 
+def pin_bench(loaded, context):
+    return pins.pin_bench(context, slice_netlist(loaded))
+
+
 BENCHES = {
     "readback": monitors.readback_bench,
     "sense": monitors.sense_bench,
@@ -71,10 +75,11 @@ BENCHES = {
     "extract": extract_bench,
     "slice": slice_bench,
     "grid": grid_bench,
+    "pins": pin_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,
-            grid.GridError, OSError)
+            grid.GridError, pins.PinError, OSError)
 
 
 def print_figures(figures, prefix=""):
