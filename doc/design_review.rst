@@ -89,7 +89,7 @@ Review findings
      - Port 0's 46 input pins had no measured capacitance, so OpenSTA took the header's default of 1 pF (145 times the shipped 6.89 fF). A ``buf_1`` driving an address pin then broke its capacitance and slew limits.
      - medium
      - Every input pin must get a capacitance measured on the cells it drives, port 0's included.
-     - Pending ``oblate-wafer:slice-constraints``, ``oblate-wafer:liberty`` and ``oblate-wafer:proof-sta``
+     - ``signoff run signoff/slice.toml`` (the ``pins`` bench, every one of the 57 input pins at three corners, and row ``pin_cap_second_simulation``), pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-sta``
    * - R16
      - OpenSTA ignores the LVF sigma (``ocv_sigma_*``) in its default scalar mode. A sigma 1,000 times too large changed nothing there and moved an arrival from 5.19 ns to 125 ns in normal mode. Setting ``pocv_mode normal`` after a first report crashed OpenSTA.
      - medium

@@ -776,6 +776,62 @@ The shipped macro Liberty is the kit's reference at the nominal corner only, and
 
 The median absolute error of the read arc is 495.5%, against the specification's 25% for plain netlists, and every entry misses. The read slew's median error is 22,707.6% (1.14 ns against 5 ps at the middle point). The shipped ``cell_fall`` and ``fall_transition`` of the falling-edge arc repeat ``cell_rise`` and ``rise_transition``, and no simulation of this netlist shows an output edge after the falling clock on a read of 0, so every one of their entries is a miss by name. The reset arc beside them runs from 1.688 to 2.118 ns at ``tt``. The whole macro's own read arc at the middle point is within 0.06% of the slice's (Whole-macro read, below), so the gap lies between the netlist and the shipped table, and not in the slice. The misses stand in ``signoff/pending`` (``oblate-wafer:shipped-read-arc``, ``oblate-wafer:shipped-falling-edge``) until the nominal view is written without them. signoff's reference check compares only the kit's standard-cell tables, so this comparison is the project's own (``oblate-wafer:tool-reference``).
 
+Setup and hold
+--------------
+
+Setup and hold of ``addr1[0]`` and ``csb1`` against the rising ``clk1`` that captures the second read are measured at the middle point at ``tt`` at the nominal die (``oblate-wafer slice --constraints``, ``readslice.constraints``). The input's wave is moved so that its 50% crossing sits an offset before (setup) or after (hold) the clock's 50% crossing, with a 20 ps ramp, and the deck runs until the third rising edge. The read returns the right word when ``dout1[b]`` passes half the supply in the second read, which reads a 1: a late address reads column 0, which holds 0, and a late chip select leaves the cycle without a read. Each constraint is the least passing offset, found by bisection between -0.5 and 1.5 ns to 3.9 ps (two end decks and nine halvings, 11 decks each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - pin
+     - constraint
+     - moving edge of the input
+     - offset (ps)
+   * - ``addr1[0]``
+     - setup
+     - rising (to the second read's column)
+     - -195.3
+   * - ``addr1[0]``
+     - hold
+     - falling (back to the first read's column)
+     - 171.9
+   * - ``csb1``
+     - setup
+     - falling (selecting the second read)
+     - -168.0
+   * - ``csb1``
+     - hold
+     - rising (deselecting after the edge)
+     - 199.2
+
+The run took 749 core-seconds for its 44 decks (2026-12-20). Both setups are negative: the flops see the clock through ``clk1``'s buffer (``clk_buf1`` rose 0.244 ns after the pin in the first cut's reset-path measures), so an input may arrive after the pin's edge and still be captured. Each constraint was measured for one moving edge only, as listed, and the other edge of each input is not measured.
+
+Input pins
+----------
+
+Every input pin of the macro, port 0's included, is measured on the cells that it drives (``pins.pin_bench``, the ``pins`` bench of ``signoff/slice.toml``). An input pin is a top-level port that reaches only transistor gates, 57 in all: ``din0`` (32), ``addr0`` and ``addr1`` (8 each), ``wmask0`` (4), ``csb0``, ``csb1``, ``web0``, ``clk0`` and ``clk1``. Each reaches one inverter, the input stage of its flop or the first stage of its clock buffer, and the deck holds the whole cell instance of that inverter on the global-scope library, with the cell's other inputs held low. A source ramps the pin from 0 to the supply in 100 ps and back after 2 ns, and its charge over each swing divided by the swing is the pin's rise and fall capacitance. The view carries their mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - pins (``tt``)
+     - cell driven
+     - capacitance (fF)
+     - shipped (fF)
+   * - ``din0``, ``addr0``, ``addr1``, ``wmask0``, ``csb0``, ``csb1``, ``web0``
+     - flop input inverter (1.0 and 3.0 µm by 0.15 µm)
+     - 4.758
+     - 6.89
+   * - ``clk0``, ``clk1``
+     - clock buffer's first inverter (0.36 and 1.12 µm by 0.15 µm)
+     - 1.841
+     - 6.89
+
+The figures come from ``python3 -m oblate_wafer bench pins`` at ``tt`` (2026-12-20). The shipped file gives every input pin the same 6.89 fF. As a second simulation, the charge over swing of ``din0[31]`` is compared with the mean of its small-signal capacitance at either rail (an AC analysis at 1 MHz): the ratio was 1.128 (row ``pin_cap_second_simulation``, held to 0.75 to 1.33, so that a factor of 2 fails).
+
 Whole-macro read
 ----------------
 
@@ -790,30 +846,30 @@ Each comparison below puts the merged slice with the other bit on the same clock
    * - figure (``tt``)
      - 10 ns clock, whole macro
      - 10 ns clock, slice
-     - first phases, whole macro
-     - first phases, slice
+     - ``tt`` phases, whole macro
+     - ``tt`` phases, slice
    * - read arc (ns)
      - 2.21915
      - 2.22041 (+0.057%)
-     - 2.21859
-     - 2.21985 (+0.057%)
+     - 2.21882
+     - 2.22008 (+0.057%)
    * - read slew (ns)
      - 1.13956
      - 1.13968 (+0.011%)
-     - 1.14062
-     - 1.14077 (+0.013%)
+     - 1.14019
+     - 1.14030 (+0.010%)
    * - reset arc (ns)
      - 1.80264
      - 1.80237 (-0.015%)
-     - 1.79768
-     - 1.79741 (-0.015%)
+     - 1.79669
+     - 1.79641 (-0.016%)
    * - reset slew (ns)
      - 0.35595
      - 0.35590 (-0.014%)
-     - 0.35531
-     - 0.35529 (-0.006%)
+     - 0.35529
+     - 0.35526 (-0.008%)
 
-The read arc is within 0.06% of the whole macro's, inside the project's aim of 2%, and the reset arc and both slews within 0.02%. The slice runs of this table were made on a 10 ns clock and on the first phases with the project's functions from a short script (``readslice.run_slice`` with a ``Timing`` of those phases), because ``oblate-wafer slice`` takes each corner's own phases. The macro at the final ``tt`` phases (5.40 ns high, 3.86 ns low) is not in this table.
+The read arc is within 0.06% of the whole macro's, inside the project's aim of 2%, and the reset arc and both slews within 0.02%. The whole macro on the ``tt`` phases of ``readslice.PHASES`` (5.40 ns high, 3.86 ns low) was read by ``oblate-wafer slice --whole-macro`` on 2026-12-20 in 2,487 core-seconds and 1.14 GB, and the slice beside it is the nominal deck of ``oblate-wafer slice --corner tt``. The 10 ns column compares a whole-macro run of that clock with the slice run on the same clock from a short script on the project's functions (``readslice.run_slice`` with ``Timing()``), because ``oblate-wafer slice`` takes each corner's own phases. A run on earlier ``tt`` phases (5.73 ns high, 3.91 ns low) gave the same agreement: 2.21859 against 2.21985 ns for the read arc and 1.79768 against 1.79741 ns for the reset arc.
 
 The first cut of the slice differed from the macro in two places. It tied the inner nodes of the dummy cells to the supply, which made the read arc 7.6% slower than the macro's, because those nodes pulled the bitlines up through the replica wordline. It also held the other columns' bitlines at the supply, which made the reset arc 9.2% and the reset slew 6.5% slower, with the read arc 0.86% faster and the read slew 4.6% slower. For the second, every node of the bit's sense amplifier and column mux was written out (``wrdata``) in one whole-macro run and in the slice on the 10 ns clock, with ngspice run directly on the project's decks, and compared through the reset.
 

@@ -218,6 +218,11 @@ def command_slice(arguments):
         print_figures({f"macro_{name}_ns": values[name] * 1e9
                        for name in ("read_delay", "read_slew", "reset_delay", "reset_slew")})
         return
+    if arguments.constraints:
+        header, point = readslice.shipped_point(loaded.kit)
+        found = readslice.constraints(context, piece, header, point, timing)
+        print_figures({f"{kind}_{readslice.node_name(pin)}_ps": value * 1e12 for (pin, kind), value in found.items()})
+        return
     if arguments.period:
         header, point = readslice.shipped_point(loaded.kit)
         die = readslice.PERIOD_DIES.get(context.corner)
@@ -329,6 +334,8 @@ def parser():
     slice_view.add_argument("--unmerged", action="store_true", help="every cell of the slice as it stands, unmerged")
     slice_view.add_argument("--period", action="store_true",
                             help="run the corner's period die on a 10 ns clock and print the clock phases it sets")
+    slice_view.add_argument("--constraints", action="store_true",
+                            help="setup and hold of addr1[0] and csb1 at the middle point, by bisection to 5 ps")
     slice_view.add_argument("--whole-macro", action="store_true",
                             help="read the whole macro as the slice is read (outside CI; about an hour on one core)")
     slice_view.set_defaults(handler=command_slice)

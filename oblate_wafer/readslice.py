@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -521,11 +522,13 @@ def geometries(piece):
 
 
 def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), label="nominal", name="slice",
-               global_models=False):
+               global_models=False, stimulus=None, arcs=True):
     """One slice sample: two reads, the read and reset arcs, read current and readback.
 
     offsets: {device path: volts} for every device and its copy; a missing one stops.
     global_models writes the kit's cards at global scope for the slice's geometries.
+    stimulus: PWL waves of addr1[b] or csb1 in place of the read's own; arcs=False measures
+    only the highest dout1 of the second read, for a read that may return the wrong word.
     """
     from . import globalmodels
     library = globalmodels.library(context.header, geometries(piece), dl_nm) if global_models else None
@@ -599,7 +602,10 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
     vdd = context.vdd
     edges = timing.edges()
     clock, ramp = clock_wave(point, header, timing, vdd)
-    address = [(f"addr1_{bit}", node_name(f"addr1[{bit}]"), wave) for bit, wave in address_waves(choice, timing, vdd)]
+    stimulus = stimulus or {}
+    address = [(f"addr1_{bit}", node_name(f"addr1[{bit}]"), stimulus.get(f"addr1[{bit}]", wave))
+               for bit, wave in address_waves(choice, timing, vdd)]
+    csb = f"pwl({stimulus['csb1']})" if "csb1" in stimulus else "0"
     rise = shipped.threshold_voltages(header, vdd, "rise")
     fall = shipped.threshold_voltages(header, vdd, "fall")
     levels = {"half": vdd / 2, "clock_rise": rise.input_v, "clock_fall": fall.input_v, "out_rise": rise.output_v,
@@ -621,15 +627,16 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
         knobs, card = library.text, ""
     text = render("slice.sp.j2", macro=MACRO, label=label, header=context.header.strip(), knobs=knobs,
                   card=card, vdd=vdd, ramp=ramp, nodes=nodes,
-                  clock=clock, address=address, load=f"{point.load_f:.6e}", release=timing.release,
+                  clock=clock, address=address, csb=csb, arcs=arcs, load=f"{point.load_f:.6e}", release=timing.release,
                   storage=storage, kept=len(piece.kept), loads=len(piece.loads), copies=len(copies),
                   devices=lines, step=f"{timing.step:.3e}", tstop=f"{timing.stop:.6e}",
                   levels={key: f"{value:.6g}" for key, value in levels.items()},
                   windows={key: (tuple(f"{t:.6e}" for t in value) if isinstance(value, tuple) else f"{value:.6e}")
                            for key, value in windows.items()},
                   value=choice.value, derate=header.slew_derate, readback=readback)
-    expected = ["first_read_max_v", "sense_delay", "read_current", "read_node_v", *probes]
-    expected += ["read_delay", "read_slew", "reset_delay", "reset_slew"] if choice.value == 1 else ["second_read_max_v"]
+    expected = ["first_read_max_v", *(["sense_delay"] if arcs else []), "read_current", "read_node_v", *probes]
+    expected += (["read_delay", "read_slew", "reset_delay", "reset_slew"] if choice.value == 1 and arcs
+                 else ["second_read_max_v"])
     # the access device between the cell's low node and the bitline that carries the read current
     wanted = (low_side, "vdd", nodes["copy_source"].removeprefix("v"))
     copy_device = next(device for device in copies
@@ -868,3 +875,89 @@ def slice_bench(context, netlist_path, kit_name="sky130A", timing=None, merge_co
     if context.corner in merge_corners:
         result.update(merge_ratios(context, whole, nominal, header, point, timing))
     return result
+
+
+# setup and hold of port 1's inputs against the rising clock that captures the second read
+CONSTRAINT_PINS = ("addr1[0]", "csb1")
+EDGE_S = 20e-12
+
+
+def constraint_waves(choice, timing, vdd, pin, kind, offset_s):
+    """The wave of one input whose 50% crossing sits offset_s before (setup) or after (hold) the capture edge.
+
+    addr1[0] moves from the first read's column to the second's; csb1 selects the second read.
+    Every other input keeps the read's own wave.
+    """
+    if pin not in CONSTRAINT_PINS or kind not in ("setup", "hold"):
+        raise SliceError(f"no constraint {kind} of pin {pin}; pins {', '.join(CONSTRAINT_PINS)}, setup or hold")
+    edges = timing.edges()
+    capture, early = edges[2], edges[1] + timing.low / 2
+    half = EDGE_S / 2
+
+    def steps(start, changes):
+        points, level = [f"0 {start:g}"], start
+        for when, new in changes:
+            points += [f"{when - half:.6e} {level:g}", f"{when + half:.6e} {new:g}"]
+            level = new
+        return " ".join(points)
+
+    if pin == "addr1[0]":
+        first, second = ((address >> 0) & 1 for address in choice.addresses())
+        if kind == "setup":
+            return steps(first * vdd, [(capture - offset_s, second * vdd)])
+        return steps(first * vdd, [(early, second * vdd), (capture + offset_s, first * vdd)])
+    # csb1 is active low: high leaves the second cycle without a read
+    if kind == "setup":
+        return steps(0.0, [(early, vdd), (capture - offset_s, 0.0)])
+    return steps(0.0, [(capture + offset_s, vdd)])
+
+
+def right_word(values, vdd):
+    """A read of 1 returns the right word when dout1 passes half the supply in the second read."""
+    if "second_read_max_v" not in values:
+        raise SliceError("the deck measured no dout1 in the second read")
+    return values["second_read_max_v"] > vdd / 2
+
+
+def bisect(passes, failing, passing, resolution):
+    """The least offset that passes, within resolution, between an offset that fails and one that passes.
+
+    passes(offset) runs one deck; the count of decks is fixed by the span and the resolution.
+    """
+    if not resolution > 0:
+        raise SliceError("the bisection needs a positive resolution")
+    if passes(failing) or not passes(passing):
+        raise SliceError(f"the constraint is not bracketed by {failing:g} and {passing:g}")
+    for _ in range(math.ceil(math.log2(abs(passing - failing) / resolution))):
+        middle = (failing + passing) / 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
+def constraints(context, piece, header, point, timing, bracket=(-0.5e-9, 1.5e-9), resolution=5e-12, executor=None):
+    """Setup and hold of addr1[0] and csb1 against clk1's capture edge, by bisection on the second read's word."""
+    from . import spice
+    offsets = uniform_offsets(piece, 0.0, 0.0)
+    # the read is over by the third rising edge, so the deck ends there
+    short = replace(timing, tail=timing.release)
+
+    def search(pin, kind):
+        def passes(offset_s):
+            wave = constraint_waves(piece.choice, short, context.vdd, pin, kind, offset_s)
+            deck = slice_deck(piece, context, 0.0, offsets, point, header, short,
+                              label=f"{kind} of {pin} at {offset_s * 1e12:.3f} ps", name=f"{kind}_{node_name(pin)}",
+                              global_models=True, stimulus={pin: wave}, arcs=False)
+            return right_word(spice.run(deck.text, deck.name, deck.expected), context.vdd)
+        return bisect(passes, bracket[0], bracket[1], resolution)
+
+    # the four searches run side by side, each one deck at a time
+    wanted = [(pin, kind) for pin in CONSTRAINT_PINS for kind in ("setup", "hold")]
+    if executor is None:
+        with ThreadPoolExecutor(max_workers=len(wanted)) as pool:
+            results = list(pool.map(lambda item: search(*item), wanted))
+    else:
+        results = [future.result() for future in [executor.submit(search, *item) for item in wanted]]
+    return dict(zip(wanted, results))

@@ -732,3 +732,80 @@ def test_last_bit_of_an_odd_count_takes_the_least_other_bit(three):
     assert any(block == "other sense amplifier" and path.startswith(f"{DATA}.xsense_amp_array1.xsa_d0.")
                for path, block in piece.block_of.items())
     assert not any(path.startswith(f"{DATA}.xsense_amp_array1.xsa_d1.") for path in piece.block_of)
+
+
+# setup and hold
+
+CLOCK = readslice.Timing(start=0.3e-9, high=5e-9, low=4e-9, tail=1e-9)   # capture edge at 9.3 ns
+
+
+def crossings(wave):
+    """Times and levels of a PWL wave's steps, at the middle of each ramp."""
+    values = [float(item) for item in wave.split()]
+    pairs = list(zip(values[::2], values[1::2]))
+    return [((t0 + t1) / 2, v1) for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 != v1]
+
+
+@pytest.mark.parametrize("kind, expected", [
+    ("setup", [(9.3e-9 - 120e-12, 1.8)]),
+    ("hold", [(5.3e-9 + 2e-9, 1.8), (9.3e-9 + 120e-12, 0.0)]),
+])
+def test_address_waves_cross_their_middle_at_the_offset(kind, expected):
+    wave = readslice.constraint_waves(Choice(), CLOCK, 1.8, "addr1[0]", kind, 120e-12)
+
+    assert [value for step in crossings(wave) for value in step] == pytest.approx(
+        [value for step in expected for value in step], abs=1e-15)
+
+
+@pytest.mark.parametrize("kind, expected", [
+    ("setup", [(5.3e-9 + 2e-9, 1.8), (9.3e-9 - 80e-12, 0.0)]),
+    ("hold", [(9.3e-9 + 80e-12, 1.8)]),
+])
+def test_chip_select_waves_cross_their_middle_at_the_offset(kind, expected):
+    wave = readslice.constraint_waves(Choice(), CLOCK, 1.8, "csb1", kind, 80e-12)
+
+    assert [value for step in crossings(wave) for value in step] == pytest.approx(
+        [value for step in expected for value in step], abs=1e-15)
+
+
+@pytest.mark.parametrize("pin, kind", [("addr1[1]", "setup"), ("csb1", "recovery"), ("clk1", "hold")])
+def test_unknown_constraint_fails(pin, kind):
+    with pytest.raises(readslice.SliceError, match=f"no constraint {kind} of pin"):
+        readslice.constraint_waves(Choice(), CLOCK, 1.8, pin, kind, 0.0)
+
+
+@pytest.mark.parametrize("peak, right", [(0.899, False), (0.901, True), (1.8, True), (0.0, False)])
+def test_right_word_just_either_side_of_half_the_supply(peak, right):
+    assert readslice.right_word({"second_read_max_v": peak}, 1.8) is right
+
+
+def test_right_word_without_the_measure_fails():
+    with pytest.raises(readslice.SliceError, match="no dout1"):
+        readslice.right_word({}, 1.8)
+
+
+@pytest.mark.parametrize("threshold", [-0.237e-9, 0.0, 0.6131e-9, 1.4999e-9])
+def test_bisection_finds_the_least_passing_offset_within_its_resolution(threshold):
+    runs = []
+
+    def passes(offset):
+        runs.append(offset)
+        return offset >= threshold
+
+    found = readslice.bisect(passes, -0.5e-9, 1.5e-9, 5e-12)
+
+    assert threshold <= found <= threshold + 5e-12
+    # the two ends and nine halvings of 2 ns down to 3.9 ps
+    assert len(runs) == 11
+
+
+def test_bisection_of_an_unbracketed_constraint_fails():
+    with pytest.raises(readslice.SliceError, match="not bracketed"):
+        readslice.bisect(lambda offset: True, -0.5e-9, 1.5e-9, 5e-12)
+    with pytest.raises(readslice.SliceError, match="not bracketed"):
+        readslice.bisect(lambda offset: False, -0.5e-9, 1.5e-9, 5e-12)
+
+
+def test_bisection_needs_a_positive_resolution():
+    with pytest.raises(readslice.SliceError, match="positive resolution"):
+        readslice.bisect(lambda offset: offset > 0, -1.0, 1.0, 0.0)

@@ -9,7 +9,7 @@ vdd vdd 0 {{ vdd }}
 
 * clock and inputs of port 1, clock ramp {{ "%.4g"|format(ramp * 1e12) }} ps
 vclk1 {{ nodes.clk }} 0 pwl({{ clock }})
-vcsb1 {{ nodes.csb }} 0 0
+vcsb1 {{ nodes.csb }} 0 {{ csb }}
 {% for name, node, wave in address %}v{{ name }} {{ node }} 0 pwl({{ wave }})
 {% endfor %}
 cload {{ nodes.dout }} 0 {{ load }}
@@ -37,10 +37,10 @@ meas tran clk_reset when v({{ nodes.clk }})={{ levels.clock_rise }} rise=3
 meas tran first_read_peak max v({{ nodes.dout }}) from={{ windows.first[0] }} to={{ windows.first[1] }}
 let first_read_max_v = first_read_peak
 print first_read_max_v
-meas tran sense_enable when v({{ nodes.sense }})={{ levels.half }} rise=1 td={{ windows.second[0] }}
+{% if arcs %}meas tran sense_enable when v({{ nodes.sense }})={{ levels.half }} rise=1 td={{ windows.second[0] }}
 let sense_delay = sense_enable - clk_read
 print sense_delay
-{% if value == 1 %}meas tran dout_read when v({{ nodes.dout }})={{ levels.out_rise }} rise=1 td={{ windows.second[0] }}
+{% endif %}{% if value == 1 and arcs %}meas tran dout_read when v({{ nodes.dout }})={{ levels.out_rise }} rise=1 td={{ windows.second[0] }}
 meas tran read_lower when v({{ nodes.dout }})={{ levels.rise_lower }} rise=1 td={{ windows.second[0] }}
 meas tran read_upper when v({{ nodes.dout }})={{ levels.rise_upper }} rise=1 td={{ windows.second[0] }}
 meas tran dout_reset when v({{ nodes.dout }})={{ levels.out_fall }} fall=1 td={{ windows.reset[0] }}
