@@ -179,7 +179,7 @@ Findings of this project's runs
      - The forward surface is split at ``surface.knot`` into two pieces with a cubic frequency and quartic leakages, and its round trip is held by the rows ``roundtrip_*`` (0.050, 0.026 and 0.036 of the die sigmas).
    * - F8
      - The macro's plain netlist reads slowly. At the shipped read arc's middle point the slice's read arc is 2.200 ns at ``tt`` (3.544 at ``ss``, 1.707 at ``ff``) against the shipped 0.368 ns, and the whole macro's own read gives 2.219 ns at ``tt``. The sense enable comes from a nand3 of 0.74 µm devices driving an inverter of m = 18 and rises 2.845 ns after the falling clock at ``tt``, 0.64 ns after ``dout1`` has crossed 50%: the output inverter turns as the bitline discharges through the sense amplifier's open pass devices. Each clock phase needs about 2 ns at ``tt`` and 3.5 ns at ``ss`` (``doc/slice.rst``).
-     - The slice's clock runs 10 ns cycles, and a slice deck costs 177 core-seconds with KLU, three to four times the plan (``doc/budget.rst``). The shipped comparison of the next step will miss the 25% median, and the whole-macro read shows that the gap is the netlist's and not the slice's (``doc/slice.rst``).
+     - The first cut's clock ran 10 ns cycles, and its deck cost 177 core-seconds with KLU, three to four times the plan. Each corner now has a clock of its own, and the merged deck costs 27.0 core-seconds at ``tt`` (``doc/budget.rst``). The nominal read arc misses the shipped table by a median of 495.5%, and the whole macro's own read agrees with the slice within 0.06%, so the gap is the netlist's and not the slice's (``doc/slice.rst``, pending ``oblate-wafer:shipped-read-arc``).
    * - F9
      - A cut that tied the inner nodes of the dummy-row cells to the supply made the slice's read arc 7.6% slower than the whole macro's. The replica wordline turns on those cells' access devices at every read, so each tied node pulled the bitline up.
      - The dummy cells of the bit's columns are kept whole, and the read arc came within 0.86% of the whole macro's. The reset arc stayed 9.2% slower until F10 was found.
