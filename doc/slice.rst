@@ -717,7 +717,7 @@ Both arcs rise with the load at every clock slew and corner (rows ``grid_read_ri
 Against the shipped Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shipped macro Liberty is the kit's reference at the nominal corner only, and its file carries no note of how its tables were made. The nominal read arc at every index point at ``tt`` against the shipped ``cell_rise``, and the read slew against ``rise_transition``, from ``oblate-wafer grid ci --corner tt`` (2026-12-20):
+The shipped macro Liberty is the kit's reference at the nominal corner only, and its file carries no note of how its tables were made. An issue filed on the repository of the earlier sky130 SRAM macros, "Generated macros uses analytical model rather than spice simulation", states that "these macros were generated with the analytical model"; the project has not checked that statement against the shipped file. The nominal read arc at every index point at ``tt`` against the shipped ``cell_rise``, and the read slew against ``rise_transition``, from ``oblate-wafer grid ci --corner tt`` (2026-12-20):
 
 .. list-table::
    :header-rows: 1
