@@ -3,7 +3,7 @@ CI budget
 
 CI must finish within 60 minutes on a machine with as few as 2 cores. The deck stages below must sum to at most 100 core-minutes, so that installs, pytest's collection, OpenSTA, Yosys and signoff's own work fit in the other 20 of the 120 core-minutes that 2 cores give in an hour. Each stage is counted in ngspice decks, never looped by time. A deck is counted once for each corner and each fault copy that runs it. Every landing that adds decks updates its row with the measured time of its stage.
 
-The times were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
+The ``.ci/run`` of 2026-12-20 at commit 72fa589 on a clean clone (empty cache and HOME, 8 cores) took 16 min 22 s and 4,050 core-seconds in all, 67.5 core-minutes, which would take about 34 minutes on 2 cores if every stage kept both cores busy; ``pytest`` ran 616 tests and 4 listed misses, and the slice configuration's rows took 348 s. The stage times below were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
 
 Per-deck cost
 -------------
