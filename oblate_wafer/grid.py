@@ -24,9 +24,6 @@ class Grid:
     index_2: list
     tables: dict
 
-    def point(self, row, column):
-        return {figure: table[row][column] for figure, table in self.tables.items()}
-
 
 # index points added to the shipped grid at a corner, where a direct run halfway between neighbours missed
 # the interpolation by more than 5% or 2 ps (oblate-wafer grid --corner C --check, doc/slice.rst)
@@ -42,31 +39,17 @@ def grid_index(arc, corner, extra=None):
                  for axis in ("index_1", "index_2"))
 
 
-def points(arc, index_1, index_2):
-    """Every (row, column, Point) of an index, in SI units."""
-    time, capacitance = arc.header.time_unit_s, arc.header.capacitance_unit_f
-    return [(row, column, readslice.Point(slew * time, load * capacitance))
-            for row, slew in enumerate(index_1) for column, load in enumerate(index_2)]
-
-
 def run_grid(context, piece, header, arc, timing, executor=None, extra=None):
     """The nominal slice at every index point, both arcs and the previous read in each deck."""
-    from . import spice
     index_1, index_2 = grid_index(arc, context.corner, extra)
-    decks = []
-    offsets = readslice.uniform_offsets(piece, 0.0, 0.0)
-    for row, column, point in points(arc, index_1, index_2):
-        # the nominal die's title, so the middle point's deck is the slice bench's nominal deck
-        deck = readslice.slice_deck(piece, context, 0.0, offsets, point, header, timing,
-                                    label=readslice.deck_label("nominal", readslice.SHIFTS["nominal"], point),
-                                    name=f"grid_{context.corner}_{row}_{column}", global_models=True)
-        decks.append((row, column, deck))
-    results = spice.run_all([(deck.text, deck.name, deck.expected) for _, _, deck in decks], executor)
+    places = [(x, y) for x in index_1 for y in index_2]
+    results = iter(run_points(context, piece, header, arc, timing, places, executor))
     tables = {figure: [[None] * len(index_2) for _ in index_1] for figure in FIGURES}
-    for (row, column, deck), values in zip(decks, results):
-        readslice.check_sense(deck.name, values, timing)
-        for figure in FIGURES:
-            tables[figure][row][column] = values[figure]
+    for row in range(len(index_1)):
+        for column in range(len(index_2)):
+            values = next(results)
+            for figure in FIGURES:
+                tables[figure][row][column] = values[figure]
     return Grid(context.corner, list(index_1), list(index_2), tables)
 
 
@@ -151,16 +134,17 @@ def midpoints(index_1, index_2):
 
 
 def run_points(context, piece, header, arc, timing, places, executor=None):
-    """The nominal slice at points given in the shipped table's units."""
+    """The nominal slice at points given in the shipped table's units, each deck checked for its sense enable."""
     from . import spice
     time, capacitance = arc.header.time_unit_s, arc.header.capacitance_unit_f
     offsets = readslice.uniform_offsets(piece, 0.0, 0.0)
     decks = []
     for k, (x, y) in enumerate(places):
         point = readslice.Point(x * time, y * capacitance)
+        # the nominal die's title, so the middle point's deck is the slice bench's nominal deck
         decks.append(readslice.slice_deck(piece, context, 0.0, offsets, point, header, timing,
                                           label=readslice.deck_label("nominal", readslice.SHIFTS["nominal"], point),
-                                          name=f"check_{context.corner}_{k}", global_models=True))
+                                          name=f"grid_{context.corner}_{k}", global_models=True))
     results = spice.run_all([(deck.text, deck.name, deck.expected) for deck in decks], executor)
     for deck, values in zip(decks, results):
         readslice.check_sense(deck.name, values, timing)
