@@ -74,12 +74,11 @@ def pin_deck(cell, header_text, vdd, analysis="tran"):
                    "print rise_cap fall_cap"]
         expected = ["rise_cap", "fall_cap"]
     elif analysis == "ac":
-        source = f"vpin {pin} 0 dc {{level}} ac 1"
+        source = f"vpin {pin} 0 dc 0 ac 1"
         control = []
         for name, level in (("low", 0.0), ("high", vdd)):
             control += [f"alter vpin dc = {level:g}", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
                         f"let ac_cap_{name} = -imag(i(vpin)) / (2 * pi * {AC_FREQUENCY:g})", f"print ac_cap_{name}"]
-        source = source.replace("{level}", "0")
         expected = ["ac_cap_low", "ac_cap_high"]
     else:
         raise PinError(f"no analysis {analysis}; tran or ac")
