@@ -3,7 +3,7 @@ CI budget
 
 CI must finish within 60 minutes on a machine with as few as 2 cores. The deck stages below must sum to at most 100 core-minutes, so that installs, pytest's collection, OpenSTA, Yosys and signoff's own work fit in the other 20 of the 120 core-minutes that 2 cores give in an hour. Each stage is counted in ngspice decks, never looped by time. A deck is counted once for each corner and each fault copy that runs it. Every landing that adds decks updates its row with the measured time of its stage.
 
-The ``.ci/run`` of 2026-12-20 at commit 72fa589 on a clean clone (empty cache and HOME, 8 cores) took 16 min 22 s and 4,050 core-seconds in all, 67.5 core-minutes, which would take about 34 minutes on 2 cores if every stage kept both cores busy; ``pytest`` ran 616 tests and 4 listed misses, and the slice configuration's rows took 348 s. The stage times below were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
+The ``.ci/run`` of 2026-12-20 at commit f4d8bf3 on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1``, took 34 min 15 s of wall time and 3,674 core-seconds: ``pytest`` 199 s for 616 tests and 4 listed misses, the monitors' rows 87 s and faults 62 s, the study's faults 227 s, and the slice configuration's rows 704 s. The same commit on 8 cores took 17 min 56 s and 4,601 core-seconds. The stage times below were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
 
 Per-deck cost
 -------------
@@ -133,7 +133,7 @@ Stages
      -
      - 1.6 of wall time on 2 cores, for the parts measured
 
-On 2 cores the stages built so far take about 36 minutes. Setup and hold are measured outside CI (``oblate-wafer slice --constraints``, 44 slice decks), so they take no CI time. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run. The stages that are not built yet (slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) are counted below at the measured cost of a slice deck.
+On 2 cores the stages built so far take about 36 minutes by this table, and the whole ``.ci/run`` took 34 minutes when held to 2 cores (above). Setup and hold are measured outside CI (``oblate-wafer slice --constraints``, 44 slice decks), so they take no CI time. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run. The stages that are not built yet (slice response surface, unseen dies, sigma at one die, macro Liberty points and replay) are counted below at the measured cost of a slice deck.
 
 Slice deck
 ----------
