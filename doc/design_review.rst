@@ -187,5 +187,5 @@ Findings of this project's runs
      - The slice's reset arc was 9.2% slower than the whole macro's. Every node of the bit's sense amplifier and column mux was written out in a whole-macro run and in the slice, and the first to part was the column select ``sel1_1``: in the macro it rose to 2.02 V during the precharge, against 1.80 V in the slice, and it dipped to 1.67 V during the read. The selected row opens a cell in every column, so every column's bitline discharges and recharges, and 62 mux devices of the other bits couple that swing into each column select. The first cut held those bitlines at the supply. A select above the supply lets the NMOS mux pass ``br_out_0`` higher, which charges the sense node ``dint_bar`` sooner.
      - One other bit stands for the 31 bits but the read one, with every device at m = 31, and the other bits' devices are dropped (``doc/slice.rst``). At the same clock the reset arc then agrees with the whole macro's within 0.015% and the read arc within 0.06%. ``oblate-wafer:slice-reset-arc`` left ``signoff/pending``.
    * - F11
-     - The forward surface's two pieces were fitted apart, so they disagreed on the knot's face. A site whose shifts lie at the knot then has no root of either piece near it, and the damped solve stopped at ΔL = -7e-12 nm with no step that lowers the residual. On a test response that is continuous but beyond each figure's degree, the pieces parted by up to 4.2e-4 of frequency on the face. Against the code before the fix, 19 of the 32 knot tests of ``tests/test_recovery.py`` failed: the 4 checks of the face, and 15 of the 24 placements, which stopped with that message.
+     - The forward surface's two pieces were fitted apart, so they disagreed on the knot's face. A site whose shifts lie at the knot then has no root of either piece near it, and the damped solve stopped at ΔL = -7e-12 nm with no step that lowers the residual. On a test response that is continuous but beyond each figure's degree, the pieces fitted apart parted by up to 1.9e-4 of frequency on the face. Against the code before the fix, 19 of the 32 knot tests of ``tests/test_recovery.py`` failed: the 4 checks of the face, and 15 of the 24 placements, which stopped with that message.
      - Both pieces are fitted together under the constraint that they agree on the knot's face (``extract.fit_surface``), and every knot case places its site within the round trip's bound (``tests/test_recovery.py``).

@@ -552,7 +552,7 @@ def test_near_edge_names_the_sites_inside_the_margin(ci, ci_text, tmp_path):
 
 
 # a continuous response with terms past each figure's degree, so that pieces fitted apart
-# disagree on the knot's face by up to 6e-5 in frequency, as the monitors' own surface does
+# disagree on the knot's face, by up to 1.9e-4 in frequency
 def rough(point):
     dl, n, p = point
     extra = np.array([3e-4 * math.sin(dl / 2.0) ** 5 + 2e-4 * math.sin(dl) * math.cos(p / 30.0),
