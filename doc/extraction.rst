@@ -59,7 +59,7 @@ A study that writes no span gets one derived from its own monitor study (``recov
 
 The CI studies keep their written span, so the CI figures do not move with the derivation. Their planted site shifts run from -2.35 to 8.81 nm, -13.6 to 45.1 mV and -45.8 to 72.4 mV, so the margins are about 2.5 times each shift's site noise (0.37 nm, 1.9 mV, 3.1 mV). The extraction bench prints the count of sites whose planted shift lies closer to the span's edge than the margin as ``<plan>_sites_near_edge``, and signoff holds it to 0.
 
-The CI study at seed 424242 in place of 7275 (``tests/cases/ci_seed424242.toml``, no written span) plants ``wafer1_die07_01_tile02_05_P2`` at a ΔVTHp of -48.89 mV, inside the CI span's -56 mV less its 8 mV margin. ``oblate-wafer extract tests/cases/ci_seed424242.toml --plan P`` (2026-12-20, outside CI) derived the spans below and placed every site. The derived span of the checkerboard plan reaches 90 mV of ΔVTHp over a highest planted 76.0 mV, because the first estimates of the highest sites read high.
+The CI study at seed 424242 in place of 7275 (``tests/cases/ci_seed424242.toml``, no written span) plants ``wafer1_die07_01_tile02_05_P2`` at a ΔVTHp of -48.89 mV, inside the CI span's -56 mV less its 8 mV margin. ``oblate-wafer extract tests/cases/ci_seed424242.toml --plan P`` (2026-12-20, outside CI) derived the spans below and placed every site. The derived span of the checkerboard plan reaches 90 mV of ΔVTHp, so its highest first estimate lay above 80 mV, over a highest planted 76.0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The CI study at seed 424242 in place of 7275 (``tests/cases/ci_seed424242.toml``
      - 200 of 200
      - ``dvthn.uu`` 1.180, ``dvthn.vv`` 1.152
 
-The edge plan's two misses are the kind that the listed joint odds of 0.508 predict (``signoff/pending``, ``oblate-wafer:joint-odds``). Every other coefficient, die sigma and A_VT of both plans met its bound: the checkerboard plan's ratios ran from 0.906 (ΔVTHp die sigma) to 1.112 (ΔVTHn die sigma), and A_VT came to 0.981 and 0.982 of the planted values. A response whose log PMOS leakage bends more than the monitors' does can make the first estimates of the highest ΔVTHp sites read low by more than the margin: ``tests/test_recovery.py`` shows 13 of 394 sites of that seed refused under such a response, a listed miss (``oblate-wafer:span-curvature``).
+The edge plan's two misses are the kind that the listed joint odds of 0.508 predict (``signoff/pending``, ``oblate-wafer:joint-odds``). Every other coefficient, die sigma and A_VT of both plans met its bound: the checkerboard plan's ratios ran from 0.906 (ΔVTHp die sigma) to 1.112 (ΔVTHn die sigma), and A_VT came to 0.981 and 0.982 of the planted values. A response that bends more than the monitors' can make the first estimates of the highest ΔVTHp sites read low by more than the margin: under the kinked response of ``tests/test_recovery.py`` the highest site reads 53.6 mV against its planted 76.0 mV, and 13 of the 394 sites of that seed are refused, a listed miss (``oblate-wafer:span-curvature``).
 
 Surfaces that were tried and left
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
