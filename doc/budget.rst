@@ -107,11 +107,11 @@ Stages
      - 305
      - 1
      - 5.1
-   * - shipped grid, nominal slice over the shipped index with the added loads (grid bench of ``signoff/slice.toml``, counted at the merged deck's cost; not timed as a stage)
+   * - shipped grid, nominal slice over the shipped index with the added loads (grid bench of ``signoff/slice.toml``; ``oblate-wafer grid ci --corner C`` alone from an empty cache, 8 workers, 2026-12-20)
      - 9 (``tt``, the middle one the slice bench's), 18 (``ss``), 12 (``ff``)
-     - 243 (``tt``), 641 (``ss``), 172 (``ff``)
+     - 222 (``tt``), 588 (``ss``), 177 (``ff``)
      - 3
-     - 17.6
+     - 16.5
    * - corners' order at the middle point (``tests/test_grid.py``, in ``pytest``)
      - 3
      - 77
@@ -126,7 +126,7 @@ Stages
      -
      -
      -
-     - 72.5
+     - 71.4
    * - part of CI that is not decks, measured on 2 cores (``taskset -c 6,7``, 2026-12-20, empty HOME): ``pip install -e '.[test]'`` into a fresh venv 70 s of wall time, pytest's collection of 495 tests 2.6 s, and ``signoff run signoff/slice.toml`` from a full cache 23 s (signoff's own work and the bench's netlist parsing). The monitor and study configurations were not timed from a full cache.
      -
      -
@@ -169,6 +169,6 @@ The unmerged slice of 11,930 devices took 305 core-seconds at ``tt``, 353 at ``s
 
 The merged ``tt`` deck misses the architecture's 20 core-seconds by 7.0 core-seconds (35%). The ``tt`` clock is set by the period die, whose precharge takes 4.5 ns, so the transient is 24.2 ns long. The next lever of the architecture is shared decks: the grid's middle point serves the slice bench's nominal die, and the slowest die's predicted-side samples serve its view's LVF. The lever after it is the arc split into a clock stage, an internal path and an output stage, measured once on the full slice, so that each later deck simulates only the stage that moves.
 
-At the measured costs the stages still to come (30 to 40 surface decks, 8 unseen dies, 37 sigma decks, 18 view-grid decks, 6 replay decks and 2 timed paths, all at ``tt``) come to 46 to 51 core-minutes. With the 68.0 core-minutes of deck stages built so far, that is 114 to 119 core-minutes, 14 to 19 over the cap of 100, before shared decks are counted. The grid at ``ss`` is the largest single item, 18 decks of 35.6 core-seconds, because the read arc changes regime inside its first load interval (``doc/slice.rst``).
+At the measured costs the stages still to come (30 to 40 surface decks, 8 unseen dies, 37 sigma decks, 18 view-grid decks, 6 replay decks and 2 timed paths, all at ``tt``) come to 46 to 51 core-minutes. With the 66.9 core-minutes of deck stages built so far, that is 113 to 118 core-minutes, 13 to 18 over the cap of 100, before shared decks are counted. The grid at ``ss`` is the largest single item, 18 decks and 588 core-seconds, because the read arc changes regime inside its first load interval (``doc/slice.rst``).
 
 The first cut's deck, of 8,480 transistors on a clock of 10 ns cycles, took 227 core-seconds on ngspice's own sparse solver and 177 with ``.option klu``, with the same figures to every digit, so every slice deck sets KLU. An operating point of that deck took 21 core-seconds, of which loading the netlist was 8.9 s, expanding and parsing it 3.3 s, and the operating point 15.2 s.
