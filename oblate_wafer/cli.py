@@ -4,7 +4,8 @@ import sys
 import os
 from pathlib import Path
 
-from . import grid, inject, pins, kit, monitors, netlist, odds, readslice, recovery, shipped, spice, study, survey, variation, wafer
+from . import (grid, inject, pins, kit, monitors, netlist, odds, predict, readslice, recovery, shipped, slicesurface, spice,
+               study, survey, variation, wafer)
 from .globalmodels import ModelError
 from .shipped import ShippedError
 from .extract import ExtractError
@@ -65,6 +66,12 @@ def pin_bench(loaded, context):
     return pins.pin_bench(context, slice_netlist(loaded))
 
 
+def predict_bench(loaded, context):
+    """The study's prediction plan through the extraction and the slice surface, with its unseen dies."""
+    found = predict.run_prediction(loaded, context, predict.plan_name(loaded), slice_netlist(loaded), loaded.kit)
+    return predict.figures(found)
+
+
 BENCHES = {
     "readback": monitors.readback_bench,
     "sense": monitors.sense_bench,
@@ -76,10 +83,11 @@ BENCHES = {
     "slice": slice_bench,
     "grid": grid_bench,
     "pins": pin_bench,
+    "predict": predict_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,
-            grid.GridError, pins.PinError, OSError)
+            grid.GridError, pins.PinError, predict.PredictError, slicesurface.SurfaceError, OSError)
 
 
 def print_figures(figures, prefix=""):
@@ -95,7 +103,7 @@ def command_sites(arguments):
               f"dvthp_mv = {shifts['dvthp']:.4f}")
 
 
-def command_run(arguments):
+def command_monitor(arguments):
     loaded = study.load(arguments.study)
     context = monitors.Context.from_study(loaded, arguments.corner)
     sites = list(loaded.sites.values())
@@ -287,6 +295,60 @@ def command_grid(arguments):
               f"{abs(worst.error) / grid.bound(worst.direct):.3f} of its bound")
 
 
+def prediction(arguments, every_unseen):
+    loaded = study.load(arguments.study)
+    plan = arguments.plan or predict.plan_name(loaded)
+    context = monitors.Context.current(loaded)
+    found = predict.run_prediction(loaded, context, plan, readslice.macro_netlist(loaded.kit), loaded.kit,
+                                   every_unseen=every_unseen, report=predict.progress)
+    return loaded, plan, found
+
+
+def write_report(loaded, plan, found, command):
+    import datetime
+    folder = spice.build_root() / "report"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{loaded.name}_{plan}.md"
+    path.write_text(predict.markdown(found, command, datetime.date.today().isoformat()))
+    return path
+
+
+def command_predict(arguments):
+    """Predicted shifts and mean figures of every die, and every unseen die against its direct deck."""
+    loaded, plan, found = prediction(arguments, not arguments.positions)
+    for item in found.dies:
+        values = found.means.get(item.name)
+        text = (f"read {values['read_delay'] * 1e9:.4f} ns ({values['side']}), reset {values['reset_delay'] * 1e9:.4f} "
+                f"ns, read current {values['read_current'] * 1e6:.3f} uA" if values else "refused")
+        print(f"{item.name} sites {item.sites} shifts {predict._shifts(item.shifts)}: {text}")
+    print_figures(predict.figures(found))
+    path = write_report(loaded, plan, found, f"oblate-wafer predict {arguments.study} --plan {plan}"
+                        + (" --positions" if arguments.positions else ""))
+    print(f"report: {path}")
+    if found.refused:
+        raise predict.PredictError(f"{len(found.refused)} dies lie outside the slice surface's span")
+
+
+def command_report(arguments):
+    """The study's Markdown report under build/report/."""
+    loaded, plan, found = prediction(arguments, not arguments.positions)
+    path = write_report(loaded, plan, found, f"oblate-wafer report {arguments.study} --plan {plan}"
+                        + (" --positions" if arguments.positions else ""))
+    print(f"report: {path}")
+
+
+def command_run(arguments):
+    """The whole flow on a study: the monitor study of its prediction plan, the extraction, the prediction of
+    every die with every unseen die run directly, and the report."""
+    loaded, plan, found = prediction(arguments, True)
+    name = arguments.study or "default"
+    path = write_report(loaded, plan, found, f"oblate-wafer run {name}")
+    figures = predict.figures(found)
+    print(f"oblate-wafer run {name}: {figures['dies_predicted']} dies predicted, fastest {found.fastest}, slowest "
+          f"{found.slowest}, worst unseen die {figures['unseen_read_delay_worst_share']:.3f} of its bound")
+    print(f"report: {path}")
+
+
 def command_bench(arguments):
     loaded = study.load(arguments.study)
     context = monitors.Context.current(loaded)
@@ -296,10 +358,21 @@ def command_bench(arguments):
 def parser():
     top = argparse.ArgumentParser(prog="oblate-wafer", description="hierarchical variation to sky130 timing")
     commands = top.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("run", help="the monitor bench at every site of a study")
+    run = commands.add_parser("run", help="the whole flow on a study, from the monitors to the report")
     run.add_argument("study", nargs="?", default=None, help="study file (default: the embedded default study)")
-    run.add_argument("--corner", default=None, help="process corner (default: the study's)")
-    run.set_defaults(handler=command_run)
+    run.set_defaults(handler=command_run, plan=None)
+    monitor = commands.add_parser("monitor", help="the monitor bench at every site of a study")
+    monitor.add_argument("study", nargs="?", default=None, help="study file (default: the embedded default study)")
+    monitor.add_argument("--corner", default=None, help="process corner (default: the study's)")
+    monitor.set_defaults(handler=command_monitor)
+    for name, handler, text in (("predict", command_predict, "predicted shifts and access time of every die"),
+                                ("report", command_report, "the study's Markdown report under build/report/")):
+        view = commands.add_parser(name, help=text)
+        view.add_argument("study", nargs="?", default=None)
+        view.add_argument("--plan", default=None, help="the plan to predict from (default: the study's predict.plan)")
+        view.add_argument("--positions", action="store_true",
+                          help="run only the unseen die nearest each of the study's positions, not every unseen die")
+        view.set_defaults(handler=handler)
     sites = commands.add_parser("sites", help="planted shifts of every site of a study")
     sites.add_argument("study", nargs="?", default=None)
     sites.set_defaults(handler=command_sites)

@@ -961,3 +961,24 @@ def constraints(context, piece, header, point, timing, bracket=(-0.5e-9, 1.5e-9)
     else:
         results = [future.result() for future in [executor.submit(search, *item) for item in wanted]]
     return dict(zip(wanted, results))
+
+
+def run_shifts(context, piece, header, point, shifts, timing, executor=None, name="die"):
+    """Noise-free slice decks at a list of die-level shifts, each read back against the nominal deck.
+
+    Every deck is titled by its shifts alone, so two stages that need the same die share its deck.
+    Returns the nominal deck's figures and the figures of each deck in order.
+    """
+    from . import spice
+    points = [("nominal", SHIFTS["nominal"])] + [("die", tuple(float(value) for value in item)) for item in shifts]
+    decks = []
+    for k, (run, (dl_nm, dvthn_mv, dvthp_mv)) in enumerate(points):
+        offsets = uniform_offsets(piece, dvthn_mv, dvthp_mv)
+        decks.append(slice_deck(piece, context, dl_nm, offsets, point, header, timing,
+                                label=deck_label(run, (dl_nm, dvthn_mv, dvthp_mv), point),
+                                name=f"{name}_{context.corner}_{k}", global_models=True))
+    results = spice.run_all([(deck.text, deck.name, deck.expected) for deck in decks], executor)
+    for deck, values in zip(decks, results):
+        inject.check_readback(deck.name, values, results[0], deck.probes, deck.dl_m)
+        check_sense(deck.name, values, timing)
+    return results[0], results[1:]

@@ -28,6 +28,8 @@ SCHEMA = {
     "odds": {"seeds"},
     "surface": {"dl", "dvthn", "dvthp", "knot", "margin", "roundtrip"},
 }
+# tables that a study may leave out
+OPTIONAL = {"predict": {"plan", "positions"}}
 PLAN_KEYS = {"checkerboard": {"wafers", "tiles", "patterns"},
              "edge": {"wafers", "dies", "tiles", "patterns", "power"},
              "exhaustive": {"wafers", "dies", "patterns"}}
@@ -141,7 +143,12 @@ def _check_plans(plans, wafers, patterns):
 def _check(data):
     if "plan" not in data:
         raise StudyError("study file has no [plan] table")
-    _check_keys({key: value for key, value in data.items() if key != "plan"}, SCHEMA, "")
+    _check_keys({key: value for key, value in data.items() if key != "plan"}, {**SCHEMA, **OPTIONAL}, "")
+    for section, allowed in OPTIONAL.items():
+        if section in data:
+            if not isinstance(data[section], dict):
+                raise StudyError(f"[{section}] must be a table")
+            _check_keys(data[section], allowed, f"{section}.")
     for section, allowed in SCHEMA.items():
         if section not in data:
             raise StudyError(f"study file has no [{section}] table")
