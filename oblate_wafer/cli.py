@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import sys
 
 import os
@@ -68,6 +69,9 @@ def pin_bench(loaded, context):
 
 def predict_bench(loaded, context):
     """The study's prediction plan through the extraction and the slice surface, with its unseen dies."""
+    # signoff hands this bench the macro's netlist, so the ring's cell comes from the kit's own netlist,
+    # whose cell text is the one that signoff hands the study's benches
+    context = dataclasses.replace(context, netlist=kit.cell_netlist(loaded.kit).read_text())
     found = predict.run_prediction(loaded, context, predict.plan_name(loaded), slice_netlist(loaded), loaded.kit)
     return predict.figures(found)
 
@@ -297,8 +301,8 @@ def command_grid(arguments):
 
 def prediction(arguments, every_unseen):
     loaded = study.load(arguments.study)
-    plan = arguments.plan or predict.plan_name(loaded)
     context = monitors.Context.current(loaded)
+    plan = arguments.plan or predict.plan_name(loaded)
     found = predict.run_prediction(loaded, context, plan, readslice.macro_netlist(loaded.kit), loaded.kit,
                                    every_unseen=every_unseen, report=predict.progress)
     return loaded, plan, found

@@ -42,13 +42,14 @@ def test_sites_of_case_study(cases):
     assert "dl_nm = -4.0000" in result.stdout
 
 
+@pytest.mark.parametrize("command", ["monitor", "run", "predict", "report"])
 @pytest.mark.parametrize("case, message", [
     ("nokit.toml", "kit nokit is not on this machine"),
     ("garbled.toml", "garbled.toml: not a readable study file"),
     ("absent.toml", "absent.toml does not exist"),
 ])
-def test_run_errors_exit_one(cases, case, message):
-    result = cli("run", str(cases / case))
+def test_run_errors_exit_one(cases, command, case, message):
+    result = cli(command, str(cases / case))
 
     assert result.returncode == 1
     assert result.stdout == ""
