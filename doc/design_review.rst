@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added eleven findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added twelve findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -39,7 +39,7 @@ Review findings
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
      - high
      - A quadratic response surface on 15 to 27 slice decks and a stage budget. The first cut of 8,480 devices cost about 3 core-minutes a deck on the global-scope library with KLU. The slice now keeps one other bit for the 31 others (F10) and merges its repeated cells (868 devices), and a deck costs 27.0 core-seconds at ``tt``, 35.6 at ``ss`` and 14.3 at ``ff`` with each corner's clock (``doc/budget.rst``), against the architecture's 20 at ``tt``.
-     - ``doc/budget.rst`` (merged slice deck measured at three corners), ``signoff run signoff/slice.toml`` (rows ``merge_*``, the merged slice against the unmerged at ``tt``), pending ``oblate-wafer:slice-surface``
+     - ``doc/budget.rst`` (merged slice deck measured at three corners), ``signoff run signoff/slice.toml`` (rows ``merge_*``, the merged slice against the unmerged at ``tt``), ``signoff run signoff/predict.toml`` (the surface of the CI study on 37 decks and its check on 5, ``doc/prediction.rst``)
    * - R6
      - Independent draws at 50 samples a side miss the 25% sigma bound on 8% of dies.
      - medium
@@ -108,8 +108,8 @@ Review findings
    * - R19
      - The read arc has two regimes. At the nominal die the output crosses 645 ps before the sense enable (2.200 against 2.845 ns at ``tt``), and at the CI study's slowest die the sense enable comes first. A quadratic through three levels along that line was 10.3% off at a quarter of the way.
      - high
-     - Every slice deck prints the sense enable's delay beside the read arc (``sense_delay``), and every figure of ``doc/slice.rst`` is given with its regime. Every fit of the read arc must be split where it equals the sense enable's delay, with enough decks on each side for full rank.
-     - ``signoff run signoff/slice.toml`` (the bench prints ``sense_delay_ns``), ``doc/slice.rst`` (regime of each figure), pending ``oblate-wafer:slice-surface``
+     - Every slice deck prints the sense enable's delay beside the read arc (``sense_delay``), and every figure of ``doc/slice.rst`` is given with its regime. The slice surface fits the read arc in two pieces, each on the decks of its own side and refused below full rank, and splits them at a boundary bracketed by decks on every grid line that crosses it (F12). The check has decks on both sides and one near the boundary.
+     - ``signoff run signoff/slice.toml`` (the bench prints ``sense_delay_ns``), ``doc/slice.rst`` (regime of each figure), ``signoff run signoff/predict.toml`` (rows ``surface_check_*``), ``tests/test_slicesurface.py``
    * - R20
      - One relative sigma carried from the surface's centre to the slowest die spans a 5.5-fold change of slope, and shared draws hide the error from the sigma proof.
      - medium
@@ -189,3 +189,6 @@ Findings of this project's runs
    * - F11
      - The forward surface's two pieces were fitted apart, so they disagreed on the knot's face. A site whose shifts lie at the knot then has no root of either piece near it, and the damped solve stopped at ΔL = -7e-12 nm with no step that lowers the residual. On a test response that is continuous but beyond each figure's degree, the pieces fitted apart parted by up to 1.9e-4 of frequency on the face. Against the code before the fix, 19 of the 32 knot tests of ``tests/test_recovery.py`` failed: the 4 checks of the face, and 15 of the 24 placements, which stopped with that message.
      - Both pieces are fitted together under the constraint that they agree on the knot's face (``extract.fit_surface``), and every knot case places its site within the round trip's bound (``tests/test_recovery.py``).
+   * - F12
+     - The read arc jumps where it changes regime. On the CI study's surface grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable and the first decks past them 0.063 to 0.076 ns after it, 0.0625 of the first axis's coordinate (which runs from -1 to 1) apart. The latch node falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the two meet. A boundary at the zero of the fitted difference between the bitline piece and the sense enable's delay lay 0.15 to 0.3 of that coordinate off: the check missed by 3.07% at ``wafer1/die14_07``, and the unseen die ``wafer1/die13_08`` by 7.85%, because the surface took the bitline piece (2.8230 ns) where a deck at the die's predicted shifts reads 3.0465 ns on the sense-enable side.
+     - The boundary is found by decks: each grid line whose decks change side is halved three times, and the boundary is a sheet through the midpoints of the last brackets (``doc/prediction.rst``). The check's worst read-arc error fell to 0.20% and the unseen die's to 0.57% (``signoff run signoff/predict.toml``, 2026-12-20). A die within the last bracket's half width of the sheet may still take the wrong piece, and its prediction can then miss by the jump; the report lists those dies.

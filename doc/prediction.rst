@@ -34,7 +34,7 @@ The surface is fitted on noise-free merged-slice decks at the study's corner, ea
 
 The predicted shifts of the dies lie close to a plane, because the across-wafer terms of the three shifts follow the same die position. A box over the three shifts would spend most of its decks where no die lies, so the surface works in the frame of the dies' principal axes. The shifts are scaled by the box that holds every die by the study's margin (rounded outward to 0.5 nm and 2 mV), the principal axes of the scaled dies set the frame, and along each axis the frame holds every die by the margin projected on that axis. Coordinates run from -1 to 1 across the frame. A die whose predicted shifts lie outside the frame is refused by name, and the count of refused dies is held to zero. In the CI study the three axes carry singular values of 7.8, 4.2 and 0.47, so the third axis holds little but the die-to-die draws and the margin.
 
-The design is a 5 by 5 grid on the first two axes, with each line along the first axis at one end of the third and the ends alternating from line to line. The read arc's regime is found on each deck from its own figures: the bitline side, where the output turns before the sense enable rises, and the sense-enable side. On each line of the grid whose decks change side, the interval is halved three times with one deck a round, so the boundary is bracketed to 1/16 of the first axis's span on every line that crosses it.
+The design is a 5 by 5 grid on the first two axes, with each line along the first axis at one end of the third and the ends alternating from line to line. The read arc's regime is found on each deck from its own figures: the bitline side, where the output turns before the sense enable rises, and the sense-enable side. On each line of the grid whose decks change side, the interval is halved three times with one deck a round, so the boundary is bracketed to 1/32 of the first axis's span (0.0625 of its coordinate) on every line that crosses it.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +65,9 @@ The design is a 5 by 5 grid on the first two axes, with each line along the firs
      - linear
      - read arc less the sense enable's delay
 
-The quadratic has nine terms, the linear form four, and a piece below full rank on its own side is refused. The boundary is a sheet across the first axis through the midpoint of each line's last bracket: quadratic in the second axis and linear in the third where four or more lines cross, and of fewer terms where fewer do. A die below the sheet takes the bitline piece and a die above it the sense-enable piece. The bracket's half width (1/32 of the first axis's span) is the boundary's stated uncertainty, and the report lists the dies that lie within it.
+The quadratic has nine terms, the linear form four, and a piece below full rank on its own side is refused. The boundary is a sheet across the first axis through the midpoint of each line's last bracket: quadratic in the second axis and linear in the third where four or more lines cross, and of fewer terms where fewer do. A die below the sheet takes the bitline piece and a die above it the sense-enable piece. The last bracket's half width (0.03125 of the first axis's coordinate) is the boundary's stated uncertainty, and the report lists the dies that lie within it.
 
-The boundary is not the zero of the fitted difference between the bitline piece and the sense enable's delay, as the architecture has it. The read arc jumps at the boundary. On the CI study's grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable, and the first decks on the other side 0.063 to 0.076 ns after it, 1/16 of the axis away. The latch node ``dint_bar`` falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the floor meets the trip point. No smooth piece follows that growth, and a fitted difference placed the boundary from 0.15 to 0.3 of the axis off. With that boundary the check missed by 3.07% at a die near it, and one unseen die by 7.85%, while a deck at that die's predicted shifts read within 0.02% of its planted-shift deck's side (F12 of ``doc/design_review.rst``).
+The boundary is not the zero of the fitted difference between the bitline piece and the sense enable's delay, as the architecture has it. The read arc jumps at the boundary. On the CI study's grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable, and the first decks on the other side 0.063 to 0.076 ns after it, 0.0625 of the first axis's coordinate away. The latch node ``dint_bar`` falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the floor meets the trip point. No smooth piece follows that growth, and a fitted difference placed the boundary 0.15 to 0.3 of the first axis's coordinate off. With that boundary the check missed by 3.07% at a die near it, and one unseen die by 7.85% (F12 of ``doc/design_review.rst``).
 
 Surface check
 ~~~~~~~~~~~~~

@@ -349,6 +349,7 @@ def figures(prediction):
         result[f"surface_check_{figure}_worst"] = abs(slicesurface.worst(prediction.checks, figure).error)
     result["surface_check_wrong_side"] = sum(1 for item in prediction.checks
                                              if item.figure == "read_delay" and item.side != item.direct_side)
+    result["dies_within_boundary_bracket"] = len(within_band(prediction.surface, prediction.dies, prediction.means))
     result["unseen_dies"] = len(prediction.unseen)
     for figure in ("read_delay", "reset_delay", "read_current"):
         found = worst_unseen(prediction.unseen, figure)
@@ -415,7 +416,12 @@ def markdown(prediction, command, when):
         read = row["read_delay"]
         lines.append(f"| {item.name} | {_shifts(item.shifts)} | {read.side} | {read.direct_side} | "
                      + " | ".join(f"{100 * row[figure].error:+.3f}%" for figure in slicesurface.FIGURES) + " |")
-    lines.append("")
+    uncertain = within_band(surface, prediction.dies, prediction.means)
+    lines += ["", f"The boundary's last brackets are {2 * band(surface):.4f} wide in the first axis's coordinate, "
+              f"which runs from -1 to 1 across the frame. "
+              f"{len(uncertain)} dies lie within half that width of it, so their piece is not settled and their "
+              f"predicted read arc can miss by the jump between the pieces"
+              + (": " + ", ".join(uncertain) + "." if uncertain else "."), ""]
     return "\n".join(lines)
 
 

@@ -176,3 +176,23 @@ def test_too_few_dies_for_the_axes_fail(ci, cloud):
         slicesurface.frame(ci, cloud[:3])
     with pytest.raises(SurfaceError, match="not finite"):
         slicesurface.frame(ci, np.vstack([cloud[:5], [[math.nan, 0.0, 0.0]]]))
+
+
+def test_check_dies_take_both_sides_and_one_near_the_boundary(frame, cloud):
+    points, results = run_design(frame)
+    surface = slicesurface.fit(frame, points, results)
+    dies = [predict.DieShift(wafer.Die(1, (k // 10, k % 10)), tuple(point), 0, (0.0, 0.0, 0.0))
+            for k, point in enumerate(cloud)]
+    means, refused = predict.predicted_means(surface, dies)
+    assert not refused
+    chosen = predict.check_dies(surface, dies, means)
+    sides = {means[item.name]["side"] for item in chosen}
+    assert sides == {"bitline", "sense"}
+    reads = sorted((means[name]["read_delay"], name) for name in means)
+    assert chosen[0].name == reads[0][1] and chosen[1].name == reads[-1][1]
+    # the last one is the die nearest the boundary outside its bracket
+    margins = [abs(surface.margin(item.shifts)) for item in dies]
+    outside = [value for value in margins if value >= predict.band(surface)]
+    assert abs(surface.margin(chosen[-1].shifts)) == min(outside)
+    inside = predict.within_band(surface, dies, means)
+    assert len(inside) == sum(1 for value in margins if value < predict.band(surface))
