@@ -88,3 +88,74 @@ Report
 ------
 
 ``oblate-wafer report`` and ``oblate-wafer predict`` write a short Markdown report under ``build/report/``: the predicted mean read arc of every die as a text wafer map, the unseen dies with their errors and a histogram of one bin a percent, the surface's check, and the command and date that made it. ``oblate-wafer run`` writes the same report for the default study.
+
+Figures
+-------
+
+CI study
+~~~~~~~~
+
+``signoff run signoff/predict.toml`` of 2026-12-20 (commit c501ca5 with the bench's ring-cell change of 7c9ea0a, 8 cores) predicted the 185 dies of wafer 1 from the checkerboard plan and refused none. The frame's axes carry singular values of 7.8, 4.2 and 0.47. The surface took 25 grid decks and 12 brackets on four crossing lines, 26 decks on the bitline side and 11 on the sense-enable side. Six dies lie within the last bracket's half width of the boundary. Every row passed (SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - check die
+     - piece and regime
+     - read arc
+     - reset arc
+   * - ``wafer1/die05_01`` (fastest)
+     - bitline, bitline
+     - +0.156%
+     - -0.396%
+   * - ``wafer1/die15_11`` (slowest)
+     - sense, sense
+     - -0.067%
+     - +0.074%
+   * - ``wafer1/die07_09`` (middle of the bitline side)
+     - bitline, bitline
+     - +0.193%
+     - -0.434%
+   * - ``wafer1/die14_07`` (middle of the sense-enable side)
+     - sense, sense
+     - -0.198%
+     - +0.358%
+   * - ``wafer1/die12_13`` (nearest the boundary outside its bracket)
+     - sense, sense
+     - +0.028%
+     - +0.197%
+
+The sense enable's worst check error is 0.052% and the read current's 0.0005%. The eight unseen dies' read arcs lie from -1.53% to +1.39% of their direct runs, and the worst, ``wafer1/die08_13``, is 0.306 of its bound. The reset arc's worst is -2.67% (0.535 of the bound) and the read current's 0.34%. The unseen dies' errors come from their die-to-die draws: at each unseen die's predicted shifts a deck reads within 0.43% of the surface (a development run of the same decks, 2026-12-20), and the die sigmas of the CI study (0.31 nm, 1.65 mV and 2.62 mV) move the read arc by about 1%.
+
+Default study
+~~~~~~~~~~~~~
+
+``oblate-wafer run`` on a clean clone of commit 7c9ea0a with an empty cache and HOME (2026-12-20, 8 cores) took 12 min 40 s of wall time and 4,839 core-seconds, of which the 1,105 monitor decks took about 7 minutes and the 127 slice decks the rest. ``oblate-wafer predict default --plan checkerboard`` then read the same decks from the cache (commit 04fbd6c) and wrote ``doc/report_default.md``. The surface took 37 decks, 22 on the bitline side and 15 on the sense-enable side, and its check's worst errors are 0.60% (read arc), 0.056% (sense enable), 0.73% (reset arc) and 0.001% (read current). Of the 145 dies none was refused, and two lie within the boundary's last bracket (``wafer1/die11_07``, ``wafer1/die12_05``).
+
+Of the 76 unseen dies, 75 lie within 5% or 2 ps of their direct runs, from -3.14% to +2.41%. ``wafer1/die12_05`` misses by +10.29% (2.057 of its bound). Its predicted shifts (+5.39 nm, +28.5 mV, +27.4 mV) lie within the boundary's bracket, and the surface takes the sense-enable piece (3.0897 ns), while its die-to-die draw puts its planted shifts (+5.15 nm, +25.6 mV, +25.0 mV) on the bitline side, where the direct run reads 2.8015 ns. The miss is the jump of F12, and it stands in ``signoff/pending`` (``oblate-wafer:default-unseen``). The reset arc's worst unseen error is 3.28% and the read current's 0.65%. The histogram of every unseen die's error is in the report.
+
+Faults
+~~~~~~
+
+The specification's four faults sit upstream of the prediction, in the extraction and the injection, and each is planted by ``signoff/study.toml`` or ``signoff/monitors.toml`` against the rows it aims at. Each was planted once on a copy of commit 04fbd6c and the prediction bench run on it (``python3 -m oblate_wafer bench predict --study ci``, starting from the main run's cache, 2026-12-20). ``signoff/predict.toml`` plants none of them, because each changes the predicted shifts and so every slice deck of the surface.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - fault
+     - what the prediction bench did
+     - prediction rows that it also fails
+   * - ``leakage_swap``
+     - stopped: 45 sites of the checkerboard plan could not be placed
+     - every row, for want of a figure
+   * - ``dropped_terms``
+     - ran; the surface's check passed (worst 0.37%), the worst unseen die missed by 14.0% (2.80 of its bound) and the reset arc by 5.9% (1.18)
+     - ``unseen_read_worst``, ``unseen_reset_worst``
+   * - ``pelgrom_inverted``
+     - ran; the worst unseen die 0.310 of its bound, the check's worst 0.27%
+     - none: the surface and the unseen dies are noise-free decks, and the extraction's shifts come from the leakage means, not from their spread
+   * - ``dl_micrometres``
+     - stopped: the first monitor deck failed in ngspice (timestep too small)
+     - every row, for want of a figure
