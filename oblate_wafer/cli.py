@@ -5,8 +5,8 @@ import sys
 import os
 from pathlib import Path
 
-from . import (grid, inject, pins, kit, monitors, netlist, odds, predict, readslice, recovery, shipped, slicesurface, spice,
-               study, survey, variation, wafer)
+from . import (grid, inject, kit, mismatch, monitors, netlist, odds, pins, predict, readslice, recovery, shipped,
+               slicesigma, slicesurface, spice, study, survey, variation, wafer)
 from .globalmodels import ModelError
 from .shipped import ShippedError
 from .extract import ExtractError
@@ -73,7 +73,8 @@ def predict_bench(loaded, context):
     # whose cell text is the one that signoff hands the study's benches
     context = dataclasses.replace(context, netlist=kit.cell_netlist(loaded.kit).read_text())
     found = predict.run_prediction(loaded, context, predict.plan_name(loaded), slice_netlist(loaded), loaded.kit)
-    return predict.figures(found)
+    stage = slicesigma.run_sigma(found, context, *found.setup)
+    return {**predict.figures(found), **slicesigma.figures(stage)}
 
 
 BENCHES = {
@@ -91,7 +92,7 @@ BENCHES = {
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,
-            grid.GridError, pins.PinError, predict.PredictError, slicesurface.SurfaceError, OSError)
+            grid.GridError, pins.PinError, predict.PredictError, slicesurface.SurfaceError, slicesigma.SigmaError, mismatch.MismatchError, OSError)
 
 
 def print_figures(figures, prefix=""):
@@ -300,53 +301,61 @@ def command_grid(arguments):
 
 
 def prediction(arguments, every_unseen):
+    """The prediction of the study's plan and the sigma at its view dies."""
     loaded = study.load(arguments.study)
     context = monitors.Context.current(loaded)
     plan = arguments.plan or predict.plan_name(loaded)
     found = predict.run_prediction(loaded, context, plan, readslice.macro_netlist(loaded.kit), loaded.kit,
                                    every_unseen=every_unseen, report=predict.progress)
-    return loaded, plan, found
+    stage = slicesigma.run_sigma(found, context, *found.setup)
+    return loaded, plan, found, stage, context
 
 
-def write_report(loaded, plan, found, command):
+def write_report(loaded, plan, found, command, stage, figure_set=None):
     import datetime
     folder = spice.build_root() / "report"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{loaded.name}_{plan}.md"
-    path.write_text(predict.markdown(found, command, datetime.date.today().isoformat()))
+    text = predict.markdown(found, command, datetime.date.today().isoformat())
+    path.write_text(text + "\n" + slicesigma.markdown(found, stage, figure_set))
     return path
 
 
 def command_predict(arguments):
-    """Predicted shifts and mean figures of every die, and every unseen die against its direct deck."""
-    loaded, plan, found = prediction(arguments, not arguments.positions)
+    """Predicted shifts, mean figures and sigma of every die, every unseen die against its direct deck, and
+    with --figure-set the sigma at four dies against direct Monte Carlo with independent draws."""
+    loaded, plan, found, stage, context = prediction(arguments, not arguments.positions)
     for item in found.dies:
         values = found.means.get(item.name)
         text = (f"read {values['read_delay'] * 1e9:.4f} ns ({values['side']}), reset {values['reset_delay'] * 1e9:.4f} "
-                f"ns, read current {values['read_current'] * 1e6:.3f} uA" if values else "refused")
+                f"ns, read current {values['read_current'] * 1e6:.3f} uA, read sigma "
+                f"{stage.map[item.name]['read_delay'] * 1e12:.2f} ps" if values else "refused")
         print(f"{item.name} sites {item.sites} shifts {predict._shifts(item.shifts)}: {text}")
-    print_figures(predict.figures(found))
-    path = write_report(loaded, plan, found, f"oblate-wafer predict {arguments.study} --plan {plan}"
-                        + (" --positions" if arguments.positions else ""))
-    print(f"report: {path}")
+    figure_set = None
+    if arguments.figure_set:
+        figure_set = slicesigma.run_figure_set(found, stage, context, *found.setup, samples=arguments.figure_set)
+    print_figures({**predict.figures(found), **slicesigma.figures(stage)})
+    command = (f"oblate-wafer predict {arguments.study} --plan {plan}" + (" --positions" if arguments.positions else "")
+               + (f" --figure-set {arguments.figure_set}" if arguments.figure_set else ""))
+    print(f"report: {write_report(loaded, plan, found, command, stage, figure_set)}")
     if found.refused:
         raise predict.PredictError(f"{len(found.refused)} dies lie outside the slice surface's span")
 
 
 def command_report(arguments):
     """The study's Markdown report under build/report/."""
-    loaded, plan, found = prediction(arguments, not arguments.positions)
+    loaded, plan, found, stage, _ = prediction(arguments, not arguments.positions)
     path = write_report(loaded, plan, found, f"oblate-wafer report {arguments.study} --plan {plan}"
-                        + (" --positions" if arguments.positions else ""))
+                        + (" --positions" if arguments.positions else ""), stage)
     print(f"report: {path}")
 
 
 def command_run(arguments):
     """The whole flow on a study: the monitor study of its prediction plan, the extraction, the prediction of
-    every die with every unseen die run directly, and the report."""
-    loaded, plan, found = prediction(arguments, True)
+    every die with every unseen die run directly, the sigma at the view dies, and the report."""
+    loaded, plan, found, stage, _ = prediction(arguments, True)
     name = arguments.study or "default"
-    path = write_report(loaded, plan, found, f"oblate-wafer run {name}")
+    path = write_report(loaded, plan, found, f"oblate-wafer run {name}", stage)
     figures = predict.figures(found)
     print(f"oblate-wafer run {name}: {figures['dies_predicted']} dies predicted, fastest {found.fastest}, slowest "
           f"{found.slowest}, worst unseen die {figures['unseen_read_delay_worst_share']:.3f} of its bound")
@@ -376,7 +385,11 @@ def parser():
         view.add_argument("--plan", default=None, help="the plan to predict from (default: the study's predict.plan)")
         view.add_argument("--positions", action="store_true",
                           help="run only the unseen die nearest each of the study's positions, not every unseen die")
-        view.set_defaults(handler=handler)
+        view.set_defaults(handler=handler, figure_set=0)
+        if name == "predict":
+            view.add_argument("--figure-set", type=int, default=0, metavar="SAMPLES",
+                              help="predicted against direct sigma at four dies with independent draws, SAMPLES a "
+                                   "side (outside CI)")
     sites = commands.add_parser("sites", help="planted shifts of every site of a study")
     sites.add_argument("study", nargs="?", default=None)
     sites.set_defaults(handler=command_sites)

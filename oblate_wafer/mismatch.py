@@ -21,6 +21,10 @@ class MismatchError(ValueError):
     pass
 
 
+class NoTermError(MismatchError):
+    """The card carries no threshold mismatch at the geometry asked for."""
+
+
 def spice_number(text):
     match = SPICE_NUMBER.fullmatch(text.strip())
     if not match:
@@ -229,7 +233,8 @@ def kit_avt(header_text, flavour, w_um, l_um, base=Path(".")):
         varied = [name for name, value in values if name in threshold and "agauss" in value.lower()]
         if varied:
             kit.fail(f"{model} in {source} varies {', '.join(varied)} in a form that is not understood")
-        kit.fail(f"{model} in {source} has no threshold mismatch term at W {w_um:g} by L {l_um:g} um")
+        raise NoTermError(f"{flavour}: {model} in {source} has no threshold mismatch term at W {w_um:g} by "
+                          f"L {l_um:g} um")
     if len(found) > 1:
         kit.fail(f"{model} in {source} has {len(found)} threshold mismatch terms")
     kind, name, expression, match = found[0]

@@ -206,6 +206,7 @@ class Prediction:
     unseen: list
     fastest: str
     slowest: str
+    setup: tuple = ()
 
 
 def band(surface):
@@ -314,7 +315,8 @@ def run_prediction(study, context, plan_name, netlist_path, kit_name, every_unse
     unseen = [Unseen(item, shifts, means[item.name], values) for item, shifts, values in zip(targets, planted, direct)]
     fastest, slowest = extremes({name: values["read_delay"] for name, values in means.items()})
     return Prediction(study, plan_name, context.corner, extraction, predicted, frame, design, brackets, results,
-                      surface, checks, chosen, means, refused, unseen, fastest, slowest)
+                      surface, checks, chosen, means, refused, unseen, fastest, slowest,
+                      (piece, header, point, timing))
 
 
 def histogram(errors, width=0.01):

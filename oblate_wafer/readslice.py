@@ -522,13 +522,14 @@ def geometries(piece):
 
 
 def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), label="nominal", name="slice",
-               global_models=False, stimulus=None, arcs=True):
+               global_models=False, stimulus=None, arcs=True, spread=0):
     """One slice sample: two reads, the read and reset arcs, read current and readback.
 
     offsets: {device path: volts} for every device and its copy; a missing one stops.
     global_models writes the kit's cards at global scope for the slice's geometries.
     stimulus: PWL waves of addr1[b] or csb1 in place of the read's own; arcs=False measures
     only the highest dout1 of the second read, for a read that may return the wrong word.
+    spread: the gate source of up to this many devices of each flavour is read back too.
     """
     from . import globalmodels
     library = globalmodels.library(context.header, geometries(piece), dl_nm) if global_models else None
@@ -597,6 +598,19 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
             readback.append(f"print {figure}")
             dvt = offsets[device.path]
             probes[figure] = ("gate", -dvt if flavour.polarity == "n" else dvt)
+
+    # readback of each device's own draw, the first devices of each flavour by path
+    for key in sorted({device.flavour.key for device in devices}) if spread else ():
+        chosen = sorted((device for device in devices if device.flavour.key == key), key=lambda item: item.path)
+        for device in chosen[:spread]:
+            instance = instance_name(device.path)
+            figure = f"rb_gs_{instance}"
+            gate = node(by_path[device.path].nets[1])
+            vector = f"v(g_{instance})[0]" if gate == "0" else f"v(g_{instance})[0]-v({gate})[0]"
+            readback.append(f"let {figure} = {vector}")
+            readback.append(f"print {figure}")
+            dvt = offsets[device.path]
+            probes[figure] = ("gate", -dvt if device.flavour.polarity == "n" else dvt)
 
     # stimulus
     vdd = context.vdd
@@ -982,3 +996,54 @@ def run_shifts(context, piece, header, point, shifts, timing, executor=None, nam
         inject.check_readback(deck.name, values, results[0], deck.probes, deck.dl_m)
         check_sense(deck.name, values, timing)
     return results[0], results[1:]
+
+
+def read_cell_deck(piece, context, dl_nm, offsets, step_v=5e-3):
+    """The read cell's copy alone at the read current's bias, its current at an operating point, and again
+    with each device's gate source moved by +step and -step in turn.
+
+    Prints read_current and, for each copy device k, current_up_k and current_down_k.
+    Returns the deck's text, the copy devices in order and the figures it prints.
+    """
+    from . import globalmodels
+    choice = piece.choice
+    by_path = {device.path: device for device in piece.devices}
+    _, copies = injected_devices(piece)
+    cell = f"{ARRAY}.xbit_r{choice.row}_c{choice.columns[1]}."
+    statics = static_rules(choice)
+    library = globalmodels.library(context.header, sorted({(device.flavour.model, device.w_um, device.l_um)
+                                                          for device in copies}), dl_nm)
+    lines, sources = [], []
+    for device in copies:
+        original = by_path[device.path.removeprefix("copy.")]
+        nets = []
+        for net in original.nets:
+            mapped = _copy_net(net, choice, cell)
+            nets.append(mapped if mapped else piece.node(net) if net in piece.ties or _level(statics, net) else None)
+        if None in nets:
+            raise SliceError(f"the read cell's copy has no level for a net of {original.path}")
+        unknown = [net for net in nets if net not in ("vdd", "0", "bl_copy", "br_copy", "copy_q", "copy_q_bar")]
+        if unknown:
+            raise SliceError(f"the read cell's copy ties {original.path} to {unknown[0]}, which the deck lacks")
+        instance = instance_name(device.path)
+        sign = -1.0 if device.flavour.polarity == "n" else 1.0
+        lines.append(library.device(instance, nets[0], f"g_{instance}", nets[2], nets[3], device.flavour.model,
+                                    device.w_um, device.l_um, device.m))
+        value = sign * offsets[device.path]
+        lines.append(f"v{instance} g_{instance} {nets[1]} {value:.9e}")
+        sources.append((f"v{instance}", value))
+    high, low = ("copy_q", "copy_q_bar") if choice.value == 1 else ("copy_q_bar", "copy_q")
+    source = "vbr_copy" if choice.value == 1 else "vbl_copy"
+    control = ["op", f"let read_current = -i({source})", "print read_current"]
+    figures = ["read_current"]
+    for k, (name, value) in enumerate(sources):
+        for label, moved in (("up", value + step_v), ("down", value - step_v)):
+            control += [f"alter {name} dc = {moved:.9e}", "op", f"let current_{label}_{k} = -i({source})",
+                        f"print current_{label}_{k}"]
+            figures.append(f"current_{label}_{k}")
+        control.append(f"alter {name} dc = {value:.9e}")
+    text = "\n".join([
+        "* oblate-wafer read cell copy alone, operating points", context.header.strip(), library.text,
+        f"vdd vdd 0 {context.vdd}", f"vbl_copy bl_copy 0 {context.vdd}", f"vbr_copy br_copy 0 {context.vdd}",
+        *lines, f".nodeset v({high})={context.vdd} v({low})=0", ".control", *control, ".endc", ".end", ""])
+    return text, copies, figures

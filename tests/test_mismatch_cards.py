@@ -3,7 +3,7 @@ import math
 import pytest
 
 from oblate_wafer import kit
-from oblate_wafer.mismatch import MismatchError, kit_avt
+from oblate_wafer.mismatch import MismatchError, NoTermError, kit_avt
 
 SPECIAL_GEOMETRIES = [
     ("special_nfet_01v8", 0.36, 0.15),
@@ -64,7 +64,7 @@ def test_special_flavours_by_hand(header):
 
 def test_pfet_latch_short_bin_has_no_term(header):
     # bin 1 of sky130_fd_pr__special_pfet_latch.pm3.spice (L 0.0245 to 0.0805 um) has a plain vth0
-    with pytest.raises(MismatchError, match="special_pfet_latch.*no threshold mismatch term"):
+    with pytest.raises(NoTermError, match="special_pfet_latch.*no threshold mismatch term"):
         kit_avt(header, "special_pfet_latch", 0.14, 0.08)
 
 
