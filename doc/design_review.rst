@@ -113,8 +113,8 @@ Review findings
    * - R20
      - One relative sigma carried from the surface's centre to the slowest die spans a 5.5-fold change of slope, and shared draws hide the error from the sigma proof.
      - medium
-     - Predicted-side samples must run at each view die's own predicted shifts, the map takes the relative sigma of the view die on its own side of the boundary, and every reported sigma carries its 90% sampling interval.
-     - Pending ``oblate-wafer:prediction`` and ``oblate-wafer:proof-sigma``
+     - Predicted-side samples run at each view die's own predicted shifts (12 at the fastest and 12 at the slowest predicted die), the map takes the relative sigma of the view die on its own side of the boundary, and every reported sigma carries its 90% sampling interval from the chi-square of 11 degrees of freedom. The documents say what the shared draws do: the proof's ratio is free of sampling error and tests the extraction of the die's shifts and A_VT, while each side's own sigma keeps its interval. The relative sigma of the read arc is 2.30% at the CI study's fastest die and 0.44% at its slowest, a 5.2-fold change across the boundary.
+     - ``signoff run signoff/predict.toml`` (rows ``sigma_ratio``, ``sigma_samples``, ``read_current_sigma_second_calculation``), ``doc/prediction.rst``, ``tests/test_slicesigma.py``
    * - R21
      - The deck stages summed to 118.5 core-minutes, 59 minutes on 2 cores, with nothing left for installs, pytest's collection, OpenSTA and Yosys. ``ss`` decks were costed at the ``tt`` figure.
      - medium

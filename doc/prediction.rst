@@ -79,6 +79,46 @@ Unseen dies
 
 The study file writes eight wafer positions (``predict.positions``), and the unseen die nearest each, ties broken by die name and each die taken once, is run directly: a noise-free slice deck at its planted shifts, that is its wafer offset, across-wafer term, die-to-die draw and within-die term at the macro's tile. The predicted mean read arc must lie within 5% or 2 ps of the direct run, whichever is larger, for the worst of the eight. This is an accuracy gate of CI. The reset arc is held to the same bound and the read current to 5%. ``oblate-wafer predict`` runs every unseen die of the study in place of the eight.
 
+Sigma
+-----
+
+Every slice device draws its own threshold offset through its gate source. Its sigma is the kit's A_VT of its flavour at its geometry (``mismatch.kit_avt``, read off the kit's cards at run time) over sqrt(W L m), times the extracted A_VT over the kit's own of ``nfet_01v8`` for NMOS flavours or of ``pfet_01v8`` for PMOS flavours, both at the monitors' leakage device, because the monitors measure only those two. The planted side takes the planted A_VT the same way. A merged device is one instance of m cells, so it draws the sigma of its whole area. The kit's card of ``special_pfet_latch`` carries no threshold mismatch in its bin of L from 0.0245 to 0.0805 µm, so the 23 devices of 0.14 by 0.08 µm and their 2 copies in the read cell draw none, and the report counts them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 46
+
+   * - flavour
+     - W by L (µm)
+     - kit's A_VT (mV µm)
+   * - ``nfet_01v8``
+     - 0.65 to 7.0 by 0.15
+     - 10.05 to 5.01, the card's geometry factor
+   * - ``pfet_01v8``
+     - 0.55 to 7.0 by 0.15
+     - 5.856
+   * - ``special_nfet_01v8``
+     - 0.36 by 0.15
+     - 3.356
+   * - ``special_nfet_latch``
+     - 0.21 by 0.08 and 0.15
+     - 5.289
+   * - ``special_pfet_latch``
+     - 0.14 by 0.15
+     - 5.567
+   * - ``special_pfet_latch``
+     - 0.14 by 0.08
+     - none in the card
+
+Only the threshold term is counted. The special cards also draw ``tox`` and, for ``special_nfet_01v8``, ``voff`` per device, which are left out. Each device's standard normal is drawn by its instance name and the sample number from the study's seed, and the read cell's copy draws the cell's own, so sample k of any two decks draws the same normal for every device that both hold (common random numbers). Each sample deck reads back the gate source of up to 24 devices of each flavour, and each must hold its intended offset, as every deck's readback must. Their root mean square in each device's own sigma is reported for each flavour.
+
+The predicted sigma of a figure at a die comes from 12 samples at the die's predicted shifts with the extracted A_VT. They are run at the two view dies, the fastest and the slowest predicted die, and give the sigma of the read arc, the reset arc (which agrees with the whole macro's within 0.015%, ``doc/slice.rst``) and the read current, each with its 90% sampling interval from the chi-square of 11 degrees of freedom (0.748 to 1.551 of the sample sigma). The samples' mean against the noise-free deck at the same shifts gives the shift of the mean that mismatch causes.
+
+On the map every die takes the relative sigma of the view die on its own side of the read arc's boundary (the nearer one, along the surface's first axis, where both lie on one side) times its own predicted mean, scaled by the root mean square over the two polarities of its A_VT over the samples'. Every die takes the plan's extracted A_VT, because the model plants one A_VT for the wafer and a die's own two sites of eight replicas would estimate it only to about 19%, so the scale is 1. The map is a model.
+
+The sigma proof runs at the slowest predicted die. 12 direct decks at its planted shifts with the planted A_VT draw the same normals as its predicted-side samples, and the predicted sigma of the read arc must lie within 25% of the direct one. The shared draws cancel the sampling error of the ratio, so the proof tests the extraction of the die's shifts and of A_VT, and each side's own sigma still carries its sampling interval. As a second calculation the read current's sigma at the same die is taken from an operating-point deck of the read cell's copy alone: each of its 16 devices is moved 5 mV either way, and the root sum of squares of each sensitivity times the device's sigma stands beside the samples' sigma. The copy alone gives the slice's own read current at the nominal die within 0.00004% (71.34834 against 71.34831 µA).
+
+
 Fastest and slowest die
 -----------------------
 
@@ -128,6 +168,31 @@ CI study
 
 The sense enable's worst check error is 0.052% and the read current's 0.0005%. The eight unseen dies' read arcs lie from -1.53% to +1.39% of their direct runs, and the worst, ``wafer1/die08_13``, is 0.306 of its bound. The reset arc's worst is -2.67% (0.535 of the bound) and the read current's 0.34%. The unseen dies' errors come from their die-to-die draws: at each unseen die's predicted shifts a deck reads within 0.43% of the surface (a development run of the same decks, 2026-12-20), and the die sigmas of the CI study (0.31 nm, 1.65 mV and 2.62 mV) move the read arc by about 1%.
 
+The sigma stage of the same bench (``.ci/run`` of CI_RUN) ran 12 samples at each view die and 12 direct samples at the slowest predicted die, ``wafer1/die15_11``, with its noise-free deck at its planted shifts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure at ``wafer1/die15_11``
+     - predicted sigma (90% interval)
+     - direct sigma (90% interval)
+     - predicted over direct
+   * - read arc
+     - 13.95 ps (10.43 to 21.64)
+     - 14.24 ps (10.64 to 22.07)
+     - 0.980
+   * - reset arc
+     - 115.5 ps (86.4 to 179.1)
+     - 115.4 ps (86.3 to 178.9)
+     - 1.001
+   * - read current
+     - 1.069 µA (0.799 to 1.657)
+     - 1.090 µA (0.815 to 1.690)
+     - 0.980
+
+The read arc's relative sigma is 2.30% at the fastest die (``wafer1/die05_01``, bitline side) and 0.44% at the slowest (sense-enable side): on the bitline side the read cell's draw sets the arc, and on the other the sense enable's chain does. Mismatch moves the mean read arc by +0.598% at the fastest die and +0.001% at the slowest, and the mean reset arc by +0.40% and +0.78%. The read current's sigma over its samples is 1.026 of the read cell's operating-point estimate (1.0685 against 1.0416 µA). Each flavour's read-back draws have a root mean square of 0.927 (``nfet_01v8``) to 1.055 (``special_pfet_latch``) of their own sigmas over 144 to 288 devices.
+
 Default study
 ~~~~~~~~~~~~~
 
@@ -154,8 +219,8 @@ The specification's four faults sit upstream of the prediction, in the extractio
      - ran; the surface's check passed (worst 0.37%), the worst unseen die missed by 14.0% (2.80 of its bound) and the reset arc by 5.9% (1.18)
      - ``unseen_read_worst``, ``unseen_reset_worst``
    * - ``pelgrom_inverted``
-     - ran; the worst unseen die 0.310 of its bound, the check's worst 0.27%
-     - none: the surface and the unseen dies are noise-free decks, and the extraction's shifts come from the leakage means, not from their spread
+     - ran; the worst unseen die 0.310 of its bound, the check's worst 0.27%. Run again on commit 8b49037 with the sigma stage, the predicted sigma of the read arc at the sigma die was 1.245 ps against 4.235 ps direct, a ratio of 0.294
+     - ``sigma_ratio``; the mean's rows pass, because the surface and the unseen dies are noise-free decks and the extraction's shifts come from the leakage means, not from their spread. The read current's second calculation (1.028) and the read-back spreads pass, because both sides of each take the same inverted sigmas
    * - ``dl_micrometres``
      - stopped: the first monitor deck failed in ngspice (timestep too small)
      - every row, for want of a figure

@@ -307,7 +307,7 @@ def prediction(arguments, every_unseen):
     plan = arguments.plan or predict.plan_name(loaded)
     found = predict.run_prediction(loaded, context, plan, readslice.macro_netlist(loaded.kit), loaded.kit,
                                    every_unseen=every_unseen, report=predict.progress)
-    stage = slicesigma.run_sigma(found, context, *found.setup)
+    stage = slicesigma.run_sigma(found, context, *found.setup, report=predict.progress)
     return loaded, plan, found, stage, context
 
 
@@ -333,7 +333,8 @@ def command_predict(arguments):
         print(f"{item.name} sites {item.sites} shifts {predict._shifts(item.shifts)}: {text}")
     figure_set = None
     if arguments.figure_set:
-        figure_set = slicesigma.run_figure_set(found, stage, context, *found.setup, samples=arguments.figure_set)
+        figure_set = slicesigma.run_figure_set(found, stage, context, *found.setup, samples=arguments.figure_set,
+                                               report=predict.progress)
     print_figures({**predict.figures(found), **slicesigma.figures(stage)})
     command = (f"oblate-wafer predict {arguments.study} --plan {plan}" + (" --positions" if arguments.positions else "")
                + (f" --figure-set {arguments.figure_set}" if arguments.figure_set else ""))

@@ -90,13 +90,13 @@ def sample_label(shifts, ratio, sample, point):
                                 shifts, point)
 
 
-def sample_decks(study, context, piece, header, point, timing, shifts, sigmas, samples=SAMPLES, name="sample"):
+def sample_decks(study, context, piece, header, point, timing, shifts, sigmas, samples=SAMPLES, first=0):
     decks = []
-    for sample in range(samples):
+    for sample in range(first, first + samples):
         offsets = sample_offsets(study, piece, shifts, sigmas, sample)
         decks.append(readslice.slice_deck(piece, context, shifts[0], offsets, point, header, timing,
                                           label=sample_label(shifts, sigmas.ratio, sample, point),
-                                          name=f"{name}_{context.corner}_{sample}", global_models=True,
+                                          name=f"sample_{context.corner}_{sample}", global_models=True,
                                           spread=SPREAD))
     return decks
 
@@ -199,19 +199,21 @@ def view_side(die_side, die_margin, views):
 
 
 def run_spread(study, context, piece, header, point, timing, name, shifts, sigmas, samples=SAMPLES, first=0,
-               executor=None):
+               executor=None, report=None):
     """A die's samples and its noise-free deck at the same shifts; every sample is read back, and each
     flavour's drawn spread is gathered over the samples."""
     from . import inject, spice
     nominal, (noise_free,) = readslice.run_shifts(context, piece, header, point, [shifts], timing, executor)
-    decks = []
-    for sample in range(first, first + samples):
-        offsets = sample_offsets(study, piece, shifts, sigmas, sample)
-        decks.append(readslice.slice_deck(piece, context, shifts[0], offsets, point, header, timing,
-                                          label=sample_label(shifts, sigmas.ratio, sample, point),
-                                          name=f"sample_{context.corner}_{sample}", global_models=True,
-                                          spread=SPREAD))
-    results = spice.run_all([(deck.text, deck.name, deck.expected) for deck in decks], executor)
+    decks = sample_decks(study, context, piece, header, point, timing, shifts, sigmas, samples, first)
+    jobs = [(deck.text, deck.name, deck.expected) for deck in decks]
+    if report is None:
+        results = spice.run_all(jobs, executor)
+    else:
+        from concurrent.futures import ThreadPoolExecutor
+        from . import survey
+        with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+            counter = survey._Counter(len(jobs), lambda done, total: report(done, total, f"sample decks of {name}"))
+            results = spice.run_all(jobs, survey._Counting(pool, counter))
     pooled = {}
     for deck, values in zip(decks, results):
         inject.check_readback(deck.name, values, nominal, deck.probes, deck.dl_m)
@@ -248,7 +250,7 @@ class Stage:
     map: dict
 
 
-def run_sigma(prediction, context, piece, header, point, timing, executor=None):
+def run_sigma(prediction, context, piece, header, point, timing, executor=None, report=None):
     """Samples at each view die's predicted shifts with the extracted A_VT, the direct samples at the sigma die's
     planted shifts with the planted A_VT and the same draws, and every die's sigma on the map."""
     from . import predict
@@ -259,10 +261,11 @@ def run_sigma(prediction, context, piece, header, point, timing, executor=None):
     views = {}
     for name in dict.fromkeys((prediction.fastest, prediction.slowest)):
         views[name] = run_spread(study, context, piece, header, point, timing, name, by_name[name].shifts,
-                                 predicted, executor=executor)
+                                 predicted, executor=executor, report=report)
     sigma_die = prediction.slowest
     direct = run_spread(study, context, piece, header, point, timing, sigma_die,
-                        predict.planted_shifts(study, by_name[sigma_die].die), planted, executor=executor)
+                        predict.planted_shifts(study, by_name[sigma_die].die), planted, executor=executor,
+                        report=report)
     sensitivity = current_by_sensitivity(context, piece, by_name[prediction.slowest].shifts, predicted)
 
     surface = prediction.surface
@@ -318,7 +321,7 @@ def figure_set_dies(prediction):
 
 
 def run_figure_set(prediction, stage, context, piece, header, point, timing, samples=FIGURE_SET_SAMPLES,
-                   executor=None):
+                   executor=None, report=None):
     """Predicted against direct sigma at four dies with independent draws on the two sides, and the map's
     sigma at the first die between against that die's own samples."""
     from . import predict
@@ -329,10 +332,10 @@ def run_figure_set(prediction, stage, context, piece, header, point, timing, sam
     rows = []
     for name in figure_set_dies(prediction):
         own = run_spread(study, context, piece, header, point, timing, name, by_name[name].shifts, predicted,
-                         samples, executor=executor)
+                         samples, executor=executor, report=report)
         direct = run_spread(study, context, piece, header, point, timing, name,
                             predict.planted_shifts(study, by_name[name].die), planted, samples, DIRECT_FIRST,
-                            executor=executor)
+                            executor=executor, report=report)
         rows.append((name, own, direct))
     between = rows[1] if len(rows) > 2 else rows[0]
     model = (between[0], stage.map[between[0]]["read_delay"], between[1].sigma("read_delay"))

@@ -155,3 +155,13 @@ def test_a_sample_deck_whose_readback_misses_fails(ci, piece):
     gate_probes = {name: probe for name, probe in deck.probes.items() if probe[0] == "gate"}
     with pytest.raises(inject.ReadbackError, match=figure):
         inject.check_readback(deck.name, printed, {}, gate_probes, deck.dl_m)
+
+
+def test_the_figure_set_takes_the_extremes_and_two_dies_between():
+    from types import SimpleNamespace
+    means = {f"wafer1/die{k:02d}_00": {"read_delay": (2.0 + 0.1 * ((k * 7) % 9)) * 1e-9} for k in range(9)}
+    found = slicesigma.figure_set_dies(SimpleNamespace(means=means))
+    ranked = sorted(means, key=lambda name: means[name]["read_delay"])
+    assert found == [ranked[0], ranked[3], ranked[6], ranked[8]]
+    one = {"wafer1/die00_00": {"read_delay": 2e-9}}
+    assert slicesigma.figure_set_dies(SimpleNamespace(means=one)) == ["wafer1/die00_00"]

@@ -2,7 +2,7 @@
 
 oblate-wafer carries a hierarchical process-variability model into the timing of a sky130 SRAM macro. The model, after "Hierarchical Modeling of Spatial Variability with a 45nm Example" (Qian, Nikolić and Spanos), splits each of three device parameters (ΔL, ΔVTHn and ΔVTHp) into a wafer offset, an across-wafer quadratic, a die-to-die draw, a within-die quadratic, a layout-pattern offset and a device-to-device draw. The package plants the model on a virtual wafer, injects the offsets into the kit's own devices in ngspice, and measures ring-oscillator and leakage monitors at each site.
 
-This release holds the variation model, its injection into the kit's devices with a readback in every deck, the virtual wafer with its three sampling plans, the odds study that sets the planted values, the monitor study that runs the monitor deck at every site of a plan, the extraction, which recovers each site's shifts through a forward surface of the monitors and fits the wafer model and its variance components back, and the read-path slice of the macro, with its repeated cells merged, its read and reset arcs and read current at one point. The slice's grid over the shipped read arc's index at three corners is measured and compared with the shipped macro Liberty, with setup and hold of the address and chip select at one point and every input pin's capacitance. The prediction gives every die's shifts from one plan's extraction and the macro's mean read arc, reset arc and read current at each die from a response surface of the slice, proven against direct slice runs of unseen dies, and a Markdown report of the study. The sigma of the access time and the Liberty views are not built yet. Every part that is not built stands in `signoff/pending`.
+This release holds the variation model, its injection into the kit's devices with a readback in every deck, the virtual wafer with its three sampling plans, the odds study that sets the planted values, the monitor study that runs the monitor deck at every site of a plan, the extraction, which recovers each site's shifts through a forward surface of the monitors and fits the wafer model and its variance components back, and the read-path slice of the macro, with its repeated cells merged, its read and reset arcs and read current at one point. The slice's grid over the shipped read arc's index at three corners is measured and compared with the shipped macro Liberty, with setup and hold of the address and chip select at one point and every input pin's capacitance. The prediction gives every die's shifts from one plan's extraction and the macro's mean read arc, reset arc and read current at each die from a response surface of the slice, proven against direct slice runs of unseen dies. Device mismatch is drawn in every slice device by its flavour and geometry, and the sigma at the fastest and slowest predicted die comes from Monte Carlo samples of the slice, proven against direct Monte Carlo at the slowest die and carried to every die by a model. A Markdown report of the study gives both. The Liberty views are not built yet. Every part that is not built stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -10,7 +10,7 @@ The machine must have ngspice 45, OpenSTA (`sta`), Yosys, `signoff` and the sky1
 
     python3 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/oblate-wafer run
 
-It runs the whole flow on the embedded default study: the monitor study of its checkerboard plan (1,104 monitor decks), the extraction, the slice surface, the prediction of every die, a direct slice run of every unseen die, and the report, with its progress counted in decks. It prints where the report is (`build/report/default_checkerboard.md`). On a clean clone with an empty cache it took 12 min 40 s on 8 cores (4,839 core-seconds, 2026-12-20), so about 40 minutes on 2 cores. The default study is the specification's demonstration and keeps its size: the kit's own mismatch needs eight tiles a die to recover its model (`doc/wafer.rst`). A second run reads every deck from `build/cache/` and takes about three minutes.
+It runs the whole flow on the embedded default study: the monitor study of its checkerboard plan (1,104 monitor decks), the extraction, the slice surface, the prediction of every die, a direct slice run of every unseen die, the sigma at the fastest and slowest die, and the report, with its progress counted in decks. It prints where the report is (`build/report/default_checkerboard.md`). On a clean clone with an empty cache it took 12 min 40 s on 8 cores (4,839 core-seconds, 2026-12-20), so about 40 minutes on 2 cores. The default study is the specification's demonstration and keeps its size: the kit's own mismatch needs eight tiles a die to recover its model (`doc/wafer.rst`). A second run reads every deck from `build/cache/` and takes about three minutes.
 
 and the tests with
 
@@ -23,7 +23,7 @@ pip installs the Python packages that the project imports: numpy, Jinja2, statsm
 | command | what it does |
 |---|---|
 | `oblate-wafer run [STUDY]` | the main job: the monitor study of the study's prediction plan, the extraction, the prediction of every die with every unseen die run directly, and the report under `build/report/` |
-| `oblate-wafer predict [STUDY] [--plan NAME] [--positions]` | each die's predicted shifts and mean read arc, reset arc and read current from the slice surface, the surface's check decks, and every unseen die (with `--positions`, the one nearest each of the study's positions) against a direct slice run at its planted shifts; writes the report as `report` does, and exits 1 when a die lies outside the surface's span |
+| `oblate-wafer predict [STUDY] [--plan NAME] [--positions] [--figure-set SAMPLES]` | each die's predicted shifts and mean read arc, reset arc and read current from the slice surface, the surface's check decks, every unseen die (with `--positions`, the one nearest each of the study's positions) against a direct slice run at its planted shifts, the sigma stage (12 samples at each view die, 12 direct at the slowest die) and the sigma map; `--figure-set` adds predicted against direct sigma at four dies with independent draws; writes the report as `report` does, and exits 1 when a die lies outside the surface's span |
 | `oblate-wafer report [STUDY] [--plan NAME] [--positions]` | the study's Markdown report under `build/report/`: the wafer map of the predicted mean read arc, the unseen dies with their histogram of error, and the surface's check |
 | `oblate-wafer monitor [STUDY] [--corner C]` | monitor deck at every site of a study, with each site's planted shifts, normalised figures and readback |
 | `oblate-wafer sites [STUDY]` | planted ΔL, ΔVTHn and ΔVTHp of every site |
@@ -39,7 +39,7 @@ A study is a TOML file (see `oblate_wafer/studies/default.toml`), and an unknown
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/monitors.toml` judges the readback, monitor sense, mismatch and reference benches at the `tt`, `ss` and `ff` corners and plants the faults in `tests/faults/`. `signoff run signoff/study.toml` judges the odds of every plan of the CI studies, runs their monitor studies at `tt`, and holds the extraction's round trip and every recovered coefficient, wafer offset, die sigma and A_VT to the specification's limits, with the faults `leakage_swap`, `dropped_terms` and `transposed_axes` planted. `signoff run signoff/slice.toml` cuts and merges the slice from the netlist that signoff hands it and judges the readback of every flavour, the sense of both arcs and of the read current under a slow and a fast die, the absence of an output edge on a read of 0, and the read current against its access device alone, at `tt`, `ss` and `ff`, and the merged slice against the unmerged one at `tt`; its grid bench runs the nominal slice over the shipped read arc's index at the three corners and holds both arcs to rise with the load, and its pins bench measures every input pin's capacitance with a second simulation of one pin. `signoff run signoff/predict.toml` runs the prediction of the CI study at `tt` and holds the slice surface's check to 1%, the eight unseen dies' worst error to 5% or 2 ps, and the refused dies to none. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/monitors.toml` judges the readback, monitor sense, mismatch and reference benches at the `tt`, `ss` and `ff` corners and plants the faults in `tests/faults/`. `signoff run signoff/study.toml` judges the odds of every plan of the CI studies, runs their monitor studies at `tt`, and holds the extraction's round trip and every recovered coefficient, wafer offset, die sigma and A_VT to the specification's limits, with the faults `leakage_swap`, `dropped_terms` and `transposed_axes` planted. `signoff run signoff/slice.toml` cuts and merges the slice from the netlist that signoff hands it and judges the readback of every flavour, the sense of both arcs and of the read current under a slow and a fast die, the absence of an output edge on a read of 0, and the read current against its access device alone, at `tt`, `ss` and `ff`, and the merged slice against the unmerged one at `tt`; its grid bench runs the nominal slice over the shipped read arc's index at the three corners and holds both arcs to rise with the load, and its pins bench measures every input pin's capacitance with a second simulation of one pin. `signoff run signoff/predict.toml` runs the prediction of the CI study at `tt` and holds the slice surface's check to 1%, the eight unseen dies' worst error to 5% or 2 ps, the refused dies to none, the predicted sigma of the read arc at the slowest die to 25% of direct Monte Carlo, and the read current's sigma to its operating-point estimate. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Documents
 
