@@ -122,23 +122,23 @@ Stages
      - 64
      - 3
      - 3.2
-   * - prediction of the CI study (``predict`` bench of ``signoff/predict.toml``): 25 surface grid decks, 12 boundary brackets in three rounds, 5 check decks and 8 unseen dies, the monitor decks and the nominal slice deck served from the cache of the configurations before it (measured alone with ``/usr/bin/time -v`` from a cache that held the monitor decks and no slice deck, 8 workers, 2026-12-20, 3 min 57 s of wall time; the nominal deck ran too)
-     - 51 slice decks
-     - 1,071
+   * - prediction and sigma of the CI study (``predict`` bench of ``signoff/predict.toml``): 25 surface grid decks, 12 boundary brackets in three rounds, 5 check decks, 8 unseen dies, 12 samples at each of the two view dies, 12 direct samples at the sigma die and the read cell's operating points, the monitor decks and the nominal slice deck served from the cache of the configurations before it (measured alone with ``/usr/bin/time -v`` from a cache that held the monitor decks and no slice deck, 8 workers, commit 1dd2b9c, 2026-12-20, 7 min 56 s of wall time; the nominal deck and a noise-free deck of the direct side, since dropped, ran too). The prediction alone took 1,071 core-seconds for its 51 decks.
+     - 89 slice decks and 1 operating-point deck
+     - 2,138
      - 1
-     - 17.9
+     - 35.6
    * - total built so far
      -
      -
      -
-     - 89.3
+     - 107.0
    * - part of CI that is not decks, measured on 2 cores (``taskset -c 6,7``, 2026-12-20, empty HOME): ``pip install -e '.[test]'`` into a fresh venv 70 s of wall time, pytest's collection of 495 tests 2.6 s, and ``signoff run signoff/slice.toml`` from a full cache 23 s (signoff's own work and the bench's netlist parsing). The monitor and study configurations were not timed from a full cache.
      -
      -
      -
      - 1.6 of wall time on 2 cores, for the parts measured
 
-On 2 cores the stages built so far take about 45 minutes by this table (36 before the prediction), and the whole ``.ci/run`` took 34 minutes when held to 2 cores (above). Setup and hold are measured outside CI (``oblate-wafer slice --constraints``, 44 slice decks), so they take no CI time. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run. The stages that are not built yet (sigma at the view dies and the sigma die, macro Liberty points and replay) are counted below at the measured cost of a slice deck.
+On 2 cores the stages built so far take about 54 minutes by this table (36 before the prediction), and the whole ``.ci/run`` took 34 minutes when held to 2 cores (above). Setup and hold are measured outside CI (``oblate-wafer slice --constraints``, 44 slice decks), so they take no CI time. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run. The stages that are not built yet (macro Liberty points and replay) are counted below at the measured cost of a slice deck.
 
 Slice deck
 ----------
@@ -174,6 +174,6 @@ The unmerged slice of 11,930 devices took 305 core-seconds at ``tt``, 353 at ``s
 
 The merged ``tt`` deck misses the architecture's 20 core-seconds by 7.0 core-seconds (35%). The ``tt`` clock is set by the period die, whose precharge takes 4.5 ns, so the transient is 24.2 ns long. The next lever of the architecture is shared decks: the grid's middle point serves the slice bench's nominal die, and the slowest die's predicted-side samples serve its view's LVF. The lever after it is the arc split into a clock stage, an internal path and an output stage, measured once on the full slice, so that each later deck simulates only the stage that moves.
 
-The prediction's stage took 51 slice decks, against the architecture's 30 to 40 surface decks and 8 unseen dies. Its surface needs 12 decks more than its grid, to bracket the boundary where the read arc jumps between its regimes (``doc/prediction.rst``), and its slice deck cost 21 core-seconds on a quiet machine against the 27.0 measured beside other runs. At 21 to 27 core-seconds a deck the stages still to come (37 sigma decks, 18 view-grid decks, 6 replay decks and 2 timed paths, all at ``tt``) come to 22 to 28 core-minutes. With the 84.8 core-minutes of deck stages built so far, that is 107 to 113 core-minutes, 7 to 13 over the cap of 100, before shared decks are counted. The grid at ``ss`` is the largest single item, 18 decks and 588 core-seconds, because the read arc changes regime inside its first load interval (``doc/slice.rst``).
+The prediction's stage took 51 slice decks, against the architecture's 30 to 40 surface decks and 8 unseen dies. Its surface needs 12 decks more than its grid, to bracket the boundary where the read arc jumps between its regimes (``doc/prediction.rst``), and its slice deck cost 21 core-seconds on a quiet machine against the 27.0 measured beside other runs. The sigma stage's 36 sample decks and one noise-free deck cost 28.8 core-seconds each on average (1,067 core-seconds with the operating points). With them the deck stages built so far come to 102.5 core-minutes, 2.5 over the cap of 100, and the view grids, replay decks and timed paths still to come (26 decks, 9 to 12 core-minutes) would take them to 112 to 115. This overshoot stands in ``signoff/pending`` (``oblate-wafer:slice-deck-cost``). Shared decks come next: the view grids' middle points are the view dies' noise-free decks, and the LVF entries are the view dies' samples. The arc split follows. The grid at ``ss`` is the largest single item, 18 decks and 588 core-seconds, because the read arc changes regime inside its first load interval (``doc/slice.rst``).
 
 The first cut's deck, of 8,480 transistors on a clock of 10 ns cycles, took 227 core-seconds on ngspice's own sparse solver and 177 with ``.option klu``, with the same figures to every digit, so every slice deck sets KLU. An operating point of that deck took 21 core-seconds, of which loading the netlist was 8.9 s, expanding and parsing it 3.3 s, and the operating point 15.2 s.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added twelve findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added thirteen findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -192,3 +192,7 @@ Findings of this project's runs
    * - F12
      - The read arc jumps where it changes regime. On the CI study's surface grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable and the first decks past them 0.063 to 0.076 ns after it, 0.0625 of the first axis's coordinate (which runs from -1 to 1) apart. The latch node falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the two meet. A boundary at the zero of the fitted difference between the bitline piece and the sense enable's delay lay 0.15 to 0.3 of that coordinate off: the check missed by 3.07% at ``wafer1/die14_07``, and the unseen die ``wafer1/die13_08`` by 7.85%, because the surface took the bitline piece (2.8230 ns) where a deck at the die's predicted shifts reads 3.0465 ns on the sense-enable side.
      - The boundary is found by decks: each grid line whose decks change side is halved three times, and the boundary is a sheet through the midpoints of the last brackets (``doc/prediction.rst``). The check's worst read-arc error fell to 0.20% and the unseen die's to 0.57% (``signoff run signoff/predict.toml``, 2026-12-20). A die within the last bracket's half width of the sheet may still take the wrong piece, and its prediction can then miss by the jump; the report lists those dies.
+   * - F13
+     - Device mismatch can move a die's read arc across its regime boundary. In the default study's figure set with independent draws, 2 of 48 direct samples of the slowest die (``wafer1/die13_10``) read on the bitline side at 2.782 ns against 3.141 to 3.275 ns for the rest, and the direct sigma of the read arc came out at 81.2 ps against 26.4 ps predicted. At ``wafer1/die09_06`` 3 of 48 predicted samples flipped the other way (175.9 ps predicted, 133.2 ps direct). With shared draws both sides flip on the same samples, so the CI proof's ratio stays near 1 (0.980 in the CI study, 1.005 at the default study's slowest die).
+     - Listed in ``signoff/pending`` (``oblate-wafer:default-sigma``). The sigma of a die within reach of the boundary is set by rare flips and needs a description beyond one Gaussian sigma, such as the share of samples on each side with each side's own sigma, before its LVF tables can carry it.
+

@@ -196,9 +196,38 @@ The read arc's relative sigma is 2.30% at the fastest die (``wafer1/die05_01``, 
 Default study
 ~~~~~~~~~~~~~
 
-``oblate-wafer run`` on a clean clone of commit 7c9ea0a with an empty cache and HOME (2026-12-20, 8 cores) took 12 min 40 s of wall time and 4,839 core-seconds, of which the 1,105 monitor decks took about 7 minutes and the 127 slice decks the rest. ``oblate-wafer predict default --plan checkerboard`` then read the same decks from the cache (commit 04fbd6c) and wrote ``doc/report_default.md``. The surface took 37 decks, 22 on the bitline side and 15 on the sense-enable side, and its check's worst errors are 0.60% (read arc), 0.056% (sense enable), 0.73% (reset arc) and 0.001% (read current). Of the 145 dies none was refused, and two lie within the boundary's last bracket (``wafer1/die11_07``, ``wafer1/die12_05``).
+``oblate-wafer run`` on a clean clone of commit 7c9ea0a with an empty cache and HOME (2026-12-20, 8 cores) took 12 min 40 s of wall time and 4,839 core-seconds, of which the 1,105 monitor decks took about 7 minutes and the 127 slice decks the rest. ``oblate-wafer predict default --plan checkerboard`` then read the same decks from the cache (commit 04fbd6c) and gave the figures below. The committed report, ``doc/report_default.md``, is that of the later run with the figure set (below), whose prediction read the same decks from the cache and gave the same figures. The surface took 37 decks, 22 on the bitline side and 15 on the sense-enable side, and its check's worst errors are 0.60% (read arc), 0.056% (sense enable), 0.73% (reset arc) and 0.001% (read current). Of the 145 dies none was refused, and two lie within the boundary's last bracket (``wafer1/die11_07``, ``wafer1/die12_05``).
 
 Of the 76 unseen dies, 75 lie within 5% or 2 ps of their direct runs, from -3.14% to +2.41%. ``wafer1/die12_05`` misses by +10.29% (2.057 of its bound). Its predicted shifts (+5.39 nm, +28.5 mV, +27.4 mV) lie within the boundary's bracket, and the surface takes the sense-enable piece (3.0897 ns), while its die-to-die draw puts its planted shifts (+5.15 nm, +25.6 mV, +25.0 mV) on the bitline side, where the direct run reads 2.8015 ns. The miss is the jump of F12, and it stands in ``signoff/pending`` (``oblate-wafer:default-unseen``). The reset arc's worst unseen error is 3.28% and the read current's 0.65%. The histogram of every unseen die's error is in the report.
+
+``oblate-wafer predict default --plan checkerboard --figure-set 48`` (commit 8b49037, 2026-12-20, 6 workers beside a fault run, 38 min 43 s of wall time and 10,358 core-seconds, the prediction's decks from the cache) added the sigma stage and the figure set, and wrote the report that is committed. At the slowest predicted die (``wafer1/die13_10``) the predicted sigma of the read arc is 27.36 ps (20.46 to 42.43) against 27.24 ps (20.37 to 42.23) direct with the same draws, a ratio of 1.005. The read arc's relative sigma is 4.85% at the fastest die and 0.85% at the slowest, the read current's sigma is 1.023 of the operating-point estimate, and the map's sigma of ``wafer1/die03_11`` is 106.9 ps against 95.6 ps over its own 48 samples (+11.8%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 26 20
+
+   * - die, 48 samples a side, independent draws
+     - predicted sigma (90% interval)
+     - direct sigma (90% interval)
+     - error
+   * - ``wafer1/die05_01`` (fastest)
+     - 72.37 ps (62.02 to 87.34)
+     - 64.37 ps (55.16 to 77.69)
+     - +12.4%
+   * - ``wafer1/die03_11``
+     - 95.57 ps (81.90 to 115.35)
+     - 84.06 ps (72.04 to 101.45)
+     - +13.7%
+   * - ``wafer1/die09_06``
+     - 175.95 ps (150.78 to 212.35)
+     - 133.20 ps (114.15 to 160.76)
+     - +32.1%
+   * - ``wafer1/die13_10`` (slowest)
+     - 26.36 ps (22.59 to 31.82)
+     - 81.19 ps (69.57 to 97.98)
+     - -67.5%
+
+Beside the reference's roughly 12% error in predicting a standard deviation, two dies agree as closely and two do not, and both of those miss the specification's 25% (``oblate-wafer:default-sigma`` in ``signoff/pending``). At each of them a few samples change the read arc's regime. At ``wafer1/die13_10`` 2 of the 48 direct samples read on the bitline side (2.782 ns, against 3.141 to 3.275 ns on the predicted side), and at ``wafer1/die09_06`` 3 of the 48 predicted samples read on the sense-enable side (up to 2.928 ns, against at most 2.679 ns direct). The read arc of a die near the boundary is then bimodal, and its sigma is set by how many samples of the few that flip each side happens to draw (F13 of ``doc/design_review.rst``). The shared draws of the CI proof hide this, because both sides flip on the same samples.
 
 Faults
 ~~~~~~

@@ -162,6 +162,8 @@ class Spread:
 
     def mean_shift(self, figure):
         """The samples' mean less the noise-free deck's figure, over the latter."""
+        if self.noise_free is None:
+            raise SigmaError(f"{self.name}: no noise-free deck was run beside the samples")
         return (self.mean(figure) - self.noise_free[figure]) / self.noise_free[figure]
 
 
@@ -199,11 +201,13 @@ def view_side(die_side, die_margin, views):
 
 
 def run_spread(study, context, piece, header, point, timing, name, shifts, sigmas, samples=SAMPLES, first=0,
-               executor=None, report=None):
-    """A die's samples and its noise-free deck at the same shifts; every sample is read back, and each
-    flavour's drawn spread is gathered over the samples."""
+               executor=None, report=None, noise_free=True):
+    """A die's samples, with its noise-free deck at the same shifts where noise_free is set; every sample is
+    read back, and each flavour's drawn spread is gathered over the samples."""
     from . import inject, spice
-    nominal, (noise_free,) = readslice.run_shifts(context, piece, header, point, [shifts], timing, executor)
+    nominal, found = readslice.run_shifts(context, piece, header, point, [shifts] if noise_free else [], timing,
+                                          executor)
+    noise_free = found[0] if noise_free else None
     decks = sample_decks(study, context, piece, header, point, timing, shifts, sigmas, samples, first)
     jobs = [(deck.text, deck.name, deck.expected) for deck in decks]
     if report is None:
@@ -263,9 +267,10 @@ def run_sigma(prediction, context, piece, header, point, timing, executor=None, 
         views[name] = run_spread(study, context, piece, header, point, timing, name, by_name[name].shifts,
                                  predicted, executor=executor, report=report)
     sigma_die = prediction.slowest
+    # the shift of the mean is the predicted side's, so the direct side runs no noise-free deck
     direct = run_spread(study, context, piece, header, point, timing, sigma_die,
                         predict.planted_shifts(study, by_name[sigma_die].die), planted, executor=executor,
-                        report=report)
+                        report=report, noise_free=False)
     sensitivity = current_by_sensitivity(context, piece, by_name[prediction.slowest].shifts, predicted)
 
     surface = prediction.surface
@@ -335,7 +340,7 @@ def run_figure_set(prediction, stage, context, piece, header, point, timing, sam
                          samples, executor=executor, report=report)
         direct = run_spread(study, context, piece, header, point, timing, name,
                             predict.planted_shifts(study, by_name[name].die), planted, samples, DIRECT_FIRST,
-                            executor=executor, report=report)
+                            executor=executor, report=report, noise_free=False)
         rows.append((name, own, direct))
     between = rows[1] if len(rows) > 2 else rows[0]
     model = (between[0], stage.map[between[0]]["read_delay"], between[1].sigma("read_delay"))

@@ -1,6 +1,6 @@
 # Predicted access time of study default
 
-Made by `oblate-wafer predict default --plan checkerboard` on 2026-12-20: plan checkerboard, corner tt, seed 7275, merged slice of port 1 at the middle point of the shipped read arc's index. Every figure below comes from that run.
+Made by `oblate-wafer predict default --plan checkerboard --figure-set 48` on 2026-12-20: plan checkerboard, corner tt, seed 7275, merged slice of port 1 at the middle point of the shipped read arc's index. Every figure below comes from that run.
 
 ## Predicted mean read arc
 
@@ -143,3 +143,54 @@ The worst unseen die is wafer1/die12_05, 2.057 of its bound.
 | wafer1/die10_11 | +3.09 nm, +15.6 mV, +28.7 mV | bitline | bitline | -0.305% | -0.002% | +0.239% | -0.001% |
 
 The boundary's last brackets are 0.0625 wide in the first axis's coordinate, which runs from -1 to 1 across the frame. 2 dies lie within half that width of it, so their piece is not settled and their predicted read arc can miss by the jump between the pieces: wafer1/die11_07, wafer1/die12_05.
+
+## Sigma of the access time
+
+Each slice device draws its own threshold offset through its gate source, with the kit's A_VT of its flavour at its geometry times the extracted (or planted) A_VT over the kit's own of nfet_01v8 or pfet_01v8. 25 devices draw none, because the kit's card of their flavour carries no threshold mismatch at their geometry. Every sigma is given with its 90% sampling interval.
+
+| die | side | samples | read arc sigma | relative | reset arc sigma | read current sigma | mean shift of the read arc |
+|---|---|---|---|---|---|---|---|
+| wafer1/die05_01 | bitline | 12 | 98.286 ps (73.490 to 152.406) | 0.0485 | 46.236 ps (34.571 to 71.695) | 2.217 uA (1.658 to 3.438) | +1.543% |
+| wafer1/die13_10 | sense | 12 | 27.362 ps (20.459 to 42.428) | 0.0085 | 242.720 ps (181.486 to 376.371) | 2.179 uA (1.629 to 3.379) | +0.003% |
+
+Sigma proof at the slowest predicted die, wafer1/die13_10: 12 direct decks at its planted shifts with the planted A_VT give 27.236 ps (20.365 to 42.233), and the predicted side 27.362 ps (20.459 to 42.428), a ratio of 1.0046 against the bound of 0.75 to 1.25. Both sides draw the same normals, which cancels the sampling error of the ratio, so the ratio tests the extraction of the die's shifts and of A_VT. Each side's own sigma still carries its sampling interval.
+
+Read current's sigma at wafer1/die13_10 from the read cell's operating points (each device moved 5 mV either way, root sum of squares of sensitivity times sigma): 2.1303 uA, against 2.1793 uA over the samples.
+
+Gate-source draws read back from each sample deck, root mean square in each device's own sigma:
+
+| die | nfet_01v8 | pfet_01v8 | special_nfet_01v8 | special_nfet_latch | special_pfet_latch |
+|---|---|---|---|---|---|
+| wafer1/die05_01 | 0.927 (288) | 1.006 (288) | 1.016 (288) | 1.022 (288) | 1.055 (144) |
+| wafer1/die13_10 | 0.927 (288) | 1.006 (288) | 1.016 (288) | 1.022 (288) | 1.055 (144) |
+| wafer1/die13_10 (direct) | 0.927 (288) | 1.006 (288) | 1.016 (288) | 1.022 (288) | 1.055 (144) |
+
+Wafer 1, sigma of the read arc in ps. This map is a model: each die takes the relative sigma of the view die on its side of the boundary (the nearer one where both lie on one side) times its own predicted mean, scaled by its A_VT over the samples'. Every die takes the plan's extracted A_VT.
+
+```
+        7 7 7 8 8 9 9
+      7 7 7 7 8 8 9 9 0
+    7 7 7 7 7 8 8 8 9 0 0
+  7 7 7 7 7 7 7 8 8 9 0 0 0
+  7 7 7 7 7 7 7 8 8 9 0 0 0
+  7 7 7 7 7 7 7 8 8 9 0 0 0
+  7 7 7 7 7 7 7 7 8 9 9 0 0
+  7 7 7 7 7 7 7 8 8 8 9 0 0
+  7 7 7 7 7 7 7 7 8 8 9 0 0
+  7 7 7 7 7 7 7 7 7 8 8 9 0
+    7 7 6 6 7 7 7 7 8 8 9
+      6 6 6 6 7 7 7 7 8
+        6 6 6 6 7 7 7
+0 = 25.935, 9 = 134.06, steps of 10.8
+```
+
+Independent draws, 48 samples a side (the direct side from sample 1000), beside the reference's roughly 12% error in predicting a standard deviation, which is not a pass mark:
+
+| die | predicted sigma | direct sigma | error |
+|---|---|---|---|
+| wafer1/die05_01 | 72.370 ps (62.017 to 87.342) | 64.370 ps (55.162 to 77.687) | +12.4% |
+| wafer1/die03_11 | 95.572 ps (81.901 to 115.345) | 84.061 ps (72.036 to 101.452) | +13.7% |
+| wafer1/die09_06 | 175.946 ps (150.776 to 212.346) | 133.201 ps (114.146 to 160.758) | +32.1% |
+| wafer1/die13_10 | 26.364 ps (22.593 to 31.818) | 81.187 ps (69.573 to 97.983) | -67.5% |
+
+The map's sigma of wafer1/die03_11 is 106.883 ps against 95.572 ps over its own samples (+11.8%).
