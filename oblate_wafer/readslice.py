@@ -571,6 +571,16 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
 
     # readback: one device of each flavour and one gate source of each polarity
     readback, probes, seen, polarities = [], {}, set(), set()
+
+    def gate_probe(device, figure):
+        instance = instance_name(device.path)
+        gate = node(by_path[device.path].nets[1])
+        # the source is a constant, so its first time point serves
+        vector = f"v(g_{instance})[0]" if gate == "0" else f"v(g_{instance})[0]-v({gate})[0]"
+        readback.append(f"let {figure} = {vector}")
+        readback.append(f"print {figure}")
+        dvt = offsets[device.path]
+        probes[figure] = ("gate", -dvt if device.flavour.polarity == "n" else dvt)
     for device in devices:
         flavour = device.flavour
         instance = instance_name(device.path)
@@ -590,27 +600,13 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
             probes[figure] = (flavour.readback, None)
         if flavour.polarity not in polarities:
             polarities.add(flavour.polarity)
-            figure = f"rb_vg_{flavour.polarity}"
-            gate = node(by_path[device.path].nets[1])
-            # the source is a constant, so its first time point serves
-            vector = f"v(g_{instance})[0]" if gate == "0" else f"v(g_{instance})[0]-v({gate})[0]"
-            readback.append(f"let {figure} = {vector}")
-            readback.append(f"print {figure}")
-            dvt = offsets[device.path]
-            probes[figure] = ("gate", -dvt if flavour.polarity == "n" else dvt)
+            gate_probe(device, f"rb_vg_{flavour.polarity}")
 
     # readback of each device's own draw, the first devices of each flavour by path
     for key in sorted({device.flavour.key for device in devices}) if spread else ():
         chosen = sorted((device for device in devices if device.flavour.key == key), key=lambda item: item.path)
         for device in chosen[:spread]:
-            instance = instance_name(device.path)
-            figure = f"rb_gs_{instance}"
-            gate = node(by_path[device.path].nets[1])
-            vector = f"v(g_{instance})[0]" if gate == "0" else f"v(g_{instance})[0]-v({gate})[0]"
-            readback.append(f"let {figure} = {vector}")
-            readback.append(f"print {figure}")
-            dvt = offsets[device.path]
-            probes[figure] = ("gate", -dvt if device.flavour.polarity == "n" else dvt)
+            gate_probe(device, f"rb_gs_{instance_name(device.path)}")
 
     # stimulus
     vdd = context.vdd
