@@ -168,7 +168,7 @@ CI study
 
 The sense enable's worst check error is 0.052% and the read current's 0.0005%. The eight unseen dies' read arcs lie from -1.53% to +1.39% of their direct runs, and the worst, ``wafer1/die08_13``, is 0.306 of its bound. The reset arc's worst is -2.67% (0.535 of the bound) and the read current's 0.34%. The unseen dies' errors come from their die-to-die draws: at each unseen die's predicted shifts a deck reads within 0.43% of the surface (a development run of the same decks, 2026-12-20), and the die sigmas of the CI study (0.31 nm, 1.65 mV and 2.62 mV) move the read arc by about 1%.
 
-The sigma stage of the same bench (``.ci/run`` of CI_RUN) ran 12 samples at each view die and 12 direct samples at the slowest predicted die, ``wafer1/die15_11``, with its noise-free deck at its planted shifts.
+The sigma stage of the same bench (``signoff run signoff/predict.toml`` in the ``.ci/run`` of 2026-12-20 at commit 3b23c9f on a clean clone, held to 6 cores) ran 12 samples at each view die and 12 direct samples at the slowest predicted die, ``wafer1/die15_11``.
 
 .. list-table::
    :header-rows: 1
