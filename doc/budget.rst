@@ -3,7 +3,7 @@ CI budget
 
 CI must finish within 60 minutes on a machine with as few as 2 cores. The deck stages below must sum to at most 100 core-minutes, so that installs, pytest's collection, OpenSTA, Yosys and signoff's own work fit in the other 20 of the 120 core-minutes that 2 cores give in an hour. Each stage is counted in ngspice decks, never looped by time. A deck is counted once for each corner and each fault copy that runs it. Every landing that adds decks updates its row with the measured time of its stage.
 
-The ``.ci/run`` of 2026-12-20 at commit f4d8bf3 on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1``, took 34 min 15 s of wall time and 3,674 core-seconds: ``pytest`` 199 s for 616 tests and 4 listed misses, the monitors' rows 87 s and faults 62 s, the study's faults 227 s, and the slice configuration's rows 704 s. The same commit on 8 cores took 17 min 56 s and 4,601 core-seconds. The stage times below were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
+The ``.ci/run`` of 2026-12-20 at commit f4d8bf3 on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1``, took 34 min 15 s of wall time and 3,674 core-seconds: ``pytest`` 199 s for 616 tests and 4 listed misses, the monitors' rows 87 s and faults 62 s, the study's faults 227 s, and the slice configuration's rows 704 s. The same commit on 8 cores took 17 min 56 s and 4,601 core-seconds. With the prediction and the sigma stage, the ``.ci/run`` of 2026-12-20 at commit 3b23c9f on a clean clone held to 6 cores (``taskset -c 2-7``) took 30 min 40 s of wall time and 7,337 core-seconds, of which ``signoff run signoff/predict.toml`` took 544 s for its 16 rows. The same commit held to 2 cores (``taskset -c 0,1``), run beside that 6-core run and then beside a 6-core ``oblate-wafer run``, so not on a quiet machine, took 60 min 13 s in all and 6,711 core-seconds: 216 s for ``pytest`` (723 tests), 176 s for the monitors' rows and faults, 1,193 s for the study's, 776 s for the slice's and 1,176 s for the prediction's, against 199, 149 and 704 s for pytest, the monitors and the slice at commit f4d8bf3 on a quiet machine. The stage times below were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
 
 Per-deck cost
 -------------

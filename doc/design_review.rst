@@ -190,7 +190,7 @@ Findings of this project's runs
      - The forward surface's two pieces were fitted apart, so they disagreed on the knot's face. A site whose shifts lie at the knot then has no root of either piece near it, and the damped solve stopped at ΔL = -7e-12 nm with no step that lowers the residual. On a test response that is continuous but beyond each figure's degree, the pieces fitted apart parted by up to 1.9e-4 of frequency on the face. Against the code before the fix, 19 of the 32 knot tests of ``tests/test_recovery.py`` failed: the 4 checks of the face, and 15 of the 24 placements, which stopped with that message.
      - Both pieces are fitted together under the constraint that they agree on the knot's face (``extract.fit_surface``), and every knot case places its site within the round trip's bound (``tests/test_recovery.py``).
    * - F12
-     - The read arc jumps where it changes regime. On the CI study's surface grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable and the first decks past them 0.063 to 0.076 ns after it, 0.0625 of the first axis's coordinate (which runs from -1 to 1) apart. The latch node falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the two meet. A boundary at the zero of the fitted difference between the bitline piece and the sense enable's delay lay 0.15 to 0.3 of that coordinate off: the check missed by 3.07% at ``wafer1/die14_07``, and the unseen die ``wafer1/die13_08`` by 7.85%, because the surface took the bitline piece (2.8230 ns) where a deck at the die's predicted shifts reads 3.0465 ns on the sense-enable side.
+     - The read arc jumps where it changes regime. On the CI study's surface grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable and the first decks past them 0.063 to 0.076 ns after it, 0.0625 of the first axis's coordinate (which runs from -1 to 1) apart. The latch node falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the two meet. A boundary at the zero of the fitted difference between the bitline piece and the sense enable's delay lay 0.15 to 0.3 of that coordinate off: the check missed by 3.07% at ``wafer1/die14_07``, and the unseen die ``wafer1/die13_08`` by 7.85%, because the surface took the bitline piece (2.8230 ns) where a deck at the die's predicted shifts reads 3.0465 ns on the sense-enable side. These figures come from the first version of the surface, run on 2026-12-20 and replaced before commit c501ca5.
      - The boundary is found by decks: each grid line whose decks change side is halved three times, and the boundary is a sheet through the midpoints of the last brackets (``doc/prediction.rst``). The check's worst read-arc error fell to 0.20% and the unseen die's to 0.57% (``signoff run signoff/predict.toml``, 2026-12-20). A die within the last bracket's half width of the sheet may still take the wrong piece, and its prediction can then miss by the jump; the report lists those dies.
    * - F13
      - Device mismatch can move a die's read arc across its regime boundary. In the default study's figure set with independent draws, 2 of 48 direct samples of the slowest die (``wafer1/die13_10``) read on the bitline side at 2.782 ns against 3.141 to 3.275 ns for the rest, and the direct sigma of the read arc came out at 81.2 ps against 26.4 ps predicted. At ``wafer1/die09_06`` 3 of 48 predicted samples flipped the other way (175.9 ps predicted, 133.2 ps direct). With shared draws both sides flip on the same samples, so the CI proof's ratio stays near 1 (0.980 in the CI study, 1.005 at the default study's slowest die).

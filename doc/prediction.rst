@@ -67,7 +67,7 @@ The design is a 5 by 5 grid on the first two axes, with each line along the firs
 
 The quadratic has nine terms, the linear form four, and a piece below full rank on its own side is refused. The boundary is a sheet across the first axis through the midpoint of each line's last bracket: quadratic in the second axis and linear in the third where four or more lines cross, and of fewer terms where fewer do. A die below the sheet takes the bitline piece and a die above it the sense-enable piece. The last bracket's half width (0.03125 of the first axis's coordinate) is the boundary's stated uncertainty, and the report lists the dies that lie within it.
 
-The boundary is not the zero of the fitted difference between the bitline piece and the sense enable's delay, as the architecture has it. The read arc jumps at the boundary. On the CI study's grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable, and the first decks on the other side 0.063 to 0.076 ns after it, 0.0625 of the first axis's coordinate away. The latch node ``dint_bar`` falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the floor meets the trip point. No smooth piece follows that growth, and a fitted difference placed the boundary 0.15 to 0.3 of the first axis's coordinate off. With that boundary the check missed by 3.07% at a die near it, and one unseen die by 7.85% (F12 of ``doc/design_review.rst``).
+The boundary is not the zero of the fitted difference between the bitline piece and the sense enable's delay, as the architecture has it. The read arc jumps at the boundary. On the CI study's grid the last decks on the bitline side read 0.20 to 0.27 ns before the sense enable, and the first decks on the other side 0.063 to 0.076 ns after it, 0.0625 of the first axis's coordinate away. The latch node ``dint_bar`` falls through the sense amplifier's open pass device towards a floor near the output inverter's trip point, so the bitline's time to turn the output grows without bound as the floor meets the trip point. No smooth piece follows that growth, and a fitted difference placed the boundary 0.15 to 0.3 of the first axis's coordinate off. With that boundary the check missed by 3.07% at a die near it, and one unseen die by 7.85% (F12 of ``doc/design_review.rst``; measured with the first version of the surface, which was replaced before commit c501ca5 and is not kept).
 
 Surface check
 ~~~~~~~~~~~~~
@@ -166,7 +166,7 @@ CI study
      - +0.028%
      - +0.197%
 
-The sense enable's worst check error is 0.052% and the read current's 0.0005%. The eight unseen dies' read arcs lie from -1.53% to +1.39% of their direct runs, and the worst, ``wafer1/die08_13``, is 0.306 of its bound. The reset arc's worst is -2.67% (0.535 of the bound) and the read current's 0.34%. The unseen dies' errors come from their die-to-die draws: at each unseen die's predicted shifts a deck reads within 0.43% of the surface (a development run of the same decks, 2026-12-20), and the die sigmas of the CI study (0.31 nm, 1.65 mV and 2.62 mV) move the read arc by about 1%.
+The sense enable's worst check error is 0.052% and the read current's 0.0005%. The eight unseen dies' read arcs lie from -1.53% to +1.39% of their direct runs, and the worst, ``wafer1/die08_13``, is 0.306 of its bound. The reset arc's worst is -2.67% (0.535 of the bound) and the read current's 0.34%. The unseen dies' errors come from their die-to-die draws: at each unseen die's predicted shifts a deck read within 0.43% of the surface (a script outside the project, run once on 2026-12-20 on commit c501ca5's code and not kept), and the die sigmas of the CI study (0.31 nm, 1.65 mV and 2.62 mV) move the read arc by about 1%.
 
 The sigma stage of the same bench (``signoff run signoff/predict.toml`` in the ``.ci/run`` of 2026-12-20 at commit 3b23c9f on a clean clone, held to 6 cores) ran 12 samples at each view die and 12 direct samples at the slowest predicted die, ``wafer1/die15_11``.
 
