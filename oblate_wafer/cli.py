@@ -5,8 +5,8 @@ import sys
 import os
 from pathlib import Path
 
-from . import (grid, inject, kit, mismatch, monitors, netlist, odds, pins, predict, readslice, recovery, shipped,
-               slicesigma, slicesurface, spice, study, survey, variation, wafer)
+from . import (grid, inject, kit, liberty, mismatch, monitors, netlist, odds, pins, predict, readslice, recovery, shipped,
+               slicesigma, slicesurface, spice, study, survey, variation, sta, views, wafer)
 from .globalmodels import ModelError
 from .shipped import ShippedError
 from .extract import ExtractError
@@ -74,7 +74,18 @@ def predict_bench(loaded, context):
     context = dataclasses.replace(context, netlist=kit.cell_netlist(loaded.kit).read_text())
     found = predict.run_prediction(loaded, context, predict.plan_name(loaded), slice_netlist(loaded), loaded.kit)
     stage = slicesigma.run_sigma(found, context, *found.setup)
-    return {**predict.figures(found), **slicesigma.figures(stage)}
+    measured = views.measure(found, stage, context, slice_netlist(loaded), loaded.kit,
+                             f"python3 -m oblate_wafer bench predict --study {loaded.name} (signoff/predict.toml)")
+    views.write(measured, views.folder(loaded.name))
+    return {**predict.figures(found), **slicesigma.figures(stage), **views.figures(measured)}
+
+
+def views_bench(loaded, context):
+    """The written view of the fastest or slowest die (signoff's corner names it) against direct slice decks off
+    its grid, its LVF against the sigma die's direct samples, and its timed paths against ngspice."""
+    label = context.corner
+    context = dataclasses.replace(context, corner=os.environ.get("SIGNOFF_PROCESS", loaded.corner))
+    return views.bench(loaded, context, label, slice_netlist(loaded))
 
 
 BENCHES = {
@@ -89,10 +100,12 @@ BENCHES = {
     "grid": grid_bench,
     "pins": pin_bench,
     "predict": predict_bench,
+    "views": views_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,
-            grid.GridError, pins.PinError, predict.PredictError, slicesurface.SurfaceError, slicesigma.SigmaError, mismatch.MismatchError, OSError)
+            grid.GridError, pins.PinError, predict.PredictError, slicesurface.SurfaceError, slicesigma.SigmaError, mismatch.MismatchError, views.ViewError,
+            liberty.LibertyError, sta.StaError, OSError)
 
 
 def print_figures(figures, prefix=""):
@@ -235,6 +248,9 @@ def command_slice(arguments):
         header, point = readslice.shipped_point(loaded.kit)
         found = readslice.constraints(context, piece, header, point, timing)
         print_figures({f"{kind}_{readslice.node_name(pin)}_ps": value * 1e12 for (pin, kind), value in found.items()})
+        if arguments.record:
+            command = f"oblate-wafer slice {arguments.study} --corner {context.corner} --constraints --record"
+            Path(arguments.record).write_text(views.constraint_record(found, command))
         return
     if arguments.period:
         header, point = readslice.shipped_point(loaded.kit)
@@ -354,13 +370,35 @@ def command_report(arguments):
 def command_run(arguments):
     """The whole flow on a study: the monitor study of its prediction plan, the extraction, the prediction of
     every die with every unseen die run directly, the sigma at the view dies, and the report."""
-    loaded, plan, found, stage, _ = prediction(arguments, True)
+    loaded, plan, found, stage, context = prediction(arguments, True)
     name = arguments.study or "default"
     path = write_report(loaded, plan, found, f"oblate-wafer run {name}", stage)
     figures = predict.figures(found)
     print(f"oblate-wafer run {name}: {figures['dies_predicted']} dies predicted, fastest {found.fastest}, slowest "
           f"{found.slowest}, worst unseen die {figures['unseen_read_delay_worst_share']:.3f} of its bound")
     print(f"report: {path}")
+    write_views(loaded, found, stage, context, f"oblate-wafer run {name}")
+
+
+def write_views(loaded, found, stage, context, generator, netlist_path=None):
+    measured = views.measure(found, stage, context, netlist_path or readslice.macro_netlist(loaded.kit), loaded.kit,
+                             generator)
+    for path in views.write(measured, views.folder(loaded.name)):
+        print(f"view: {path}")
+    return measured
+
+
+def command_liberty(arguments):
+    """Views of the fastest, slowest and nominal die under build/liberty/STUDY/, or with --from-measured the views
+    written again from the measurements that an earlier run left there."""
+    loaded = study.load(arguments.study)
+    if arguments.from_measured:
+        target = views.folder(loaded.name)
+        for path in views.write(views.load(target / "measured.json"), target):
+            print(f"view: {path}")
+        return
+    loaded, plan, found, stage, context = prediction(arguments, False)
+    write_views(loaded, found, stage, context, f"oblate-wafer liberty {arguments.study or 'default'} --plan {plan}")
 
 
 def command_bench(arguments):
@@ -391,6 +429,12 @@ def parser():
             view.add_argument("--figure-set", type=int, default=0, metavar="SAMPLES",
                               help="predicted against direct sigma at four dies with independent draws, SAMPLES a "
                                    "side (outside CI)")
+    liberty_view = commands.add_parser("liberty", help="Liberty views of the fastest, slowest and nominal die")
+    liberty_view.add_argument("study", nargs="?", default=None)
+    liberty_view.add_argument("--plan", default=None, help="the plan to predict from (default: the study's predict.plan)")
+    liberty_view.add_argument("--from-measured", action="store_true",
+                              help="write the views again from build/liberty/STUDY/measured.json, running no deck")
+    liberty_view.set_defaults(handler=command_liberty, figure_set=0, positions=True)
     sites = commands.add_parser("sites", help="planted shifts of every site of a study")
     sites.add_argument("study", nargs="?", default=None)
     sites.set_defaults(handler=command_sites)
@@ -427,6 +471,8 @@ def parser():
                             help="run the corner's period die on a 10 ns clock and print the clock phases it sets")
     slice_view.add_argument("--constraints", action="store_true",
                             help="setup and hold of addr1[0] and csb1 at the middle point, by bisection to 5 ps")
+    slice_view.add_argument("--record", default=None,
+                            help="with --constraints, write the record that the views take their setup and hold from")
     slice_view.add_argument("--whole-macro", action="store_true",
                             help="read the whole macro as the slice is read (outside CI; about an hour on one core)")
     slice_view.set_defaults(handler=command_slice)

@@ -30,7 +30,7 @@ def test_negative_dl_reads_back(cases):
 
     nominal = monitors.monitor_deck(loaded, context, site, nominal=True)
     sample = monitors.monitor_deck(loaded, context, site)
-    assert sample.dl_m == pytest.approx(-4e-9, rel=1e-12)
+    assert sample.dl_m == pytest.approx(-4e-9, rel=1e-12, abs=0)
     assert "+ -2.000000000e-09}" in sample.text
 
     nominal_values, values = spice.run_all([(nominal.text, nominal.name, nominal.expected),

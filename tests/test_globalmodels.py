@@ -83,7 +83,7 @@ def test_library_text():
     # the special nfet carries dl in its own lint
     lints = [re.search(r"\blint=(\S+)", library.text.split(".model ow_special_nfet_01v8")[1]).group(1)
              for library in (nominal, shifted)]
-    assert float(lints[0]) - float(lints[1]) == pytest.approx(DL_NM * 1e-9 / 2, rel=1e-9)
+    assert float(lints[0]) - float(lints[1]) == pytest.approx(DL_NM * 1e-9 / 2, rel=1e-9, abs=0)
 
     line = shifted.device("x1", "d", "g", "0", "0", NFET, 0.74, 0.15, 2)
     assert line.startswith("mx1 d g 0 0 ow_nfet_01v8_w0p74u_l0p15u l=0.15 w=0.74 ")
@@ -209,15 +209,15 @@ def test_knobs_move_length(tmp_path, corner, dl_nm):
 
     # at dl 0 the global cards keep the corner's own lengths
     for index in bsim4:
-        assert nominal[f"leff_g{index}"] == pytest.approx(nominal[f"leff_k{index}"], rel=1e-12)
+        assert nominal[f"leff_g{index}"] == pytest.approx(nominal[f"leff_k{index}"], rel=1e-12, abs=0)
     assert nominal_lints[0::2] == nominal_lints[1::2]
 
     for index in bsim4:
         moved = shifted[f"leff_g{index}"] - nominal[f"leff_g{index}"]
-        assert moved == pytest.approx(dl_nm * 1e-9, rel=0.01), geometries[index]
+        assert moved == pytest.approx(dl_nm * 1e-9, rel=0.01, abs=0), geometries[index]
     for position, index in enumerate(latches):
         moved = shifted_lints[2 * position] - nominal_lints[2 * position]
-        assert moved == pytest.approx(-dl_nm * 1e-9 / 2, rel=0.01), geometries[index]
+        assert moved == pytest.approx(-dl_nm * 1e-9 / 2, rel=0.01, abs=0), geometries[index]
 
 
 @pytest.mark.spice
@@ -231,4 +231,4 @@ def test_ss_keeps_the_corner_polycd(tmp_path):
     # ss widens the drawn length by twice its sw_polycd of 5.5 nm
     expression, _ = kit.corner_polycd(header("ss"))
     assert expression == "0.0+corner_factor*5.5e-09"
-    assert lengths["ss"] - lengths["tt"] == pytest.approx(11e-9, rel=1e-6)
+    assert lengths["ss"] - lengths["tt"] == pytest.approx(11e-9, rel=1e-6, abs=0)

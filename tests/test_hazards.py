@@ -159,8 +159,8 @@ def test_nmos_off_state_floor(tmp_path):
     off, floor = sweep[0.0][0], sweep[-0.4][0]
     deep = [drain for gate, (drain, _) in sweep.items() if gate <= -0.15]
     slope = math.log(sweep[0.01][0] / sweep[-0.01][0]) / 20
-    assert off == pytest.approx(2.69e-12, rel=0.005)
-    assert floor == pytest.approx(1.81e-12, rel=0.005)
+    assert off == pytest.approx(2.69e-12, rel=0.005, abs=0)
+    assert floor == pytest.approx(1.81e-12, rel=0.005, abs=0)
     assert max(deep) / min(deep) < 1.015
     assert floor / off == pytest.approx(0.673, abs=0.005)
     assert sweep[0.0][1] == pytest.approx(floor, rel=0.001)
@@ -170,7 +170,7 @@ def test_nmos_off_state_floor(tmp_path):
     sweep = sweeps["gmin_1e-15"]
     slope = math.log(sweep[0.01][0] / sweep[-0.01][0]) / 20
     assert sweep[-0.4][0] < 0.02e-12
-    assert sweep[0.0][0] == pytest.approx(off - 1.8e-12, rel=0.01)
+    assert sweep[0.0][0] == pytest.approx(off - 1.8e-12, rel=0.01, abs=0)
     assert slope == pytest.approx(0.0245, abs=0.0005)
 
 

@@ -175,7 +175,7 @@ def test_polycd_line(corner, own, dl_nm, half_m):
     match = POLYCD.match(inject.polycd_line(header, dl_nm))
     assert match, inject.polycd_line(header, dl_nm)
     assert match.group(1) == own
-    assert float(match.group(2)) == pytest.approx(half_m, rel=1e-9)
+    assert float(match.group(2)) == pytest.approx(half_m, rel=1e-9, abs=0)
     assert match.group(3) == "+ process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)"
 
 
@@ -206,8 +206,8 @@ def test_latch_flavours_read_back_lint():
 
 
 def test_leff_shift_of_lint_is_minus_twice_the_change():
-    assert inject.leff_shift("lint", 1.5825e-08, 1.7325e-08) == pytest.approx(3e-9, rel=1e-9)
-    assert inject.leff_shift("lint", 2e-9, 0.0) == pytest.approx(-4e-9, rel=1e-12)
+    assert inject.leff_shift("lint", 1.5825e-08, 1.7325e-08) == pytest.approx(3e-9, rel=1e-9, abs=0)
+    assert inject.leff_shift("lint", 2e-9, 0.0) == pytest.approx(-4e-9, rel=1e-12, abs=0)
     assert inject.leff_shift("leff", 1.29136e-07, 1.26136e-07) == pytest.approx(3e-9, rel=1e-9)
 
 

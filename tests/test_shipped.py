@@ -13,8 +13,8 @@ def kit_liberty():
 def test_kit_header_as_parsed(kit_liberty):
     header, _ = kit_liberty
 
-    assert header.time_unit_s == pytest.approx(1e-9, rel=1e-12)
-    assert header.capacitance_unit_f == pytest.approx(1e-12, rel=1e-12)
+    assert header.time_unit_s == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert header.capacitance_unit_f == pytest.approx(1e-12, rel=1e-12, abs=0)
     for edge in ("rise", "fall"):
         assert getattr(header, f"input_threshold_pct_{edge}") == 50.0
         assert getattr(header, f"output_threshold_pct_{edge}") == 50.0
@@ -30,18 +30,18 @@ def test_kit_read_arc_middle_point(kit_liberty):
     middle = shipped.middle_point(arc)
 
     assert (arc.bus, arc.related_pin) == ("dout1", "clk1")
-    assert middle.slew_s == pytest.approx(0.005e-9, rel=1e-9)
-    assert middle.load_f == pytest.approx(0.00689e-12, rel=1e-9)
-    assert middle.cell_rise_s == pytest.approx(0.368e-9, rel=1e-9)
-    assert middle.rise_transition_s == pytest.approx(0.005e-9, rel=1e-9)
+    assert middle.slew_s == pytest.approx(0.005e-9, rel=1e-9, abs=0)
+    assert middle.load_f == pytest.approx(0.00689e-12, rel=1e-9, abs=0)
+    assert middle.cell_rise_s == pytest.approx(0.368e-9, rel=1e-9, abs=0)
+    assert middle.rise_transition_s == pytest.approx(0.005e-9, rel=1e-9, abs=0)
 
 
 def test_kit_ramp_at_ten_ninety(kit_liberty):
     header, _ = kit_liberty
 
     # 10% to 90% is 0.8 of a straight ramp
-    assert shipped.ramp_time(5e-12, header, "rise") == pytest.approx(5e-12 / 0.8, rel=1e-12)
-    assert shipped.ramp_time(5e-12, header, "fall") == pytest.approx(5e-12 / 0.8, rel=1e-12)
+    assert shipped.ramp_time(5e-12, header, "rise") == pytest.approx(5e-12 / 0.8, rel=1e-12, abs=0)
+    assert shipped.ramp_time(5e-12, header, "fall") == pytest.approx(5e-12 / 0.8, rel=1e-12, abs=0)
 
 
 def test_kit_threshold_voltages(kit_liberty):
@@ -58,20 +58,20 @@ def test_own_library_units_derate_and_own_index(cases):
     header, arc = shipped.read(cases / "shipped_small.lib")
     middle = shipped.middle_point(arc)
 
-    assert header.time_unit_s == pytest.approx(10e-12, rel=1e-12)
-    assert header.capacitance_unit_f == pytest.approx(1e-15, rel=1e-12)
+    assert header.time_unit_s == pytest.approx(10e-12, rel=1e-12, abs=0)
+    assert header.capacitance_unit_f == pytest.approx(1e-15, rel=1e-12, abs=0)
     assert (header.voltage, header.temperature) == (1.2, -40.0)
     assert arc.index_1 == [1.0, 2.0, 4.0]
     assert arc.index_2 == [10.0, 20.0]
     assert arc.fall_transition[2] == [7.5, 8.5]
-    assert middle.slew_s == pytest.approx(20e-12, rel=1e-12)
-    assert middle.load_f == pytest.approx(20e-15, rel=1e-12)
-    assert middle.cell_rise_s == pytest.approx(140e-12, rel=1e-12)
-    assert middle.rise_transition_s == pytest.approx(60e-12, rel=1e-12)
+    assert middle.slew_s == pytest.approx(20e-12, rel=1e-12, abs=0)
+    assert middle.load_f == pytest.approx(20e-15, rel=1e-12, abs=0)
+    assert middle.cell_rise_s == pytest.approx(140e-12, rel=1e-12, abs=0)
+    assert middle.rise_transition_s == pytest.approx(60e-12, rel=1e-12, abs=0)
     # 20% to 80% is 0.6 of the ramp, and the measured time is the table's times 0.5
-    assert shipped.ramp_time(12e-12, header, "rise") == pytest.approx(10e-12, rel=1e-12)
+    assert shipped.ramp_time(12e-12, header, "rise") == pytest.approx(10e-12, rel=1e-12, abs=0)
     # 30% to 70% is 0.4 of the ramp
-    assert shipped.ramp_time(12e-12, header, "fall") == pytest.approx(15e-12, rel=1e-12)
+    assert shipped.ramp_time(12e-12, header, "fall") == pytest.approx(15e-12, rel=1e-12, abs=0)
     assert shipped.threshold_voltages(header, 1.0, "fall").input_v == pytest.approx(0.6)
 
 

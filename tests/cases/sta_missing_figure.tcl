@@ -1,0 +1,1 @@
+puts "read_ns = 2.1"

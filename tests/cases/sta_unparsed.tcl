@@ -1,0 +1,2 @@
+puts "read_ns = 2.1"
+puts "read_sigma_ns = fast"

@@ -1,0 +1,1 @@
+puts "Warning: the view has no reset arc"

@@ -1,0 +1,76 @@
+# Timing and mapping with a macro view
+
+The scripts in this folder time a small design around one instance of `sky130_sram_1kbyte_1rw1r_32x256_8` in OpenSTA 3.1.0 and map a behavioural version of it in Yosys, each with a Liberty view of the macro. Only port 1 of the macro is timed. The view must still declare the port 0 pins, because both designs tie them.
+
+| file | contents |
+|---|---|
+| `path_design.v` | `path_top`, the structural design that is timed |
+| `load_design.tcl` | reads the view, the hd Liberty and the design, and sets the clock |
+| `timed_paths.tcl` | the timed-path figures and the validity window check |
+| `validity_window.tcl` | `check_validity_window`, the validity window check |
+| `map_design.v` | `map_top`, the behavioural design that is mapped |
+| `map.ys` | the Yosys script |
+
+`oblate_wafer.sta.run_sta` and `oblate_wafer.sta.run_yosys` run the scripts from the repository root. Either one raises `StaError` when the tool is not on `PATH`, exits non-zero, runs past its time-out, prints a line with "Warning" or "Error" in any case, prints a line that it cannot parse, or leaves out an expected figure.
+
+## The timed design
+
+In `path_top` the falling-edge flop `launch` (`sky130_fd_sc_hd__dfrtn_1`) drives `macro/addr1[0]`, and the rising-edge flop `capture` (`sky130_fd_sc_hd__dfxtp_1`) samples `macro/dout1[0]`. One clock `clk` drives all three. The address is launched on a falling edge and taken by the macro on the next rising edge. The read starts on the falling edge after that, and `capture` samples the data on the following rising edge.
+
+| variable | meaning |
+|---|---|
+| `VIEW` | the macro view |
+| `CELLS` | the hd Liberty |
+| `DESIGN` | the Verilog of `path_top` |
+| `PERIOD_NS` | clock period |
+| `HIGH_NS` | clock high time, the waveform is `{0 HIGH_NS}` |
+| `CLOCK_SLEW_NS` | input transition on `clk` |
+
+    sta -no_init -no_splash -exit sta/timed_paths.tcl
+
+Every path is timed with POCV in normal mode (`sta::set_pocv_mode normal`), at the quantile of `sta::pocv_quantile` (3 unless changed). The clock is propagated, so the macro and the flops see `CLOCK_SLEW_NS` at their clock pins. With an ideal clock they would see the clock's own slew of 0.
+
+| figure | meaning |
+|---|---|
+| `launch_ns` | mean arrival at `macro/addr1[0]` on the worst setup path, less the falling edge |
+| `launch_slack_ns` | worst setup slack at `macro/addr1[0]` |
+| `read_ns` | mean arrival of the rise at `capture/D` launched by the falling edge, less that edge |
+| `read_sigma_ns` | sigma of that arrival |
+| `read_slack_ns` | worst setup slack at `capture/D` |
+| `window_captures_inside` | captures of `dout1` inside the validity window |
+| `window_captures_outside` | captures of `dout1` outside it, each also named on an `outside window:` line |
+
+A slack is the required time less the arrival at the quantile, as `report_checks` prints it.
+
+## Validity window
+
+The macro's `dout1` returns to 0 after every rising edge of `clk1`, so a read's data are held only from the read arc after the falling edge to the reset arc after the next rising edge. OpenSTA takes the reset for new data and reports a capture after it as met. `check_validity_window` finds every register data pin that a `dout1` pin reaches and takes the window from OpenSTA's own arrivals at the `dout1` pin.
+
+| limit | value |
+|---|---|
+| window start | latest arrival of the rise from the falling edge, mean plus quantile times sigma |
+| window end | next rising edge after the falling edge, plus the earliest arrival of the fall from the rising edge (mean less quantile times sigma) |
+| setup limit | required time of the read's setup path at the data pin |
+| hold limit | capture edge at the register's clock pin plus the hold time for the reset's fall |
+
+A capture is inside when the window starts no later than the setup limit and ends no earlier than the hold limit. The check stops with an error when the design has no macro, when no register captures `dout1`, or when an arrival at a `dout1` pin cannot be read. It also stops when `dout1` rises after a rising edge or falls after a falling edge, because the read and the reset are then not told apart. `tests/cases/sta_outside_window.v` captures `dout1[0]` with a falling-edge flop after the reset. OpenSTA reports every setup path there as met, and the check counts the capture outside.
+
+## Mapping
+
+`map.ys` reads the view and the hd Liberty with `read_liberty -lib`, runs `synth`, `dfflibmap` and `abc` against the hd Liberty, and prints `stat`. It takes `VIEW` and `CELLS` as `${VIEW}` and `${CELLS}`. Yosys reads no environment variables in a script, so `run_yosys` puts them in before the run and fails on a name that is not set. `run_yosys` returns the macro instances and the hd cells of the last `stat` and fails on any other cell left in it.
+
+The hd Liberty has no plain falling-edge flop, so `dfflibmap` maps the falling-edge register of `map_top` to `sky130_fd_sc_hd__dfxtp_1` behind `sky130_fd_sc_hd__clkinv_1`. ABC warns about the full and half adders as multi-output cells, so they are left out with `-dont_use`. Its default script warns that the network is combinational at `scorr`, so `map.ys` gives a script without `scorr` and `dretime`.
+
+## OpenSTA 3.1.0 hazards
+
+These were met while the scripts were written, and each script works around them.
+
+| hazard | work-around |
+|---|---|
+| `sta::set_pocv_mode normal` after a report ends in a segmentation fault | it is the first command of `load_path_design` |
+| `sta::set_pocv_mode` takes an unknown mode silently as `scalar` | the mode is read back |
+| `PathEnd slack` adds the quantile's sigma to the slack under POCV | slack is taken from the required time and the arrival |
+| `find_timing_paths` with `-fall_from` and `-rise_through` can return no path after a timing update | the read and the reset are told apart by their transition at the macro pin |
+| each `find_timing_paths` frees the path ends of the one before | numbers are taken from a path end before the next search |
+| `sta::with_output_to_variable` evaluates its body out of the caller's scope and swallows its error | `sta::redirect_string_begin` and `sta::redirect_string_end` are used |
+| `report_arrival` reads the arrivals without a timing update | `sta::find_timing` comes first |
