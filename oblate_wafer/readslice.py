@@ -522,7 +522,7 @@ def geometries(piece):
 
 
 def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), label="nominal", name="slice",
-               global_models=False, stimulus=None, arcs=True, spread=0):
+               global_models=False, stimulus=None, arcs=True, spread=0, path=None):
     """One slice sample: two reads, the read and reset arcs, read current and readback.
 
     offsets: {device path: volts} for every device and its copy; a missing one stops.
@@ -530,6 +530,8 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
     stimulus: PWL waves of addr1[b] or csb1 in place of the read's own; arcs=False measures
     only the highest dout1 of the second read, for a read that may return the wrong word.
     spread: the gate source of up to this many devices of each flavour is read back too.
+    path: a PathStage, whose lines take the place of the load capacitor and of the sources of the
+    address bits that it drives, and whose measures follow the slice's own.
     """
     from . import globalmodels
     library = globalmodels.library(context.header, geometries(piece), dl_nm) if global_models else None
@@ -615,6 +617,8 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
     stimulus = stimulus or {}
     address = [(f"addr1_{bit}", node_name(f"addr1[{bit}]"), stimulus.get(f"addr1[{bit}]", wave))
                for bit, wave in address_waves(choice, timing, vdd)]
+    if path is not None:
+        address = [item for item in address if item[1] not in path.driven]
     csb = f"pwl({stimulus['csb1']})" if "csb1" in stimulus else "0"
     rise = shipped.threshold_voltages(header, vdd, "rise")
     fall = shipped.threshold_voltages(header, vdd, "fall")
@@ -643,15 +647,122 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
                   levels={key: f"{value:.6g}" for key, value in levels.items()},
                   windows={key: (tuple(f"{t:.6e}" for t in value) if isinstance(value, tuple) else f"{value:.6e}")
                            for key, value in windows.items()},
-                  value=choice.value, derate=header.slew_derate, readback=readback)
+                  value=choice.value, derate=header.slew_derate, readback=readback, path=path)
     expected = ["first_read_max_v", *(["sense_delay"] if arcs else []), "read_current", "read_node_v", *probes]
     expected += (["read_delay", "read_slew", "reset_delay", "reset_slew"] if choice.value == 1 and arcs
                  else ["second_read_max_v"])
+    expected += list(path.figures) if path is not None else []
     # the access device between the cell's low node and the bitline that carries the read current
     wanted = (low_side, "vdd", nodes["copy_source"].removeprefix("v"))
     copy_device = next(device for device in copies
                        if tuple(_copy_net(net, choice, cell) for net in by_path[device.path[5:]].nets[:3]) == wanted)
     return SliceDeck(text, name, probes, expected, dl_nm * 1e-9, choice.value, copy_device)
+
+
+@dataclass(frozen=True)
+class PathStage:
+    """What a timed path adds to a slice deck: its deck lines, the address nodes that it drives, and its
+    measures and figures."""
+    lines: tuple
+    driven: tuple
+    control: tuple
+    figures: tuple
+
+
+LAUNCH_FLOP = "sky130_fd_sc_hd__dfrtn_1"
+CAPTURE_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+LAUNCH_PIN = "addr1[0]"
+PATH_FIGURES = ("launch_delay", "path_read_delay", "captured_v")
+PIVOT_THRESHOLD = 0.1
+
+
+def flop_cell(cells_text, flop, cells_path):
+    """A flop's .subckt text as the cell netlist holds it, and its ports in order."""
+    try:
+        text = kit.subckt_text(cells_text, flop)
+    except kit.KitError:
+        raise SliceError(f"no subcircuit {flop} in the cell netlist {cells_path}") from None
+    head = re.match(r"^\.subckt\s+\S+([^\n]*(?:\n\+[^\n]*)*)", text, re.I).group(1)
+    ports = [token for token in head.replace("\n+", " ").split() if "=" not in token]
+    return text, ports
+
+
+def flop_line(instance, flop, ports, connections):
+    """An instance of a kit flop, its ports connected by name."""
+    if sorted(ports) != sorted(connections):
+        raise SliceError(f"{flop} has ports {' '.join(ports)}, the path connects {' '.join(sorted(connections))}")
+    return f"{instance} {' '.join(connections[port] for port in ports)} {flop}"
+
+
+def path_stage(choice, cells_path, timing, vdd, levels):
+    """The launch flop on addr1[0], the capture flop on the read bit's dout1, and the path's measures."""
+    if (choice.previous, choice.value) != (0, 1):
+        raise SliceError(f"the timed path captures a read 1 after a read 0, not {choice.value} after "
+                         f"{choice.previous}")
+    cells_path = Path(cells_path)
+    if not cells_path.is_file():
+        raise SliceError(f"cell netlist {cells_path} does not exist")
+    cells_text = cells_path.read_text(errors="replace")
+    launch_text, launch_ports = flop_cell(cells_text, LAUNCH_FLOP, cells_path)
+    capture_text, capture_ports = flop_cell(cells_text, CAPTURE_FLOP, cells_path)
+
+    edges = timing.edges()
+    clock, address, dout = node_name("clk1"), node_name(LAUNCH_PIN), node_name(f"dout1[{choice.bit}]")
+    rails = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+    # the reset is let go in the middle of the first high phase, well before the launching falling edge
+    release = edges[0] + timing.high / 2
+    lines = [
+        f"* timed path: {LAUNCH_FLOP} launches {LAUNCH_PIN} at the first falling clock edge, "
+        f"{CAPTURE_FLOP} captures dout1[{choice.bit}] at the third rising edge",
+        "* KLU's default pivot threshold stalled this deck's transient at a quiescent precharge gate",
+        "* (timestep too small), so the deck raises pivrel. On the slice deck alone the same option",
+        "* moved the read and reset arcs by less than 0.1 ps.",
+        f".option pivrel={PIVOT_THRESHOLD:g}",
+        f"* kit cells copied from {cells_path}",
+        launch_text, capture_text,
+        f"vow_launch_reset ow_launch_reset 0 pwl(0 0 {release - EDGE_S / 2:.6e} 0 {release + EDGE_S / 2:.6e} {vdd:g})",
+        flop_line("xow_launch", LAUNCH_FLOP, launch_ports,
+                  {"CLK_N": clock, "D": "vdd", "RESET_B": "ow_launch_reset", "Q": address, **rails}),
+        flop_line("xow_capture", CAPTURE_FLOP, capture_ports,
+                  {"CLK": clock, "D": dout, "Q": "ow_captured", **rails}),
+    ]
+    control = [
+        f"meas tran clk_launch when v({clock})={levels['clock_fall']} fall=1",
+        f"meas tran launch_rise when v({address})={levels['out_rise']} rise=1 td={edges[1]:.6e}",
+        f"meas tran capture_q find v(ow_captured) at={edges[4] + timing.tail / 2:.6e}",
+        "let launch_delay = launch_rise - clk_launch",
+        "let path_read_delay = dout_read - clk_read",
+        "let captured_v = capture_q",
+        "print launch_delay path_read_delay captured_v",
+    ]
+    return PathStage(tuple(lines), (address,), tuple(control), PATH_FIGURES)
+
+
+def path_deck(piece, context, dl_nm, offsets, point, header, timing, cells_path, label="nominal", name="path"):
+    """The slice between two kit flops on one clock, on the global-scope library.
+
+    The falling-edge launch flop drives addr1[0], held in reset through the first read's address
+    capture, and the rising-edge capture flop is dout1's only load. The flops are the kit's own
+    transistor netlists at zero offsets. They read the die's sw_polycd knob as every kit subcircuit
+    does, so off the nominal die their nfet_01v8 and pfet_01v8_hvt lengths move with dl.
+    """
+    from . import shipped
+    vdd = context.vdd
+    rise = shipped.threshold_voltages(header, vdd, "rise")
+    fall = shipped.threshold_voltages(header, vdd, "fall")
+    levels = {"clock_fall": f"{fall.input_v:.6g}", "out_rise": f"{rise.output_v:.6g}"}
+    stage = path_stage(piece.choice, cells_path, timing, vdd, levels)
+    return slice_deck(piece, context, dl_nm, offsets, point, header, timing, label=label, name=name,
+                      global_models=True, path=stage)
+
+
+def check_capture(name, values, vdd):
+    """The capture flop must hold the read 1 after the third rising edge."""
+    if "captured_v" not in values:
+        raise SliceError(f"{name}: the capture flop's output was not measured")
+    if not values["captured_v"] > vdd / 2:
+        raise SliceError(f"{name}: the capture flop holds {values['captured_v']:.3f} V after the third rising "
+                         f"edge, so the read 1 was not captured")
 
 
 def render(template, **values):

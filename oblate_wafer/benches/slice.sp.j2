@@ -1,4 +1,4 @@
-* oblate-wafer read slice of {{ macro }}, {{ label }}
+* oblate-wafer {% if path %}timed path through a {% endif %}read slice of {{ macro }}, {{ label }}
 * KLU takes a fifth off the slice's transient against ngspice's own sparse solver
 .option klu
 {{ header }}
@@ -12,8 +12,9 @@ vclk1 {{ nodes.clk }} 0 pwl({{ clock }})
 vcsb1 {{ nodes.csb }} 0 {{ csb }}
 {% for name, node, wave in address %}v{{ name }} {{ node }} 0 pwl({{ wave }})
 {% endfor %}
-cload {{ nodes.dout }} 0 {{ load }}
-
+{% if path %}{% for line in path.lines %}{{ line }}
+{% endfor %}{% else %}cload {{ nodes.dout }} 0 {{ load }}
+{% endif %}
 * stored data: each storage node is pulled to its level and let go before the first clock edge,
 * because an .ic on every node stalls the operating point
 .model ow_set sw vt={{ vdd / 2 }} vh=0 ron=100 roff=1e15
@@ -59,6 +60,7 @@ meas tran read_node_v find v({{ nodes.copy_low }}) at={{ windows.current }}
 let read_current = -copy_current
 print read_current
 {% for line in readback %}{{ line }}
-{% endfor %}
+{% endfor %}{% if path %}{% for line in path.control %}{{ line }}
+{% endfor %}{% endif %}
 .endc
 .end
