@@ -84,27 +84,27 @@ Review findings
      - A nominal arc that misses the shipped median was left out of every view, the die views included. A flop capturing ``dout1[0]`` on a 3 ns clock then showed 1.112 ns of slack and no rise path, where the full view gives -0.743 ns.
      - high
      - A missed nominal arc must be left out of the nominal view only. The die views keep their arcs, held to direct slice runs and timed paths. The nominal read arc's misses against the shipped table are measured entry by entry (``doc/slice.rst``, Grid).
-     - ``oblate-wafer grid --corner tt`` and ``tests/test_grid.py`` (median and misses), pending ``oblate-wafer:shipped-read-arc``, ``oblate-wafer:shipped-falling-edge`` and ``oblate-wafer:liberty``
+     - The nominal view is written without both arcs and the die views with both (``doc/liberty.rst``). ``signoff run signoff/liberty.toml`` (rows ``replay_worst``, ``path_read`` and ``window_inside`` at the fastest and slowest view), ``oblate-wafer grid --corner tt`` and ``tests/test_grid.py`` (median and misses), pending ``oblate-wafer:shipped-read-arc`` and ``oblate-wafer:shipped-falling-edge``
    * - R15
      - Port 0's 46 input pins had no measured capacitance, so OpenSTA took the header's default of 1 pF (145 times the shipped 6.89 fF). A ``buf_1`` driving an address pin then broke its capacitance and slew limits.
      - medium
      - Every input pin must get a capacitance measured on the cells it drives, port 0's included.
-     - ``signoff run signoff/slice.toml`` (the ``pins`` bench, every one of the 57 input pins at three corners, and row ``pin_cap_second_simulation``), pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-sta``
+     - ``signoff run signoff/slice.toml`` (the ``pins`` bench, every one of the 57 input pins at ``tt``, the corner of the views, and row ``pin_cap_second_simulation``), every view carries the 57 measured capacitances (``tests/test_liberty.py`` refuses a view with a pin missing or one too many), and the timed path's launch figure is the launch flop loaded by the view's ``addr1[0]`` against ngspice (row ``path_launch`` of ``signoff/liberty.toml``)
    * - R16
      - OpenSTA ignores the LVF sigma (``ocv_sigma_*``) in its default scalar mode. A sigma 1,000 times too large changed nothing there and moved an arrival from 5.19 ns to 125 ns in normal mode. Setting ``pocv_mode normal`` after a first report crashed OpenSTA.
      - medium
      - Paths must be timed in normal mode, set before the first update. Each sigma entry must be compared with Monte Carlo, and a sigma in the wrong unit is a planted fault of the Liberty step.
-     - Pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-paths``
+     - ``sta/timed_paths.tcl`` sets ``sta::set_pocv_mode normal`` before the first update and stops unless the mode reads back as normal. Rows ``lvf_read_sigma`` and ``lvf_reset_sigma`` of ``signoff/liberty.toml`` replay the slowest view's middle entries against the sigma die's direct Monte Carlo, and fault ``lvf_picoseconds`` must fail the first. ``tests/test_liberty.py`` (an LVF entry against a hand calculation in ns) and ``tests/test_sta.py`` (the sigma that OpenSTA reports in normal mode against the table)
    * - R17
      - ``dout1`` returns to 0 after every rising edge. A falling-edge capture 1.2 ns after the reset saw 0, and OpenSTA still reported every check met because it takes the reset for new data.
      - medium
      - The view's documentation states the validity window, and a separate Tcl check must confirm that every ``dout1`` capture falls inside it.
-     - Pending ``oblate-wafer:liberty`` and ``oblate-wafer:proof-paths``
+     - ``doc/liberty.rst`` states the window. ``sta/validity_window.tcl`` counts every capture inside and outside it (rows ``window_inside`` and ``window_outside`` of ``signoff/liberty.toml``), and ``tests/test_sta.py`` holds a falling-edge capture after the reset, which OpenSTA reports as met, to count outside
    * - R18
      - The die views need 18 more decks at their dies' shifts and predicted-side samples for their LVF, which the nominal grid cannot supply. These took the budget to 44 to 52 minutes on 2 cores.
      - medium
      - The view grids must be counted in the stage budget, and the sigma proof's named die is one of the view dies.
-     - Pending ``oblate-wafer:liberty``
+     - The view grids run in the predict bench of ``signoff/predict.toml`` and their middle points are the check and noise-free decks of the view dies, so each view adds 8 decks. The LVF takes the sigma stage's samples at the view dies, and the sigma die is the slowest die. ``doc/budget.rst`` counts the grids, the replay and the timed paths
    * - R19
      - The read arc has two regimes. At the nominal die the output crosses 645 ps before the sense enable (2.200 against 2.845 ns at ``tt``), and at the CI study's slowest die the sense enable comes first. A quadratic through three levels along that line was 10.3% off at a quarter of the way.
      - high
@@ -124,7 +124,7 @@ Review findings
      - Replaying every LVF sigma entry against Monte Carlo would cost about 102 core-minutes that no stage holds.
      - low
      - Only the middle entry of the sigma die's view is replayed. The other entries follow the relative-sigma rule unchecked, and the view's documentation must say so.
-     - Pending ``oblate-wafer:liberty``
+     - ``doc/liberty.rst`` (LVF) says so, and rows ``lvf_read_sigma`` and ``lvf_reset_sigma`` of ``signoff/liberty.toml`` replay the middle entries
 
 Issue 4 cases
 -------------

@@ -63,8 +63,15 @@ def constraint_record(found, command):
     return "\n".join(lines)
 
 
-def view_index(arc, corner):
-    return grid.grid_index(arc, corner)
+# load points added to a die view where its read slew jumps between the shipped loads: the output's 90% crossing
+# moves past the sense enable's push (sweep of the CI study's fastest die at 5 ps, 2026-12-21, doc/liberty.rst)
+ADDED = {("ci", "fastest"): {"index_2": [0.0115, 0.0117]}}
+
+
+def view_index(arc, corner, study_name=None, label=None):
+    index_1, index_2 = grid.grid_index(arc, corner)
+    added = ADDED.get((study_name, label), {})
+    return (sorted(set(index_1) | set(added.get("index_1", ()))), sorted(set(index_2) | set(added.get("index_2", ()))))
 
 
 def points(index_1, index_2, arc_header):
@@ -72,30 +79,47 @@ def points(index_1, index_2, arc_header):
     return [readslice.Point(x * time, y * capacitance) for x in index_1 for y in index_2]
 
 
-def run_view_grids(context, piece, header, arc, timing, dies, executor=None):
-    """Noise-free decks of every die at every index point, the nominal die's among them; each deck is titled by
-    its shifts and point, so the middle point's decks are the prediction's and the nominal's the grid bench's."""
+def _tables(index_1, index_2, values):
+    return {figure: [[values[(x, y)][figure] for y in index_2] for x in index_1] for figure in VIEW_FIGURES}
+
+
+def run_view_grids(context, piece, header, arc, timing, dies, study_name=None, executor=None):
+    """Noise-free decks of every die at every point of its view's index, the nominal die's at the shipped index;
+    each deck is titled by its shifts and point, so the middle point's decks are the prediction's and the
+    nominal's the grid bench's. dies maps a view's label to its die's shifts."""
     from concurrent.futures import ThreadPoolExecutor
     index_1, index_2 = view_index(arc, context.corner)
-    tables = {name: {figure: [[None] * len(index_2) for _ in index_1] for figure in VIEW_FIGURES}
-              for name in ("nominal", *dies)}
-    places = points(index_1, index_2, arc.header)
+    places = [(x, y) for x in index_1 for y in index_2]
+    time, capacitance = arc.header.time_unit_s, arc.header.capacitance_unit_f
+    own = {label: view_index(arc, context.corner, study_name, label) for label in dies}
+    extra = {label: [(x, y) for x in own[label][0] for y in own[label][1] if (x, y) not in places] for label in dies}
 
     # one thread a point waits on its decks, which share one pool of ngspice workers
-    def at(point):
+    def at(place):
+        point = readslice.Point(place[0] * time, place[1] * capacitance)
         return readslice.run_shifts(context, piece, header, point, list(dies.values()), timing, executor,
                                     name="view")
 
+    def added(label):
+        found = run_direct(context, piece, header, timing, dies[label],
+                           [(x * time, y * capacitance) for x, y in extra[label]], executor, name="view_added")
+        return dict(zip(extra[label], found))
+
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool, \
-            ThreadPoolExecutor(max_workers=len(places)) as waiting:
+            ThreadPoolExecutor(max_workers=len(places) + len(dies)) as waiting:
         executor = executor or pool
-        found = list(waiting.map(at, places))
-    for place, (nominal, dies_found) in enumerate(found):
-        row, column = divmod(place, len(index_2))
-        for name, values in zip(("nominal", *dies), (nominal, *dies_found)):
-            for figure in VIEW_FIGURES:
-                tables[name][figure][row][column] = values[figure]
-    return list(index_1), list(index_2), tables
+        shared = [waiting.submit(at, place) for place in places]
+        own_found = {label: waiting.submit(added, label) for label in dies if extra[label]}
+        shared = [item.result() for item in shared]
+        own_found = {label: item.result() for label, item in own_found.items()}
+    values = {"nominal": {place: nominal for place, (nominal, _) in zip(places, shared)}}
+    for number, label in enumerate(dies):
+        values[label] = {place: found[number] for place, (_, found) in zip(places, shared)}
+        values[label].update(own_found.get(label, {}))
+    grids = {"nominal": (list(index_1), list(index_2), _tables(index_1, index_2, values["nominal"]))}
+    for label in dies:
+        grids[label] = (own[label][0], own[label][1], _tables(*own[label], values[label]))
+    return grids
 
 
 def relative_sigmas(spread, middle):
@@ -105,7 +129,7 @@ def relative_sigmas(spread, middle):
             for figure in VIEW_FIGURES}
 
 
-def middle_entry(index_1, index_2, tables, arc):
+def middle_entry(index_1, index_2, arc):
     middle = shipped.middle_point(arc)
     time, capacitance = arc.header.time_unit_s, arc.header.capacitance_unit_f
     row = min(range(len(index_1)), key=lambda k: abs(index_1[k] * time - middle.slew_s))
@@ -116,12 +140,13 @@ def middle_entry(index_1, index_2, tables, arc):
 def measure(prediction, stage, context, netlist_path, kit_name, generator):
     """Everything a view is written from: the view dies' grids, the nominal grid, every input pin's capacitance,
     the constraint record and the view dies' relative sigmas, as one JSON-able dict."""
+    from . import slicesigma
     piece, header, point, timing = prediction.setup
     _, arc = shipped.read(shipped.liberty_path(kit_name, readslice.MACRO))
     by_name = {item.name: item for item in prediction.dies}
-    dies = {prediction.fastest: by_name[prediction.fastest].shifts, prediction.slowest: by_name[prediction.slowest].shifts}
-    index_1, index_2, tables = run_view_grids(context, piece, header, arc, timing, dies)
-    row, column = middle_entry(index_1, index_2, tables, arc)
+    names = {"fastest": prediction.fastest, "slowest": prediction.slowest}
+    grids = run_view_grids(context, piece, header, arc, timing,
+                           {label: by_name[name].shifts for label, name in names.items()}, prediction.study.name)
 
     subcircuits = netlist.parse(readslice.netlist_text(netlist_path))
     transistors = netlist.flatten(subcircuits, readslice.MACRO)
@@ -129,17 +154,19 @@ def measure(prediction, stage, context, netlist_path, kit_name, generator):
     capacitances = {pin: (rise + fall) / 2 for pin, (rise, fall) in pins.pin_capacitances(context, transistors,
                                                                                            inputs).items()}
     views = {}
-    for label, name in (("fastest", prediction.fastest), ("slowest", prediction.slowest)):
+    for label, name in names.items():
+        index_1, index_2, tables = grids[label]
+        row, column = middle_entry(index_1, index_2, arc)
         spread = stage.views[name]
-        middle = {figure: tables[name][figure][row][column] for figure in VIEW_FIGURES}
-        views[label] = {"die": name, "shifts": list(dies[name]), "index_1": index_1, "index_2": index_2,
-                        "tables": tables[name], "arcs": ["read", "reset"],
+        middle = {figure: tables[figure][row][column] for figure in VIEW_FIGURES}
+        views[label] = {"die": name, "shifts": list(by_name[name].shifts), "index_1": index_1, "index_2": index_2,
+                        "tables": tables, "arcs": ["read", "reset"],
                         "relative_sigma": relative_sigmas(spread, middle), "samples": len(spread.samples),
                         "middle": [row, column]}
+    index_1, index_2, tables = grids["nominal"]
     views["nominal"] = {"die": "nominal", "shifts": [0.0, 0.0, 0.0], "index_1": index_1, "index_2": index_2,
-                        "tables": tables["nominal"], "arcs": [], "relative_sigma": None, "samples": 0,
-                        "middle": [row, column]}
-    from . import slicesigma
+                        "tables": tables, "arcs": [], "relative_sigma": None, "samples": 0,
+                        "middle": list(middle_entry(index_1, index_2, arc))}
     direct = {figure: slicesigma.sigma([values[figure] for values in stage.direct.samples])
               for figure in VIEW_FIGURES}
     return {"generator": generator, "study": prediction.study.name, "plan": prediction.plan,

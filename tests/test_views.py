@@ -150,3 +150,15 @@ def test_measured_file_missing_or_garbled_fails(tmp_path):
 def test_bench_refuses_a_corner_that_names_no_die_view():
     with pytest.raises(views.ViewError, match="names no die view"):
         views.bench(SimpleNamespace(name="ci"), None, "tt", None)
+
+
+def test_added_loads_go_to_their_own_view_only():
+    from oblate_wafer import readslice, shipped
+    _, arc = shipped.read(shipped.liberty_path("sky130A", readslice.MACRO))
+    base = views.view_index(arc, "tt")
+    assert base == (list(arc.index_1), list(arc.index_2))
+    index_1, index_2 = views.view_index(arc, "tt", "ci", "fastest")
+    assert index_1 == list(arc.index_1)
+    assert index_2 == sorted(list(arc.index_2) + [0.0115, 0.0117])
+    assert views.view_index(arc, "tt", "ci", "slowest") == base
+    assert views.view_index(arc, "tt", "default", "fastest") == base
