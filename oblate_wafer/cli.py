@@ -5,7 +5,7 @@ import sys
 import os
 from pathlib import Path
 
-from . import (grid, inject, kit, liberty, mismatch, monitors, netlist, odds, pins, predict, readslice, recovery, shipped,
+from . import (extracted, grid, inject, kit, liberty, mismatch, monitors, netlist, odds, pins, predict, readslice, recovery, shipped,
                slicesigma, slicesurface, spice, study, survey, variation, sta, views, wafer)
 from .globalmodels import ModelError
 from .shipped import ShippedError
@@ -105,7 +105,7 @@ BENCHES = {
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,
             grid.GridError, pins.PinError, predict.PredictError, slicesurface.SurfaceError, slicesigma.SigmaError, mismatch.MismatchError, views.ViewError,
-            liberty.LibertyError, sta.StaError, OSError)
+            liberty.LibertyError, sta.StaError, extracted.ExtractedError, OSError)
 
 
 def print_figures(figures, prefix=""):

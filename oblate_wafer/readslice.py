@@ -669,19 +669,26 @@ class PathStage:
     figures: tuple
 
 
-LAUNCH_FLOP = "sky130_fd_sc_hd__dfrtn_1"
+LAUNCH_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 CAPTURE_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 LAUNCH_PIN = "addr1[0]"
 PATH_FIGURES = ("launch_delay", "path_read_delay", "captured_v")
 PIVOT_THRESHOLD = 0.1
+INITIAL_RISE_S = 50e-12
+# the kit's Liberty holds dfxtp_1's clock high for at least 0.169 ns at a 10 ps slew
+LEAST_HIGH_S = 0.17e-9
 
 
-def flop_cell(cells_text, flop, cells_path):
-    """A flop's .subckt text as the cell netlist holds it, and its ports in order."""
+def flop_cell(flops, flop):
+    """A flop's .subckt text as the caller gives it, and its ports in order."""
+    if not isinstance(flops, dict):
+        raise SliceError(f"the flops must map cell names to .subckt text, not {type(flops).__name__}")
+    if flop not in flops:
+        raise SliceError(f"no subcircuit text of {flop} among the flops ({', '.join(sorted(flops)) or 'none'})")
     try:
-        text = kit.subckt_text(cells_text, flop)
+        text = kit.subckt_text(flops[flop], flop)
     except kit.KitError:
-        raise SliceError(f"no subcircuit {flop} in the cell netlist {cells_path}") from None
+        raise SliceError(f"the text given for {flop} holds no subcircuit {flop}") from None
     head = re.match(r"^\.subckt\s+\S+([^\n]*(?:\n\+[^\n]*)*)", text, re.I).group(1)
     ports = [token for token in head.replace("\n+", " ").split() if "=" not in token]
     return text, ports
@@ -694,40 +701,60 @@ def flop_line(instance, flop, ports, connections):
     return f"{instance} {' '.join(connections[port] for port in ports)} {flop}"
 
 
-def path_stage(choice, cells_path, timing, vdd, levels):
-    """The launch flop on addr1[0], the capture flop on the read bit's dout1, and the path's measures."""
+def launch_clock_wave(timing, vdd, rise_ramp, fall_ramp):
+    """The launch flop's clock: the slice clock inverted, after one initialising rise inside the first low phase."""
+    edges = timing.edges()
+    if not (INITIAL_RISE_S - rise_ramp / 2 > 0 and edges[0] - INITIAL_RISE_S >= LEAST_HIGH_S
+            and INITIAL_RISE_S + rise_ramp / 2 < edges[0] - fall_ramp / 2):
+        raise SliceError(f"the launch clock's initialising rise at {INITIAL_RISE_S * 1e12:g} ps does not fit "
+                         f"before the first rising edge at {edges[0] * 1e9:g} ns with a high phase of "
+                         f"{LEAST_HIGH_S * 1e9:g} ns")
+    points = ["0 0", f"{INITIAL_RISE_S - rise_ramp / 2:.6e} 0", f"{INITIAL_RISE_S + rise_ramp / 2:.6e} {vdd:g}"]
+    for k, edge in enumerate(edges):
+        low, high = (vdd, 0) if k % 2 == 0 else (0, vdd)
+        width = fall_ramp if k % 2 == 0 else rise_ramp
+        points += [f"{edge - width / 2:.6e} {low:g}", f"{edge + width / 2:.6e} {high:g}"]
+    return " ".join(points)
+
+
+def path_stage(choice, flops, timing, vdd, levels, ramps):
+    """The launch flop on addr1[0], the capture flop on the read bit's dout1, and the path's measures.
+
+    ramps: the 0-to-100% times of a rising and a falling clock edge at the point's slew.
+    """
     if (choice.previous, choice.value) != (0, 1):
         raise SliceError(f"the timed path captures a read 1 after a read 0, not {choice.value} after "
                          f"{choice.previous}")
-    cells_path = Path(cells_path)
-    if not cells_path.is_file():
-        raise SliceError(f"cell netlist {cells_path} does not exist")
-    cells_text = cells_path.read_text(errors="replace")
-    launch_text, launch_ports = flop_cell(cells_text, LAUNCH_FLOP, cells_path)
-    capture_text, capture_ports = flop_cell(cells_text, CAPTURE_FLOP, cells_path)
+    launch_text, launch_ports = flop_cell(flops, LAUNCH_FLOP)
+    capture_text, capture_ports = flop_cell(flops, CAPTURE_FLOP)
+    cells = list(dict.fromkeys([launch_text, capture_text]))
 
     edges = timing.edges()
     clock, address, dout = node_name("clk1"), node_name(LAUNCH_PIN), node_name(f"dout1[{choice.bit}]")
     rails = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
-    # the reset is let go in the middle of the first high phase, well before the launching falling edge
-    release = edges[0] + timing.high / 2
+    # D goes high in the middle of the launch clock's first low phase, well clear of both its rises
+    data = edges[0] + timing.high / 2
     lines = [
-        f"* timed path: {LAUNCH_FLOP} launches {LAUNCH_PIN} at the first falling clock edge, "
-        f"{CAPTURE_FLOP} captures dout1[{choice.bit}] at the third rising edge",
-        "* KLU's default pivot threshold stalled this deck's transient at a quiescent precharge gate",
-        "* (timestep too small), so the deck raises pivrel. On the slice deck alone the same option",
-        "* moved the read and reset arcs by less than 0.1 ps.",
+        f"* timed path: {LAUNCH_FLOP} launches {LAUNCH_PIN} on its own clock, the inverse of clk1, at clk1's first "
+        f"falling edge, {CAPTURE_FLOP} captures dout1[{choice.bit}] at clk1's third rising edge",
+        "* the deck raises KLU's pivot threshold, without which it took twice the time (57 against 29",
+        "* core-seconds at the nominal die), and with the kit's plain flops it stalled at a quiescent",
+        "* precharge gate. On the slice deck alone the option moved the read and reset arcs by less than 0.1 ps.",
         f".option pivrel={PIVOT_THRESHOLD:g}",
-        f"* kit cells copied from {cells_path}",
-        launch_text, capture_text,
-        f"vow_launch_reset ow_launch_reset 0 pwl(0 0 {release - EDGE_S / 2:.6e} 0 {release + EDGE_S / 2:.6e} {vdd:g})",
+        "* flops extracted from the kit's layouts with their coupling capacitances, W and L in microns",
+        *cells,
+        f"* the launch clock's extra rise at {INITIAL_RISE_S * 1e12:g} ps clocks in D at 0, so addr1[0] holds the",
+        "* first read's column when the macro samples it (addr1's setup is negative, because clk1 reaches",
+        "* the macro's flops through a buffer)",
+        f"vow_launch_clock ow_launch_clock 0 pwl({launch_clock_wave(timing, vdd, *ramps)})",
+        f"vow_launch_data ow_launch_data 0 pwl(0 0 {data - EDGE_S / 2:.6e} 0 {data + EDGE_S / 2:.6e} {vdd:g})",
         flop_line("xow_launch", LAUNCH_FLOP, launch_ports,
-                  {"CLK_N": clock, "D": "vdd", "RESET_B": "ow_launch_reset", "Q": address, **rails}),
+                  {"CLK": "ow_launch_clock", "D": "ow_launch_data", "Q": address, **rails}),
         flop_line("xow_capture", CAPTURE_FLOP, capture_ports,
                   {"CLK": clock, "D": dout, "Q": "ow_captured", **rails}),
     ]
     control = [
-        f"meas tran clk_launch when v({clock})={levels['clock_fall']} fall=1",
+        f"meas tran clk_launch when v(ow_launch_clock)={levels['clock_rise']} rise=1 td={edges[0]:.6e}",
         f"meas tran launch_rise when v({address})={levels['out_rise']} rise=1 td={edges[1]:.6e}",
         f"meas tran capture_q find v(ow_captured) at={edges[4] + timing.tail / 2:.6e}",
         "let launch_delay = launch_rise - clk_launch",
@@ -738,20 +765,21 @@ def path_stage(choice, cells_path, timing, vdd, levels):
     return PathStage(tuple(lines), (address,), tuple(control), PATH_FIGURES)
 
 
-def path_deck(piece, context, dl_nm, offsets, point, header, timing, cells_path, label="nominal", name="path"):
-    """The slice between two kit flops on one clock, on the global-scope library.
+def path_deck(piece, context, dl_nm, offsets, point, header, timing, flops, label="nominal", name="path"):
+    """The slice between two kit flops, on the global-scope library.
 
-    The falling-edge launch flop drives addr1[0], held in reset through the first read's address
-    capture, and the rising-edge capture flop is dout1's only load. The flops are the kit's own
-    transistor netlists at zero offsets. They read the die's sw_polycd knob as every kit subcircuit
-    does, so off the nominal die their nfet_01v8 and pfet_01v8_hvt lengths move with dl.
+    flops: {cell name: .subckt text}, the text from extracted.flop_netlist, whose W and L are in
+    microns under the header's scale option. The launch flop drives addr1[0] on its own clock,
+    the inverse of clk1, and the capture flop on clk1 is dout1's only load. Both are at zero
+    offsets and read the die's sw_polycd knob as every kit subcircuit does, so off the nominal
+    die their nfet_01v8 and pfet_01v8_hvt lengths move with dl.
     """
     from . import shipped
     vdd = context.vdd
     rise = shipped.threshold_voltages(header, vdd, "rise")
-    fall = shipped.threshold_voltages(header, vdd, "fall")
-    levels = {"clock_fall": f"{fall.input_v:.6g}", "out_rise": f"{rise.output_v:.6g}"}
-    stage = path_stage(piece.choice, cells_path, timing, vdd, levels)
+    levels = {"clock_rise": f"{rise.input_v:.6g}", "out_rise": f"{rise.output_v:.6g}"}
+    ramps = (shipped.ramp_time(point.slew_s, header, "rise"), shipped.ramp_time(point.slew_s, header, "fall"))
+    stage = path_stage(piece.choice, flops, timing, vdd, levels, ramps)
     return slice_deck(piece, context, dl_nm, offsets, point, header, timing, label=label, name=name,
                       global_models=True, path=stage)
 

@@ -278,11 +278,12 @@ def path_point(view):
 
 def timed_path(context, piece, header, timing, kit_name, shifts, view_path, slew_s, executor=None):
     """One die's timed path in ngspice (the slice with the kit's flops) and in OpenSTA with the die's view."""
-    from . import kit, sta
-    cells = kit.kit_root(kit_name) / CELLS_SPICE
+    from . import extracted, kit, sta
+    flops = {readslice.LAUNCH_FLOP: extracted.flop_netlist(readslice.LAUNCH_FLOP, kit.kit_root(kit_name),
+                                                           spice.build_root() / "magic")}
     point = readslice.Point(slew_s, 0.0)
     offsets = readslice.uniform_offsets(piece, shifts[1], shifts[2])
-    deck = readslice.path_deck(piece, context, shifts[0], offsets, point, header, timing, cells,
+    deck = readslice.path_deck(piece, context, shifts[0], offsets, point, header, timing, flops,
                                label=readslice.deck_label("path", tuple(shifts), point), name=f"path_{context.corner}")
     values = spice.run_all([(deck.text, deck.name, deck.expected)], executor)[0]
     root = Path(__file__).resolve().parent.parent
@@ -294,7 +295,6 @@ def timed_path(context, piece, header, timing, kit_name, shifts, view_path, slew
     return values, timed, mapped
 
 
-CELLS_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS_LIBERTY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 

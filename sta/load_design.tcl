@@ -22,8 +22,16 @@ proc load_path_design {} {
   link_design path_top
   set_cmd_units -time ns
 
+  foreach port {clk clk_launch} {
+    if {[llength [get_ports -quiet $port]] == 0} {
+      error "path_top has no port $port"
+    }
+  }
+
+  # clk_launch is the inverse of clk, so the launch flop fires on the falling edge of clk
   create_clock -name clk -period $PERIOD_NS -waveform [list 0 $HIGH_NS] [get_ports clk]
+  create_clock -name clk_launch -period $PERIOD_NS -waveform [list $HIGH_NS $PERIOD_NS] [get_ports clk_launch]
   # an ideal clock reaches its pins with the clock's own slew of 0, so the input transition is propagated
   set_propagated_clock [all_clocks]
-  set_input_transition $CLOCK_SLEW_NS [get_ports clk]
+  set_input_transition $CLOCK_SLEW_NS [get_ports {clk clk_launch}]
 }

@@ -1,5 +1,6 @@
-module path_top (clk, d, q);
+module path_top (clk, clk_launch, d, q);
   input clk;
+  input clk_launch;
   input d;
   output q;
 
@@ -7,10 +8,9 @@ module path_top (clk, d, q);
   wire [31:0] data;
   wire [31:0] unused_data;
 
-  sky130_fd_sc_hd__dfrtn_1 launch (
-    .CLK_N(clk),
+  sky130_fd_sc_hd__dfxtp_1 launch (
+    .CLK(clk_launch),
     .D(d),
-    .RESET_B(1'b1),
     .Q(address)
   );
 

@@ -30,6 +30,7 @@ proc edge_time {clock edge} {
 proc timed_paths {} {
   load_path_design
   set clock [get_clocks clk]
+  set launch_clock [get_clocks clk_launch]
 
   check_validity_window
 
@@ -37,8 +38,8 @@ proc timed_paths {} {
   set address [get_pins macro/addr1\[0\]]
   lassign [worst_setup $address] transition launch_slack
   set records [window_pin_arrivals $address]
-  lassign [window_arrival $records clk fall $transition max [get_full_name $address]] launch_mean
-  figure launch_ns [expr {$launch_mean - [edge_time $clock fall]}]
+  lassign [window_arrival $records clk_launch rise $transition max [get_full_name $address]] launch_mean
+  figure launch_ns [expr {$launch_mean - [edge_time $launch_clock rise]}]
   figure launch_slack_ns $launch_slack
 
   # read path

@@ -29,15 +29,19 @@ def numbers(text):
     return [float(value) for value in re.findall(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", text)]
 
 
+def table_start(text, anchor, name):
+    # the hd Liberty puts a space before the template, and ocv_sigma_cell_rise must not match cell_rise
+    return re.compile(rf"\b{name}\s*\(").search(text, text.index(anchor)).start()
+
+
 def table_span(text, anchor, name):
     """Start and end of the values(...) of the first table called name after anchor."""
-    start = text.index(f"{name}(", text.index(anchor))
-    values = text.index("values(", start)
+    values = text.index("values(", table_start(text, anchor, name))
     return values, text.index(");", values) + 2
 
 
 def table(text, anchor, name):
-    start = text.index(f"{name}(", text.index(anchor))
+    start = table_start(text, anchor, name)
     index_1 = numbers(re.search(r'index_1\("([^"]*)"\)', text[start:]).group(1))
     index_2 = numbers(re.search(r'index_2\("([^"]*)"\)', text[start:]).group(1))
     begin, end = table_span(text, anchor, name)
@@ -75,6 +79,37 @@ def pin_capacitance(cell, pin, edge):
     text = CELLS.read_text()
     start = text.index(f'pin ("{pin}")', text.index(f'cell ("sky130_fd_sc_hd__{cell}")'))
     return float(re.search(rf"{edge}_capacitance : (\S+);", text[start:]).group(1))
+
+
+def slew_span(text, edge="rise"):
+    lower, upper = (float(re.search(rf"slew_{end}_threshold_pct_{edge}\s*:\s*(\S+?)\s*;", text).group(1))
+                    for end in ("lower", "upper"))
+    return upper - lower
+
+
+def cell_slew(slew):
+    # OpenSTA reads CLOCK_SLEW_NS in the thresholds of the first Liberty read (the view's 10 to 90 %)
+    # and rescales it to the hd Liberty's 20 to 80 % before the flop's lookup
+    return slew * slew_span(CELLS.read_text()) / slew_span(VIEW.read_text())
+
+
+def address_capacitance(view=VIEW):
+    text = Path(view).read_text()
+    return float(re.compile(r"capacitance : (\S+);").search(text, text.index("bus(addr1)")).group(1))
+
+
+def view_with_address_capacitance(tmp_path, capacitance):
+    text = VIEW.read_text()
+    match = re.compile(r"capacitance : (\S+);").search(text, text.index("bus(addr1)"))
+    path = tmp_path / "sta_address_view.lib"
+    path.write_text(text[:match.start(1)] + f"{capacitance:.4f}" + text[match.end(1):])
+    return path
+
+
+def launch_arc(slew, load, name="cell_rise"):
+    text = CELLS.read_text()
+    output = text.index('pin ("Q")', text.index('cell ("sky130_fd_sc_hd__dfxtp_1")'))
+    return bilinear(table(text[output:], 'pin ("Q")', name), slew, load)
 
 
 def read_arc(slew, load, name="cell_rise"):
@@ -174,6 +209,30 @@ def test_read_slack_is_worst_at_capture(design):
     assert result["read_slack_ns"] == pytest.approx(checks["read_checks_slack_ns"], abs=1e-6)
 
 
+# off the grid in both axes, then in the last interval of both with the view's addr1 capacitance raised
+@pytest.mark.parametrize("slew, load", [(0.07, None), (1.0, 0.1)])
+def test_launch_from_cell_table(tmp_path, slew, load):
+    view = VIEW if load is None else view_with_address_capacitance(tmp_path, load)
+    result = run_sta(TIMED_PATHS, environment(view=view, slew=slew))
+    assert result["launch_ns"] == pytest.approx(launch_arc(cell_slew(slew), address_capacitance(view)),
+                                                abs=PICOSECOND)
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA gives 0.318458 ns and the table at a slew of 0.07 ns gives 0.325016 "
+                                       "ns, because the flop looks up the clock slew rescaled to the hd Liberty's "
+                                       "20 to 80 % thresholds (0.0525 ns)")
+def test_launch_at_unscaled_clock_slew():
+    result = run_sta(TIMED_PATHS, environment())
+    assert result["launch_ns"] == pytest.approx(launch_arc(0.07, address_capacitance()), abs=PICOSECOND)
+
+
+def test_launch_clock_follows_high_time():
+    base = run_sta(TIMED_PATHS, environment())
+    later = run_sta(TIMED_PATHS, environment(high=2.5))
+    assert later["launch_ns"] == pytest.approx(base["launch_ns"], abs=1e-6)
+    assert later["launch_slack_ns"] == pytest.approx(base["launch_slack_ns"] - 0.5, abs=1e-6)
+
+
 @pytest.mark.parametrize("setup_added", [0.0, 0.2])
 def test_launch_is_worst_at_address(tmp_path, setup_added):
     # a larger fall setup makes the falling address the worst path in place of the rising one
@@ -202,6 +261,11 @@ def test_bad_view(view, message):
 def test_missing_sta():
     with pytest.raises(StaError, match="sta is not on PATH"):
         run_sta(TIMED_PATHS, dict(environment(), PATH=without("sta")))
+
+
+def test_missing_launch_clock():
+    with pytest.raises(StaError, match="no port clk_launch"):
+        run_sta(TIMED_PATHS, environment(CASES / "sta_no_launch_clock.v"))
 
 
 def test_missing_variable():

@@ -1,0 +1,95 @@
+Liberty views
+=============
+
+The macro's views carry ``sky130_sram_1kbyte_1rw1r_32x256_8`` at the fastest and the slowest predicted die of a study, and at the nominal die. Each view keeps the shipped macro Liberty's cell name, pins, buses, bus types, memory groups, area and design limits, and its header is read from the shipped file with liberty-parser and written unchanged: units, thresholds (50% delay, 10% to 90% slew), the operating conditions, the defaults and the voltage map. The shipped file sets no ``slew_derate_from_library``, so the views set none. ``oblate_wafer/liberty.py`` writes and reads the views, and ``oblate_wafer/views.py`` measures what they are written from.
+
+``oblate-wafer liberty STUDY`` runs the study's prediction and its sigma stage, measures the views and writes them under ``build/liberty/STUDY/`` with ``measured.json``, the measurements they are written from. ``oblate-wafer run`` ends with the same step. In CI the predict bench of ``signoff/predict.toml`` writes the CI study's views, because its decks run under signoff's model header and the views' decks must share them. ``oblate-wafer liberty STUDY --from-measured`` writes the views again from ``measured.json`` and runs no deck. ``doc/views/sky130_sram_1kbyte_1rw1r_32x256_8_slowest.lib`` is the CI study's slowest view as that bench wrote it, and signoff's ``rebuilt`` check holds it to the view built in each run.
+
+Contents
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - part
+     - die views (fastest, slowest)
+     - source
+   * - ``dout1`` read arc
+     - ``falling_edge`` from ``clk1``: ``cell_rise``, ``rise_transition``, ``ocv_sigma_cell_rise``, ``ocv_sigma_rise_transition``
+     - one merged-slice deck at the die's predicted shifts at each index point
+   * - ``dout1`` reset arc
+     - ``rising_edge`` from ``clk1``: ``cell_fall``, ``fall_transition``, ``ocv_sigma_cell_fall``, ``ocv_sigma_fall_transition``
+     - the same decks
+   * - ``addr1`` and ``csb1``
+     - ``setup_rising`` and ``hold_rising`` against ``clk1``, one edge each
+     - the nominal die's record at the middle point (below)
+   * - every input pin, port 0's included
+     - ``capacitance``
+     - charge over swing on the cells that the pin drives (``doc/slice.rst``, Input pins)
+   * - port 0 (``dout0``), clock pulse width and period, power, leakage
+     - left out
+     - no slice of port 0 exists, and the rest is not measured
+
+Both arcs of ``dout1`` are ``non_unate``. The read arc is the second read's output rising after the falling clock, and the reset arc is the output falling after the next rising clock. Port 1's slice holds one bit (``dout1[0]``), whose tables stand for all 32 bits of the bus. Every bit of ``dout1`` carries the same two arcs, and a comment in the view says so.
+
+The index of each table is the shipped read arc's index at ``tt``: clock slew 0.00125, 0.005 and 0.04 ns by output load 0.0017225, 0.00689 and 0.02756 pF. The grid refinement of ``oblate-wafer grid --corner tt --check`` added no point at ``tt`` (``grid.ADDED``). Each entry is a noise-free slice deck at the die's predicted shifts and the corner's clock (``views.run_view_grids``). The decks are titled by their shifts and point, so the middle point of each die view is the prediction's check deck and sigma stage's noise-free deck at that die, and the nominal view's entries are the decks of the grid bench of ``signoff/slice.toml``.
+
+Setup and hold are the nominal die's, measured at the middle point by ``oblate-wafer slice ci --corner tt --constraints`` (``doc/slice.rst``, Setup and hold) and kept in ``oblate_wafer/records/constraints_tt.toml``, which that command writes with ``--record``. They are not measured at the view dies' shifts, because a bisection at a die costs 44 slice decks. Each pin carries the one edge that was measured: the rising edge of ``addr1`` for setup and its falling edge for hold, and the falling edge of ``csb1`` for setup and its rising edge for hold. The figure of ``addr1[0]`` stands for every bit of ``addr1``.
+
+The nominal view holds the pins, their capacitances and the constraints, and no arc. Its read arc misses the shipped table's 25% median by every entry (495.5% median error, ``doc/slice.rst``, Shipped comparison), while the whole macro's own read arc at the middle point agrees with the slice's within 0.06% and its reset arc within 0.02%. The shipped falling-edge ``cell_fall`` has no simulated edge, and no shipped table holds the reset arc. Both stand in ``signoff/pending`` by name (``oblate-wafer:shipped-read-arc``, ``oblate-wafer:shipped-falling-edge``). The die views keep both arcs, because they are shifted corners held to direct slice runs and timed paths, not to the shipped table.
+
+LVF
+---
+
+Each sigma table is the die's relative sigma times the delay or transition entry at the same index, written in the header's time unit with ``sigma_type : early_and_late``. The relative sigma of a figure is the sample sigma of the die's 12 Monte Carlo samples at the middle point (the sigma stage, ``doc/prediction.rst``) over the view's own middle entry, so the middle entry of each sigma table is the samples' sigma. Only the middle entry of the sigma die's view (the slowest die) is replayed against Monte Carlo, the direct samples at that die's planted shifts. Every other entry follows the relative-sigma rule and is not checked against a simulation. Each sigma carries the sampling error of 12 samples, a 90% interval of 0.73 to 1.62 times its value. Near the read arc's boundary the arc is bimodal under mismatch (``doc/design_review.rst``, F13), and a Gaussian sigma does not describe it there.
+
+OpenSTA 3.1.0 reads the sigma tables but uses them only with ``sta::set_pocv_mode normal``, which must be set before the first timing update: set after a report it crashed OpenSTA (exit 139). Every path timed with a view is timed in that mode (``sta/timed_paths.tcl``).
+
+Validity window of dout1
+------------------------
+
+``dout1`` holds read data only from the read arc to the reset that follows the next rising edge of ``clk1``: from the falling edge plus ``cell_rise`` of the read arc to the next rising edge plus ``cell_fall`` of the reset arc. OpenSTA takes the reset for new data, so a capture after the reset is reported as met. Every register that captures ``dout1`` must sample inside the window, its setup before and its hold within it. ``sta/validity_window.tcl`` finds every such capture in a linked design, takes the window from OpenSTA's own arrivals at the ``dout1`` pin and the capture edge from the register's clock, and counts captures inside and outside. The timed design captures inside the window, and ``tests/test_sta.py`` holds a falling-edge capture after the reset, which OpenSTA reports as met, to count outside, with both edges of the window tested 5 ps either side.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - check
+     - limit
+     - where
+   * - OpenSTA and Yosys read every view
+     - no error or warning
+     - signoff's liberty check of ``signoff/liberty.toml``, one corner a view
+   * - each die view's tables against direct slice decks at three points off the grid
+     - 5% or 2 ps, the larger
+     - row ``replay_worst`` (``views`` bench)
+   * - middle LVF entry of the slowest view against the sigma die's direct Monte Carlo
+     - 25%
+     - rows ``lvf_read_sigma`` and ``lvf_reset_sigma``
+   * - whole timed paths, OpenSTA in normal POCV mode against ngspice
+     - 10%
+     - rows ``path_launch`` and ``path_read``
+   * - every ``dout1`` capture of the timed design inside its window
+     - none outside
+     - rows ``window_inside`` and ``window_outside``
+   * - Yosys maps a small design with each view
+     - one macro instance, no warning
+     - row ``yosys_map``
+   * - LVF sigma written in picoseconds where the header's unit is the nanosecond
+     - must fail ``lvf_read_sigma``
+     - ``tests/faults/lvf_picoseconds.patch``
+
+The macro is judged neither on the slice, which lacks 63 of the 64 ``dout`` bits, nor on the whole macro, whose read takes 1,500 to 2,500 core-seconds, so signoff's logic and arcs checks take the ``views`` bench as the macro's stand-in, with its reason written in ``signoff/liberty.toml``. The bench reads the views that the predict bench wrote, so ``signoff/liberty.toml`` runs after ``signoff/predict.toml``.
+
+The replay points lie off the grid in both axes at 0.4 of an interval: the first interval of both axes, the last interval of the clock slew with the first of the load, and the last interval of both (``views.replay_places``). Each point is a noise-free slice deck at the die's predicted shifts, and the view's tables are read back from the written file with liberty-parser and interpolated bilinearly (``grid.interpolate``).
+
+The timed design (``sta/path_design.v``) holds a ``sky130_fd_sc_hd__dfxtp_1`` that launches ``addr1[0]`` on a launch clock, the macro, and a second ``sky130_fd_sc_hd__dfxtp_1`` that captures ``dout1[0]`` at the next rising edge of the macro's clock. The launch clock is the inverse of the macro's clock (``clk_launch``, rising where ``clk`` falls), so the address moves in the first low phase, as the slice's own address source moves it. OpenSTA times the design with the view and the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty on the slice's own ``tt`` clock (5.40 ns high, 3.86 ns low) with the middle clock slew (5 ps, 10% to 90%). OpenSTA reads a clock slew in the first library's thresholds, the view's 10% to 90%, and looks the flops up at the 20% to 80% slew of the same ramp.
+
+Its ngspice twin (``readslice.path_deck``) is the merged slice at the die's predicted shifts with both flops in place of the address source and the load capacitor. The flops are Magic's extraction of the kit's layouts with their wiring capacitance (``oblate_wafer/extracted.py``), because the kit's tables come from extracted layouts: in a probe outside CI on 2026-12-21 (ngspice decks of each flop alone on signoff's ``tt`` header, a script that is not kept), the plain netlist of ``sky130_fd_sc_hd__dfrtn_1``, the first launch flop, ran CLK_N to Q in 0.233 ns where the kit's table gives 0.381 ns (10 ps, 4.76 fF) and its extraction 0.427 ns, 8% to 12.5% slow at 12 points, while the extracted ``dfxtp_1`` came within -0.8% to +7.8% of its table at 12 points (10 and 50 ps, 0.5, 4.76 and 9.35 fF, both edges of Q) and its D pin 9% above the table's 1.678 fF. The flops carry no threshold offset, and their ``nfet_01v8`` and ``pfet_01v8_hvt`` devices take the die's length shift through the kit's global length knob, which their Liberty does not describe. Two figures are compared: the launch, from the launch clock's rise to ``addr1[0]`` (the flop loaded by the macro's pin), and the read, from the falling clock to the capture flop's D.
+
+Figures
+-------

@@ -6,7 +6,7 @@ This release holds the variation model, its injection into the kit's devices wit
 
 ## Set-up and use
 
-The machine must have ngspice 45, OpenSTA (`sta`), Yosys, `signoff` and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`). On a fresh machine the main job is run with
+The machine must have ngspice 45, OpenSTA (`sta`), Yosys, Magic (the timed path's flops are extracted from the kit's layouts), `signoff` and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`). On a fresh machine the main job is run with
 
     python3 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/oblate-wafer run
 

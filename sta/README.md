@@ -5,7 +5,7 @@ The scripts in this folder time a small design around one instance of `sky130_sr
 | file | contents |
 |---|---|
 | `path_design.v` | `path_top`, the structural design that is timed |
-| `load_design.tcl` | reads the view, the hd Liberty and the design, and sets the clock |
+| `load_design.tcl` | reads the view, the hd Liberty and the design, and sets the clocks |
 | `timed_paths.tcl` | the timed-path figures and the validity window check |
 | `validity_window.tcl` | `check_validity_window`, the validity window check |
 | `map_design.v` | `map_top`, the behavioural design that is mapped |
@@ -15,26 +15,37 @@ The scripts in this folder time a small design around one instance of `sky130_sr
 
 ## The timed design
 
-In `path_top` the falling-edge flop `launch` (`sky130_fd_sc_hd__dfrtn_1`) drives `macro/addr1[0]`, and the rising-edge flop `capture` (`sky130_fd_sc_hd__dfxtp_1`) samples `macro/dout1[0]`. One clock `clk` drives all three. The address is launched on a falling edge and taken by the macro on the next rising edge. The read starts on the falling edge after that, and `capture` samples the data on the following rising edge.
+In `path_top` the flop `launch` (`sky130_fd_sc_hd__dfxtp_1`) drives `macro/addr1[0]`, and the flop `capture` (`sky130_fd_sc_hd__dfxtp_1`) samples `macro/dout1[0]`. Both are rising-edge flops without a reset. `launch` is clocked by `clk_launch`, the inverse of `clk`, and the macro and `capture` by `clk`. The address is therefore launched on a falling edge of `clk` and taken by the macro on the next rising edge. The read starts on the falling edge after that, and `capture` samples the data on the following rising edge.
+
+| port | direction | use |
+|---|---|---|
+| `clk` | input | clock of `macro/clk1` and `capture` |
+| `clk_launch` | input | clock of `launch` |
+| `d` | input | data of `launch` |
+| `q` | output | output of `capture` |
+
+`load_path_design` creates two clocks of period `PERIOD_NS` on the ports of the same name. `clk` has the waveform `{0 HIGH_NS}` and `clk_launch` the waveform `{HIGH_NS PERIOD_NS}`, so `clk_launch` rises where `clk` falls. It stops with an error when `path_top` has no port `clk` or `clk_launch`.
 
 | variable | meaning |
 |---|---|
 | `VIEW` | the macro view |
 | `CELLS` | the hd Liberty |
 | `DESIGN` | the Verilog of `path_top` |
-| `PERIOD_NS` | clock period |
-| `HIGH_NS` | clock high time, the waveform is `{0 HIGH_NS}` |
-| `CLOCK_SLEW_NS` | input transition on `clk` |
+| `PERIOD_NS` | period of both clocks |
+| `HIGH_NS` | high time of `clk` |
+| `CLOCK_SLEW_NS` | input transition on `clk` and `clk_launch` |
 
     sta -no_init -no_splash -exit sta/timed_paths.tcl
 
-Every path is timed with POCV in normal mode (`sta::set_pocv_mode normal`), at the quantile of `sta::pocv_quantile` (3 unless changed). The clock is propagated, so the macro and the flops see `CLOCK_SLEW_NS` at their clock pins. With an ideal clock they would see the clock's own slew of 0.
+Every path is timed with POCV in normal mode (`sta::set_pocv_mode normal`), at the quantile of `sta::pocv_quantile` (3 unless changed). Both clocks are propagated, so the macro and the flops see `CLOCK_SLEW_NS` at their clock pins. With an ideal clock they would see the clock's own slew of 0.
+
+OpenSTA reads `CLOCK_SLEW_NS` in the slew thresholds of the first Liberty read, the view's 10 % and 90 %. The hd Liberty measures slew between 20 % and 80 %, so the flops look up their tables at 0.75 times `CLOCK_SLEW_NS` (0.0525 ns for 0.07 ns). The macro looks up its own tables at `CLOCK_SLEW_NS`.
 
 | figure | meaning |
 |---|---|
-| `launch_ns` | mean arrival at `macro/addr1[0]` on the worst setup path, less the falling edge |
+| `launch_ns` | mean arrival at `macro/addr1[0]` on the worst setup path, less the rising edge of `clk_launch` (`HIGH_NS`) |
 | `launch_slack_ns` | worst setup slack at `macro/addr1[0]` |
-| `read_ns` | mean arrival of the rise at `capture/D` launched by the falling edge, less that edge |
+| `read_ns` | mean arrival of the rise at `capture/D` launched by the falling edge of `clk`, less that edge |
 | `read_sigma_ns` | sigma of that arrival |
 | `read_slack_ns` | worst setup slack at `capture/D` |
 | `window_captures_inside` | captures of `dout1` inside the validity window |
