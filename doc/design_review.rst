@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added thirteen findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added fifteen findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -33,7 +33,7 @@ Review findings
    * - R4
      - signoff cannot simulate the macro view on the slice or the full macro in CI.
      - high
-     - The slice is judged by its own configuration, ``signoff/slice.toml``, whose ``command`` bench cuts the slice from the netlist that signoff hands it (the kit's macro netlist, named by its ``[[cell]]``) and whose ``no_liberty`` says why no view is judged yet. The macro view and its stand-in bench come with the Liberty step.
+     - The slice is judged by its own configuration, ``signoff/slice.toml``, whose ``command`` bench cuts the slice from the netlist that signoff hands it (the kit's macro netlist, named by its ``[[cell]]``) and whose ``no_liberty`` says why no view is judged yet. The macro views are judged by ``signoff/liberty.toml``, whose ``views`` bench stands in for the macro (``doc/liberty.rst``).
      - ``signoff run signoff/slice.toml`` (15 rows at three corners), pending ``oblate-wafer:liberty``
    * - R5
      - About 135 slice decks at 45 to 90 s each exceed the CI budget.
@@ -143,8 +143,8 @@ Issue 4 cases
      - Both normalisations are kept. The inverse map takes frequency and log leakage against the nominal zero-offset deck of the same corner (``monitors.figures``). The metric maps take log leakage less the mean of pattern P1 on wafer 1 (``survey.normalise_to_reference``). The CI study plants a wafer offset of +2 nm in ΔL on wafer 2, and its recovery gate has odds of 0.918 in the odds study (edge plan). The recovery row ``edge_dl_W2`` of ``signoff/study.toml`` gives 1.011.
    * - 2
      - A per-die sigma from slice Monte Carlo at every die costs 36 to 73 core-hours a wafer, so one die's sigma would be reused everywhere.
-     - not built yet
-     - The rule is in the pending row ``oblate-wafer:prediction``: one shared set of mismatch samples at a few points of the shift design, fitted as a surface in the three shifts and scaled by the extracted A_VT.
+     - fixed
+     - Samples run only at the two view dies (12 each), and every other die takes the relative sigma of the view die on its own side of the read arc's boundary times its own predicted mean, scaled by its A_VT over the samples' (``slicesigma.map_sigma``, ``doc/prediction.rst``). The default study's figure set outside CI gives the map's error at four dies (``oblate-wafer:default-sigma``).
 
 Findings of this project's runs
 -------------------------------
@@ -196,3 +196,9 @@ Findings of this project's runs
      - Device mismatch can move a die's read arc across its regime boundary. In the default study's figure set with independent draws, 2 of 48 direct samples of the slowest die (``wafer1/die13_10``) read on the bitline side at 2.782 ns against 3.141 to 3.275 ns for the rest, and the direct sigma of the read arc came out at 81.2 ps against 26.4 ps predicted. At ``wafer1/die09_06`` 3 of 48 predicted samples flipped the other way (175.9 ps predicted, 133.2 ps direct). With shared draws both sides flip on the same samples, so the CI proof's ratio stays near 1 (0.980 in the CI study, 1.005 at the default study's slowest die).
      - Listed in ``signoff/pending`` (``oblate-wafer:default-sigma``). The sigma of a die within reach of the boundary is set by rare flips and needs a description beyond one Gaussian sigma, such as the share of samples on each side with each side's own sigma, before its LVF tables can carry it.
 
+   * - F14
+     - A die view's read slew jumps between the shipped loads. At the CI study's fastest die it reads 0.971 ns at 11.5 fF and 1.086 ns at 11.7 fF at the middle clock slew, as the output's 90% crossing moves past the push that the sense enable gives it, while the read arc stays smooth. On the shipped index alone the replay point at 15.2 fF missed by 3.71 of its bound (1.108 ns direct against 0.903 ns interpolated, ``signoff run signoff/liberty.toml``, 2026-12-21).
+     - Two loads that bracket the jump are added to that view (``views.ADDED``), and the replay's worst share fell to 0.177. Between the two loads the table cannot hold 5%, and a view of another study takes no added load, so its table is not checked between points (``doc/liberty.rst``).
+   * - F15
+     - The kit's ``sky130_fd_sc_hd`` flop tables do not describe the kit's plain flop netlists. ``sky130_fd_sc_hd__dfrtn_1`` ran CLK_N to Q in 0.233 ns against the table's 0.381 ns (10 ps, 4.76 fF), so the first timed path's launch missed by a ratio of 1.63. Magic's extraction of its layout ran 8% to 12.5% slow, and that of ``dfxtp_1`` within -0.8% to +7.8% of its table.
+     - The timed path's flops are Magic's extraction of ``dfxtp_1`` (``oblate_wafer/extracted.py``), launched by a clock that is the inverse of the macro's. The launch ratio is 0.983 at the fastest view and 0.957 at the slowest (``doc/liberty.rst``). The kit median of a plain netlist against these tables is not a check of this project, because the project writes no standard-cell view yet (``oblate-wafer:cell-views``).

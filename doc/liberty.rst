@@ -93,3 +93,102 @@ Its ngspice twin (``readslice.path_deck``) is the merged slice at the die's pred
 
 Figures
 -------
+
+The figures below are from ``signoff run signoff/predict.toml`` and ``signoff run signoff/liberty.toml`` on the CI study at commit 55bb1fe (2026-12-21, 6 ngspice workers), whose decks and figures equal those of its ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 16 16
+
+   * - view
+     - die
+     - predicted shifts (dl, dvthn, dvthp)
+     - read arc at the middle point (ns)
+     - reset arc at the middle point (ns)
+   * - fastest
+     - ``wafer1/die05_01``
+     - -0.73 nm, -2.5 mV, -36.5 mV
+     - 1.9831
+     - 1.6383
+   * - slowest
+     - ``wafer1/die15_11``
+     - +5.77 nm, +27.9 mV, +68.1 mV
+     - 3.1971
+     - 2.9143
+   * - nominal
+     - nominal die
+     - 0, 0, 0
+     - 2.2201 (not written)
+     - 1.7964 (not written)
+
+The read arc of the slowest die lies on the sense-enable side of its boundary, so it hardly moves with load (3.169 to 3.283 ns over the load axis at the least clock slew), while the fastest die's, on the bitline side, runs from 1.814 to 2.474 ns. The relative sigmas of the LVF tables are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - view
+     - read arc
+     - read slew
+     - reset arc
+     - reset slew
+   * - fastest
+     - 2.31%
+     - 15.1%
+     - 1.34%
+     - 3.86%
+   * - slowest
+     - 0.436%
+     - 9.87%
+     - 3.96%
+     - 5.06%
+
+The slowest view's middle ``ocv_sigma_cell_rise`` entry is 0.980 of the sigma die's direct Monte Carlo sigma of the read arc (13.95 against 14.24 ps) and its ``ocv_sigma_cell_fall`` entry 1.001 of the reset arc's (115.4 ps), each side from 12 samples with the same draws. With the picosecond fault planted the first ratio is 980.2, and the row fails.
+
+The fastest die's read slew jumps between loads, because the output's 90% crossing moves past the push that the sense enable gives the output. A sweep of its noise-free decks at the middle clock slew outside CI (2026-12-21, a script on ``views.run_direct`` that is not kept) gave 0.878 ns at 10.3 fF, 0.971 ns at 11.5 fF, 1.086 ns at 11.7 fF and 1.090 ns at 12.1 fF. On the shipped index alone the replay at 15.2 fF missed by 3.71 of its bound (1.108 ns direct, 0.903 ns interpolated), so the fastest view of the CI study takes two added loads, 0.0115 and 0.0117 pF (``views.ADDED``), and its table holds 5% everywhere but between them. The read arc and the other figures are smooth there. The slowest view needs no added load: direct decks at 4.3, 10.3, 17.2 and 22.0 fF lie within 1.3% of its interpolated read slew and within 0.6% of its reset arc. A view of another study takes no added load, and its table is not checked between points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - replay (worst share of 5% or 2 ps)
+     - fastest
+     - slowest
+   * - read arc
+     - 0.109
+     - 0.013
+   * - read slew
+     - 0.177 (2.75 ps, 3.79 fF)
+     - 0.261 (19.0 ps, 15.16 fF)
+   * - reset arc
+     - 0.057
+     - 0.126
+   * - reset slew
+     - 0.160
+     - 0.176
+
+The replay points are (2.75 ps, 3.79 fF), (19.0 ps, 3.79 fF) and (19.0 ps, 18.04 fF) in the fastest view and (19.0 ps, 15.16 fF) in place of the last in the slowest view, whose load axis has no added point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - timed path
+     - fastest, OpenSTA (ns)
+     - fastest, ngspice (ns)
+     - slowest, OpenSTA (ns)
+     - slowest, ngspice (ns)
+   * - launch, ``clk_launch`` to ``addr1[0]``
+     - 0.2978 (0.983)
+     - 0.3029
+     - 0.2978 (0.957)
+     - 0.3113
+   * - read, ``clk`` falling to ``capture/D``
+     - 1.8113 (0.9985)
+     - 1.8140
+     - 3.1690 (1.0004)
+     - 3.1679
+
+The ratio of OpenSTA to ngspice stands beside each OpenSTA figure. OpenSTA's read path has a sigma of 41.8 ps at the fastest die and 13.8 ps at the slowest in normal POCV mode. The launch is OpenSTA's table of the kit's flop, the same at both dies, while the ngspice flop moves with the die's length shift (``+5.77 nm`` at the slowest die). Each timed design captures ``dout1[0]`` inside its window (one capture inside, none outside), and Yosys maps the small design with one macro instance and no warning at both views.
+
+Every input pin carries its charge-over-swing capacitance at ``tt``: 4.758 fF for the 55 pins that reach a flop's input inverter and 1.841 fF for ``clk0`` and ``clk1``, against the shipped 6.89 fF. The setup and hold entries are -0.195 and 0.172 ns for ``addr1`` and -0.168 and 0.199 ns for ``csb1``.

@@ -30,18 +30,18 @@ class Grid:
 ADDED = {"ss": {"index_2": [0.003014375, 0.0036603125, 0.00430625]}, "ff": {"index_2": [0.017225]}}
 
 
-def grid_index(arc, corner, extra=None):
-    """The shipped index of each axis with the points added at the corner and any extra ones, in the shipped
-    table's units."""
-    added = ADDED.get(corner, {})
+def grid_index(arc, corner, extra=None, added=True):
+    """The shipped index of each axis with the points added at the corner (unless added is false) and any extra
+    ones, in the shipped table's units."""
+    added = ADDED.get(corner, {}) if added else {}
     extra = extra or {}
     return tuple(sorted(set(getattr(arc, axis)) | set(added.get(axis, ())) | set(extra.get(axis, ())))
                  for axis in ("index_1", "index_2"))
 
 
-def run_grid(context, piece, header, arc, timing, executor=None, extra=None):
+def run_grid(context, piece, header, arc, timing, executor=None, extra=None, added=True):
     """The nominal slice at every index point, both arcs and the previous read in each deck."""
-    index_1, index_2 = grid_index(arc, context.corner, extra)
+    index_1, index_2 = grid_index(arc, context.corner, extra, added)
     places = [(x, y) for x in index_1 for y in index_2]
     results = iter(run_points(context, piece, header, arc, timing, places, executor))
     tables = {figure: [[None] * len(index_2) for _ in index_1] for figure in FIGURES}
@@ -196,10 +196,11 @@ def grid_figures(grid):
 
 
 def grid_bench(context, netlist_path, kit_name="sky130A"):
-    """The nominal slice over the shipped read arc's index at the bench's corner."""
+    """The nominal slice over the shipped read arc's index at the bench's corner. The points added at ss and ff
+    serve interpolation between points, which no view of those corners needs yet, so the bench runs without them."""
     piece, _ = readslice.load_slice(netlist_path)
     header, arc = shipped.read(shipped.liberty_path(kit_name, readslice.MACRO))
-    grid = run_grid(context, piece, header, arc, readslice.corner_timing(context.corner))
+    grid = run_grid(context, piece, header, arc, readslice.corner_timing(context.corner), added=False)
     return grid_figures(grid)
 
 

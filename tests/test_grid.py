@@ -173,6 +173,7 @@ def test_grid_index_adds_a_corner_own_points_in_order(monkeypatch):
 
     assert grid.grid_index(small_arc(), "ff") == ([0.001, 0.01], [0.002, 0.01, 0.02])
     assert grid.grid_index(small_arc(), "tt") == ([0.001, 0.01], [0.002, 0.02])
+    assert grid.grid_index(small_arc(), "ff", added=False) == ([0.001, 0.01], [0.002, 0.02])
 
 
 def test_compare_takes_the_shipped_points_of_a_grid_with_an_added_load():
