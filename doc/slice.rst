@@ -425,7 +425,7 @@ The nominal die is run at every index point of the shipped read arc, the clock s
 
 One deck was shown once to give the figures of separate decks. At ``tt`` and the middle point, a deck cut from the combined one with the reset measures removed and the transient stopped at the third rising edge gave a read arc of 2.220080 ns and a read slew of 1.140300 ns, and a deck with the read measures removed gave a reset arc of 1.796410 ns and a reset slew of 0.355260 ns, each equal to the combined deck's to the printed digit (ngspice run directly on the project's decks with the lines removed, 2026-12-20).
 
-Between every two neighbours of each index, at every value of the other index, a direct run halfway between them is compared with the bilinear interpolation of the grid (``grid.interpolate``, as OpenSTA reads a table), and where a figure misses by more than 5% or 2 ps, whichever is larger, the halfway point is added to the index and the check runs again (``oblate-wafer grid --check ROUNDS``, ``grid.refine``). The points added stand in ``grid.ADDED``.
+Between every two neighbours of each index, at every value of the other index, a direct run halfway between them is compared with the bilinear interpolation of the grid (``grid.interpolate``, as OpenSTA reads a table), and where a figure misses by more than 5% or 2 ps, whichever is larger, the halfway point is added to the index and the check runs again (``oblate-wafer grid --check ROUNDS``, ``grid.refine``). The points added stand in ``grid.ADDED``. The grid bench of ``signoff/slice.toml`` runs the shipped index alone at every corner: the added points serve interpolation between points, no view is written at ``ss`` or ``ff``, and their 12 decks (about 340 core-seconds) would not fit the CI budget (``doc/budget.rst``). ``oblate-wafer grid --corner C`` runs them outside CI.
 
 .. list-table::
    :header-rows: 1

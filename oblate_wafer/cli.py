@@ -72,10 +72,17 @@ def predict_bench(loaded, context):
     # signoff hands this bench the macro's netlist, so the ring's cell comes from the kit's own netlist,
     # whose cell text is the one that signoff hands the study's benches
     context = dataclasses.replace(context, netlist=kit.cell_netlist(loaded.kit).read_text())
+    from concurrent.futures import ThreadPoolExecutor
     found = predict.run_prediction(loaded, context, predict.plan_name(loaded), slice_netlist(loaded), loaded.kit)
-    stage = slicesigma.run_sigma(found, context, *found.setup)
+
+    # the sigma stage and the view grids need only the prediction, so their decks share one pool
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool, ThreadPoolExecutor(max_workers=2) as waiting:
+        stage = waiting.submit(slicesigma.run_sigma, found, context, *found.setup, executor=pool)
+        grids = waiting.submit(views.prediction_grids, found, context, loaded.kit, executor=pool)
+        stage, grids = stage.result(), grids.result()
     measured = views.measure(found, stage, context, slice_netlist(loaded), loaded.kit,
-                             f"python3 -m oblate_wafer bench predict --study {loaded.name} (signoff/predict.toml)")
+                             f"python3 -m oblate_wafer bench predict --study {loaded.name} (signoff/predict.toml)",
+                             grids)
     views.write(measured, views.folder(loaded.name))
     return {**predict.figures(found), **slicesigma.figures(stage), **views.figures(measured)}
 

@@ -302,16 +302,19 @@ def run_prediction(study, context, plan_name, netlist_path, kit_name, every_unse
 
     means, refused = predicted_means(surface, predicted)
     chosen = check_dies(surface, predicted, means)
-    checks = slicesurface.check(surface, [(item.name, item.shifts) for item in chosen],
-                                run([item.shifts for item in chosen], "surface check"))
-
     candidates = [item for item in predicted if item.name in means]
     if every_unseen:
         targets = sorted((item for item in candidates if item.sites == 0), key=lambda item: item.name)
     else:
         targets = unseen_dies(study, candidates, positions(study))
     planted = [planted_shifts(study, item.die) for item in targets]
-    direct = run(planted, "unseen dies")
+
+    # the check decks and the unseen dies run side by side
+    with ThreadPoolExecutor(max_workers=2) as waiting:
+        checked = waiting.submit(run, [item.shifts for item in chosen], "surface check")
+        direct = waiting.submit(run, planted, "unseen dies")
+        checked, direct = checked.result(), direct.result()
+    checks = slicesurface.check(surface, [(item.name, item.shifts) for item in chosen], checked)
     unseen = [Unseen(item, shifts, means[item.name], values) for item, shifts, values in zip(targets, planted, direct)]
     fastest, slowest = extremes({name: values["read_delay"] for name, values in means.items()})
     return Prediction(study, plan_name, context.corner, extraction, predicted, frame, design, brackets, results,

@@ -261,17 +261,25 @@ def run_sigma(prediction, context, piece, header, point, timing, executor=None, 
     study = prediction.study
     predicted = device_sigmas(piece, context.header, ratios(context.header, study, prediction.extraction.avt))
     planted = device_sigmas(piece, context.header, ratios(context.header, study, planted_avt(study)))
+    from concurrent.futures import ThreadPoolExecutor
+    from . import spice
     by_name = {item.name: item for item in prediction.dies}
-    views = {}
-    for name in dict.fromkeys((prediction.fastest, prediction.slowest)):
-        views[name] = run_spread(study, context, piece, header, point, timing, name, by_name[name].shifts,
-                                 predicted, executor=executor, report=report)
+    names = list(dict.fromkeys((prediction.fastest, prediction.slowest)))
     sigma_die = prediction.slowest
-    # the shift of the mean is the predicted side's, so the direct side runs no noise-free deck
-    direct = run_spread(study, context, piece, header, point, timing, sigma_die,
-                        predict.planted_shifts(study, by_name[sigma_die].die), planted, executor=executor,
-                        report=report, noise_free=False)
-    sensitivity = current_by_sensitivity(context, piece, by_name[prediction.slowest].shifts, predicted)
+
+    # the three dies' decks share one pool of ngspice workers, so no die waits on another's last deck
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool, ThreadPoolExecutor(max_workers=4) as waiting:
+        shared = executor or pool
+        spreads = {name: waiting.submit(run_spread, study, context, piece, header, point, timing, name,
+                                        by_name[name].shifts, predicted, executor=shared, report=report)
+                   for name in names}
+        # the shift of the mean is the predicted side's, so the direct side runs no noise-free deck
+        direct = waiting.submit(run_spread, study, context, piece, header, point, timing, sigma_die,
+                                predict.planted_shifts(study, by_name[sigma_die].die), planted, executor=shared,
+                                report=report, noise_free=False)
+        sensitivity = waiting.submit(current_by_sensitivity, context, piece, by_name[sigma_die].shifts, predicted)
+        views = {name: item.result() for name, item in spreads.items()}
+        direct, sensitivity = direct.result(), sensitivity.result()
 
     surface = prediction.surface
     marks = {name: (prediction.means[name]["side"], surface.margin(by_name[name].shifts)) for name in views}

@@ -137,16 +137,23 @@ def middle_entry(index_1, index_2, arc):
     return row, column
 
 
-def measure(prediction, stage, context, netlist_path, kit_name, generator):
+def prediction_grids(prediction, context, kit_name, executor=None):
+    """The grids of the prediction's fastest and slowest die and of the nominal die."""
+    piece, header, _, timing = prediction.setup
+    _, arc = shipped.read(shipped.liberty_path(kit_name, readslice.MACRO))
+    by_name = {item.name: item for item in prediction.dies}
+    dies = {"fastest": by_name[prediction.fastest].shifts, "slowest": by_name[prediction.slowest].shifts}
+    return run_view_grids(context, piece, header, arc, timing, dies, prediction.study.name, executor)
+
+
+def measure(prediction, stage, context, netlist_path, kit_name, generator, grids=None):
     """Everything a view is written from: the view dies' grids, the nominal grid, every input pin's capacitance,
     the constraint record and the view dies' relative sigmas, as one JSON-able dict."""
     from . import slicesigma
-    piece, header, point, timing = prediction.setup
     _, arc = shipped.read(shipped.liberty_path(kit_name, readslice.MACRO))
     by_name = {item.name: item for item in prediction.dies}
     names = {"fastest": prediction.fastest, "slowest": prediction.slowest}
-    grids = run_view_grids(context, piece, header, arc, timing,
-                           {label: by_name[name].shifts for label, name in names.items()}, prediction.study.name)
+    grids = grids or prediction_grids(prediction, context, kit_name)
 
     subcircuits = netlist.parse(readslice.netlist_text(netlist_path))
     transistors = netlist.flatten(subcircuits, readslice.MACRO)
