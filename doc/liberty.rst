@@ -94,7 +94,7 @@ Its ngspice twin (``readslice.path_deck``) is the merged slice at the die's pred
 Figures
 -------
 
-The figures below are from ``signoff run signoff/predict.toml`` and ``signoff run signoff/liberty.toml`` on the CI study at commit 55bb1fe (2026-12-21, 6 ngspice workers), whose decks and figures equal those of its ``.ci/run``.
+The figures below are from the ``.ci/run`` of commit f3f16ae on a clean clone held to 2 cores (2026-12-21), from ``build/liberty/ci/measured.json`` and the ``views`` bench's output. ``signoff run signoff/predict.toml`` and ``signoff run signoff/liberty.toml`` at commit 55bb1fe with 6 ngspice workers gave the same figures to the digits shown. Their views differ from the CI run's by at most 0.08 ps in a table entry (the slowest view's ``cell_rise`` at 1.25 ps and 6.89 fF, 3.19680 against 3.19672 ns); the cause was not traced, and the committed sample is held to the built view by signoff's ``rebuilt`` check, within 1% or 0.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The figures below are from ``signoff run signoff/predict.toml`` and ``signoff ru
      - 2.2201 (not written)
      - 1.7964 (not written)
 
-The read arc of the slowest die lies on the sense-enable side of its boundary, so it hardly moves with load (3.169 to 3.283 ns over the load axis at the least clock slew), while the fastest die's, on the bitline side, runs from 1.814 to 2.474 ns. The relative sigmas of the LVF tables are:
+The read arc of the slowest die lies on the sense-enable side of its boundary, so it hardly moves with load (3.169 to 3.282 ns over the load axis at the least clock slew), while the fastest die's, on the bitline side, runs from 1.814 to 2.474 ns. The relative sigmas of the LVF tables are:
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ The machine must have ngspice 45, OpenSTA (`sta`), Yosys, Magic (the timed path'
 
     python3 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/oblate-wafer run
 
-It runs the whole flow on the embedded default study: the monitor study of its checkerboard plan (1,104 monitor decks), the extraction, the slice surface, the prediction of every die, a direct slice run of every unseen die, the sigma at the fastest and slowest die, and the report, with its progress counted in decks. It prints where the report is (`build/report/default_checkerboard.md`). On a clean clone of commit 643b852 with an empty cache it took 22 min 37 s held to 6 cores (6,682 core-seconds, 2026-12-20, beside a 2-core CI run), so about 56 minutes on 2 cores. Before the sigma stage was added it took 12 min 40 s on 8 cores (4,839 core-seconds, commit 7c9ea0a). The default study is the specification's demonstration and keeps its size: the kit's own mismatch needs eight tiles a die to recover its model (`doc/wafer.rst`). A second run reads every deck from `build/cache/` and took about three minutes before the sigma stage was added; it was not timed since.
+It runs the whole flow on the embedded default study: the monitor study of its checkerboard plan (1,104 monitor decks), the extraction, the slice surface, the prediction of every die, a direct slice run of every unseen die, the sigma at the fastest and slowest die, the report, and the Liberty views of the fastest, slowest and nominal die under `build/liberty/default/`, with its progress counted in decks. The timings below were taken before the views were added, and the main job with the views has not been timed. It prints where the report is (`build/report/default_checkerboard.md`). On a clean clone of commit 643b852 with an empty cache it took 22 min 37 s held to 6 cores (6,682 core-seconds, 2026-12-20, beside a 2-core CI run), so about 56 minutes on 2 cores. Before the sigma stage was added it took 12 min 40 s on 8 cores (4,839 core-seconds, commit 7c9ea0a). The default study is the specification's demonstration and keeps its size: the kit's own mismatch needs eight tiles a die to recover its model (`doc/wafer.rst`). A second run reads every deck from `build/cache/` and took about three minutes before the sigma stage was added; it was not timed since.
 
 and the tests with
 
