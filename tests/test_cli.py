@@ -42,7 +42,7 @@ def test_sites_of_case_study(cases):
     assert "dl_nm = -4.0000" in result.stdout
 
 
-@pytest.mark.parametrize("command", ["monitor", "run", "predict", "report"])
+@pytest.mark.parametrize("command", ["monitor", "run", "predict", "report", "liberty"])
 @pytest.mark.parametrize("case, message", [
     ("nokit.toml", "kit nokit is not on this machine"),
     ("garbled.toml", "garbled.toml: not a readable study file"),
@@ -80,3 +80,11 @@ def test_extract_refuses_a_study_with_part_of_a_span(tmp_path, ci_text):
 
     assert result.returncode == 1
     assert "surface gives the span of dl, dvthn only" in result.stderr
+
+
+def test_views_written_again_need_their_measurements():
+    result = cli("liberty", "ci", "--from-measured")
+
+    assert result.returncode == 1
+    assert "no measured views at" in result.stderr
+    assert "Traceback" not in result.stderr
