@@ -1,3 +1,5 @@
+/* oblate-wafer test input: the shipped macro Liberty's header and pin declarations, with made-up
+   tables in place of every shipped table and capacitance */
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib){
     delay_model : "table_lookup";
     time_unit : "1ns" ;
