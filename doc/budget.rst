@@ -3,7 +3,7 @@ CI budget
 
 CI must finish within 60 minutes on a machine with as few as 2 cores. The deck stages below must sum to at most 100 core-minutes, so that installs, pytest's collection, OpenSTA, Yosys and signoff's own work fit in the other 20 of the 120 core-minutes that 2 cores give in an hour. Each stage is counted in ngspice decks, never looped by time. A deck is counted once for each corner and each fault copy that runs it. Every landing that adds decks updates its row with the measured time of its stage.
 
-With the Liberty views, the ``.ci/run`` of 2026-12-21 at commit f3f16ae on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1`` on an otherwise quiet machine, passed in 68 min 22 s of wall time and 7,800 core-seconds. That misses the limit of 60 minutes by 8 min 22 s, and the miss stands in ``signoff/pending`` (``oblate-wafer:ci-time``). Its phases were: ``pip`` about 1 min; the monitors' configuration beside ``pytest`` 6 min 20 s; the study, the slice and the rest of ``pytest`` side by side 30 min 40 s (``pytest`` ended after 13 min 13 s of sharing the cores, 857 tests and 5 listed misses; the study's rows took 1,588 s and its faults 303 s, the slice's rows 1,467 s); the prediction with the view grids 27 min 50 s; and ``signoff/liberty.toml`` 3 min 10 s. Against the run of commit e8ba2e6 (58 min 7 s, 6,461 core-seconds) the views add 22 view-grid decks in the predict bench (4 min 10 s of that phase on 2 cores), 8 slice decks in the views bench (3 replay points and one timed path a die view) with OpenSTA, Yosys, Magic and the picosecond fault, and 134 tests. To pay for them the pins bench runs at ``tt`` only (its three corners cost 192 core-seconds), the grid bench runs the shipped index without the 12 decks added at ``ss`` and ``ff`` (about 340 core-seconds), and ``pytest``, the study and the slice run side by side. That was not enough: the sample decks of the sigma stage ran at about 33 core-seconds each on 2 cores, the slice decks of the surface at 27, and the 2-core run is bound by its core-seconds (95% of both cores were busy). The ``.ci/run`` of 2026-12-20 at commit f4d8bf3 on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1``, took 34 min 15 s of wall time and 3,674 core-seconds: ``pytest`` 199 s for 616 tests and 4 listed misses, the monitors' rows 87 s and faults 62 s, the study's faults 227 s, and the slice configuration's rows 704 s. The same commit on 8 cores took 17 min 56 s and 4,601 core-seconds. With the prediction and the sigma stage, the ``.ci/run`` of 2026-12-20 at commit 3b23c9f on a clean clone held to 6 cores (``taskset -c 2-7``) took 30 min 40 s of wall time and 7,337 core-seconds, of which ``signoff run signoff/predict.toml`` took 544 s for its 16 rows. The same commit held to 2 cores (``taskset -c 0,1``), run beside that 6-core run and then beside a 6-core ``oblate-wafer run``, so not on a quiet machine, took 60 min 13 s in all and 6,711 core-seconds: 216 s for ``pytest`` (723 tests), 176 s for the monitors' rows and faults, 1,193 s for the study's, 776 s for the slice's and 1,176 s for the prediction's, against 199, 149 and 704 s for pytest, the monitors and the slice at commit f4d8bf3 on a quiet machine. The stage times below were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
+With the Liberty views, the ``.ci/run`` of 2026-12-21 at commit f3f16ae on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1`` on an otherwise quiet machine, passed in 68 min 22 s of wall time and 7,800 core-seconds. That misses the limit of 60 minutes by 8 min 22 s, and the miss stands in ``signoff/pending`` (``oblate-wafer:ci-time``). Its phases were: ``pip`` about 1 min; the monitors' configuration beside ``pytest`` 6 min 20 s; the study, the slice and the rest of ``pytest`` side by side 30 min 40 s (``pytest`` ended after 13 min 13 s of sharing the cores, 857 tests and 5 listed misses; the study's rows took 1,588 s and its faults 303 s, the slice's rows 1,467 s); the prediction with the view grids 27 min 50 s; and ``signoff/liberty.toml`` 3 min 10 s. Against the run of commit e8ba2e6 (58 min 7 s, 6,461 core-seconds) the views add 22 view-grid decks in the predict bench (4 min 10 s of that phase on 2 cores), 8 slice decks in the views bench (3 replay points and one timed path a die view) with OpenSTA, Yosys, Magic and the picosecond fault, and 134 tests. To pay for them the pins bench runs at ``tt`` only (its three corners cost 192 core-seconds), the grid bench runs the shipped index without the 12 decks added at ``ss`` and ``ff`` (about 340 core-seconds), and ``pytest``, the study and the slice run side by side. That was not enough: the sample decks of the sigma stage ran at about 33 core-seconds each on 2 cores, the slice decks of the surface at 27, and the 2-core run is bound by its core-seconds (95% of both cores were busy). The ``.ci/run`` of commit 334916e, whose predict bench runs its check decks beside its unseen dies and its three sigma dies and view grids side by side, passed on a clean clone held to 2 cores (``taskset -c 2,3``) in 64 min 17 s and 7,435 core-seconds, beside a ``.ci/run`` of commit 3246477 on 4 cores (``taskset -c 4-7``) for its first 28 minutes. That run is the last 2-core figure, 4 min 17 s over the limit; its prediction phase took 26 min 15 s. The 4-core run passed in 35 min 26 s and 7,565 core-seconds. The ``.ci/run`` of 2026-12-20 at commit f4d8bf3 on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1``, took 34 min 15 s of wall time and 3,674 core-seconds: ``pytest`` 199 s for 616 tests and 4 listed misses, the monitors' rows 87 s and faults 62 s, the study's faults 227 s, and the slice configuration's rows 704 s. The same commit on 8 cores took 17 min 56 s and 4,601 core-seconds. With the prediction and the sigma stage, the ``.ci/run`` of 2026-12-20 at commit 3b23c9f on a clean clone held to 6 cores (``taskset -c 2-7``) took 30 min 40 s of wall time and 7,337 core-seconds, of which ``signoff run signoff/predict.toml`` took 544 s for its 16 rows. The same commit held to 2 cores (``taskset -c 0,1``), run beside that 6-core run and then beside a 6-core ``oblate-wafer run``, so not on a quiet machine, took 60 min 13 s in all and 6,711 core-seconds: 216 s for ``pytest`` (723 tests), 176 s for the monitors' rows and faults, 1,193 s for the study's, 776 s for the slice's and 1,176 s for the prediction's, against 199, 149 and 704 s for pytest, the monitors and the slice at commit f4d8bf3 on a quiet machine. The stage times below were measured on this machine (8 cores) on 2026-12-20, each bench run alone as ``python3 -m oblate_wafer bench NAME --study STUDY`` under signoff's ``tt`` header, in the order that CI runs them and from an empty cache. The CPU time of the command and its ngspice children is given as core-seconds. A signoff run takes every corner that a row names, so the bench's time is multiplied by its corners. In the ``.ci/run`` of 2026-12-20 on a clean clone (empty cache, 8 cores, 563 s in all), ``signoff run signoff/study.toml`` took 297 s for its rows and 94 s for its three faults, and ``pytest`` took 69 s of wall time and 117 core-seconds when run alone. With the slice's tests, ``pytest`` took 117 s of wall time and 194 core-seconds when run alone (2026-12-20, 457 tests). ``signoff run signoff/slice.toml`` took 289 s of wall time on 8 cores, its three corners side by side, and 1,798 core-seconds in all on the unmerged slice (2026-12-20, with KLU, beside two whole-macro runs; 2,352 core-seconds before the decks set KLU). On the merged slice with the other bit and each corner's clock it took 606 s of wall time and 583 core-seconds (2026-12-20, beside a whole-macro run and ``signoff run signoff/study.toml``, so its wall time is not that of a quiet machine).
 
 Per-deck cost
 -------------
@@ -184,6 +184,6 @@ The unmerged slice of 11,930 devices took 305 core-seconds at ``tt``, 353 at ``s
 
 The merged ``tt`` deck misses the architecture's 20 core-seconds by 7.0 core-seconds (35%). The ``tt`` clock is set by the period die, whose precharge takes 4.5 ns, so the transient is 24.2 ns long. The next lever of the architecture is shared decks: the grid's middle point serves the slice bench's nominal die, and the slowest die's predicted-side samples serve its view's LVF. The lever after it is the arc split into a clock stage, an internal path and an output stage, measured once on the full slice, so that each later deck simulates only the stage that moves.
 
-The prediction's stage took 51 slice decks, against the architecture's 30 to 40 surface decks and 8 unseen dies. Its surface needs 12 decks more than its grid, to bracket the boundary where the read arc jumps between its regimes (``doc/prediction.rst``), and its slice deck cost 21 core-seconds on a quiet machine against the 27.0 measured beside other runs. The sigma stage's 36 sample decks and one noise-free deck cost 28.8 core-seconds each on average (1,067 core-seconds with the operating points). With the views the deck stages come to 116.4 core-minutes by the table, 16.4 over the cap of 100, and the whole ``.ci/run`` to 68 min 22 s on 2 cores. Both misses stand in ``signoff/pending`` (``oblate-wafer:slice-deck-cost``, ``oblate-wafer:ci-time``). The shared decks are taken: the view grids' middle points are the check and noise-free decks of the view dies, the nominal view's entries are the grid bench's decks, the LVF entries come from the sigma stage's samples, and the predict bench takes the pins from the slice configuration's cache. The grid at ``ss`` and ``ff`` runs the shipped index only, and the pins run at ``tt`` only. The lever left is the arc split into a clock stage, an internal path and an output stage measured once on the full slice: about 110 slice decks of the prediction, the views and the grid each simulate the whole 24 ns read, while the die's shifts move mostly the internal path. Until it is built, CI needs about 68 minutes on 2 cores.
+The prediction's stage took 51 slice decks, against the architecture's 30 to 40 surface decks and 8 unseen dies. Its surface needs 12 decks more than its grid, to bracket the boundary where the read arc jumps between its regimes (``doc/prediction.rst``), and its slice deck cost 21 core-seconds on a quiet machine against the 27.0 measured beside other runs. The sigma stage's 36 sample decks and one noise-free deck cost 28.8 core-seconds each on average (1,067 core-seconds with the operating points). With the views the deck stages come to 116.4 core-minutes by the table, 16.4 over the cap of 100, and the whole ``.ci/run`` to 64 min 17 s on 2 cores (68 min 22 s before the predict bench's packing). Both misses stand in ``signoff/pending`` (``oblate-wafer:slice-deck-cost``, ``oblate-wafer:ci-time``). The shared decks are taken: the view grids' middle points are the check and noise-free decks of the view dies, the nominal view's entries are the grid bench's decks, the LVF entries come from the sigma stage's samples, and the predict bench takes the pins from the slice configuration's cache. The grid at ``ss`` and ``ff`` runs the shipped index only, and the pins run at ``tt`` only. The lever left is the arc split into a clock stage, an internal path and an output stage measured once on the full slice: about 110 slice decks of the prediction, the views and the grid each simulate the whole 24 ns read, while the die's shifts move mostly the internal path. Until it is built, CI needs about 64 minutes on 2 cores.
 
 The first cut's deck, of 8,480 transistors on a clock of 10 ns cycles, took 227 core-seconds on ngspice's own sparse solver and 177 with ``.option klu``, with the same figures to every digit, so every slice deck sets KLU. An operating point of that deck took 21 core-seconds, of which loading the netlist was 8.9 s, expanding and parsing it 3.3 s, and the operating point 15.2 s.
