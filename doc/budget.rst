@@ -148,7 +148,7 @@ Stages
      -
      - 1.6 of wall time on 2 cores, for the parts measured
 
-On 2 cores the stages built so far take about 58 minutes by this table (54 before the views, 36 before the prediction), and the whole ``.ci/run`` took 68 min 22 s when held to 2 cores (above), because the table's figures were measured with each stage alone and 8 workers, while in CI the decks ran at 27 to 33 core-seconds each and installs, signoff's own work and the parts that run one deck at a time come on top. Setup and hold are measured outside CI (``oblate-wafer slice --constraints``, 44 slice decks), so they take no CI time. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run.
+On 2 cores the stages built so far take about 58 minutes by this table (54 before the views, 36 before the prediction), and the whole ``.ci/run`` took 68 min 22 s at commit f3f16ae and 64 min 17 s at commit 334916e when held to 2 cores (above), because the table's figures were measured with each stage alone and 8 workers, while in CI the decks ran at 27 to 33 core-seconds each and installs, signoff's own work and the parts that run one deck at a time come on top. Setup and hold are measured outside CI (``oblate-wafer slice --constraints``, 44 slice decks), so they take no CI time. The monitor study with its odds benches, surface and round trip takes 29 core-minutes, against 18.5 in the plan of the architecture. A deck costs 2.3 to 2.4 core-seconds here against the plan's 2.5, but the CI studies run 576 study decks against the plan's 400, the within-die case needs 67 noise and Jacobian decks of its own and samples five dies (``doc/extraction.rst``, joint odds), and the forward surface needs 58 decks and its round trips 25 against the plan's 30 for both, because the frequency's kink at ΔL = 0 splits it into two pieces. The extraction's own fits cost about 20 core-seconds of Python a run.
 
 Slice deck
 ----------
