@@ -74,11 +74,6 @@ def view_index(arc, corner, study_name=None, label=None):
     return (sorted(set(index_1) | set(added.get("index_1", ()))), sorted(set(index_2) | set(added.get("index_2", ()))))
 
 
-def points(index_1, index_2, arc_header):
-    time, capacitance = arc_header.time_unit_s, arc_header.capacitance_unit_f
-    return [readslice.Point(x * time, y * capacitance) for x in index_1 for y in index_2]
-
-
 def _tables(index_1, index_2, values):
     return {figure: [[values[(x, y)][figure] for y in index_2] for x in index_1] for figure in VIEW_FIGURES}
 
