@@ -274,6 +274,19 @@ def command_slice(arguments):
                        "period_die_read_delay_ns": slow["read_delay"] * 1e9,
                        "high_ns": high * 1e9, "low_ns": low * 1e9})
         return
+    if arguments.one_read:
+        header, point = readslice.shipped_point(loaded.kit)
+        one, two = readslice.one_read_ratios(context, piece, header, point, timing)
+        for run in readslice.SHIFTS:
+            print_figures({f"{run}_{figure}_{unit}": one[run][figure] * scale for figure, unit, scale in (
+                ("read_delay", "ns", 1e9), ("read_slew", "ns", 1e9), ("reset_delay", "ns", 1e9),
+                ("reset_slew", "ns", 1e9), ("sense_delay", "ns", 1e9), ("read_current", "ua", 1e6))})
+            print_figures({f"{run}_{figure}_one_over_two": one[run][figure] / two[run][figure]
+                           for figure in readslice.MERGE_FIGURES})
+            misses = readslice.one_read_misses(one[run], two[run])
+            print(f"{run}: " + (", ".join(f"{figure} misses by {error:+.4%}" for figure, error in misses.items())
+                                if misses else f"every figure within {readslice.ONE_READ_BOUND:.1%}"))
+        return
     if arguments.nominal_only:
         header, point = readslice.shipped_point(loaded.kit)
         _, values = readslice.run_slice(context, piece, header, point, {"nominal": (0.0, 0.0, 0.0)}, timing,
@@ -297,7 +310,7 @@ def command_grid(arguments):
     context = monitors.Context.from_study(loaded, arguments.corner)
     piece, _ = readslice.load_slice(readslice.macro_netlist(loaded.kit))
     header, arc = shipped.read(shipped.liberty_path(loaded.kit, readslice.MACRO))
-    timing = readslice.corner_timing(context.corner)
+    timing = grid.one_read_timing(context, piece, header, arc)
     checks = None
     if arguments.check:
         found, checks, extra = grid.refine(context, piece, header, arc, timing, arguments.check)
@@ -480,6 +493,8 @@ def parser():
                             help="setup and hold of addr1[0] and csb1 at the middle point, by bisection to 5 ps")
     slice_view.add_argument("--record", default=None,
                             help="with --constraints, write the record that the views take their setup and hold from")
+    slice_view.add_argument("--one-read", action="store_true",
+                            help="the one-read deck against the two-read deck at the nominal, slow and fast die")
     slice_view.add_argument("--whole-macro", action="store_true",
                             help="read the whole macro as the slice is read (outside CI; about an hour on one core)")
     slice_view.set_defaults(handler=command_slice)

@@ -133,6 +133,15 @@ def midpoints(index_1, index_2):
     return found
 
 
+def one_read_timing(context, piece, header, arc, executor=None):
+    """The corner's clock with the levels that the two-read deck at the middle point leaves, so that the grid's
+    decks and the slice bench's share their two-read deck."""
+    middle = shipped.middle_point(arc)
+    point = readslice.Point(middle.slew_s, middle.load_f)
+    _, timing = readslice.first_read(context, piece, header, point, readslice.corner_timing(context.corner), executor)
+    return timing
+
+
 def run_points(context, piece, header, arc, timing, places, executor=None):
     """The nominal slice at points given in the shipped table's units, each deck checked for its sense enable."""
     from . import spice
@@ -200,7 +209,7 @@ def grid_bench(context, netlist_path, kit_name="sky130A"):
     serve interpolation between points, which no view of those corners needs yet, so the bench runs without them."""
     piece, _ = readslice.load_slice(netlist_path)
     header, arc = shipped.read(shipped.liberty_path(kit_name, readslice.MACRO))
-    grid = run_grid(context, piece, header, arc, readslice.corner_timing(context.corner), added=False)
+    grid = run_grid(context, piece, header, arc, one_read_timing(context, piece, header, arc), added=False)
     return grid_figures(grid)
 
 

@@ -275,7 +275,7 @@ def run_prediction(study, context, plan_name, netlist_path, kit_name, every_unse
 
     piece, _ = readslice.load_slice(netlist_path)
     header, point = readslice.shipped_point(kit_name)
-    timing = readslice.corner_timing(context.corner)
+    _, timing = readslice.first_read(context, piece, header, point, readslice.corner_timing(context.corner))
 
     def run(shifts, stage):
         with ThreadPoolExecutor(max_workers=spice.workers()) as pool:

@@ -432,9 +432,11 @@ def instance_name(path):
 
 @dataclass(frozen=True)
 class Timing:
-    """Clock of the two reads: rising edges at start, start + period and start + 2 period, high phase first.
+    """Clock of the reads: rising edges at start, start + period and so on, high phase first.
 
-    step is the transient's largest step, written in the tran line.
+    step is the transient's largest step, written in the tran line. levels holds (node, volts) pairs that
+    the first read of the opposite data leaves at the second cycle's rising edge less start: with them a
+    deck runs the measured read alone from those levels, without them it runs both reads.
     """
     start: float = 0.3e-9
     high: float = 5e-9
@@ -442,12 +444,24 @@ class Timing:
     tail: float = 5e-9
     release: float = 0.1e-9
     step: float = 20e-12
+    levels: tuple = field(default=(), repr=False)
+
+    @property
+    def reads(self):
+        return 1 if self.levels else 2
 
     def edges(self):
         edges = [self.start]
-        for k in range(4):
+        for k in range(2 * self.reads):
             edges.append(edges[-1] + (self.high if k % 2 == 0 else self.low))
         return edges
+
+    @property
+    def capture(self):
+        """The time of a two-read deck whose levels a one-read deck starts from."""
+        if self.levels:
+            raise SliceError("a one-read deck leaves no levels of a first read")
+        return self.edges()[2] - self.start
 
     @property
     def stop(self):
@@ -507,14 +521,61 @@ def clock_wave(point, header, timing, vdd):
 
 
 def address_waves(choice, timing, vdd):
-    """Each address bit of port 1: the first read's value, then the second's from the middle of the first low phase."""
+    """Each address bit of port 1: the first read's value, then the second's from the middle of the first low phase.
+
+    A one-read deck starts after that change, so its bits hold the second read's value.
+    """
     change = timing.edges()[1] + timing.low / 2
     first, second = choice.addresses()
     waves = []
     for bit in range(8):
         a, b = (first >> bit) & 1, (second >> bit) & 1
-        waves.append((bit, f"0 {a * vdd:g} {change:.6e} {a * vdd:g} {change + 20e-12:.6e} {b * vdd:g}"))
+        if timing.reads == 1:
+            waves.append((bit, f"0 {b * vdd:g}"))
+        else:
+            waves.append((bit, f"0 {a * vdd:g} {change:.6e} {a * vdd:g} {change + 20e-12:.6e} {b * vdd:g}"))
     return waves
+
+
+def level_nodes(piece):
+    """The deck's nodes whose levels a first read leaves: every node but the rails, the driven inputs and the
+    storage nodes, which the deck sets itself."""
+    driven = {node_name("clk1"), node_name("csb1"), *(node_name(f"addr1[{bit}]") for bit in range(8))}
+    storage = {node_name(net) for net in piece.storage}
+    nodes = {piece.node(net) for device in piece.devices for net in device.nets}
+    return sorted(nodes - {"vdd", "0"} - driven - storage)
+
+
+def levels_from(piece, values):
+    """The levels that a two-read deck with capture measured, as Timing.levels takes them."""
+    nodes = level_nodes(piece)
+    missing = [f"level_{k}" for k in range(len(nodes)) if f"level_{k}" not in values]
+    if missing:
+        raise SliceError(f"the two-read deck measured no {missing[0]} and {len(missing) - 1} more levels")
+    return tuple((node, values[f"level_{k}"]) for k, node in enumerate(nodes))
+
+
+def initial_conditions(piece, levels, vdd):
+    """The .ic lines of a one-read deck, one node each; a missing, unknown or garbled level stops."""
+    nodes = level_nodes(piece)
+    given = {}
+    for item in levels:
+        if not (isinstance(item, tuple) and len(item) == 2 and isinstance(item[0], str)):
+            raise SliceError(f"a level must be a (node, volts) pair, not {item!r}")
+        node, value = item
+        if node in given:
+            raise SliceError(f"node {node} has two levels")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not -0.5 <= value <= vdd + 0.5:
+            raise SliceError(f"the level of node {node} is {value!r}, not a voltage within 0.5 V of the rails")
+        given[node] = float(value)
+    unknown = sorted(set(given) - set(nodes))
+    if unknown:
+        raise SliceError(f"a level is given for {unknown[0]}, which the slice lacks")
+    missing = [node for node in nodes if node not in given]
+    if missing:
+        raise SliceError(f"no level for node {missing[0]} and {len(missing) - 1} more")
+    return [f".ic v({node})={given[node]:.9e}" for node in nodes]
 
 
 def geometries(piece):
@@ -522,8 +583,9 @@ def geometries(piece):
 
 
 def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), label="nominal", name="slice",
-               global_models=False, stimulus=None, arcs=True, spread=0, path=None):
-    """One slice sample: two reads, the read and reset arcs, read current and readback.
+               global_models=False, stimulus=None, arcs=True, spread=0, path=None, capture=False):
+    """One slice sample: the read (after a first read of the opposite data, or from the levels that such a read
+    leaves, which timing holds), the read and reset arcs, read current and readback.
 
     offsets: {device path: volts} for every device and its copy; a missing one stops.
     global_models writes the kit's cards at global scope for the slice's geometries.
@@ -532,7 +594,10 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
     spread: the gate source of up to this many devices of each flavour is read back too.
     path: a PathStage, whose lines take the place of the load capacitor and of the sources of the
     address bits that it drives, and whose measures follow the slice's own.
+    capture: a two-read deck also prints the level of every node at timing.capture as level_k.
     """
+    if timing.levels and (path is not None or capture):
+        raise SliceError("a timed path and a capture of levels need both reads")
     from . import globalmodels
     library = globalmodels.library(context.header, geometries(piece), dl_nm) if global_models else None
     from . import shipped
@@ -625,7 +690,8 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
     levels = {"half": vdd / 2, "clock_rise": rise.input_v, "clock_fall": fall.input_v, "out_rise": rise.output_v,
               "out_fall": fall.output_v, "rise_lower": rise.slew_lower_v, "rise_upper": rise.slew_upper_v,
               "fall_lower": fall.slew_lower_v, "fall_upper": fall.slew_upper_v}
-    windows = {"first": (edges[1], edges[2]), "second": (edges[3], edges[4]), "reset": (edges[4], timing.stop),
+    reads = timing.reads
+    windows = {"first": (edges[1], edges[2]), "second": (edges[-2], edges[-1]), "reset": (edges[-1], timing.stop),
                "current": edges[1]}
     low_side = "copy_q_bar" if choice.value == 1 else "copy_q"
     nodes = {"clk": node_name("clk1"), "csb": node_name("csb1"), "dout": node_name(f"dout1[{choice.bit}]"),
@@ -634,6 +700,13 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
     storage = sorted((node_name(net), level) for net, level in piece.storage.items())
     copy_data = {"copy_q": "vdd" if choice.value == 1 else "0", "copy_q_bar": "0" if choice.value == 1 else "vdd"}
     storage += sorted(copy_data.items())
+    initial = initial_conditions(piece, timing.levels, vdd) if timing.levels else []
+    captured = level_nodes(piece) if capture else []
+    # the transient ends once the reset has pulled dout1 under half its lower threshold; the condition's time
+    # is the reset ramp's last corner, because a time that is no breakpoint yet adds one and moves the steps
+    stop = None
+    if arcs and choice.value == 1 and path is None:
+        stop = {"after": f"{edges[-1] + ramp / 2:.6e}", "level": f"{fall.slew_lower_v / 2:.6g}"}
     if library is None:
         knobs = "\n".join([inject.polycd_line(context.header, dl_nm), *inject.lint_diff_lines(context.header, dl_nm)])
         card = inject.card_copy(context.header, dl_nm)
@@ -647,8 +720,11 @@ def slice_deck(piece, context, dl_nm, offsets, point, header, timing=Timing(), l
                   levels={key: f"{value:.6g}" for key, value in levels.items()},
                   windows={key: (tuple(f"{t:.6e}" for t in value) if isinstance(value, tuple) else f"{value:.6e}")
                            for key, value in windows.items()},
-                  value=choice.value, derate=header.slew_derate, readback=readback, path=path)
-    expected = ["first_read_max_v", *(["sense_delay"] if arcs else []), "read_current", "read_node_v", *probes]
+                  value=choice.value, derate=header.slew_derate, readback=readback, path=path, reads=reads,
+                  initial=initial, captured=captured, capture_at=f"{timing.capture:.6e}" if capture else None,
+                  stop=stop)
+    expected = [*(["first_read_max_v"] if reads == 2 else []), *(["sense_delay"] if arcs else []), "read_current",
+                "read_node_v", *probes, *(f"level_{k}" for k in range(len(captured)))]
     expected += (["read_delay", "read_slew", "reset_delay", "reset_slew"] if choice.value == 1 and arcs
                  else ["second_read_max_v"])
     expected += list(path.figures) if path is not None else []
@@ -938,6 +1014,22 @@ def deck_label(run, shifts, point):
             f"{point.slew_s * 1e12:.6g} ps, load {point.load_f * 1e15:.6g} fF")
 
 
+def first_read(context, piece, header, point, timing, executor=None, name="two_reads"):
+    """The two-read deck at the nominal die with the levels that its first read leaves.
+
+    Returns its figures and the timing of the one-read decks that start from those levels.
+    """
+    from . import spice
+    two = replace(timing, levels=())
+    deck = slice_deck(piece, context, 0.0, uniform_offsets(piece, 0.0, 0.0), point, header, two,
+                      label=deck_label("two reads", SHIFTS["nominal"], point), name=f"{name}_{context.corner}",
+                      global_models=True, capture=True)
+    job = (deck.text, deck.name, deck.expected)
+    values = executor.submit(spice.run, *job).result() if executor is not None else spice.run(*job)
+    check_sense(deck.name, values, two)
+    return values, replace(two, levels=levels_from(piece, values))
+
+
 def run_slice(context, piece, header, point, runs, timing=Timing(), executor=None, global_models=True, name="slice"):
     """Slice decks at named die-level shifts on the global-scope library, each with its readback.
 
@@ -978,26 +1070,79 @@ MERGE_FIGURES = ("read_delay", "read_slew", "reset_delay", "reset_slew", "sense_
 MERGE_CORNERS = ("tt",)
 
 
-def merge_ratios(context, whole, merged_values, header, point, timing):
-    """The merged slice's nominal figures over the unmerged slice's."""
-    _, values = run_slice(context, whole, header, point, {"nominal": SHIFTS["nominal"]}, timing, name="unmerged")
+# the one-read deck against the two-read deck, a fifth of the step's convergence bound
+ONE_READ_BOUND = 1e-3
+
+
+def one_read_misses(one, two, figures=MERGE_FIGURES):
+    """The figures of a one-read deck that differ from the two-read deck's by more than the bound, with their
+    relative errors; a figure that either deck lacks stops."""
+    misses = {}
+    for figure in figures:
+        for name, values in (("one-read", one), ("two-read", two)):
+            value = values.get(figure)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value == 0:
+                raise SliceError(f"the {name} deck's {figure} is {value!r}, no figure to compare")
+        error = one[figure] / two[figure] - 1
+        if abs(error) > ONE_READ_BOUND:
+            misses[figure] = error
+    return misses
+
+
+def one_read_ratios(context, piece, header, point, timing, executor=None):
+    """The one-read and two-read decks' figures at the nominal, slow and fast die, the one-read deck from the
+    levels of the two-read deck at the nominal die."""
+    _, one = first_read(context, piece, header, point, timing, executor)
+    two = replace(one, levels=())
+    _, short = run_slice(context, piece, header, point, SHIFTS, one, executor)
+    _, whole = run_slice(context, piece, header, point, SHIFTS, two, executor, name="two_reads")
+    return short, whole
+
+
+def member_levels(whole, classes, levels):
+    """The merged slice's levels carried to its unmerged slice: each member of a cell class takes its
+    representative's level on each inner net."""
+    given = dict(levels)
+    representative = {member: found.representative for found in classes for member in found.members[1:]}
+    for device in whole.devices:
+        for net in device.nets:
+            cell = cell_of(net)
+            node = whole.node(net)
+            if cell in representative and node not in given:
+                source = node_name(f"{representative[cell]}.{net[len(cell) + 1:]}")
+                if source in given:
+                    given[node] = given[source]
+    nodes = set(level_nodes(whole))
+    return tuple((node, value) for node, value in given.items() if node in nodes)
+
+
+def merge_ratios(context, whole, classes, merged_values, header, point, timing):
+    """The merged slice's nominal figures over the unmerged slice's, both as one-read decks from the merged
+    slice's levels."""
+    _, values = run_slice(context, whole, header, point, {"nominal": SHIFTS["nominal"]},
+                          replace(timing, levels=member_levels(whole, classes, timing.levels)), name="unmerged")
     return {f"merged_over_unmerged_{figure}": merged_values[figure] / values["nominal"][figure]
             for figure in MERGE_FIGURES}
 
 
 def slice_bench(context, netlist_path, kit_name="sky130A", timing=None, merge_corners=MERGE_CORNERS):
-    """Read and reset arcs, read current, readback of every flavour and the sense under slow and fast shifts."""
+    """Read and reset arcs, read current, readback of every flavour and the sense under slow and fast shifts,
+    on one-read decks, with the two-read deck of the nominal die beside them."""
     from . import spice
     timing = timing or corner_timing(context.corner)
     whole, _ = load_slice(netlist_path, merged=False)
     piece = merge(whole)
     header, point = shipped_point(kit_name)
-    decks, values = run_slice(context, piece, header, point, SHIFTS, timing)
+    reference, one_read = first_read(context, piece, header, point, timing)
+    decks, values = run_slice(context, piece, header, point, SHIFTS, one_read)
     nominal = values["nominal"]
     result = {"read_delay_ns": nominal["read_delay"] * 1e9, "read_slew_ns": nominal["read_slew"] * 1e9,
               "reset_delay_ns": nominal["reset_delay"] * 1e9, "reset_slew_ns": nominal["reset_slew"] * 1e9,
               "sense_delay_ns": nominal["sense_delay"] * 1e9, "read_current_ua": nominal["read_current"] * 1e6,
-              "first_read_max_share": nominal["first_read_max_v"] / context.vdd}
+              "first_read_max_share": reference["first_read_max_v"] / context.vdd}
+    for figure in MERGE_FIGURES:
+        result[f"one_read_over_two_reads_{figure}"] = nominal[figure] / reference[figure]
     for name in ("slow", "fast"):
         for figure in ("read_delay", "reset_delay", "read_current"):
             result[f"{name}_{figure}_ratio"] = values[name][figure] / nominal[figure]
@@ -1022,7 +1167,7 @@ def slice_bench(context, netlist_path, kit_name="sky130A", timing=None, merge_co
     result["read_current_over_device"] = nominal["read_current"] / alone["device_current"]
 
     if context.corner in merge_corners:
-        result.update(merge_ratios(context, whole, nominal, header, point, timing))
+        result.update(merge_ratios(context, whole, piece.classes, nominal, header, point, one_read))
     return result
 
 

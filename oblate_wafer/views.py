@@ -285,6 +285,8 @@ def timed_path(context, piece, header, timing, kit_name, shifts, view_path, slew
                                                            spice.build_root() / "magic")}
     point = readslice.Point(slew_s, 0.0)
     offsets = readslice.uniform_offsets(piece, shifts[1], shifts[2])
+    # the launch flop takes the first read's falling edge, so the path runs both reads
+    timing = replace(timing, levels=())
     deck = readslice.path_deck(piece, context, shifts[0], offsets, point, header, timing, flops,
                                label=readslice.deck_label("path", tuple(shifts), point), name=f"path_{context.corner}")
     values = spice.run_all([(deck.text, deck.name, deck.expected)], executor)[0]
@@ -312,8 +314,8 @@ def bench(loaded, context, label, netlist_path):
     path = target / f"{measured['cell']}_{label}.lib"
     view = liberty.read_view(path)
     piece, _ = readslice.load_slice(netlist_path)
-    header, _ = readslice.shipped_point(loaded.kit)
-    timing = readslice.corner_timing(context.corner)
+    header, point = readslice.shipped_point(loaded.kit)
+    _, timing = readslice.first_read(context, piece, header, point, readslice.corner_timing(context.corner))
 
     places = replay_places(view.index_1, view.index_2)
     found = replay(view, places, run_direct(context, piece, header, timing, entry["shifts"], places))

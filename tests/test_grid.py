@@ -212,9 +212,8 @@ def test_corners_order_both_arcs_at_the_middle_point():
     middles = {}
     for corner in ("tt", "ss", "ff"):
         context = monitors.Context(kit.header("sky130A", corner, 25, 1.8), "", corner, 1.8, 25)
-        _, values = readslice.run_slice(context, piece, header, point, {"nominal": readslice.SHIFTS["nominal"]},
-                                        readslice.corner_timing(corner))
-        middles[corner] = values["nominal"]
+        # the two-read deck that gives each corner's levels, which tests/test_oneread.py takes from the cache
+        middles[corner], _ = readslice.first_read(context, piece, header, point, readslice.corner_timing(corner))
 
     assert grid.corner_order({corner: values["read_delay"] for corner, values in middles.items()})
     assert grid.corner_order({corner: values["reset_delay"] for corner, values in middles.items()})

@@ -45,7 +45,13 @@ def lines_of(text, pattern):
     return re.findall(rf"^{pattern}.*$", text, re.M)
 
 
-# slice decks stay as they were
+# slice decks stay as they were, but for the stop that ends the transient after the reset
+
+def without_stop(text):
+    stops = lines_of(text, "stop when ")
+    assert len(stops) == 1
+    return text.replace(stops[0] + "\n", "")
+
 
 def test_slice_deck_text_is_unchanged(piece, setting):
     context, header, point, offsets = setting
@@ -53,8 +59,8 @@ def test_slice_deck_text_is_unchanged(piece, setting):
     nominal = readslice.slice_deck(piece, context, 0.0, offsets, point, header, global_models=True)
     kit_models = readslice.slice_deck(piece, context, 3.0, offsets, point, header)
 
-    assert hashlib.sha256(nominal.text.encode()).hexdigest() == NOMINAL_SHA256
-    assert hashlib.sha256(kit_models.text.encode()).hexdigest() == KIT_MODELS_SHA256
+    assert hashlib.sha256(without_stop(nominal.text).encode()).hexdigest() == NOMINAL_SHA256
+    assert hashlib.sha256(without_stop(kit_models.text).encode()).hexdigest() == KIT_MODELS_SHA256
 
 
 # the path deck

@@ -18,9 +18,15 @@ vcsb1 {{ nodes.csb }} 0 {{ csb }}
 * stored data: each storage node is pulled to its level and let go before the first clock edge,
 * because an .ic on every node stalls the operating point
 .model ow_set sw vt={{ vdd / 2 }} vh=0 ron=100 roff=1e15
-vset ow_set 0 pwl(0 {{ vdd }} {{ release }} {{ vdd }} {{ release + 50e-12 }} 0)
-{% for node, level in storage %}sset{{ loop.index }} {{ node }} {{ level }} ow_set 0 ow_set
-{% endfor %}
+{% if capture_at %}* the levels are taken at a time point of their own, because levels interpolated between two points
+* are no state of the circuit, and a one-read deck from such levels took gmin stepping at its operating point
+vset ow_set 0 pwl(0 {{ vdd }} {{ release }} {{ vdd }} {{ release + 50e-12 }} 0 {{ capture_at }} 0)
+{% else %}vset ow_set 0 pwl(0 {{ vdd }} {{ release }} {{ vdd }} {{ release + 50e-12 }} 0)
+{% endif %}{% for node, level in storage %}sset{{ loop.index }} {{ node }} {{ level }} ow_set 0 ow_set
+{% endfor %}{% if initial %}
+* levels that the first read of the opposite data leaves, from the two-read deck at the nominal die
+{% for line in initial %}{{ line }}
+{% endfor %}{% endif %}
 
 * read current: a copy of the second read's cell, wordline and bitlines at the supply
 vbl_copy bl_copy 0 {{ vdd }}
@@ -32,13 +38,15 @@ vbr_copy br_copy 0 {{ vdd }}
 
 .control
 * largest step {{ step }} s, set by the step's convergence run
-tran {{ step }} {{ tstop }} 0 {{ step }}
-meas tran clk_read when v({{ nodes.clk }})={{ levels.clock_fall }} fall=2
-meas tran clk_reset when v({{ nodes.clk }})={{ levels.clock_rise }} rise=3
-meas tran first_read_peak max v({{ nodes.dout }}) from={{ windows.first[0] }} to={{ windows.first[1] }}
+{% if stop %}stop when time > {{ stop.after }} when v({{ nodes.dout }}) < {{ stop.level }}
+{% endif %}tran {{ step }} {{ tstop }} 0 {{ step }}
+meas tran clk_read when v({{ nodes.clk }})={{ levels.clock_fall }} fall={{ reads }}
+meas tran clk_reset when v({{ nodes.clk }})={{ levels.clock_rise }} rise={{ reads + 1 }}
+{% if reads == 2 %}meas tran first_read_peak max v({{ nodes.dout }}) from={{ windows.first[0] }} to={{ windows.first[1] }}
 let first_read_max_v = first_read_peak
 print first_read_max_v
-{% if arcs %}meas tran sense_enable when v({{ nodes.sense }})={{ levels.half }} rise=1 td={{ windows.second[0] }}
+{% endif %}{% for node in captured %}meas tran level_{{ loop.index0 }} find v({{ node }}) at={{ capture_at }}
+{% endfor %}{% if arcs %}meas tran sense_enable when v({{ nodes.sense }})={{ levels.half }} rise=1 td={{ windows.second[0] }}
 let sense_delay = sense_enable - clk_read
 print sense_delay
 {% endif %}{% if value == 1 and arcs %}meas tran dout_read when v({{ nodes.dout }})={{ levels.out_rise }} rise=1 td={{ windows.second[0] }}
