@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. A second reading of the plan added two cases (issue 4), and this project's own runs added fifteen findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. Later readings added R23 to R36, of which only R25 is entered here so far. A second reading of the plan added two cases (issue 4), and this project's own runs added fifteen findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -125,6 +125,11 @@ Review findings
      - low
      - Only the middle entry of the sigma die's view is replayed. The other entries follow the relative-sigma rule unchecked, and the view's documentation must say so.
      - ``doc/liberty.rst`` (LVF) says so, and rows ``lvf_read_sigma`` and ``lvf_reset_sigma`` of ``signoff/liberty.toml`` replay the middle entries
+   * - R25
+     - One pad deck cost 130 to 150 core-seconds, the next release's stages came to about 500 core-minutes against a cap of 12, and the existing deck stages reached about 92 core-minutes, not 77, by the first lever.
+     - high
+     - The existing deck stages are capped at 80 core-minutes so that the next release has 20, and each next-release stage joins CI at its first measured cost. The first lever is the slice deck's own cost: every stage runs the measured read alone from the levels that the first read of the opposite data leaves (``doc/slice.rst``, One-read deck), and every arc deck ends once the reset is done.
+     - ``doc/budget.rst`` (the stage table against its caps, and the 2-core ``.ci/run`` that closes it), rows ``one_read_*`` of ``signoff/slice.toml`` at ``tt``, ``ss`` and ``ff``, ``tests/test_oneread.py``
 
 Issue 4 cases
 -------------

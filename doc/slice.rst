@@ -154,7 +154,7 @@ At the nominal die the merged slice is the same circuit: each member of a class 
 Measurement
 -----------
 
-The deck (``oblate_wafer/benches/slice.sp.j2``) holds the merged slice on the global-scope model library of hazard 6 (``doc/injection.rst``), every device with its own gate source, the knobs of every flavour and a readback of every flavour. The clock of port 1 runs three rising edges, each high phase followed by a low phase of the corner's own length (below), chip select is held low, and the address changes in the middle of the first low phase. The clock edges are straight ramps whose 10% to 90% time is the middle clock slew of the shipped read arc, and ``dout1[b]`` carries the middle load. Both figures and every threshold are read from the shipped Liberty's header and read arc by liberty-parser (``shipped.read``). The ``tran`` line gives the largest step, 20 ps, beside the print step, because ngspice would otherwise take the print step as its largest step without saying so.
+The deck (``oblate_wafer/benches/slice.sp.j2``) holds the merged slice on the global-scope model library of hazard 6 (``doc/injection.rst``), every device with its own gate source, the knobs of every flavour and a readback of every flavour. The clock of port 1 runs three rising edges, each high phase followed by a low phase of the corner's own length (below), chip select is held low, and the address changes in the middle of the first low phase. This two-read deck serves the timed path, the constraint searches and the levels of the one-read deck that every other stage runs (below). The clock edges are straight ramps whose 10% to 90% time is the middle clock slew of the shipped read arc, and ``dout1[b]`` carries the middle load. Both figures and every threshold are read from the shipped Liberty's header and read arc by liberty-parser (``shipped.read``). The ``tran`` line gives the largest step, 20 ps, beside the print step, because ngspice would otherwise take the print step as its largest step without saying so.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +285,27 @@ Each corner's clock has a low phase set by the sense enable and a high phase set
      - 3.03
 
 The phases stand in ``readslice.PHASES``. A transient runs three high and two low phases after 0.3 ns and ends one high phase after the third rising edge: 24.22 ns at ``tt``, 26.08 ns at ``ss`` and 12.78 ns at ``ff``. The bench stops a deck whose sense enable rises after the next rising edge, or whose output is reset after the next falling edge, because such a read would start from a state that no real clock leaves. At ``tt`` the period die's precharge sets a high phase longer than the 5 ns of the first cut's clock, so the ``tt`` transient is 4% shorter than the first cut's 25.3 ns, and the saving at that corner is the merge's.
+
+One-read deck
+-------------
+
+The first read exists only to leave the sense amplifier's nodes where a read of the opposite data leaves them, and it costs the first 9.26 ns of the 24.22 ns ``tt`` transient. Every stage except the timed path and the constraint searches therefore runs a one-read deck, which starts from the levels that the first read leaves.
+
+The levels come from the two-read deck at the nominal die of the corner, at the middle point of the shipped index (``readslice.first_read``). That deck measures the voltage of 331 nodes at the time that lies 0.3 ns (the clock's start) before the second rising edge: every node of the slice except the rails, the clock, chip select, the address bits and the storage nodes, which the switches set. The capture time is a corner of the switches' control wave, so the deck has a time point there. Levels interpolated between two time points are no state of the circuit, and a ``tt`` one-read deck from such levels took gmin stepping at its operating point and 43.6 s against 24.1 s for the same deck from levels at a time point (probe on this machine, both decks side by side). The one-read deck sets each level with ``.ic``, holds every address bit at the second read's value, and runs one cycle: a rising edge at 0.3 ns, the read's falling edge and the reset's rising edge, with the corner's phases. Its measures take the first falling and the second rising clock edge. A level that is missing, not finite, more than 0.5 V outside the rails, or given for a node that the slice lacks stops the deck before it runs (``readslice.initial_conditions``). The unmerged slice's 457 level nodes take the merged slice's levels, each member of a cell class the level of its representative's inner net.
+
+The levels are the nominal die's at every die and every index point. A die's own shifts move the nodes that the precharge drives back within the high phase, and the check below holds the nodes that it does not. Levels taken 0.2 ns before the read's falling edge instead, after the precharge, missed at shifted dies: the read slew of the CI study's slowest view die moved by 2.3% (probe on this machine).
+
+Every deck that measures the arcs, one-read or two-read, ends its transient once the reset has pulled ``dout1`` under half its lower slew threshold (``stop when``), instead of one high phase after the last rising edge. The condition's time is the reset ramp's last corner, which is a breakpoint already. A stop time that is no breakpoint adds one, which moved the reset slew by 0.09% in a probe, and a time 5 fs off a corner aborted the transient. Up to the stop the time points are those of the whole transient, so every figure is the same to the printed digits (probe at ``tt``). A two-read deck differs from the former one by that line only (``tests/test_pathdeck.py``).
+
+The one-read deck against the two-read deck, from ``oblate-wafer slice --corner C --one-read`` (ONE_READ_RUN). Each entry is the one-read figure over the two-read figure less 1, in parts per million. The bound is 0.1% (1,000 ppm), a fifth of the step's convergence bound.
+
+ONE_READ_TABLE
+
+``signoff/slice.toml`` holds the nominal die's six figures to 0.1% at each corner (rows ``one_read_*``), and ``tests/test_oneread.py`` the ``tt`` nominal deck, each entry's bound just either side of 0.1%, and the missing and garbled levels.
+
+ONE_READ_STEP
+
+ONE_READ_COST
 
 Results
 -------

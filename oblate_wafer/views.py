@@ -148,6 +148,7 @@ def measure(prediction, stage, context, netlist_path, kit_name, generator, grids
     _, arc = shipped.read(shipped.liberty_path(kit_name, readslice.MACRO))
     by_name = {item.name: item for item in prediction.dies}
     names = {"fastest": prediction.fastest, "slowest": prediction.slowest}
+    timing = prediction.setup[3]
     grids = grids or prediction_grids(prediction, context, kit_name)
 
     subcircuits = netlist.parse(readslice.netlist_text(netlist_path))
@@ -172,11 +173,23 @@ def measure(prediction, stage, context, netlist_path, kit_name, generator, grids
     direct = {figure: slicesigma.sigma([values[figure] for values in stage.direct.samples])
               for figure in VIEW_FIGURES}
     return {"generator": generator, "study": prediction.study.name, "plan": prediction.plan,
-            "corner": context.corner, "cell": readslice.MACRO,
+            "corner": context.corner, "cell": readslice.MACRO, "levels": [list(item) for item in timing.levels],
             "shipped": str(shipped.liberty_path(kit_name, readslice.MACRO)), "pins": capacitances,
             "constraints": read_constraints(), "views": views,
             "sigma_die": {"view": "slowest", "die": stage.sigma_die, "direct_sigma": direct,
                           "direct_samples": len(stage.direct.samples)}}
+
+
+def first_read_levels(measured):
+    """The levels of the predict bench's two-read deck, so that the replay's one-read decks start where the view's
+    own decks did: the view corners' headers differ from the tt header in their title line alone, so the cache
+    would not serve that deck."""
+    levels = measured.get("levels")
+    if not isinstance(levels, list) or not levels:
+        raise ViewError("the measured views hold no levels of the first read; the predict bench writes them")
+    if not all(isinstance(item, list) and len(item) == 2 for item in levels):
+        raise ViewError("a level of the measured views is no (node, volts) pair")
+    return tuple(tuple(item) for item in levels)
 
 
 def save(measured, path):
@@ -314,8 +327,8 @@ def bench(loaded, context, label, netlist_path):
     path = target / f"{measured['cell']}_{label}.lib"
     view = liberty.read_view(path)
     piece, _ = readslice.load_slice(netlist_path)
-    header, point = readslice.shipped_point(loaded.kit)
-    _, timing = readslice.first_read(context, piece, header, point, readslice.corner_timing(context.corner))
+    header, _ = readslice.shipped_point(loaded.kit)
+    timing = replace(readslice.corner_timing(context.corner), levels=first_read_levels(measured))
 
     places = replay_places(view.index_1, view.index_2)
     found = replay(view, places, run_direct(context, piece, header, timing, entry["shifts"], places))

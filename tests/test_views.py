@@ -162,3 +162,19 @@ def test_added_loads_go_to_their_own_view_only():
     assert index_2 == sorted(list(arc.index_2) + [0.0115, 0.0117])
     assert views.view_index(arc, "tt", "ci", "slowest") == base
     assert views.view_index(arc, "tt", "default", "fastest") == base
+
+
+# the replay starts from the predict bench's levels
+
+def test_levels_of_the_measured_views_are_pairs():
+    assert views.first_read_levels({"levels": [["dout1_0_", 0.01], ["s_en1", 1.79]]}) == (
+        ("dout1_0_", 0.01), ("s_en1", 1.79))
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({}, "hold no levels"), ({"levels": []}, "hold no levels"), ({"levels": {"s_en1": 1.79}}, "hold no levels"),
+    ({"levels": [["s_en1", 1.79], ["dout1_0_"]]}, "no \\(node, volts\\) pair"),
+    ({"levels": [["s_en1", 1.79], "dout1_0_ 0.01"]}, "no \\(node, volts\\) pair")])
+def test_missing_or_garbled_levels_of_the_measured_views_fail(measured, message):
+    with pytest.raises(views.ViewError, match=message):
+        views.first_read_levels(measured)

@@ -32,7 +32,7 @@ pip installs the Python packages that the project imports: numpy, Jinja2, statsm
 | `oblate-wafer odds [STUDY]` | the monitors' Jacobian and site noise, and the odds of every recovery gate of every plan over the study's seeds; refuses a study with a gate below 90% |
 | `oblate-wafer study [STUDY] --plan NAME` | the monitor deck at every site of a plan (`checkerboard`, `edge`, `exhaustive`), a table of every site under `build/survey/`, text wafer maps of each metric's die means and the metric fits |
 | `oblate-wafer extract [STUDY] --plan NAME` | the monitor study of the plan, the forward surface over the study's written span or one derived from the sites' own figures, its round trip, each site's recovered shifts, and every planted coefficient, wafer offset, variance component and A_VT beside the recovered one with their ratio; exits 1 when a site cannot be placed |
-| `oblate-wafer slice [STUDY] [--corner C] [--report-only] [--unmerged] [--period] [--constraints] [--whole-macro]` | cuts the read-path slice of `sky130_sram_1kbyte_1rw1r_32x256_8` from the kit's netlist, merges its repeated cells, writes `build/slice/report.txt`, and runs the slice at the nominal, a slow and a fast die with the corner's clock (read and reset arcs, sense enable, read current, readback of every flavour); `--unmerged` runs every cell as cut, `--period` runs the corner's period die on a 10 ns clock and prints the clock phases it sets, `--constraints` finds the setup and hold of `addr1[0]` and `csb1` by bisection (`--record PATH` writes them as the record that the views read), and `--whole-macro` reads the whole macro the same way instead (outside CI, about an hour on one core) |
+| `oblate-wafer slice [STUDY] [--corner C] [--report-only] [--unmerged] [--period] [--one-read] [--constraints] [--whole-macro]` | cuts the read-path slice of `sky130_sram_1kbyte_1rw1r_32x256_8` from the kit's netlist, merges its repeated cells, writes `build/slice/report.txt`, and runs the slice at the nominal, a slow and a fast die with the corner's clock (read and reset arcs, sense enable, read current, readback of every flavour); `--one-read` runs the one-read deck that every stage takes against the two-read deck at those three dies and prints each figure's ratio; `--unmerged` runs every cell as cut, `--period` runs the corner's period die on a 10 ns clock and prints the clock phases it sets, `--constraints` finds the setup and hold of `addr1[0]` and `csb1` by bisection (`--record PATH` writes them as the record that the views read), and `--whole-macro` reads the whole macro the same way instead (outside CI, about an hour on one core) |
 | `oblate-wafer grid [STUDY] [--corner C] [--check ROUNDS]` | the nominal slice over the shipped read arc's index (clock slew by output load) with the corner's added points, both arcs, their slews and the sense enable at each point; at `tt` the comparison with the shipped macro Liberty entry by entry, its median and every miss by name; `--check` runs the points halfway between neighbours and adds those whose interpolation misses 5% or 2 ps |
 | `oblate-wafer bench NAME [--study STUDY]` | one bench (`readback`, `sense`, `mismatch`, `ringref`, `vthref`, `odds`, `extract`, `slice`, `grid`, `pins`, `predict`, `views`), printing `name = value` lines |
 
@@ -40,7 +40,7 @@ A study is a TOML file (see `oblate_wafer/studies/default.toml`), and an unknown
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/monitors.toml` judges the readback, monitor sense, mismatch and reference benches at the `tt`, `ss` and `ff` corners and plants the faults in `tests/faults/`. `signoff run signoff/study.toml` judges the odds of every plan of the CI studies, runs their monitor studies at `tt`, and holds the extraction's round trip and every recovered coefficient, wafer offset, die sigma and A_VT to the specification's limits, with the faults `leakage_swap`, `dropped_terms` and `transposed_axes` planted. `signoff run signoff/slice.toml` cuts and merges the slice from the netlist that signoff hands it and judges the readback of every flavour, the sense of both arcs and of the read current under a slow and a fast die, the absence of an output edge on a read of 0, and the read current against its access device alone, at `tt`, `ss` and `ff`, and the merged slice against the unmerged one at `tt`; its grid bench runs the nominal slice over the shipped read arc's index at the three corners and holds both arcs to rise with the load, and its pins bench measures every input pin's capacitance with a second simulation of one pin. `signoff run signoff/predict.toml` runs the prediction of the CI study at `tt` and holds the slice surface's check to 1%, the eight unseen dies' worst error to 5% or 2 ps, the refused dies to none, the predicted sigma of the read arc at the slowest die to 25% of direct Monte Carlo, and the read current's sigma to its operating-point estimate; its bench also writes the three views. `signoff run signoff/liberty.toml` has OpenSTA and Yosys read the views, one corner a view (`fastest`, `slowest`, `nominal`), and its `views` bench, which stands in for the macro, replays each die view's tables against direct slice decks off the grid, the slowest view's middle LVF entry against the sigma die's direct Monte Carlo, and whole timed paths against ngspice, with the picosecond LVF fault planted; it reads the views that `signoff/predict.toml` wrote, so it runs after it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/monitors.toml` judges the readback, monitor sense, mismatch and reference benches at the `tt`, `ss` and `ff` corners and plants the faults in `tests/faults/`. `signoff run signoff/study.toml` judges the odds of every plan of the CI studies, runs their monitor studies at `tt`, and holds the extraction's round trip and every recovered coefficient, wafer offset, die sigma and A_VT to the specification's limits, with the faults `leakage_swap`, `dropped_terms` and `transposed_axes` planted. `signoff run signoff/slice.toml` cuts and merges the slice from the netlist that signoff hands it and judges the readback of every flavour, the sense of both arcs and of the read current under a slow and a fast die, the absence of an output edge on a read of 0, the read current against its access device alone, and the one-read deck that every stage runs against the two-read deck at the nominal die, at `tt`, `ss` and `ff`, and the merged slice against the unmerged one at `tt`; its grid bench runs the nominal slice over the shipped read arc's index at the three corners and holds both arcs to rise with the load, and its pins bench measures every input pin's capacitance with a second simulation of one pin. `signoff run signoff/predict.toml` runs the prediction of the CI study at `tt` and holds the slice surface's check to 1%, the eight unseen dies' worst error to 5% or 2 ps, the refused dies to none, the predicted sigma of the read arc at the slowest die to 25% of direct Monte Carlo, and the read current's sigma to its operating-point estimate; its bench also writes the three views. `signoff run signoff/liberty.toml` has OpenSTA and Yosys read the views, one corner a view (`fastest`, `slowest`, `nominal`), and its `views` bench, which stands in for the macro, replays each die view's tables against direct slice decks off the grid, the slowest view's middle LVF entry against the sigma die's direct Monte Carlo, and whole timed paths against ngspice, with the picosecond LVF fault planted; it reads the views that `signoff/predict.toml` wrote, so it runs after it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Documents
 
