@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import subprocess
 import sys
@@ -5,17 +7,31 @@ from pathlib import Path
 
 import pytest
 
+from oblate_wafer import cli as command_line
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def cli(*arguments):
+def cli_process(*arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "oblate_wafer", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
+def cli(*arguments):
+    # main() in this process, as __main__ calls it; a fresh interpreter costs about 1.8 core-seconds
+    # of imports a call, so only the tests that start one check the module's own entry
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.chdir(ROOT), contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        try:
+            status = command_line.main(list(arguments))
+        except SystemExit as stop:
+            status = stop.code
+    return subprocess.CompletedProcess(["oblate-wafer", *arguments], status, stdout.getvalue(), stderr.getvalue())
+
+
 def test_sites_of_ci_study():
-    result = cli("sites", "ci")
+    result = cli_process("sites", "ci")
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
@@ -83,7 +99,7 @@ def test_extract_refuses_a_study_with_part_of_a_span(tmp_path, ci_text):
 
 
 def test_views_written_again_need_their_measurements():
-    result = cli("liberty", "ci", "--from-measured")
+    result = cli_process("liberty", "ci", "--from-measured")
 
     assert result.returncode == 1
     assert "no measured views at" in result.stderr
