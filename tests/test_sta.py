@@ -1,10 +1,11 @@
+import copy
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from oblate_wafer.sta import STA_SCRIPTS, StaError, run_sta, run_yosys
+from oblate_wafer.sta import STA_SCRIPTS, TIMED_PATH_FIGURES, StaError, run_sta, run_yosys
 
 CASES = Path(__file__).resolve().parent / "cases"
 VIEW = CASES / "sta_macro_view.lib"
@@ -23,6 +24,18 @@ OUTSIDE_LINE = re.compile(r"valid (\S+) to (\S+) ns, setup limit (\S+) ns, hold 
 def environment(design=STA_SCRIPTS / "path_design.v", view=VIEW, period=6.0, high=2.0, slew=0.07):
     return {"VIEW": str(view), "CELLS": str(CELLS), "DESIGN": str(design), "PERIOD_NS": repr(period),
             "HIGH_NS": repr(high), "CLOCK_SLEW_NS": repr(slew)}
+
+
+RUNS = {}
+
+
+def timed(script, environment, figures=TIMED_PATH_FIGURES):
+    # OpenSTA reads the whole hd Liberty on every run, so a run with the same script, files and
+    # variables is made once and its figures handed to every test that asks for it
+    key = (str(script), tuple(sorted(environment.items())), figures)
+    if key not in RUNS:
+        RUNS[key] = run_sta(script, environment, figures=figures)
+    return copy.deepcopy(RUNS[key])
 
 
 def numbers(text):
@@ -132,21 +145,21 @@ def without(tool):
 
 # validity window
 def test_inside_window():
-    result = run_sta(TIMED_PATHS, environment())
+    result = timed(TIMED_PATHS, environment())
     assert (result["window_captures_inside"], result["window_captures_outside"]) == (1, 0)
     assert result["outside"] == []
 
 
 def test_outside_window_met_by_sta():
-    result = run_sta(TIMED_PATHS, environment(CASES / "sta_outside_window.v"))
+    result = timed(TIMED_PATHS, environment(CASES / "sta_outside_window.v"))
     assert (result["window_captures_inside"], result["window_captures_outside"]) == (0, 1)
     assert "capture/D reads macro/dout1[0]" in result["outside"][0]
-    checks = run_sta(REPORT_CHECKS, environment(CASES / "sta_outside_window.v"), figures=CHECKS_FIGURES)
+    checks = timed(REPORT_CHECKS, environment(CASES / "sta_outside_window.v"), figures=CHECKS_FIGURES)
     assert checks["read_checks_slack_ns"] > 0
 
 
 def test_window_edges_from_view():
-    start, end, _, _ = outside_window(run_sta(TIMED_PATHS, environment(CASES / "sta_outside_window.v")))
+    start, end, _, _ = outside_window(timed(TIMED_PATHS, environment(CASES / "sta_outside_window.v")))
     rise, fall = pin_capacitance("dfrtn_1", "D", "rise"), pin_capacitance("dfrtn_1", "D", "fall")
     assert start == pytest.approx(2 + read_arc(0.07, rise) + QUANTILE * read_arc(0.07, rise, "ocv_sigma_cell_rise"),
                                   abs=PICOSECOND)
@@ -155,19 +168,19 @@ def test_window_edges_from_view():
 
 
 def test_window_setup_limit():
-    limit = 6.0 - run_sta(TIMED_PATHS, environment())["read_slack_ns"]
-    early = run_sta(TIMED_PATHS, environment(period=round(limit + 0.005, 4)))
-    late = run_sta(TIMED_PATHS, environment(period=round(limit - 0.005, 4)))
+    limit = 6.0 - timed(TIMED_PATHS, environment())["read_slack_ns"]
+    early = timed(TIMED_PATHS, environment(period=round(limit + 0.005, 4)))
+    late = timed(TIMED_PATHS, environment(period=round(limit - 0.005, 4)))
     assert (early["window_captures_inside"], early["window_captures_outside"]) == (1, 0)
     assert (late["window_captures_inside"], late["window_captures_outside"]) == (0, 1)
 
 
 def test_window_hold_limit():
     design = CASES / "sta_outside_window.v"
-    _, end, _, hold_limit = outside_window(run_sta(TIMED_PATHS, environment(design)))
+    _, end, _, hold_limit = outside_window(timed(TIMED_PATHS, environment(design)))
     limit = 2.0 + end - hold_limit
-    early = run_sta(TIMED_PATHS, environment(design, high=round(limit - 0.005, 4)))
-    late = run_sta(TIMED_PATHS, environment(design, high=round(limit + 0.005, 4)))
+    early = timed(TIMED_PATHS, environment(design, high=round(limit - 0.005, 4)))
+    late = timed(TIMED_PATHS, environment(design, high=round(limit + 0.005, 4)))
     assert (early["window_captures_inside"], early["window_captures_outside"]) == (1, 0)
     assert (late["window_captures_inside"], late["window_captures_outside"]) == (0, 1)
 
@@ -183,20 +196,20 @@ def test_window_cannot_run(design, message):
 # timed paths
 @pytest.mark.parametrize("slew", [0.02, 0.07])
 def test_read_from_view_tables(slew):
-    result = run_sta(TIMED_PATHS, environment(slew=slew))
+    result = timed(TIMED_PATHS, environment(slew=slew))
     load = pin_capacitance("dfxtp_1", "D", "rise")
     assert result["read_ns"] == pytest.approx(read_arc(slew, load), abs=PICOSECOND)
 
 
 def test_lvf_sigma_normal_mode():
-    result = run_sta(TIMED_PATHS, environment())
+    result = timed(TIMED_PATHS, environment())
     load = pin_capacitance("dfxtp_1", "D", "rise")
     assert result["read_sigma_ns"] == pytest.approx(read_arc(0.07, load, "ocv_sigma_cell_rise"), abs=1e-5)
 
 
 def test_doubled_read_table(tmp_path):
-    base = run_sta(TIMED_PATHS, environment())["read_ns"]
-    doubled = run_sta(TIMED_PATHS, environment(view=edited_view(tmp_path, READ_ARC, "cell_rise", lambda v: 2 * v)))
+    base = timed(TIMED_PATHS, environment())["read_ns"]
+    doubled = timed(TIMED_PATHS, environment(view=edited_view(tmp_path, READ_ARC, "cell_rise", lambda v: 2 * v)))
     assert doubled["read_ns"] == pytest.approx(2 * base, abs=2 * PICOSECOND)
 
 
@@ -204,8 +217,8 @@ def test_doubled_read_table(tmp_path):
 def test_read_slack_is_worst_at_capture(design):
     # the read path is the worst at capture/D of path_design, the reset path in the outside case
     path = STA_SCRIPTS / "path_design.v" if design == "path_design" else CASES / "sta_outside_window.v"
-    result = run_sta(TIMED_PATHS, environment(path))
-    checks = run_sta(REPORT_CHECKS, environment(path), figures=CHECKS_FIGURES)
+    result = timed(TIMED_PATHS, environment(path))
+    checks = timed(REPORT_CHECKS, environment(path), figures=CHECKS_FIGURES)
     assert result["read_slack_ns"] == pytest.approx(checks["read_checks_slack_ns"], abs=1e-6)
 
 
@@ -213,7 +226,7 @@ def test_read_slack_is_worst_at_capture(design):
 @pytest.mark.parametrize("slew, load", [(0.07, None), (1.0, 0.1)])
 def test_launch_from_cell_table(tmp_path, slew, load):
     view = VIEW if load is None else view_with_address_capacitance(tmp_path, load)
-    result = run_sta(TIMED_PATHS, environment(view=view, slew=slew))
+    result = timed(TIMED_PATHS, environment(view=view, slew=slew))
     assert result["launch_ns"] == pytest.approx(launch_arc(cell_slew(slew), address_capacitance(view)),
                                                 abs=PICOSECOND)
 
@@ -222,13 +235,13 @@ def test_launch_from_cell_table(tmp_path, slew, load):
                                        "ns, because the flop looks up the clock slew rescaled to the hd Liberty's "
                                        "20 to 80 % thresholds (0.0525 ns)")
 def test_launch_at_unscaled_clock_slew():
-    result = run_sta(TIMED_PATHS, environment())
+    result = timed(TIMED_PATHS, environment())
     assert result["launch_ns"] == pytest.approx(launch_arc(0.07, address_capacitance()), abs=PICOSECOND)
 
 
 def test_launch_clock_follows_high_time():
-    base = run_sta(TIMED_PATHS, environment())
-    later = run_sta(TIMED_PATHS, environment(high=2.5))
+    base = timed(TIMED_PATHS, environment())
+    later = timed(TIMED_PATHS, environment(high=2.5))
     assert later["launch_ns"] == pytest.approx(base["launch_ns"], abs=1e-6)
     assert later["launch_slack_ns"] == pytest.approx(base["launch_slack_ns"] - 0.5, abs=1e-6)
 
@@ -237,16 +250,16 @@ def test_launch_clock_follows_high_time():
 def test_launch_is_worst_at_address(tmp_path, setup_added):
     # a larger fall setup makes the falling address the worst path in place of the rising one
     view = edited_view(tmp_path, "pin(addr1[7:0])", "fall_constraint", lambda v: v + setup_added)
-    result = run_sta(TIMED_PATHS, environment(view=view))
-    checks = run_sta(REPORT_CHECKS, environment(view=view), figures=CHECKS_FIGURES)
+    result = timed(TIMED_PATHS, environment(view=view))
+    checks = timed(REPORT_CHECKS, environment(view=view), figures=CHECKS_FIGURES)
     assert result["launch_ns"] == pytest.approx(checks["launch_checks_arrival_ns"] - 2.0, abs=1e-6)
     assert result["launch_slack_ns"] == pytest.approx(checks["launch_checks_slack_ns"], abs=1e-6)
 
 
 def test_launch_transition_follows_setup(tmp_path):
     view = edited_view(tmp_path, "pin(addr1[7:0])", "fall_constraint", lambda v: v + 0.2)
-    rising = run_sta(TIMED_PATHS, environment())["launch_ns"]
-    falling = run_sta(TIMED_PATHS, environment(view=view))["launch_ns"]
+    rising = timed(TIMED_PATHS, environment())["launch_ns"]
+    falling = timed(TIMED_PATHS, environment(view=view))["launch_ns"]
     assert falling != pytest.approx(rising, abs=PICOSECOND)
 
 
