@@ -193,14 +193,27 @@ def knob_deck(corner, dl_nm):
     return geometries, library, body
 
 
+@pytest.fixture(scope="module")
+def knob_output(tmp_path_factory):
+    """The knob deck's output at a corner and shift, run once for every test of the module."""
+    outputs = {}
+
+    def output(corner, dl_nm):
+        if (corner, dl_nm) not in outputs:
+            geometries, library, body = knob_deck(corner, dl_nm)
+            folder = tmp_path_factory.mktemp(f"knobs_{corner}_dl{dl_nm:g}")
+            outputs[corner, dl_nm] = geometries, run(folder, f"length knobs at {corner}, dl {dl_nm:g} nm",
+                                                     header(corner) + library.text, body)
+        return outputs[corner, dl_nm]
+    return output
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("corner, dl_nm", [("tt", DL_NM), ("ss", DL_NM), ("ff", DL_NM), ("tt", -DL_NM)])
-def test_knobs_move_length(tmp_path, corner, dl_nm):
+def test_knobs_move_length(knob_output, corner, dl_nm):
     readings = {}
     for step in (0.0, dl_nm):
-        geometries, library, body = knob_deck(corner, step)
-        output = run(tmp_path / f"dl{step:g}", f"length knobs at {corner}, dl {step:g} nm",
-                     header(corner) + library.text, body)
+        geometries, output = knob_output(corner, step)
         readings[step] = figures(output), showmod_lints(output)
 
     (nominal, nominal_lints), (shifted, shifted_lints) = readings[0.0], readings[dl_nm]
@@ -221,12 +234,8 @@ def test_knobs_move_length(tmp_path, corner, dl_nm):
 
 
 @pytest.mark.spice
-def test_ss_keeps_the_corner_polycd(tmp_path):
-    lengths = {}
-    for corner in ("tt", "ss"):
-        _, library, body = knob_deck(corner, 0.0)
-        output = run(tmp_path / corner, f"length at {corner}", header(corner) + library.text, body)
-        lengths[corner] = figures(output)["leff_g0"]
+def test_ss_keeps_the_corner_polycd(knob_output):
+    lengths = {corner: figures(knob_output(corner, 0.0)[1])["leff_g0"] for corner in ("tt", "ss")}
 
     # ss widens the drawn length by twice its sw_polycd of 5.5 nm
     expression, _ = kit.corner_polycd(header("ss"))
