@@ -1,3 +1,4 @@
+import functools
 import re
 import subprocess
 
@@ -24,6 +25,7 @@ def header(corner="tt"):
     return kit.header(KIT, corner, 25, 1.8)
 
 
+@functools.cache
 def macro_geometries():
     found = set()
     for line in MACRO.read_text().splitlines():
@@ -32,12 +34,12 @@ def macro_geometries():
         length = re.search(r"\sl=([\d.]+)", line, re.I)
         if model and width and length:
             found.add((model.group(1), float(width.group(1)), float(length.group(1))))
-    return sorted(found)
+    return tuple(sorted(found))
 
 
 def flavour_geometries():
     """The macro's geometries, with the hvt pfet drawn at the pfet sizes because the macro uses none."""
-    geometries = macro_geometries()
+    geometries = list(macro_geometries())
     return geometries + [(PFET_HVT, width, length) for model, width, length in geometries if model == PFET]
 
 
