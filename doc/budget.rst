@@ -22,11 +22,11 @@ Stages
      - core-s a corner
      - corners
      - core-min
-   * - unit and ngspice tests (``pytest``, 2 workers; 837 tests and 4 listed misses at commit cab535a, held to 2 cores while other runs shared the machine, 2026-12-21)
+   * - unit and ngspice tests (``pytest``, 2 workers; 861 tests and 5 listed misses at commit fd2b95d, held to 2 cores by ``taskset -c 3,4`` while other runs shared the machine, 2026-12-21, 4 min 44 s of wall time; commit 9a627aa took 330 core-seconds in the run just before it, and a second such pair gave 279 against 383)
      - small decks, the monitor decks of its own cases, OpenSTA, Yosys and Magic runs
-     - 348
+     - 299
      - 1
-     - 5.8
+     - 5.0
    * - readback bench
      - 2
      - 2.6
