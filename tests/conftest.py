@@ -33,3 +33,24 @@ def cases():
 @pytest.fixture(scope="session")
 def ci_text():
     return (ROOT / "oblate_wafer" / "studies" / "ci.toml").read_text()
+
+
+# the kit's macro is flattened and cut once a session, about 3 core-seconds each; cut and merge build new
+# objects, so the tests share them
+@pytest.fixture(scope="session")
+def kit_macro():
+    from oblate_wafer import netlist, readslice
+    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
+    return tuple(netlist.flatten(netlist.parse(text), readslice.MACRO))
+
+
+@pytest.fixture(scope="session")
+def kit_cut(kit_macro):
+    from oblate_wafer import readslice
+    return readslice.cut(list(kit_macro))
+
+
+@pytest.fixture(scope="session")
+def kit_merged(kit_cut):
+    from oblate_wafer import readslice
+    return readslice.merge(kit_cut)

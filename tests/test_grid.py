@@ -204,10 +204,10 @@ def test_corner_order_without_a_corner_fails():
 
 
 @pytest.mark.spice
-def test_corners_order_both_arcs_at_the_middle_point():
+def test_corners_order_both_arcs_at_the_middle_point(kit_merged):
     # signoff holds a row at one corner at a time, so the order of the corners is checked here
     from oblate_wafer import kit, monitors, readslice
-    piece, _ = readslice.load_slice(readslice.macro_netlist("sky130A"))
+    piece = kit_merged
     header, point = readslice.shipped_point("sky130A")
     middles = {}
     for corner in ("tt", "ss", "ff"):

@@ -239,9 +239,8 @@ def test_merged_and_unmerged_decks_give_the_same_figures(piece, merged):
 # the kit's macro
 
 @pytest.fixture(scope="module")
-def macro_merged():
-    piece, _ = readslice.load_slice(readslice.macro_netlist("sky130A"))
-    return piece
+def macro_merged(kit_merged):
+    return kit_merged
 
 
 def test_macro_merge_counts(macro_merged):

@@ -4,14 +4,13 @@ from dataclasses import replace
 
 import pytest
 
-from oblate_wafer import kit, monitors, netlist, readslice
+from oblate_wafer import kit, monitors, readslice
 from oblate_wafer.readslice import SliceError
 
 
 @pytest.fixture(scope="module")
-def piece():
-    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
-    return readslice.merge(readslice.cut(netlist.flatten(netlist.parse(text), readslice.MACRO)))
+def piece(kit_merged):
+    return kit_merged
 
 
 @pytest.fixture(scope="module")
@@ -164,9 +163,8 @@ def test_timed_path_and_capture_need_both_reads(piece, setting):
 
 # the unmerged slice takes the merged slice's levels
 
-def test_each_cell_class_member_takes_its_representatives_levels(piece):
-    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
-    whole = readslice.cut(netlist.flatten(netlist.parse(text), readslice.MACRO))
+def test_each_cell_class_member_takes_its_representatives_levels(piece, kit_cut):
+    whole = kit_cut
     levels = tuple((node, 0.001 * k) for k, node in enumerate(readslice.level_nodes(piece)))
 
     spread = dict(readslice.member_levels(whole, piece.classes, levels))

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from oblate_wafer import extracted, kit, monitors, netlist, readslice
+from oblate_wafer import extracted, kit, monitors, readslice
 from oblate_wafer.readslice import SliceError
 
 LAUNCH, CAPTURE = readslice.LAUNCH_FLOP, readslice.CAPTURE_FLOP
@@ -14,9 +14,8 @@ KIT_MODELS_SHA256 = "27e8e261a265091d24561e4833f8f7c3e24456ccc9296926deca005c177
 
 
 @pytest.fixture(scope="module")
-def piece():
-    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
-    return readslice.cut(netlist.flatten(netlist.parse(text), readslice.MACRO))
+def piece(kit_cut):
+    return kit_cut
 
 
 @pytest.fixture(scope="module")

@@ -507,14 +507,13 @@ def test_netlist_text_of_a_missing_include():
 # the kit's macro
 
 @pytest.fixture(scope="module")
-def macro():
-    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
-    return netlist.flatten(netlist.parse(text), readslice.MACRO)
+def macro(kit_macro):
+    return list(kit_macro)
 
 
 @pytest.fixture(scope="module")
-def macro_piece(macro):
-    return readslice.cut(macro)
+def macro_piece(kit_cut):
+    return kit_cut
 
 
 def test_macro_transistor_count(macro):
@@ -562,12 +561,6 @@ def test_macro_read_cell_is_whole(macro_piece):
 
 # deck of the real slice, written but not simulated
 @pytest.fixture(scope="module")
-def macro_piece():
-    text = readslice.netlist_text(readslice.macro_netlist("sky130A"))
-    return readslice.cut(netlist.flatten(netlist.parse(text), readslice.MACRO))
-
-
-@pytest.fixture(scope="module")
 def shipped_header():
     return readslice.shipped_point("sky130A")
 
@@ -605,14 +598,12 @@ def test_clock_ramp_follows_the_shipped_slew(macro_piece, shipped_header):
     assert "cload dout1_0_ 0 6.890000e-15" in deck.text
 
 
-def test_read_current_device_follows_the_data(macro_piece, shipped_header):
+def test_read_current_device_follows_the_data(macro, macro_piece, shipped_header):
     one = nominal_deck(macro_piece, shipped_header)
     assert one.copy_device.path.endswith(".x4")
     assert "find i(vbr_copy)" in one.text
 
-    zero_piece = readslice.cut([device for device in netlist.flatten(
-        netlist.parse(readslice.netlist_text(readslice.macro_netlist("sky130A"))), readslice.MACRO)],
-        readslice.Choice(previous=1, value=0))
+    zero_piece = readslice.cut(macro, readslice.Choice(previous=1, value=0))
     zero = nominal_deck(zero_piece, shipped_header)
     assert zero.copy_device.path.endswith(".x0")
     assert "find i(vbl_copy)" in zero.text
@@ -643,11 +634,10 @@ def test_missing_sense_enable_fails():
         readslice.check_sense("deck", {}, readslice.Timing())
 
 
-def test_whole_macro_deck_reads_as_the_slice(macro_piece, shipped_header):
+def test_whole_macro_deck_reads_as_the_slice(macro, macro_piece, shipped_header):
     from oblate_wafer import monitors
     header, point = shipped_header
-    transistors = netlist.flatten(netlist.parse(readslice.netlist_text(readslice.macro_netlist("sky130A"))),
-                                  readslice.MACRO)
+    transistors = macro
     context = monitors.Context(kit.header("sky130A", "tt", 25, 1.8), "", "tt", 1.8, 25)
     text = readslice.macro_deck(transistors, context, macro_piece.choice, point, header)
     slice_text = nominal_deck(macro_piece, shipped_header).text

@@ -15,9 +15,8 @@ def ci():
 
 
 @pytest.fixture(scope="module")
-def piece():
-    found, _ = readslice.load_slice(readslice.macro_netlist("sky130A"))
-    return found
+def piece(kit_merged):
+    return kit_merged
 
 
 def device(path, model, w_um, l_um, m=1, name=None):
