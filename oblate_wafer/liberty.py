@@ -14,7 +14,8 @@ CONSTRAINED = ("addr1", "csb1")
 CONSTRAINT_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
 SHIFTS = (("dl", "nm"), ("dvthn", "mV"), ("dvthp", "mV"))
 
-MEASURED_KEYS = {"generator", "cell", "shipped", "pins", "constraints", "views", "study", "plan", "corner", "sigma_die"}
+MEASURED_KEYS = {"generator", "cell", "shipped", "pins", "constraints", "views", "study", "plan", "corner", "sigma_die",
+                 "levels"}
 VIEW_KEYS = {"die", "shifts", "index_1", "index_2", "tables", "arcs", "relative_sigma", "samples", "middle"}
 CONSTRAINT_KEYS = {"pin", "kind", "edge", "seconds", "measured_on"}
 
