@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -106,6 +107,32 @@ def test_short_transient_keeps_frequency(ci, corner):
     # the readback tolerance of a figure is 1%; the two measurements agree far closer
     assert abs(quick["freq"] / slow["freq"] - 1) < 0.01
     assert math.isfinite(quick["freq"])
+
+
+STOP_LINES = re.compile(r"^(?:stop when .*|delete all|resume|repeat \d+|end)\n", re.M)
+
+
+@pytest.mark.spice
+def test_stopped_transient_prints_the_figures_of_a_full_run(ci):
+    context = monitors.Context.from_study(ci, "tt")
+    deck = monitors.monitor_deck(ci, context, ci.site("centre"), sample=0)
+    full = STOP_LINES.sub("", deck.text)
+    assert "stop when" not in full and "resume" not in full and "tran 2p 4n" in full
+
+    stopped, whole = spice.run_all([(deck.text, "stopped", deck.expected), (full, "full", deck.expected)])
+
+    assert stopped == whole
+
+
+@pytest.mark.spice
+def test_ring_short_of_its_last_rise_fails(ci):
+    # the nominal ring's last measured rise is at 1.48 ns at tt
+    short = study.load("ci")
+    short.monitor.update(tstop_ns=1.4)
+    deck = monitors.monitor_deck(short, monitors.Context.from_study(short, "tt"), short.site("centre"), nominal=True)
+
+    with pytest.raises(spice.SpiceError, match="t_last .*out of interval"):
+        spice.run(deck.text, "short", deck.expected)
 
 
 @pytest.mark.spice

@@ -29,7 +29,21 @@ op
 {% endfor %}{% for instance in leak_p %}let leak_p{{ loop.index0 }} = i(vleak_p{{ loop.index0 }})
 {% endfor %}print {% for instance in leak_n %}leak_n{{ loop.index0 }} {% endfor %}{% for instance in leak_p %}leak_p{{ loop.index0 }} {% endfor %}
 
+* the transient pauses past each crossing of half the supply and ends after the last measured rise;
+* a condition on a node voltage adds no time point, so the measures see the points of a run to tstop
+stop when v({{ ring_nodes[0] }}) < {{ vdd / 2 }}
 tran {{ step }} {{ tstop }} 0 {{ step }} uic
+repeat {{ settle + periods }}
+delete all
+stop when v({{ ring_nodes[0] }}) > {{ vdd / 2 }}
+resume
+delete all
+stop when v({{ ring_nodes[0] }}) < {{ vdd / 2 }}
+resume
+end
+delete all
+stop when v({{ ring_nodes[0] }}) > {{ vdd / 2 }}
+resume
 meas tran t_first when v({{ ring_nodes[0] }})={{ vdd / 2 }} rise={{ settle + 1 }}
 meas tran t_last when v({{ ring_nodes[0] }})={{ vdd / 2 }} rise={{ settle + 1 + periods }}
 let freq = {{ periods }} / (t_last - t_first)
