@@ -70,12 +70,13 @@ def _children(path, stamp):
 
 def model_files(text, base):
     """Every file that a deck loads, followed through nested includes and library sections."""
-    found, queue = [], list(reversed(_included(text, Path(base))))
+    found, seen, queue = [], set(), list(reversed(_included(text, Path(base))))
     while queue:
         path = queue.pop()
-        if path in found:
+        if path in seen:
             continue
         found.append(path)
+        seen.add(path)
         stat = path.stat()
         queue.extend(reversed(_children(path, (stat.st_mtime_ns, stat.st_size))))
     return found

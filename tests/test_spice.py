@@ -115,6 +115,17 @@ def test_changed_include_misses_cache(build, tmp_path, monkeypatch):
         spice.run(deck, "include", ["vb"])
 
 
+def test_shared_include_is_listed_once_in_first_order(tmp_path):
+    shared = tmp_path / "shared.spice"
+    shared.write_text("r9 c 0 1k\n")
+    for name in ("first", "second"):
+        (tmp_path / f"{name}.spice").write_text(f".include {shared}\n")
+    deck = f".include {tmp_path / 'first.spice'}\n.include {tmp_path / 'second.spice'}\n"
+
+    expected = [tmp_path / "first.spice", shared, tmp_path / "second.spice"]
+    assert spice.model_files(deck, tmp_path) == [path.resolve() for path in expected]
+
+
 @pytest.mark.spice
 def test_failed_run_is_not_cached(build):
     with pytest.raises(spice.SpiceError):
