@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass
 
@@ -116,10 +117,16 @@ SOLVE_TOLERANCE = 1e-10
 
 def exponents(count, degree):
     """Every monomial of count variables up to a total degree, as exponent tuples."""
+    return list(_exponents(count, degree))
+
+
+@functools.lru_cache(maxsize=None)
+def _exponents(count, degree):
     found = [()]
     for _ in range(count):
         found = [powers + (power,) for powers in found for power in range(degree + 1)]
-    return sorted((powers for powers in found if sum(powers) <= degree), key=lambda powers: (sum(powers), powers[::-1]))
+    return tuple(sorted((powers for powers in found if sum(powers) <= degree),
+                        key=lambda powers: (sum(powers), powers[::-1])))
 
 
 @dataclass(frozen=True)
@@ -159,7 +166,7 @@ class Piece:
         for figure in SURFACE_FIGURES:
             variables, degree = SURFACE_TERMS[figure]
             powers = exponents(len(variables), degree)
-            result.append(_monomials(x[list(variables)], powers) @ self.coefficients[figure])
+            result.append(_monomials(x[list(variables)].tolist(), powers) @ self.coefficients[figure])
         return np.array(result)
 
     def jacobian(self, point):
@@ -169,7 +176,7 @@ class Piece:
         for row, figure in enumerate(SURFACE_FIGURES):
             variables, degree = SURFACE_TERMS[figure]
             powers = exponents(len(variables), degree)
-            local = x[list(variables)]
+            local = x[list(variables)].tolist()
             for position, column in enumerate(variables):
                 derivative = np.array([power[position] * _monomial(local, power, position) for power in powers])
                 result[row, column] = derivative @ self.coefficients[figure] / self.box.half[column]

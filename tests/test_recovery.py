@@ -50,6 +50,12 @@ def test_exponents_count_every_monomial():
     assert extract.exponents(2, 1) == [(0, 0), (1, 0), (0, 1)]
 
 
+def test_exponents_are_a_fresh_list_each_call():
+    extract.exponents(2, 1).append((9, 9))
+
+    assert extract.exponents(2, 1) == [(0, 0), (1, 0), (0, 1)]
+
+
 def test_design_shares_the_knot_face_and_stays_in_the_span():
     points = extract.surface_design(SPAN, KNOT)
 
