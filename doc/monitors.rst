@@ -22,7 +22,27 @@ Monitor deck
      - 8 ``pfet_01v8`` of 2 x 0.15 µm, gate, source and body at the supply, drain at 0
      - drain current of each, at the operating point
 
-The transient runs 4 ns with a 2 ps step limit. Both limits are counts. A ring that has not completed its periods by then fails its measure, and the sample stops with the deck's path. The ring's mismatch is fixed within a deck, so one measured period carries the same figure as five. The 4 ns deck and the former 12 ns deck (three settling and five measured periods) gave nominal frequencies that differ by 1.6e-5 at ``tt``, 1.3e-5 at ``ss`` and -3.1e-6 at ``ff``, measured on 2026-12-20 with the two nominal decks that ``tests/test_survey.py::test_short_transient_keeps_frequency`` builds. The test holds the difference to the readback tolerance of 1%. The deck sets ``gmin`` to 1e-15 S because the default puts 1.8 pA across each replica's drain junction (finding F3 of ``doc/design_review.rst``).
+The transient has a 2 ps step limit and runs for at most 4 ns. A ``stop when`` condition on the ring's first node pauses it at the first time point past each crossing of half the supply, and the deck resumes it until the point just past the last measured rise, which the nominal deck at ``tt`` reaches at 1.48 ns. A condition on a node voltage adds no time point, so the measures see the same points as in a run to 4 ns. A condition on the time is not used, because it would have to be set in advance past the last rise of the slowest ring at every corner. A ring that has not completed its periods by 4 ns fails its measure, and the sample stops with the deck's path. The ring's mismatch is fixed within a deck, so one measured period carries the same figure as five. The 4 ns deck and the former 12 ns deck (three settling and five measured periods) gave nominal frequencies that differ by 1.6e-5 at ``tt``, 1.3e-5 at ``ss`` and -3.1e-6 at ``ff``, measured on 2026-12-20 with the two nominal decks that ``tests/test_survey.py::test_short_transient_keeps_frequency`` builds. The test holds the difference to the readback tolerance of 1%. The deck sets ``gmin`` to 1e-15 S because the default puts 1.8 pA across each replica's drain junction (finding F3 of ``doc/design_review.rst``).
+
+The early stop takes the transient of the nominal deck at ``tt`` from 2,013 time points to 753, and the deck from 2.41 to 1.23 core-seconds, of which loading and expanding the models take 0.68 s (``ngspice -b`` alone with ``rusage all``, 2026-12-21). Its figures were compared with those of the same decks run to 4 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparison
+     - decks
+     - result
+   * - every figure that the monitor and study benches print (readback, sense, mismatch, ringref and vthref at ``tt``, ``ss`` and ``ff``, odds and extract of the CI study and the within-die case, and the five faults), each bench under signoff's header from an empty cache, commit 9a627aa against commits 15c1df7 and 5276281 (``doc/budget.rst``)
+     - 1,056 a run
+     - the same text, byte for byte
+   * - frequency, leakages and readback printed to 15 digits, each deck beside its copy with the stop lines removed (80 decks drawn at random from those runs and the six sense decks at ``ss`` and ``ff``)
+     - 86
+     - the same to every digit
+   * - ``oblate-wafer odds ci`` and ``oblate-wafer odds within``, outside signoff, from an empty cache
+     - 134
+     - the same text, byte for byte
+
+``tests/test_survey.py`` holds one sample deck to the figures of its full run and a ring stopped short of its last rise to a failed measure.
 
 The nominal deck of a corner has every offset at zero and no device draw. A sample's figures are normalised to it:
 
@@ -55,7 +75,7 @@ Replica count
 
 Each replica draws its own threshold offset with a sigma of A_VT over sqrt(W L), which is 11.2 mV for the NMOS and 10.7 mV for the PMOS replica at the kit's own A_VT, and half that in the CI studies. The mean of n replicas carries that noise divided by sqrt(n) into the site's figure, and the pooled spread of the replicas within each sample is what recovers the device-to-device sigma. Eight replicas were chosen for the following reasons.
 
-- The replicas are read at the operating point, but they stay in the circuit through the ring's transient, so each one adds to the cost of every time step.
+- The replicas are read at the operating point, but they stay in the circuit through the ring's transient, so each one adds to the cost of every time step. They are kept in it because the ring's frequency moves without them: the nominal deck at ``tt`` then took 2,498 Newton iterations in place of 2,507, and its frequency moved by 2.6e-5.
 - At the kit's own A_VT, eight bring the mean's threshold noise to 4.0 mV (NMOS) and 3.8 mV (PMOS) a site.
 - At 60 samples they give 420 degrees of freedom to the pooled sigma, a standard error of 3.5% against the 25% band of the mismatch row. Four replicas would give 5.3%.
 
