@@ -27,76 +27,71 @@ Stages
      - 348
      - 1
      - 5.8
-   * - readback bench
+   * - readback bench (this row to the ``pelgrom_inverted`` row: commit 5276281, 2026-12-21, each bench alone under signoff's header for the corner from an empty cache, 3 workers held to 3 cores by ``taskset -c 5,6,7`` while other runs shared the machine, so the same bench varied by up to a quarter between runs (by up to half for the benches of one to three decks); at commit 9a627aa, before the monitor deck stopped after its last measured rise, the same rows took 401 core-seconds, 6.7 core-minutes)
      - 2
-     - 2.6
+     - 3.1
      - 3
-     - 0.1
+     - 0.2
    * - monitor sense bench (fast and slow site)
      - 3
      - 6.6
      - 3
      - 0.3
-   * - ring reference bench
+   * - ring reference bench (its two rings still run the whole 4 ns)
      - 1
-     - 5.0
+     - 5.6
      - 3
      - 0.3
    * - threshold reference bench
      - 1
-     - 1.9
+     - 2.5
      - 3
      - 0.1
    * - mismatch bench (60 samples and 2 slope decks)
      - 63
-     - 176
+     - 92
      - 1
-     - 2.9
+     - 1.5
    * - fault ``dl_micrometres`` (readback rows again)
      - 2
-     - 2.6
+     - 2.5
      - 3
      - 0.1
    * - fault ``pelgrom_inverted`` (mismatch rows again)
      - 63
-     - 176
+     - 68
      - 1
-     - 2.9
-   * - odds bench, CI study (Jacobian decks; the noise samples are the mismatch bench's)
+     - 1.1
+   * - odds bench, CI study (Jacobian decks; the noise samples are the mismatch bench's) (this row to the faults' rows: the same run; at commit 9a627aa the same rows took 2,531 core-seconds, 42.2 core-minutes)
      - 7
-     - 25
+     - 15
      - 1
-     - 0.4
-   * - forward surface and round trip, CI study (``extract`` bench)
-     - 72
-     - 171
+     - 0.2
+   * - forward surface, round trip and monitor study of the checkerboard and edge-weighted plans, CI study (``extract`` bench)
+     - 467
+     - 630
      - 1
-     - 2.8
-   * - monitor study, CI study (checkerboard and edge-weighted plans, ``extract`` bench)
-     - 395
-     - 910
-     - 1
-     - 15.2
+     - 10.5
    * - odds bench, within-die case (its own centre site, so its own noise samples)
      - 67
-     - 164
+     - 90
      - 1
-     - 2.7
-   * - round trip, within-die case (its surface decks are the CI study's, from the cache)
-     - 13
-     - 29
+     - 1.5
+   * - round trip and monitor study, within-die case (exhaustive plan, five dies, ``extract_within`` bench; its surface decks are the CI study's, from the cache)
+     - 194
+     - 217
      - 1
-     - 0.5
-   * - monitor study, within-die case (exhaustive plan, five dies, ``extract_within`` bench)
-     - 181
-     - 442
+     - 3.6
+   * - fault ``transposed_axes`` (the ``extract`` bench again; the transposed axes move the edge-weighted plan's dies, so 189 of its 525 decks are new)
+     - 189
+     - 234
      - 1
-     - 7.4
-   * - faults ``transposed_axes``, ``leakage_swap`` and ``dropped_terms`` (the ``extract`` bench again, every deck from the cache, 43 core-s each)
+     - 3.9
+   * - faults ``leakage_swap`` and ``dropped_terms`` (the ``extract`` bench again, every deck from the cache, 25 core-s each)
      - 0
-     - 129
+     - 50
      - 1
-     - 2.1
+     - 0.8
    * - slice bench, merged slice (nominal, slow and fast die, and the access device alone, ``signoff/slice.toml``)
      - 3 slice decks and 1 operating point
      - 89 (``tt``), 115 (``ss``), 51 (``ff``)
