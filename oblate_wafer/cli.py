@@ -276,8 +276,9 @@ def command_slice(arguments):
         return
     if arguments.one_read:
         header, point = readslice.shipped_point(loaded.kit)
-        one, two = readslice.one_read_ratios(context, piece, header, point, timing)
-        for run in readslice.SHIFTS:
+        runs = {"nominal": readslice.SHIFTS["nominal"]} if arguments.nominal_only else readslice.SHIFTS
+        one, two = readslice.one_read_ratios(context, piece, header, point, timing, runs=runs)
+        for run in runs:
             print_figures({f"{run}_{figure}_{unit}": one[run][figure] * scale for figure, unit, scale in (
                 ("read_delay", "ns", 1e9), ("read_slew", "ns", 1e9), ("reset_delay", "ns", 1e9),
                 ("reset_slew", "ns", 1e9), ("sense_delay", "ns", 1e9), ("read_current", "ua", 1e6))})
@@ -494,7 +495,8 @@ def parser():
     slice_view.add_argument("--record", default=None,
                             help="with --constraints, write the record that the views take their setup and hold from")
     slice_view.add_argument("--one-read", action="store_true",
-                            help="the one-read deck against the two-read deck at the nominal, slow and fast die")
+                            help="the one-read deck against the two-read deck at the nominal, slow and fast die "
+                                 "(with --nominal-only, the nominal die alone)")
     slice_view.add_argument("--whole-macro", action="store_true",
                             help="read the whole macro as the slice is read (outside CI; about an hour on one core)")
     slice_view.set_defaults(handler=command_slice)

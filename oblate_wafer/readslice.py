@@ -1090,13 +1090,13 @@ def one_read_misses(one, two, figures=MERGE_FIGURES):
     return misses
 
 
-def one_read_ratios(context, piece, header, point, timing, executor=None):
-    """The one-read and two-read decks' figures at the nominal, slow and fast die, the one-read deck from the
-    levels of the two-read deck at the nominal die."""
+def one_read_ratios(context, piece, header, point, timing, executor=None, runs=SHIFTS):
+    """The one-read and two-read decks' figures at named dies (the nominal, slow and fast die by default), the
+    one-read deck from the levels of the two-read deck at the nominal die."""
     _, one = first_read(context, piece, header, point, timing, executor)
     two = replace(one, levels=())
-    _, short = run_slice(context, piece, header, point, SHIFTS, one, executor)
-    _, whole = run_slice(context, piece, header, point, SHIFTS, two, executor, name="two_reads")
+    _, short = run_slice(context, piece, header, point, runs, one, executor)
+    _, whole = run_slice(context, piece, header, point, runs, two, executor, name="two_reads")
     return short, whole
 
 
