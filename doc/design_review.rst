@@ -58,7 +58,7 @@ Review findings
    * - R9
      - The lower figures of the stage table summed to 45.75 minutes on 2 cores, over the 45-minute budget before any slice deck was timed.
      - high
-     - The monitor transient stops at 4 ns and measures one period after one settling period. Each stage is counted in ``doc/budget.rst``.
+     - The monitor transient runs for at most 4 ns and ends just past the last measured rise (1.48 ns for the nominal deck at ``tt``), measuring one period after one settling period (``doc/monitors.rst``). Each stage is counted in ``doc/budget.rst``.
      - ``tests/test_survey.py`` (``test_short_transient_keeps_frequency`` compares one deck at each of ``tt``, ``ss`` and ``ff`` with the former 12 ns deck of three settling and five measured periods), ``doc/budget.rst``
    * - R10
      - The cache serves identical deck text only. signoff's corner header differs from the project's own, and pytest uses a fresh build folder, so decks counted once in the budget were run twice or more.
@@ -129,7 +129,7 @@ Review findings
      - One pad deck cost 130 to 150 core-seconds, the next release's stages came to about 500 core-minutes against a cap of 12, and the existing deck stages reached about 92 core-minutes, not 77, by the first lever.
      - high
      - The existing deck stages are capped at 80 core-minutes so that the next release has 20, and each next-release stage joins CI at its first measured cost. The first lever is the slice deck's own cost: every stage runs the measured read alone from the levels that the first read of the opposite data leaves (``doc/slice.rst``, One-read deck), and every arc deck ends once the reset is done.
-     - ``doc/budget.rst`` (the stage table against its caps, and the 2-core ``.ci/run`` that closes it), rows ``one_read_*`` of ``signoff/slice.toml`` at ``tt``, ``ss`` and ``ff``, ``tests/test_oneread.py``
+     - ``doc/budget.rst`` (the stage table against its caps from the ``.ci/run`` of commit cd8b81d held to 2 cores, 37 min 28 s, with the two stages over their own caps in ``signoff/pending``), rows ``one_read_*`` of ``signoff/slice.toml`` at ``tt``, ``ss`` and ``ff``, ``tests/test_oneread.py``
 
 Issue 4 cases
 -------------

@@ -33,7 +33,7 @@ Contents
 
 Both arcs of ``dout1`` are ``non_unate``. The read arc is the second read's output rising after the falling clock, and the reset arc is the output falling after the next rising clock. Port 1's slice holds one bit (``dout1[0]``), whose tables stand for all 32 bits of the bus. Every bit of ``dout1`` carries the same two arcs, and a comment in the view says so.
 
-The index of each table is the shipped read arc's index at ``tt``: clock slew 0.00125, 0.005 and 0.04 ns by output load 0.0017225, 0.00689 and 0.02756 pF. The grid refinement of ``oblate-wafer grid --corner tt --check`` added no point at ``tt`` (``grid.ADDED``) for the nominal die, and the CI study's fastest view takes two loads more where its read slew jumps (``views.ADDED``, Figures below). Each entry is a noise-free slice deck at the die's predicted shifts and the corner's clock (``views.run_view_grids``). The decks are titled by their shifts and point, so the middle point of each die view is the prediction's check deck and sigma stage's noise-free deck at that die, and the nominal view's entries are the decks of the grid bench of ``signoff/slice.toml``.
+The index of each table is the shipped read arc's index at ``tt``: clock slew 0.00125, 0.005 and 0.04 ns by output load 0.0017225, 0.00689 and 0.02756 pF. The grid refinement of ``oblate-wafer grid --corner tt --check`` added no point at ``tt`` (``grid.ADDED``) for the nominal die, and the CI study's fastest view takes two loads more where its read slew jumps (``views.ADDED``, Figures below). Each entry is a noise-free one-read slice deck at the die's predicted shifts and the corner's clock (``views.run_view_grids``, ``doc/slice.rst``). The views bench's replay decks start from the same levels, which the predict bench writes into ``measured.json``, while each timed path runs both reads, because its launch flop takes the first read's falling edge. The decks are titled by their shifts and point, so the middle point of each die view is the prediction's check deck and sigma stage's noise-free deck at that die, and the nominal view's entries are the decks of the grid bench of ``signoff/slice.toml``.
 
 Setup and hold are the nominal die's, measured at the middle point by ``oblate-wafer slice ci --corner tt --constraints`` (``doc/slice.rst``, Setup and hold) and kept in ``oblate_wafer/records/constraints_tt.toml``, which that command writes with ``--record``. They are not measured at the view dies' shifts, because a bisection at a die costs 44 slice decks. Each pin carries the one edge that was measured: the rising edge of ``addr1`` for setup and its falling edge for hold, and the falling edge of ``csb1`` for setup and its rising edge for hold. The figure of ``addr1[0]`` stands for every bit of ``addr1``.
 

@@ -30,7 +30,7 @@ The residual of a site is its recovered shift less the fitted wafer offset, acro
 Slice surface
 -------------
 
-The surface is fitted on noise-free merged-slice decks at the study's corner, each at the middle point of the shipped read arc's index and the corner's clock (``doc/slice.rst``). Every deck is titled by its shifts alone (``readslice.run_shifts``), so a deck that two stages need is run once.
+The surface is fitted on noise-free merged-slice decks at the study's corner, each at the middle point of the shipped read arc's index and the corner's clock. Every slice deck of the prediction, the sigma stage and the views is the one-read deck, which starts from the levels that the two-read deck at the nominal die leaves (``doc/slice.rst``, One-read deck). Every deck is titled by its shifts alone (``readslice.run_shifts``), so a deck that two stages need is run once.
 
 The predicted shifts of the dies lie close to a plane, because the across-wafer terms of the three shifts follow the same die position. A box over the three shifts would spend most of its decks where no die lies, so the surface works in the frame of the dies' principal axes. The shifts are scaled by the box that holds every die by the study's margin (rounded outward to 0.5 nm and 2 mV), the principal axes of the scaled dies set the frame, and along each axis the frame holds every die by the margin projected on that axis. Coordinates run from -1 to 1 across the frame. A die whose predicted shifts lie outside the frame is refused by name, and the count of refused dies is held to zero. In the CI study the three axes carry singular values of 7.8, 4.2 and 0.47, so the third axis holds little but the die-to-die draws and the margin.
 

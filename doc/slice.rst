@@ -297,15 +297,167 @@ The levels are the nominal die's at every die and every index point. A die's own
 
 Every deck that measures the arcs, one-read or two-read, ends its transient once the reset has pulled ``dout1`` under half its lower slew threshold (``stop when``), instead of one high phase after the last rising edge. The condition's time is the reset ramp's last corner, which is a breakpoint already. A stop time that is no breakpoint adds one, which moved the reset slew by 0.09% in a probe, and a time 5 fs off a corner aborted the transient. Up to the stop the time points are those of the whole transient, so every figure is the same to the printed digits (probe at ``tt``). A two-read deck differs from the former one by that line only (``tests/test_pathdeck.py``).
 
-The one-read deck against the two-read deck, from ``oblate-wafer slice --corner C --one-read`` (ONE_READ_RUN). Each entry is the one-read figure over the two-read figure less 1, in parts per million. The bound is 0.1% (1,000 ppm), a fifth of the step's convergence bound.
+The one-read deck against the two-read deck, from ``oblate-wafer slice --corner C --one-read`` (commit 14e5447, 2026-12-21). Each entry is the one-read figure over the two-read figure less 1, in parts per million. The bound is 0.1% (1,000 ppm), a fifth of the step's convergence bound.
 
-ONE_READ_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - corner, die
+     - read arc
+     - read slew
+     - reset arc
+     - reset slew
+     - sense enable
+     - read current
+   * - ``tt``, nominal
+     - +3
+     - +6
+     - -17
+     - 0
+     - +4
+     - 0
+   * - ``tt``, slow (+3 nm, +20 mV)
+     - -4
+     - -9
+     - +9
+     - +22
+     - 0
+     - 0
+   * - ``tt``, fast (-3 nm, -20 mV)
+     - +6
+     - +1
+     - +6
+     - 0
+     - -1
+     - 0
+   * - ``ss``, nominal
+     - -1
+     - +2
+     - -3
+     - 0
+     - -2
+     - 0
+   * - ``ss``, slow (+3 nm, +20 mV)
+     - -4
+     - -99
+     - +5
+     - 0
+     - -4
+     - 0
+   * - ``ss``, fast (-3 nm, -20 mV)
+     - +3
+     - +2
+     - -13
+     - -22
+     - 0
+     - 0
+   * - ``ff``, nominal
+     - -2
+     - +5
+     - -43
+     - +22
+     - -2
+     - 0
+   * - ``ff``, slow (+3 nm, +20 mV)
+     - -10
+     - 0
+     - 0
+     - +7
+     - -3
+     - 0
+   * - ``ff``, fast (-3 nm, -20 mV)
+     - +4
+     - +2
+     - -37
+     - 0
+     - 0
+     - 0
 
 ``signoff/slice.toml`` holds the nominal die's six figures to 0.1% at each corner (rows ``one_read_*``), and ``tests/test_oneread.py`` the ``tt`` nominal deck, each entry's bound just either side of 0.1%, and the missing and garbled levels.
 
-ONE_READ_STEP
+The largest step was checked again on the one-read deck at the nominal die (``oblate-wafer slice --corner C --one-read --nominal-only --step-ps S``, commit 9738fe8, 2026-12-21). Each figure's excess over the 5 ps run:
 
-ONE_READ_COST
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner, step
+     - read arc
+     - read slew
+     - reset arc
+     - reset slew
+     - sense enable
+     - worst
+   * - ``tt``, 10 ps
+     - +0.088%
+     - +0.065%
+     - +0.030%
+     - +0.054%
+     - +0.089%
+     - 0.089%
+   * - ``tt``, 20 ps
+     - +0.444%
+     - +0.303%
+     - +0.138%
+     - +0.164%
+     - +0.452%
+     - 0.452%
+   * - ``tt``, 50 ps
+     - +2.109%
+     - +1.785%
+     - +1.031%
+     - +1.621%
+     - +2.453%
+     - 2.453%
+   * - ``ss``, 10 ps
+     - +0.054%
+     - +0.062%
+     - -0.004%
+     - +0.005%
+     - +0.064%
+     - 0.064%
+   * - ``ss``, 20 ps
+     - +0.235%
+     - +0.305%
+     - -0.024%
+     - +0.054%
+     - +0.281%
+     - 0.305%
+   * - ``ss``, 50 ps
+     - +1.127%
+     - +1.831%
+     - +0.647%
+     - +0.419%
+     - +1.507%
+     - 1.831%
+
+The 20 ps step stays: its worst figure is the sense enable at ``tt``, 0.452% over the 5 ps run, and at 50 ps the read arc moves by 2.1%. The figures agree with the two-read deck's run above to 0.01 percentage points.
+
+The nominal decks that ``signoff run signoff/slice.toml`` wrote at commit 6d75029 (2026-12-21), under signoff's header, each run again alone on one core (``/usr/bin/time`` of ``ngspice -b``, while other runs shared the machine):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - two-read deck, with the stop (core-s)
+     - one-read deck (core-s)
+     - saving
+   * - ``tt``
+     - 21.7
+     - 12.8
+     - 41%
+   * - ``ss``
+     - 27.5
+     - 9.7
+     - 65%
+   * - ``ff``
+     - 15.1
+     - 10.9
+     - 28%
+
+The two-read decks of the former budget cost 27.0, 35.6 and 14.3 core-seconds at ``tt``, ``ss`` and ``ff`` (``doc/budget.rst`` of commit 9a627aa, measured alone on a busy machine), so the one-read deck takes about half of the former deck at ``tt`` and less than a third at ``ss``. A one-read deck whose operating point falls back on gmin stepping costs more: the ``ff`` slow and fast decks and the ``ss`` two-read deck did so in that run, and at ``ff`` the fast deck took 43.9 s against 31.7 s for the nominal deck in a probe run side by side.
 
 Results
 -------
@@ -924,7 +1076,7 @@ The column select was the first node to part. The selected row opens a cell in e
 Second simulations
 ------------------
 
-The merged slice was compared with the unmerged slice (the same cut, the other bit included, every cell as it stands) at the nominal die and the middle point of the shipped grid, once at each corner with the corner's own clock (``oblate-wafer slice --corner C --nominal-only``, with and without ``--unmerged``, 2026-12-20). CI repeats the comparison at ``tt`` in ``signoff run signoff/slice.toml`` (rows ``merge_*``, held to 0.995 to 1.005).
+The merged slice was compared with the unmerged slice (the same cut, the other bit included, every cell as it stands) at the nominal die and the middle point of the shipped grid, once at each corner with the corner's own clock (``oblate-wafer slice --corner C --nominal-only``, with and without ``--unmerged``, 2026-12-20). CI repeats the comparison at ``tt`` in ``signoff run signoff/slice.toml`` (rows ``merge_*``, held to 0.995 to 1.005) on one-read decks, the unmerged slice starting from the merged slice's levels (One-read deck, below). In the 2-core ``.ci/run`` of commit cd8b81d every figure of that comparison lay within 2.3e-5 of 1 (the reset arc 0.999978, the others within 1.4e-6).
 
 .. list-table::
    :header-rows: 1
