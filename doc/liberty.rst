@@ -79,6 +79,9 @@ Checks
    * - Yosys maps a small design with each view
      - one macro instance, no warning
      - row ``yosys_map``
+   * - setup and hold of ``addr1[7:0]`` and ``csb1``, each for a rising and a falling data edge, in every view as OpenSTA reads it (``sta/constraint_edges.tcl``)
+     - 36 checked, none missing
+     - rows ``constraint_edges_checked`` and ``constraint_both_edges`` (``edges`` bench); the views carry one edge of each (Contents, above), so 18 are missing and the row stands in ``signoff/pending``
    * - LVF sigma written in picoseconds where the header's unit is the nanosecond
      - must fail ``lvf_read_sigma``
      - ``tests/faults/lvf_picoseconds.patch``

@@ -95,6 +95,11 @@ def views_bench(loaded, context):
     return views.bench(loaded, context, label, slice_netlist(loaded))
 
 
+def edges_bench(loaded, context):
+    """Both data edges of setup and hold on port 1's inputs in the view that signoff's corner names."""
+    return views.edges_bench(loaded, context.corner)
+
+
 BENCHES = {
     "readback": monitors.readback_bench,
     "sense": monitors.sense_bench,
@@ -108,6 +113,7 @@ BENCHES = {
     "pins": pin_bench,
     "predict": predict_bench,
     "views": views_bench,
+    "edges": edges_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,

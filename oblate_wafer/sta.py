@@ -83,6 +83,39 @@ def run_sta(script, environment, timeout_s=300, figures=TIMED_PATH_FIGURES):
     return found
 
 
+MISSING_EDGE = re.compile(r"^missing edge: (\S+) (setup|hold) (rise|fall)$")
+
+
+def constraint_edges(view_path, pins, macro=MACRO, clock="clk1", timeout_s=120):
+    """Each listed input pin's setup and hold against the clock in a view, for both data edges: the count
+    checked and every (pin, check, edge) that the view lacks."""
+    script = ROOT / "sta" / "constraint_edges.tcl"
+    if not pins:
+        raise StaError("no pin to check for constraint edges")
+    environment = _merged({"VIEW": str(view_path), "MACRO": macro, "CLOCK": clock, "PINS": " ".join(pins)})
+    lines = _run("sta", ["-no_init", "-no_splash", "-exit", str(script)], environment, timeout_s)
+    found, missing = {}, []
+    for line in lines:
+        if not line.strip():
+            continue
+        edge = MISSING_EDGE.match(line)
+        if edge:
+            missing.append(edge.groups())
+            continue
+        match = FIGURE.match(line)
+        if not match or not match.group(2).isdigit() or match.group(1) in found:
+            raise StaError(f"{script.name}: unparsed line {line!r}")
+        found[match.group(1)] = int(match.group(2))
+    for name in ("constraint_edges_checked", "constraint_edges_missing"):
+        if name not in found:
+            raise StaError(f"{script.name}: no {name} in the output")
+    if found["constraint_edges_checked"] != 4 * len(pins) or found["constraint_edges_missing"] != len(missing):
+        raise StaError(f"{script.name}: {found['constraint_edges_checked']} edges checked and "
+                       f"{found['constraint_edges_missing']} missing counted, {4 * len(pins)} and {len(missing)} "
+                       "expected")
+    return found["constraint_edges_checked"], missing
+
+
 def _expanded(text, environment, name):
     # yosys reads no environment variables in a script, so ${NAME} is put in here
     def value(match):

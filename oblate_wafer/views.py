@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import tomllib
 from dataclasses import replace
 from importlib import resources
@@ -357,3 +358,27 @@ def bench(loaded, context, label, netlist_path):
     result["window_captures_outside"] = timed["window_captures_outside"]
     result["yosys_macro_instances"] = mapped["macro_instances"]
     return result
+
+
+def edges_bench(loaded, label):
+    """Setup and hold of both data edges on every input of port 1 but its clock, as OpenSTA reads the written view
+    that signoff's corner names."""
+    from . import liberty, sta
+    if label not in VIEWS:
+        raise ViewError(f"corner {label} names no view; the views are {', '.join(VIEWS)}")
+    target = folder(loaded.name)
+    measured = load(target / "measured.json")
+    path = target / f"{measured['cell']}_{label}.lib"
+    checked, missing = sta.constraint_edges(path, port1_inputs(liberty.read_view(path).pins))
+    return {"constraint_edges_checked": checked, "constraint_edges_missing": len(missing)}
+
+
+PORT1_INPUT = re.compile(r"^(addr1\[\d+\]|csb1)$")
+
+
+def port1_inputs(pins):
+    """The inputs of port 1 that a constraint must hold, in the view's order: its address bits and chip select."""
+    found = [pin for pin in pins if PORT1_INPUT.match(pin)]
+    if not found:
+        raise ViewError("the view holds no input of port 1")
+    return found

@@ -316,3 +316,80 @@ def test_yosys_garbled_view():
 def test_missing_yosys():
     with pytest.raises(StaError, match="yosys is not on PATH"):
         run_yosys(STA_SCRIPTS / "map.ys", dict(environment(), PATH=without("yosys")))
+
+
+# setup and hold of both data edges on port 1's inputs
+
+PORT1 = [f"addr1[{bit}]" for bit in range(8)] + ["csb1"]
+
+
+def constraint_group(text, pin_header, role):
+    """The span of the timing group of one role under a pin's header line in a view's text."""
+    start = text.index(pin_header)
+    group = text.index(f"timing_type : {role}_rising;", start)
+    opening = text.rindex("timing(){", start, group)
+    depth, position = 0, opening
+    while True:
+        character = text[position]
+        depth += character == "{"
+        depth -= character == "}"
+        position += 1
+        if depth == 0 and character == "}":
+            return opening, position
+
+
+def without_table(text, pin_header, role, table):
+    opening, closing = constraint_group(text, pin_header, role)
+    group = text[opening:closing]
+    start = group.index(f"{table}_constraint(")
+    end = group.index("}", start) + 1
+    return text[:opening] + group[:start] + group[end:] + text[closing:]
+
+
+def test_view_with_both_edges_passes_the_constraint_check():
+    from oblate_wafer import sta
+    checked, missing = sta.constraint_edges(VIEW, PORT1)
+
+    assert (checked, missing) == (36, [])
+
+
+def test_view_missing_one_edge_fails_the_constraint_check(tmp_path):
+    from oblate_wafer import sta
+    view = tmp_path / "one_edge_short.lib"
+    view.write_text(without_table(VIEW.read_text(), "pin(csb1){", "hold", "fall"))
+
+    checked, missing = sta.constraint_edges(view, PORT1)
+    assert (checked, missing) == (36, [("csb1", "hold", "fall")])
+
+
+def test_view_missing_a_check_names_each_pin_and_edge(tmp_path):
+    from oblate_wafer import sta
+    text = VIEW.read_text()
+    opening, closing = constraint_group(text, "pin(addr1[7:0]){", "setup")
+    view = tmp_path / "no_address_setup.lib"
+    view.write_text(text[:opening] + text[closing:])
+
+    checked, missing = sta.constraint_edges(view, PORT1)
+    assert checked == 36
+    assert missing == [(f"addr1[{bit}]", "setup", edge) for bit in range(8) for edge in ("rise", "fall")]
+
+
+def test_constraint_check_of_a_pin_the_macro_lacks_fails():
+    from oblate_wafer import sta
+    with pytest.raises(StaError, match="has no pin nokit"):
+        sta.constraint_edges(VIEW, ["csb1", "nokit"])
+
+
+def test_constraint_check_without_pins_fails():
+    from oblate_wafer import sta
+    with pytest.raises(StaError, match="no pin to check"):
+        sta.constraint_edges(VIEW, [])
+
+
+def test_port1_inputs_of_a_view_leave_out_its_clock_and_port_0():
+    from oblate_wafer import views
+    pins = {"addr0[0]": 1e-15, "csb0": 1e-15, "clk1": 1e-15, "addr1[1]": 1e-15, "addr1[0]": 1e-15, "csb1": 1e-15}
+
+    assert views.port1_inputs(pins) == ["addr1[1]", "addr1[0]", "csb1"]
+    with pytest.raises(views.ViewError, match="no input of port 1"):
+        views.port1_inputs({"clk1": 1e-15, "csb0": 1e-15})

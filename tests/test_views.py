@@ -178,3 +178,8 @@ def test_levels_of_the_measured_views_are_pairs():
 def test_missing_or_garbled_levels_of_the_measured_views_fail(measured, message):
     with pytest.raises(views.ViewError, match=message):
         views.first_read_levels(measured)
+
+
+def test_edges_bench_of_a_corner_that_names_no_view():
+    with pytest.raises(views.ViewError, match="corner nokit names no view"):
+        views.edges_bench(SimpleNamespace(name="ci"), "nokit")

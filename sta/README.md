@@ -8,6 +8,7 @@ The scripts in this folder time a small design around one instance of `sky130_sr
 | `load_design.tcl` | reads the view, the hd Liberty and the design, and sets the clocks |
 | `timed_paths.tcl` | the timed-path figures and the validity window check |
 | `validity_window.tcl` | `check_validity_window`, the validity window check |
+| `constraint_edges.tcl` | setup and hold of each listed input pin for a rising and a falling data edge, as a view declares them |
 | `map_design.v` | `map_top`, the behavioural design that is mapped |
 | `map.ys` | the Yosys script |
 
@@ -65,6 +66,10 @@ The macro's `dout1` returns to 0 after every rising edge of `clk1`, so a read's 
 | hold limit | capture edge at the register's clock pin plus the hold time for the reset's fall |
 
 A capture is inside when the window starts no later than the setup limit and ends no earlier than the hold limit. The check stops with an error when the design has no macro, when no register captures `dout1`, or when an arrival at a `dout1` pin cannot be read. It also stops when `dout1` rises after a rising edge or falls after a falling edge, because the read and the reset are then not told apart. `tests/cases/sta_outside_window.v` captures `dout1[0]` with a falling-edge flop after the reset. OpenSTA reports every setup path there as met, and the check counts the capture outside.
+
+## Constraint edges
+
+OpenSTA reports neither a setup or hold check that a view leaves out nor a data edge that a check lacks. `constraint_edges.tcl` reads `VIEW` alone and lists, for each pin of `PINS` of the cell `MACRO`, the setup and hold arcs from `CLOCK` and their data edges. It prints a `missing edge: PIN CHECK EDGE` line for each of the four that is absent, then `constraint_edges_checked` and `constraint_edges_missing`, and stops with an error when the view holds no such cell or the cell no such pin. `oblate_wafer.sta.constraint_edges` runs it and fails on any other line and on counts that do not match the lines.
 
 ## Mapping
 
