@@ -374,7 +374,7 @@ The one-read deck against the two-read deck, from ``oblate-wafer slice --corner 
      - 0
      - 0
 
-``signoff/slice.toml`` holds the nominal die's six figures to 0.1% at each corner (rows ``one_read_*``), and ``tests/test_oneread.py`` the ``tt`` nominal deck, each entry's bound just either side of 0.1%, and the missing and garbled levels.
+The levels come from the middle point of the shipped index and serve every point. At its two extreme points at ``tt`` (0.04 ns and 27.56 fF, 0.00125 ns and 1.7225 fF) the one-read deck at the nominal die lay within 92 ppm of the two-read deck at the same point, the worst figure being the reset slew at the least slew and load (a short script on ``readslice.run_slice`` and ``grid.one_read_timing`` at commit 9f77c09, 2026-12-21, not kept). ``signoff/slice.toml`` holds the nominal die's six figures to 0.1% at each corner (rows ``one_read_*``), and ``tests/test_oneread.py`` the ``tt`` nominal deck, each entry's bound just either side of 0.1%, and the missing and garbled levels.
 
 The largest step was checked again on the one-read deck at the nominal die (``oblate-wafer slice --corner C --one-read --nominal-only --step-ps S``, commit 9738fe8, 2026-12-21). Each figure's excess over the 5 ps run:
 
