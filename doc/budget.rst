@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with as few as 2 cores. Its ngspice decks are counted in stages, never looped by time, and a deck is counted once for each corner and each fault copy that runs it. The stages built so far are capped at 80 core-minutes, which leaves 20 for the next release's output driver, two-wafer split and extracted pattern offsets, and the rest of the 120 core-minutes of 2 cores for installs, pytest's collection, OpenSTA, Yosys and signoff's own work. Every figure below is from the ``.ci/run`` of commit cd8b81d on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1`` on an otherwise quiet machine (2026-12-21), which passed in 37 min 28 s of wall time and 4,244 core-seconds. A configuration's ``ci: time of`` line gives its stage's core time, less ``pytest`` in the slice's line (254.2 core-seconds that its shell reaped in that window, which ``.ci/run`` now avoids), with the corners' order test moved from ``pytest`` to the slice stage at its own 73.1 core-seconds (that test alone, 2 cores), and with the predict configuration split by its slice decks, 86 for the prediction and 22 for the view grids. Two stages run over their own caps and stand in ``signoff/pending`` (``oblate-wafer:stage-caps``).
+CI must end within 60 minutes on a machine with as few as 2 cores. Its ngspice decks are counted in stages, never looped by time, and a deck is counted once for each corner and each fault copy that runs it. The stages built so far are capped at 80 core-minutes, which leaves 20 for the next release's output driver, two-wafer split and extracted pattern offsets, and the rest of the 120 core-minutes of 2 cores for installs, pytest's collection, OpenSTA, Yosys and signoff's own work. Every figure below is from the ``.ci/run`` of commit cd8b81d on a clean clone with an empty cache and HOME, held to 2 cores by ``taskset -c 0,1`` on an otherwise quiet machine (2026-12-21), which passed in 37 min 28 s of wall time and 4,244 core-seconds. A configuration's ``ci: time of`` line gives its stage's core time, less ``pytest`` in the slice's line (254.2 core-seconds that its shell reaped in that window, which ``.ci/run`` now avoids), with the corners' order test moved from ``pytest`` to the slice stage at its own 73.1 core-seconds (that test alone, 2 cores), and with the predict configuration split by its slice decks, 86 for the prediction and 22 for the view grids. Two stages run over their own caps and stand in ``signoff/pending`` (``oblate-wafer:stage-caps``). The ``.ci/run`` of commit 223c356, which adds the views' OpenSTA check of constraint edges and no deck, passed under the same conditions in 26 min 5 s and 2,963 core-seconds (2026-12-21); the table keeps the figures of the slower run.
 
 .. list-table::
    :header-rows: 1
