@@ -75,14 +75,16 @@ def predict_bench(loaded, context):
     from concurrent.futures import ThreadPoolExecutor
     found = predict.run_prediction(loaded, context, predict.plan_name(loaded), slice_netlist(loaded), loaded.kit)
 
-    # the sigma stage and the view grids need only the prediction, so their decks share one pool
-    with ThreadPoolExecutor(max_workers=spice.workers()) as pool, ThreadPoolExecutor(max_workers=2) as waiting:
+    # the sigma stage, the view grids and the view dies' setup and hold need only the prediction, so their decks
+    # share one pool
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool, ThreadPoolExecutor(max_workers=3) as waiting:
         stage = waiting.submit(slicesigma.run_sigma, found, context, *found.setup, executor=pool)
         grids = waiting.submit(views.prediction_grids, found, context, loaded.kit, executor=pool)
-        stage, grids = stage.result(), grids.result()
+        constraints = waiting.submit(views.die_constraints, found, context, executor=pool)
+        stage, grids, constraints = stage.result(), grids.result(), constraints.result()
     measured = views.measure(found, stage, context, slice_netlist(loaded), loaded.kit,
                              f"python3 -m oblate_wafer bench predict --study {loaded.name} (signoff/predict.toml)",
-                             grids)
+                             grids, constraints)
     views.write(measured, views.folder(loaded.name))
     return {**predict.figures(found), **slicesigma.figures(stage), **views.figures(measured)}
 
@@ -100,6 +102,11 @@ def edges_bench(loaded, context):
     return views.edges_bench(loaded, context.corner)
 
 
+def constraints_bench(loaded, context):
+    """The written setup and hold of the die view that signoff's corner names against the bisection at its die."""
+    return views.constraints_bench(loaded, context.corner)
+
+
 BENCHES = {
     "readback": monitors.readback_bench,
     "sense": monitors.sense_bench,
@@ -114,6 +121,7 @@ BENCHES = {
     "predict": predict_bench,
     "views": views_bench,
     "edges": edges_bench,
+    "constraints": constraints_bench,
 }
 FAILURES = (study.StudyError, kit.KitError, inject.InjectError, inject.ReadbackError, spice.SpiceError,
             monitors.BenchError, ExtractError, readslice.SliceError, netlist.NetlistError, ModelError, ShippedError,

@@ -17,7 +17,8 @@ SHIFTS = (("dl", "nm"), ("dvthn", "mV"), ("dvthp", "mV"))
 
 MEASURED_KEYS = {"generator", "cell", "shipped", "pins", "constraints", "views", "study", "plan", "corner", "sigma_die",
                  "levels"}
-VIEW_KEYS = {"die", "shifts", "index_1", "index_2", "tables", "arcs", "relative_sigma", "samples", "middle"}
+VIEW_KEYS = {"die", "shifts", "index_1", "index_2", "tables", "arcs", "relative_sigma", "samples", "middle",
+             "constraints"}
 CONSTRAINT_KEYS = {"pin", "kind", "edge", "seconds", "measured_on"}
 
 # the shipped cell's parts that a view carries, and those that it replaces with measured ones
@@ -60,7 +61,8 @@ FIGURES = tuple(figure for arc in ARCS.values() for figure in arc.tables.values(
 @dataclass
 class View:
     """A written view read back: index_1 (clock slew) in seconds, index_2 (output load) in farads, each
-    arc's tables by their Liberty names in seconds, and every input pin's capacitance in farads."""
+    arc's tables by their Liberty names in seconds, every input pin's capacitance in farads, and each pin's setup
+    and hold as {(pin, kind): (moving edge, seconds)}."""
     path: Path
     library: str
     header: shipped.Header
@@ -68,6 +70,7 @@ class View:
     index_2: list
     arcs: dict
     pins: dict
+    constraints: dict
 
 
 def _text(value, what):
@@ -607,6 +610,39 @@ def _read_pins(library, cell, capacitance_unit, where):
     return pins
 
 
+def _read_constraints(cell, time_unit, where):
+    kinds = {timing_type: kind for kind, timing_type in CONSTRAINT_TYPES.items()}
+    found = {}
+    for port in cell.groups:
+        if port.group_name not in ("bus", "pin") or _direction(port) != "input":
+            continue
+        for group in port.get_groups("pin") if port.group_name == "bus" else [port]:
+            pin = _name(group)
+            for timing in group.get_groups("timing"):
+                place = f"{where}: a timing group of pin({pin})"
+                timing_type = _attribute(timing, "timing_type", place)
+                timing_type = None if timing_type is None else _text(timing_type, "timing_type")
+                related = _attribute(timing, "related_pin", place)
+                if timing_type not in kinds or related is None or _text(related, "related_pin") != shipped.RELATED_PIN:
+                    raise LibertyError(f"{place} is of type {timing_type} from {related}, which is no constraint "
+                                       "of a view")
+                kind = kinds[timing_type]
+                tables = [(edge, table) for edge in shipped.EDGES for table in timing.get_groups(f"{edge}_constraint")]
+                if len(tables) != 1:
+                    raise LibertyError(f"{place} holds {len(tables)} constraint tables, not 1")
+                edge, table = tables[0]
+                try:
+                    rows = shipped._rows(_attribute(table, "values", place), f"{place} {edge}_constraint values")
+                except shipped.ShippedError as error:
+                    raise LibertyError(str(error)) from None
+                if [len(row) for row in rows] != [1]:
+                    raise LibertyError(f"{place} {edge}_constraint is not one value")
+                if (pin, kind) in found:
+                    raise LibertyError(f"{where}: pin({pin}) has two {kind} constraints")
+                found[pin, kind] = (edge, rows[0][0] * time_unit)
+    return found
+
+
 def read_view(path):
     path = Path(path)
     library = _parse(path)
@@ -616,5 +652,6 @@ def read_view(path):
     cell = _only_cell(library, where)
     arcs = _read_arcs(library, cell, [index_1, index_2], header.time_unit_s, where)
     pins = _read_pins(library, cell, header.capacitance_unit_f, where)
+    constraints = _read_constraints(cell, header.time_unit_s, where)
     return View(path, _name(library), header, [value * header.time_unit_s for value in index_1],
-                [value * header.capacitance_unit_f for value in index_2], arcs, pins)
+                [value * header.capacitance_unit_f for value in index_2], arcs, pins, constraints)

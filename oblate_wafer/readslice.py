@@ -1231,21 +1231,89 @@ def bisect(passes, failing, passing, resolution):
     return passing
 
 
-def constraints(context, piece, header, point, timing, bracket=(-0.5e-9, 1.5e-9), resolution=5e-12, executor=None):
-    """Setup and hold of addr1[0] and csb1 against clk1's capture edge, by bisection on the second read's word."""
+# a die's search starts this many steps of the nominal record's lattice either side of the record's value
+NEAR_STEPS = 8
+
+
+def bisect_near(passes, failing, passing, resolution, guess, steps=NEAR_STEPS):
+    """bisect's answer, searched first within steps of its lattice either side of guess.
+
+    For a pass that is monotone in the offset the answer is bisect's own. A window end is run only when the answer
+    lies on it, and a window that does not hold the answer moves by its own width, within bisect's bracket.
+    """
+    if not resolution > 0:
+        raise SliceError("the bisection needs a positive resolution")
+    if not steps >= 1:
+        raise SliceError("the search needs a window of one step or more")
+    halvings = math.ceil(math.log2(abs(passing - failing) / resolution))
+    top = 2 ** halvings
+    unit = (passing - failing) / top
+    centre = min(max(round((guess - failing) / unit), 0), top)
+    low, high = max(centre - steps, 0), min(centre + steps, top)
+    ran = {}
+
+    def at(index):
+        if index not in ran:
+            ran[index] = passes(failing + index * unit)
+        return ran[index]
+
+    while True:
+        below, above = low, high
+        while above - below > 1:
+            middle = (below + above) // 2
+            if at(middle):
+                above = middle
+            else:
+                below = middle
+        width = high - low
+        if not at(above):
+            if high == top:
+                raise SliceError(f"the constraint is not bracketed by {failing:g} and {passing:g}")
+            low, high = high, min(high + width, top)
+        elif at(below):
+            if low == 0:
+                raise SliceError(f"the constraint is not bracketed by {failing:g} and {passing:g}")
+            low, high = max(low - width, 0), low
+        else:
+            return failing + above * unit
+
+
+def constraint_label(pin, kind, offset_s, shifts):
+    label = f"{kind} of {pin} at {offset_s * 1e12:.3f} ps"
+    if any(shifts):
+        dl_nm, dvthn_mv, dvthp_mv = shifts
+        label += f", dl {dl_nm:g} nm, dvthn {dvthn_mv:g} mV, dvthp {dvthp_mv:g} mV"
+    return label
+
+
+def constraints(context, piece, header, point, timing, bracket=(-0.5e-9, 1.5e-9), resolution=5e-12, executor=None,
+                shifts=SHIFTS["nominal"], near=None, nominal=None):
+    """Setup and hold of addr1[0] and csb1 against clk1's capture edge, by bisection on the second read's word.
+
+    At a die (shifts), near gives each constraint's value at the nominal die, where its search starts, and nominal
+    the nominal die's slice deck, which each deck's readback is held against.
+    """
     from . import spice
-    offsets = uniform_offsets(piece, 0.0, 0.0)
+    dl_nm, dvthn_mv, dvthp_mv = (float(value) for value in shifts)
+    if any(shifts) and nominal is None:
+        raise SliceError("a die's constraint decks need the nominal deck for their readback")
+    offsets = uniform_offsets(piece, dvthn_mv, dvthp_mv)
     # the read is over by the third rising edge, so the deck ends there
-    short = replace(timing, tail=timing.release)
+    short = replace(timing, tail=timing.release, levels=())
 
     def search(pin, kind):
         def passes(offset_s):
             wave = constraint_waves(piece.choice, short, context.vdd, pin, kind, offset_s)
-            deck = slice_deck(piece, context, 0.0, offsets, point, header, short,
-                              label=f"{kind} of {pin} at {offset_s * 1e12:.3f} ps", name=f"{kind}_{node_name(pin)}",
-                              global_models=True, stimulus={pin: wave}, arcs=False)
-            return right_word(spice.run(deck.text, deck.name, deck.expected), context.vdd)
-        return bisect(passes, bracket[0], bracket[1], resolution)
+            deck = slice_deck(piece, context, dl_nm, offsets, point, header, short,
+                              label=constraint_label(pin, kind, offset_s, (dl_nm, dvthn_mv, dvthp_mv)),
+                              name=f"{kind}_{node_name(pin)}", global_models=True, stimulus={pin: wave}, arcs=False)
+            values = spice.run(deck.text, deck.name, deck.expected)
+            if nominal is not None:
+                inject.check_readback(deck.name, values, nominal, deck.probes, deck.dl_m)
+            return right_word(values, context.vdd)
+        if near is None:
+            return bisect(passes, bracket[0], bracket[1], resolution)
+        return bisect_near(passes, bracket[0], bracket[1], resolution, near[(pin, kind)])
 
     # the four searches run side by side, each one deck at a time
     wanted = [(pin, kind) for pin in CONSTRAINT_PINS for kind in ("setup", "hold")]

@@ -52,8 +52,34 @@ def read_constraints(text=None):
     missing = [f"{kind} of {pin}" for pin, kind in CONSTRAINT_EDGES if (pin, kind) not in found]
     if missing:
         raise ViewError(f"the constraint record lacks {', '.join(missing)}")
+    return constraint_entries(found)
+
+
+def constraint_entries(found):
+    """readslice.constraints' result as the views' constraint entries."""
     return [{"pin": pin.split("[")[0], "kind": kind, "edge": CONSTRAINT_EDGES[(pin, kind)], "seconds": seconds,
              "measured_on": pin} for (pin, kind), seconds in sorted(found.items())]
+
+
+def die_constraints(prediction, context, executor=None):
+    """Setup and hold bisected at the fastest and slowest die's predicted shifts, with the record's deck and pass
+    rule, each search starting at the record's value."""
+    from concurrent.futures import ThreadPoolExecutor
+    piece, header, point, timing = prediction.setup
+    near = {(item["measured_on"], item["kind"]): item["seconds"] for item in read_constraints()}
+    by_name = {item.name: item for item in prediction.dies}
+    dies = {"fastest": by_name[prediction.fastest].shifts, "slowest": by_name[prediction.slowest].shifts}
+
+    def at(shifts, pool, nominal):
+        return constraint_entries(readslice.constraints(context, piece, header, point, timing, executor=pool,
+                                                        shifts=shifts, near=near, nominal=nominal))
+
+    # the readback's reference is the prediction's nominal deck at the middle point
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool, ThreadPoolExecutor(max_workers=len(dies)) as waiting:
+        executor = executor or pool
+        nominal, _ = readslice.run_shifts(context, piece, header, point, [], timing, executor, name="constraint")
+        found = {label: waiting.submit(at, shifts, executor, nominal) for label, shifts in dies.items()}
+        return {label: item.result() for label, item in found.items()}
 
 
 def constraint_record(found, command):
@@ -142,15 +168,16 @@ def prediction_grids(prediction, context, kit_name, executor=None):
     return run_view_grids(context, piece, header, arc, timing, dies, prediction.study.name, executor)
 
 
-def measure(prediction, stage, context, netlist_path, kit_name, generator, grids=None):
+def measure(prediction, stage, context, netlist_path, kit_name, generator, grids=None, constraints=None):
     """Everything a view is written from: the view dies' grids, the nominal grid, every input pin's capacitance,
-    the constraint record and the view dies' relative sigmas, as one JSON-able dict."""
+    the constraint record, the view dies' setup and hold and their relative sigmas, as one JSON-able dict."""
     from . import slicesigma
     _, arc = shipped.read(shipped.liberty_path(kit_name, readslice.MACRO))
     by_name = {item.name: item for item in prediction.dies}
     names = {"fastest": prediction.fastest, "slowest": prediction.slowest}
     timing = prediction.setup[3]
     grids = grids or prediction_grids(prediction, context, kit_name)
+    constraints = constraints or die_constraints(prediction, context)
 
     subcircuits = netlist.parse(readslice.netlist_text(netlist_path))
     transistors = netlist.flatten(subcircuits, readslice.MACRO)
@@ -166,7 +193,7 @@ def measure(prediction, stage, context, netlist_path, kit_name, generator, grids
         views[label] = {"die": name, "shifts": list(by_name[name].shifts), "index_1": index_1, "index_2": index_2,
                         "tables": tables, "arcs": ["read", "reset"],
                         "relative_sigma": relative_sigmas(spread, middle), "samples": len(spread.samples),
-                        "middle": [row, column]}
+                        "middle": [row, column], "constraints": constraints[label]}
     index_1, index_2, tables = grids["nominal"]
     views["nominal"] = {"die": "nominal", "shifts": [0.0, 0.0, 0.0], "index_1": index_1, "index_2": index_2,
                         "tables": tables, "arcs": [], "relative_sigma": None, "samples": 0,
@@ -382,3 +409,64 @@ def port1_inputs(pins):
     if not found:
         raise ViewError("the view holds no input of port 1")
     return found
+
+
+def compare_constraints(written, measured):
+    """Each written setup and hold of a port-1 input against the one measured on its bus at the view's die: the
+    error and its share of 5% or 2 ps of the measured value. A written edge that is not the measured one is not
+    compared."""
+    by_bus = {}
+    for item in measured:
+        try:
+            key, edge, seconds = (item["pin"], item["kind"]), item["edge"], float(item["seconds"])
+        except (KeyError, TypeError, ValueError):
+            raise ViewError(f"a measured constraint lacks its pin, kind, edge or seconds: {item}") from None
+        if key in by_bus or not math.isfinite(seconds):
+            raise ViewError(f"measured constraint {key[1]} of {key[0]} is given twice or is not finite")
+        by_bus[key] = (edge, seconds, item.get("measured_on", key[0]))
+    found, unlike = [], []
+    for (pin, kind), (edge, seconds) in sorted(written.items()):
+        key = (pin.split("[")[0], kind)
+        if key not in by_bus:
+            raise ViewError(f"the view writes {kind} of {pin}, which was not measured at its die")
+        measured_edge, value, measured_on = by_bus[key]
+        if edge != measured_edge:
+            unlike.append((pin, kind))
+            continue
+        error = seconds - value
+        found.append({"pin": pin, "kind": kind, "bus": key[0], "measured_on": measured_on, "written": seconds,
+                      "measured": value, "error": error, "share": abs(error) / grid.bound(value)})
+    return found, unlike
+
+
+def constraints_bench(loaded, label):
+    """Every written setup and hold of port 1's inputs in a die view against the bisection at that view's die."""
+    from . import liberty
+    if label not in ("fastest", "slowest"):
+        raise ViewError(f"corner {label} names no die view; the constraints bench runs at fastest and slowest")
+    target = folder(loaded.name)
+    measured = load(target / "measured.json")
+    entry = measured["views"][label]
+    if "constraints" not in entry:
+        raise ViewError(f"the measured view {label} holds no setup and hold measured at its die")
+    view = liberty.read_view(target / f"{measured['cell']}_{label}.lib")
+    written = {key: value for key, value in view.constraints.items() if PORT1_INPUT.match(key[0])}
+    found, unlike = compare_constraints(written, entry["constraints"])
+    if not found:
+        raise ViewError(f"{view.path} holds no setup or hold of port 1 to compare")
+    result = {"constraints_compared": len(found), "constraint_edges_unlike": len(unlike),
+              "constraint_worst_share": worst(found)["share"]}
+    for (bus, kind), items in sorted(_grouped(found).items()):
+        chosen = worst(items)
+        name = f"{kind}_{bus}"
+        result[f"{name}_die_ps"] = chosen["measured"] * 1e12
+        result[f"{name}_written_ps"] = chosen["written"] * 1e12
+        result[f"{name}_share"] = chosen["share"]
+    return result
+
+
+def _grouped(found):
+    groups = {}
+    for item in found:
+        groups.setdefault((item["bus"], item["kind"]), []).append(item)
+    return groups

@@ -196,6 +196,16 @@ def test_constraints_keep_only_the_measured_edge_in_ns(kit_views):
     assert hold.groups[0]["values"][0].value == "0.1719"
 
 
+def test_constraints_read_back_by_pin_with_their_edge_in_seconds(kit_views):
+    constraints = liberty.read_view(kit_views["slowest"]).constraints
+
+    assert len(constraints) == 18
+    assert constraints["addr1[7]", "setup"] == ("rise", exactly(-1.953e-10))
+    assert constraints["addr1[0]", "hold"] == ("fall", exactly(1.719e-10))
+    assert constraints["csb1", "setup"] == ("fall", exactly(-1.680e-10))
+    assert constraints["csb1", "hold"] == ("rise", exactly(1.992e-10))
+
+
 def test_nominal_view_has_no_timing_on_dout1(kit_views):
     view = liberty.read_view(kit_views["nominal"])
 
@@ -316,7 +326,12 @@ def test_shipped_cell_part_that_a_view_cannot_carry_fails(cases, tmp_path):
     ('time_unit : "1ns"', 'time_unit : "1nsec"', "cannot read the time_unit"),
     ("timing_type : rising_edge", "timing_type : falling_edge", "two read arcs"),
     ("capacitance : 0.001841 ;", "", r"pin\(clk0\) has no capacitance"),
-    ("library (", "library ((", "not a Liberty library"),
+    ('values ("0.1992")', 'values ("0.1992, 0.2")', r"pin\(csb1\) rise_constraint is not one value"),
+    ('values ("-0.1953")', 'values ("-0.19x")', "cannot read '-0.19x'"),
+    ("timing_type : hold_rising", "timing_type : recovery_rising", "type recovery_rising from"),
+    ("      fall_constraint (scalar) {", "      fall_constraint (scalar) {\n      }\n      rise_constraint (scalar) {",
+     "holds 2 constraint tables"),
+("library (", "library ((", "not a Liberty library"),
 ])
 def test_garbled_view_fails_by_name(kit_views, tmp_path, old, new, message):
     text = kit_views["slowest"].read_text()

@@ -799,3 +799,75 @@ def test_bisection_of_an_unbracketed_constraint_fails():
 def test_bisection_needs_a_positive_resolution():
     with pytest.raises(readslice.SliceError, match="positive resolution"):
         readslice.bisect(lambda offset: offset > 0, -1.0, 1.0, 0.0)
+
+
+def counted(threshold):
+    runs = []
+
+    def passes(offset):
+        runs.append(offset)
+        return offset >= threshold
+    return passes, runs
+
+
+@pytest.mark.parametrize("threshold", [-0.4999e-9, -0.237e-9, 0.15e-9, 0.1711e-9, 0.1719e-9, 0.1757e-9, 0.2e-9,
+                                       0.2031e-9, 0.2032e-9, 0.6131e-9, 1.4999e-9])
+def test_search_near_a_guess_gives_the_bisections_answer(threshold):
+    passes, _ = counted(threshold)
+    whole = readslice.bisect(passes, -0.5e-9, 1.5e-9, 5e-12)
+    passes, runs = counted(threshold)
+    near = readslice.bisect_near(passes, -0.5e-9, 1.5e-9, 5e-12, 0.171875e-9)
+
+    assert near == pytest.approx(whole, rel=0, abs=1e-18)
+    assert len(set(runs)) == len(runs)
+
+
+def test_search_inside_its_window_runs_four_decks_and_no_end():
+    # eight steps of 3.90625 ps either side of 171.875 ps, and an answer six steps above it
+    passes, runs = counted(0.171875e-9 + 5.5 * 3.90625e-12)
+    found = readslice.bisect_near(passes, -0.5e-9, 1.5e-9, 5e-12, 0.171875e-9)
+
+    assert found == pytest.approx(0.171875e-9 + 6 * 3.90625e-12, rel=0, abs=1e-18)
+    assert len(runs) == 4
+    assert min(runs) > 0.171875e-9 - 8 * 3.90625e-12 and max(runs) < 0.171875e-9 + 8 * 3.90625e-12
+
+
+@pytest.mark.parametrize("steps_away, decks", [(8, 5), (-7, 5), (20, 9), (-30, 14)])
+def test_search_runs_a_window_end_only_when_its_answer_lies_there(steps_away, decks):
+    unit = 3.90625e-12
+    passes, runs = counted(0.171875e-9 + (steps_away - 0.5) * unit)
+    found = readslice.bisect_near(passes, -0.5e-9, 1.5e-9, 5e-12, 0.171875e-9)
+
+    assert found == pytest.approx(0.171875e-9 + steps_away * unit, rel=0, abs=1e-18)
+    assert len(runs) == decks
+
+
+def test_search_from_a_guess_outside_the_bracket_starts_at_its_end():
+    passes, runs = counted(-0.49e-9)
+    found = readslice.bisect_near(passes, -0.5e-9, 1.5e-9, 5e-12, -2e-9)
+
+    assert found == pytest.approx(-0.5e-9 + 3 * 3.90625e-12, rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("passes", [lambda offset: True, lambda offset: False])
+def test_search_near_a_guess_of_an_unbracketed_constraint_fails(passes):
+    with pytest.raises(readslice.SliceError, match="not bracketed"):
+        readslice.bisect_near(passes, -0.5e-9, 1.5e-9, 5e-12, 0.171875e-9)
+
+
+def test_search_near_a_guess_needs_a_resolution_and_a_window():
+    with pytest.raises(readslice.SliceError, match="positive resolution"):
+        readslice.bisect_near(lambda offset: offset > 0, -1.0, 1.0, 0.0, 0.0)
+    with pytest.raises(readslice.SliceError, match="one step or more"):
+        readslice.bisect_near(lambda offset: offset > 0, -1.0, 1.0, 0.1, 0.0, steps=0)
+
+
+def test_constraint_deck_title_names_the_die_only_away_from_the_nominal_die():
+    assert readslice.constraint_label("csb1", "hold", 199.21875e-12, (0.0, 0.0, 0.0)) == "hold of csb1 at 199.219 ps"
+    assert readslice.constraint_label("addr1[0]", "setup", -218.75e-12, (5.76928, 27.9462, 68.072)) == (
+        "setup of addr1[0] at -218.750 ps, dl 5.76928 nm, dvthn 27.9462 mV, dvthp 68.072 mV")
+
+
+def test_constraints_at_a_die_without_the_nominal_deck_fail():
+    with pytest.raises(readslice.SliceError, match="nominal deck for their readback"):
+        readslice.constraints(None, None, None, None, readslice.Timing(), shifts=(1.0, 0.0, 0.0))

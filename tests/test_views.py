@@ -183,3 +183,103 @@ def test_missing_or_garbled_levels_of_the_measured_views_fail(measured, message)
 def test_edges_bench_of_a_corner_that_names_no_view():
     with pytest.raises(views.ViewError, match="corner nokit names no view"):
         views.edges_bench(SimpleNamespace(name="ci"), "nokit")
+
+
+# written setup and hold against the bisection at the view's die
+
+def die_entries(addr_setup=-2.1875e-10, addr_hold=1.875e-10, csb_setup=-1.836e-10, csb_hold=2.227e-10):
+    return views.constraint_entries({("addr1[0]", "setup"): addr_setup, ("addr1[0]", "hold"): addr_hold,
+                                     ("csb1", "setup"): csb_setup, ("csb1", "hold"): csb_hold})
+
+
+def written_from(entries, bits=2):
+    written = {}
+    for item in entries:
+        pins = [f"addr1[{bit}]" for bit in range(bits)] if item["pin"] == "addr1" else [item["pin"]]
+        for pin in pins:
+            written[pin, item["kind"]] = (item["edge"], item["seconds"])
+    return written
+
+
+def test_constraint_error_against_a_hand_calculation():
+    written = written_from(die_entries(addr_hold=1.719e-10))
+    found, unlike = views.compare_constraints(written, die_entries())
+    by_key = {(item["pin"], item["kind"]): item for item in found}
+
+    assert len(found) == 6 and unlike == []
+    # 171.9 ps written against 187.5 ps at the die: -15.6 ps over 5% of 187.5 ps, 9.375 ps
+    assert by_key["addr1[1]", "hold"]["error"] == pytest.approx(-15.6e-12, rel=1e-9, abs=0)
+    assert by_key["addr1[1]", "hold"]["share"] == pytest.approx(15.6 / 9.375, rel=1e-9, abs=0)
+    assert by_key["csb1", "setup"]["share"] == 0.0
+
+
+@pytest.mark.parametrize("moved, past", [(1.0499, False), (1.0501, True), (0.9501, False), (0.9499, True)])
+def test_constraint_just_either_side_of_its_bound(moved, past):
+    die = die_entries()
+    written = written_from(die_entries(csb_hold=2.227e-10 * moved))
+    found, _ = views.compare_constraints(written, die)
+    chosen = views.worst(found)
+
+    # 5% of the die's 222.7 ps against the larger of it and 2 ps
+    assert (chosen["share"] > 1.0) is past and (chosen["pin"], chosen["kind"]) == ("csb1", "hold")
+
+
+@pytest.mark.parametrize("error, past", [(1.999e-12, False), (2.001e-12, True), (-1.999e-12, False), (-2.001e-12, True)])
+def test_short_constraint_is_held_to_two_picoseconds(error, past):
+    die = die_entries(csb_setup=-20e-12)
+    found, _ = views.compare_constraints(written_from(die_entries(csb_setup=-20e-12 + error)), die)
+
+    assert (views.worst(found)["share"] > 1.0) is past
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_constraint_is_the_greater_share_in_either_order(reverse):
+    die = die_entries()
+    written = list(written_from(die_entries(addr_setup=-2.1875e-10 + 8e-12, csb_hold=2.227e-10 - 3e-12)).items())
+    if reverse:
+        written, die = written[::-1], die[::-1]
+    found, _ = views.compare_constraints(dict(written), die)
+    chosen = views.worst(found)
+
+    # 8 ps over 5% of 218.75 ps beats 3 ps over 5% of 222.7 ps
+    assert (chosen["bus"], chosen["kind"]) == ("addr1", "setup")
+    assert chosen["share"] == pytest.approx(8 / (0.05 * 218.75), rel=1e-9, abs=0)
+
+
+def test_written_edge_unlike_the_bisected_one_is_not_compared():
+    written = written_from(die_entries())
+    written["csb1", "hold"] = ("fall", 2.227e-10)
+    found, unlike = views.compare_constraints(written, die_entries())
+
+    assert unlike == [("csb1", "hold")] and len(found) == 5
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda die: die.pop(), "not measured at its die"),
+    (lambda die: die.append(dict(die[0])), "given twice"),
+    (lambda die: die[0].update(seconds="late"), "lacks its pin, kind, edge or seconds"),
+    (lambda die: die[1].pop("edge"), "lacks its pin, kind, edge or seconds"),
+    (lambda die: die[2].update(seconds=float("nan")), "not finite"),
+])
+def test_missing_or_garbled_die_constraints_fail(change, message):
+    die = die_entries()
+    written = written_from(die)
+    change(die)
+    with pytest.raises(views.ViewError, match=message):
+        views.compare_constraints(written, die)
+
+
+def test_constraints_bench_of_a_corner_that_names_no_die_view():
+    with pytest.raises(views.ViewError, match="corner nominal names no die view"):
+        views.constraints_bench(SimpleNamespace(name="ci"), "nominal")
+
+
+def test_constraints_bench_without_constraints_at_the_die_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("OBLATE_WAFER_BUILD", str(tmp_path))
+    target = views.folder("nokit")
+    target.mkdir(parents=True)
+    (target / "measured.json").write_text(json.dumps({
+        "cell": "x", "shipped": "y", "pins": {}, "constraints": [], "sigma_die": {},
+        "views": {"fastest": {}, "slowest": {}, "nominal": {}}}))
+    with pytest.raises(views.ViewError, match="holds no setup and hold measured at its die"):
+        views.constraints_bench(SimpleNamespace(name="nokit"), "slowest")
