@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. Later readings added R23 to R36, of which only R25 is entered here so far. A second reading of the plan added two cases (issue 4), and this project's own runs added fifteen findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
+The design review of the architecture confirmed twenty-two faults, R1 to R22, in its readings of the first architecture and of three later revisions. Later readings added R23 to R36, of which only R25 is entered here so far. A second reading of the plan added two cases (issue 4), and this project's own runs added sixteen findings. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is covered by its row in ``signoff/pending``.
 
 Review findings
 ---------------
@@ -207,3 +207,6 @@ Findings of this project's runs
    * - F15
      - The kit's ``sky130_fd_sc_hd`` flop tables do not describe the kit's plain flop netlists. ``sky130_fd_sc_hd__dfrtn_1`` ran CLK_N to Q in 0.233 ns against the table's 0.381 ns (10 ps, 4.76 fF), so the first timed path's launch missed by a ratio of 1.63. Magic's extraction of its layout ran 8% to 12.5% slow, and that of ``dfxtp_1`` within -0.8% to +7.8% of its table.
      - The timed path's flops are Magic's extraction of ``dfxtp_1`` (``oblate_wafer/extracted.py``), launched by a clock that is the inverse of the macro's. The launch ratio is 0.983 at the fastest view and 0.957 at the slowest (``doc/liberty.rst``). The kit median of a plain netlist against these tables is not a check of this project, because the project writes no standard-cell view yet (``oblate-wafer:cell-views``).
+   * - F16
+     - Die views carried the nominal die's setup and hold. At the slowest die the holds of ``addr1[0]`` and ``csb1`` are 187.5 and 222.7 ps, not 171.9 and 199.2 ps.
+     - Each die view takes its own die's bisection (row ``constraint_at_die``).

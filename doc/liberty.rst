@@ -3,7 +3,7 @@ Liberty views
 
 The macro's views carry ``sky130_sram_1kbyte_1rw1r_32x256_8`` at the fastest and the slowest predicted die of a study, and at the nominal die. Each view keeps the shipped macro Liberty's cell name, pins, buses, bus types, memory groups, area and design limits, and its header is read from the shipped file with liberty-parser and written unchanged: units, thresholds (50% delay, 10% to 90% slew), the operating conditions, the defaults and the voltage map. The shipped file sets no ``slew_derate_from_library``, so the views set none. ``oblate_wafer/liberty.py`` writes and reads the views, and ``oblate_wafer/views.py`` measures what they are written from.
 
-``oblate-wafer liberty STUDY`` runs the study's prediction and its sigma stage, measures the views and writes them under ``build/liberty/STUDY/`` with ``measured.json``, the measurements they are written from. ``oblate-wafer run`` ends with the same step. In CI the predict bench of ``signoff/predict.toml`` writes the CI study's views, because its decks run under signoff's model header and the views' decks must share them. ``oblate-wafer liberty STUDY --from-measured`` writes the views again from ``measured.json`` and runs no deck. ``doc/views/sky130_sram_1kbyte_1rw1r_32x256_8_slowest.lib`` is the CI study's slowest view as that bench wrote it, and signoff's ``rebuilt`` check holds it to the view built in each run. Each view's header comment names the command, the die and its shifts, the shipped file under ``$PDK_ROOT``, its arcs (a view with none is named a pins-only view), that port 0's arcs are left out, and that setup, hold and every input pin's capacitance are the nominal die's.
+``oblate-wafer liberty STUDY`` runs the study's prediction and its sigma stage, measures the views and writes them under ``build/liberty/STUDY/`` with ``measured.json``, the measurements they are written from. ``oblate-wafer run`` ends with the same step. In CI the predict bench of ``signoff/predict.toml`` writes the CI study's views, because its decks run under signoff's model header and the views' decks must share them. ``oblate-wafer liberty STUDY --from-measured`` writes the views again from ``measured.json`` and runs no deck. ``doc/views/sky130_sram_1kbyte_1rw1r_32x256_8_slowest.lib`` is the CI study's slowest view as that bench wrote it, and signoff's ``rebuilt`` check holds it to the view built in each run. Each view's header comment names the command, the die and its shifts, the shipped file under ``$PDK_ROOT``, its arcs (a view with none is named a pins-only view), that port 0's arcs are left out, the die at which its setup and hold were bisected, and that every input pin's capacitance is the nominal die's.
 
 Contents
 --------
@@ -23,7 +23,7 @@ Contents
      - the same decks
    * - ``addr1`` and ``csb1``
      - ``setup_rising`` and ``hold_rising`` against ``clk1``, one edge each
-     - the nominal die's record at the middle point (below)
+     - a bisection at the die's predicted shifts at the middle point (below)
    * - every input pin, port 0's included
      - ``capacitance``
      - charge over swing on the cells that the pin drives (``doc/slice.rst``, Input pins)
@@ -35,7 +35,9 @@ Both arcs of ``dout1`` are ``non_unate``. The read arc is the second read's outp
 
 The index of each table is the shipped read arc's index at ``tt``: clock slew 0.00125, 0.005 and 0.04 ns by output load 0.0017225, 0.00689 and 0.02756 pF. The grid refinement of ``oblate-wafer grid --corner tt --check`` added no point at ``tt`` (``grid.ADDED``) for the nominal die, and the CI study's fastest view takes two loads more where its read slew jumps (``views.ADDED``, Figures below). Each entry is a noise-free one-read slice deck at the die's predicted shifts and the corner's clock (``views.run_view_grids``, ``doc/slice.rst``). The views bench's replay decks start from the same levels, which the predict bench writes into ``measured.json``, while each timed path runs both reads, because its launch flop takes the first read's falling edge. The decks are titled by their shifts and point, so the middle point of each die view is the prediction's check deck and sigma stage's noise-free deck at that die, and the nominal view's entries are the decks of the grid bench of ``signoff/slice.toml``.
 
-Setup and hold are the nominal die's, measured at the middle point by ``oblate-wafer slice ci --corner tt --constraints`` (``doc/slice.rst``, Setup and hold) and kept in ``oblate_wafer/records/constraints_tt.toml``, which that command writes with ``--record``. They are not measured at the view dies' shifts, because a bisection at a die costs 44 slice decks. Each pin carries the one edge that was measured: the rising edge of ``addr1`` for setup and its falling edge for hold, and the falling edge of ``csb1`` for setup and its rising edge for hold. The figure of ``addr1[0]`` stands for every bit of ``addr1``.
+Setup and hold of each die view are bisected at the die's predicted shifts at the middle point (``views.die_constraints``), with the deck and pass rule of the nominal die's record (``doc/slice.rst``, Setup and hold). The nominal view carries that record, which ``oblate-wafer slice ci --corner tt --constraints`` measures and writes with ``--record`` to ``oblate_wafer/records/constraints_tt.toml``. A die's search keeps the record's lattice, the bracket of -0.5 to 1.5 ns halved nine times into steps of 3.90625 ps, and begins in a window of 8 steps either side of the record's value (``readslice.bisect_near``). A window end is run only when the answer lies on it, and a window that does not hold the answer moves by its own width. For a pass that is monotone in the offset the answer is that of the whole bracket's bisection, in 4 decks where it lies inside the window against 11. Each deck's readback is held against the prediction's nominal deck at the middle point. Each pin carries the one edge that was measured: the rising edge of ``addr1`` for setup and its falling edge for hold, and the falling edge of ``csb1`` for setup and its rising edge for hold. The figure of ``addr1[0]`` stands for every bit of ``addr1``. Every input pin's capacitance is the nominal die's in every view.
+
+The ``constraints`` bench of ``signoff/liberty.toml`` reads each die view back with liberty-parser and holds every written setup and hold of ``addr1[7:0]`` and ``csb1`` to 5% or 2 ps of the bisection at the view's die, as ``measured.json`` holds it. The written value and the bisection come from the same decks, so the row holds what each die view carries and not the bisection itself. ``tests/faults/die_views_nominal_constraints.patch`` writes the nominal record into every view, which must fail the row at the slowest view.
 
 The nominal view holds the pins, their capacitances and the constraints, and no arc. Its read arc misses the shipped table's 25% median by every entry (495.5% median error, ``doc/slice.rst``, Shipped comparison), while the whole macro's own read arc at the middle point agrees with the slice's within 0.06% and its reset arc within 0.02%. The shipped falling-edge ``cell_fall`` has no simulated edge, and no shipped table holds the reset arc. Both stand in ``signoff/pending`` by name (``oblate-wafer:shipped-read-arc``, ``oblate-wafer:shipped-falling-edge``). The die views keep both arcs, because they are shifted corners held to direct slice runs and timed paths, not to the shipped table.
 
@@ -82,9 +84,15 @@ Checks
    * - setup and hold of ``addr1[7:0]`` and ``csb1``, each for a rising and a falling data edge, in every view as OpenSTA reads it (``sta/constraint_edges.tcl``)
      - 36 checked, none missing
      - rows ``constraint_edges_checked`` and ``constraint_both_edges`` (``edges`` bench); the views carry one edge of each (Contents, above), so 18 are missing and the row stands in ``signoff/pending``
+   * - every written setup and hold of ``addr1[7:0]`` and ``csb1`` in each die view against the bisection at its die
+     - 18 compared, worst within 5% or 2 ps
+     - rows ``constraints_compared`` and ``constraint_at_die`` (``constraints`` bench)
    * - LVF sigma written in picoseconds where the header's unit is the nanosecond
      - must fail ``lvf_read_sigma``
      - ``tests/faults/lvf_picoseconds.patch``
+   * - every view written with the nominal record's setup and hold
+     - must fail ``constraint_at_die``
+     - ``tests/faults/die_views_nominal_constraints.patch``
 
 The macro is judged neither on the slice, which lacks 63 of the 64 ``dout`` bits, nor on the whole macro, whose read takes 1,500 to 2,500 core-seconds, so signoff's logic and arcs checks take the ``views`` bench as the macro's stand-in, with its reason written in ``signoff/liberty.toml``. The bench reads the views that the predict bench wrote, so ``signoff/liberty.toml`` runs after ``signoff/predict.toml``.
 
@@ -194,4 +202,35 @@ The replay points are (2.75 ps, 3.79 fF), (19.0 ps, 3.79 fF) and (19.0 ps, 18.04
 
 The ratio of OpenSTA to ngspice stands beside each OpenSTA figure. OpenSTA's read path has a sigma of 41.8 ps at the fastest die and 13.8 ps at the slowest in normal POCV mode. The launch is OpenSTA's table of the kit's flop, the same at both dies, while the ngspice flop moves with the die's length shift (``+5.77 nm`` at the slowest die). Each timed design captures ``dout1[0]`` inside its window (one capture inside, none outside), and Yosys maps the small design with one macro instance and no warning at both views.
 
-Every input pin carries its charge-over-swing capacitance at ``tt``: 4.758 fF for the 55 pins that reach a flop's input inverter and 1.841 fF for ``clk0`` and ``clk1``, against the shipped 6.89 fF. The setup and hold entries are -0.195 and 0.172 ns for ``addr1`` and -0.168 and 0.199 ns for ``csb1``.
+Every input pin carries its charge-over-swing capacitance at ``tt``: 4.758 fF for the 55 pins that reach a flop's input inverter and 1.841 fF for ``clk0`` and ``clk1``, against the shipped 6.89 fF.
+
+The setup and hold entries below are from ``measured.json`` of ``signoff run signoff/predict.toml`` at commit 6dff6e2 (2026-12-22, 8 ngspice workers), whose 32 constraint decks, 4 for each search, never touched a window end. The nominal column is the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - constraint (ps)
+     - fastest
+     - slowest
+     - nominal
+   * - setup of ``addr1``, rising
+     - -187.5
+     - -218.8
+     - -195.3
+   * - hold of ``addr1``, falling
+     - 168.0
+     - 187.5
+     - 171.9
+   * - setup of ``csb1``, falling
+     - -164.1
+     - -183.6
+     - -168.0
+   * - hold of ``csb1``, rising
+     - 191.4
+     - 222.7
+     - 199.2
+
+The flops of ``addr1`` and ``csb1`` see ``clk1`` through its buffer, which is slower at the slowest die, so they capture later there. Both holds are longer and both setups more negative than the nominal die's.
+
+With ``tests/faults/die_views_nominal_constraints.patch`` planted, the worst share of row ``constraint_at_die`` is 2.14 at the slowest view (the setup of ``addr1``) and 0.833 at the fastest (the same constraint), so the row fails at the slowest view alone (the fault run of ``signoff run signoff/liberty.toml`` at the same commit).

@@ -15,8 +15,7 @@ CONSTRAINED = ("addr1", "csb1")
 CONSTRAINT_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
 SHIFTS = (("dl", "nm"), ("dvthn", "mV"), ("dvthp", "mV"))
 
-MEASURED_KEYS = {"generator", "cell", "shipped", "pins", "constraints", "views", "study", "plan", "corner", "sigma_die",
-                 "levels"}
+MEASURED_KEYS = {"generator", "cell", "shipped", "pins", "views", "study", "plan", "corner", "sigma_die", "levels"}
 VIEW_KEYS = {"die", "shifts", "index_1", "index_2", "tables", "arcs", "relative_sigma", "samples", "middle",
              "constraints"}
 CONSTRAINT_KEYS = {"pin", "kind", "edge", "seconds", "measured_on"}
@@ -277,29 +276,29 @@ def _pin_capacitances(measured, expected):
     return farads
 
 
-def _constraints(measured, inputs):
-    constraints = _field(measured, "constraints", "the measurement")
+def _constraints(view, inputs, where):
+    constraints = _field(view, "constraints", where)
     if not isinstance(constraints, list):
-        raise LibertyError("the measurement's constraints is not a list")
+        raise LibertyError(f"{where} constraints is not a list")
     found = {}
     for number, constraint in enumerate(constraints):
-        where = f"constraint {number}"
-        _known_keys(constraint, CONSTRAINT_KEYS, where)
-        pin, kind, edge = (_field(constraint, key, where) for key in ("pin", "kind", "edge"))
+        place = f"{where} constraint {number}"
+        _known_keys(constraint, CONSTRAINT_KEYS, place)
+        pin, kind, edge = (_field(constraint, key, place) for key in ("pin", "kind", "edge"))
         if pin not in CONSTRAINED or kind not in CONSTRAINT_TYPES or edge not in shipped.EDGES:
-            raise LibertyError(f"{where}: no {kind} constraint on the {edge} edge of {pin} can be written "
+            raise LibertyError(f"{place}: no {kind} constraint on the {edge} edge of {pin} can be written "
                                f"(pins {', '.join(CONSTRAINED)}, kinds {', '.join(CONSTRAINT_TYPES)}, "
                                f"edges {', '.join(shipped.EDGES)})")
         if (pin, kind) in found:
-            raise LibertyError(f"{where}: {pin} has a second {kind} constraint")
-        measured_on = _field(constraint, "measured_on", where)
+            raise LibertyError(f"{place}: {pin} has a second {kind} constraint")
+        measured_on = _field(constraint, "measured_on", place)
         if measured_on != pin and inputs.get(measured_on) != pin:
-            raise LibertyError(f"{where}: {pin} was measured on {measured_on!r}, which is none of its bits")
-        seconds = _measured_number(_field(constraint, "seconds", where), f"{where} seconds")
+            raise LibertyError(f"{place}: {pin} was measured on {measured_on!r}, which is none of its bits")
+        seconds = _measured_number(_field(constraint, "seconds", place), f"{place} seconds")
         found[pin, kind] = (edge, seconds, measured_on)
     missing = [f"{kind} of {pin}" for pin in CONSTRAINED for kind in CONSTRAINT_TYPES if (pin, kind) not in found]
     if missing:
-        raise LibertyError(f"no measured constraint for {', '.join(missing)}")
+        raise LibertyError(f"{where}: no measured constraint for {', '.join(missing)}")
     return found
 
 
@@ -475,7 +474,7 @@ def write_view(measured, name):
     # measured figures
     inputs = _input_pins(library, cell)
     capacitances = _pin_capacitances(measured, inputs)
-    constraints = _constraints(measured, inputs)
+    constraints = _constraints(view, inputs, where)
     index_1, index_2 = _index(view, "index_1", where), _index(view, "index_2", where)
     arcs = _arcs(view, where)
     shape = (len(index_1), len(index_2))
@@ -493,8 +492,10 @@ def write_view(measured, name):
               + (f", LVF sigma from {view['samples']} Monte Carlo samples" if sigma else "")
               if arcs else "   a pins-only view: it holds no arc"),
              "   port 0's arcs are left out, because no slice of port 0 exists",
-             "   setup and hold of port 1 (at the index's middle point) and every input pin's capacitance are the",
-             "   nominal die's" + (" */" if not any(shifts) else ", not this view's die's */")]
+             *(["   setup and hold of port 1 (at the index's middle point) and every input pin's capacitance are the",
+                "   nominal die's */"] if not any(shifts) else
+               ["   setup and hold of port 1 are bisected at this view's die at the index's middle point, and every",
+                "   input pin's capacitance is the nominal die's */"])]
     lines += _library_lines(library, library_name, index_1, index_2)
 
     # cell, written one level in afterwards

@@ -197,13 +197,13 @@ def measure(prediction, stage, context, netlist_path, kit_name, generator, grids
     index_1, index_2, tables = grids["nominal"]
     views["nominal"] = {"die": "nominal", "shifts": [0.0, 0.0, 0.0], "index_1": index_1, "index_2": index_2,
                         "tables": tables, "arcs": [], "relative_sigma": None, "samples": 0,
-                        "middle": list(middle_entry(index_1, index_2, arc))}
+                        "middle": list(middle_entry(index_1, index_2, arc)), "constraints": read_constraints()}
     direct = {figure: slicesigma.sigma([values[figure] for values in stage.direct.samples])
               for figure in VIEW_FIGURES}
     return {"generator": generator, "study": prediction.study.name, "plan": prediction.plan,
             "corner": context.corner, "cell": readslice.MACRO, "levels": [list(item) for item in timing.levels],
             "shipped": str(shipped.liberty_path(kit_name, readslice.MACRO)), "pins": capacitances,
-            "constraints": read_constraints(), "views": views,
+            "views": views,
             "sigma_die": {"view": "slowest", "die": stage.sigma_die, "direct_sigma": direct,
                           "direct_samples": len(stage.direct.samples)}}
 
@@ -235,7 +235,7 @@ def load(path):
         measured = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ViewError(f"{path} is not JSON: {error}") from None
-    for key in ("cell", "shipped", "pins", "constraints", "views", "sigma_die"):
+    for key in ("cell", "shipped", "pins", "views", "sigma_die"):
         if key not in measured:
             raise ViewError(f"{path} holds no {key}")
     missing = [name for name in VIEWS if name not in measured["views"]]

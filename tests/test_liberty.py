@@ -35,25 +35,28 @@ def seconds(table):
     return [[value * 1e-9 for value in row] for row in table]
 
 
+def constraints(addr_setup=-1.953e-10, addr_hold=1.719e-10, csb_setup=-1.680e-10, csb_hold=1.992e-10):
+    return [{"pin": "addr1", "kind": "setup", "edge": "rise", "seconds": addr_setup, "measured_on": "addr1[0]"},
+            {"pin": "addr1", "kind": "hold", "edge": "fall", "seconds": addr_hold, "measured_on": "addr1[0]"},
+            {"pin": "csb1", "kind": "setup", "edge": "fall", "seconds": csb_setup, "measured_on": "csb1"},
+            {"pin": "csb1", "kind": "hold", "edge": "rise", "seconds": csb_hold, "measured_on": "csb1"}]
+
+
 def measured(source, index_1=(0.002, 0.01, 0.05), index_2=(0.002, 0.008, 0.03)):
     pins = {pin: 1.841e-15 if pin.startswith("clk") else 4.758e-15 for pin in input_pins()}
     pins["din0[5]"] = 4.766e-15
 
-    def view(die, arcs, sigma):
-        return {"die": die, "shifts": [8.1, 32.0, 72.4], "index_1": list(index_1), "index_2": list(index_2),
+    def view(die, shifts, arcs, sigma, measured_constraints):
+        return {"die": die, "shifts": shifts, "index_1": list(index_1), "index_2": list(index_2),
                 "tables": {"read_delay": seconds(READ_DELAY), "read_slew": seconds(READ_SLEW),
                            "reset_delay": seconds(RESET_DELAY), "reset_slew": seconds(RESET_SLEW)},
-                "arcs": arcs, "relative_sigma": sigma, "samples": 12}
+                "arcs": arcs, "relative_sigma": sigma, "samples": 12, "constraints": measured_constraints}
 
     return {"generator": "oblate-wafer liberty ci --plan checkerboard", "cell": MACRO, "shipped": str(source),
             "pins": pins,
-            "constraints": [
-                {"pin": "addr1", "kind": "setup", "edge": "rise", "seconds": -1.953e-10, "measured_on": "addr1[0]"},
-                {"pin": "addr1", "kind": "hold", "edge": "fall", "seconds": 1.719e-10, "measured_on": "addr1[0]"},
-                {"pin": "csb1", "kind": "setup", "edge": "fall", "seconds": -1.680e-10, "measured_on": "csb1"},
-                {"pin": "csb1", "kind": "hold", "edge": "rise", "seconds": 1.992e-10, "measured_on": "csb1"}],
-            "views": {"slowest": view("wafer1/die15_11", ["read", "reset"], dict(SIGMA)),
-                      "nominal": view("wafer1/die08_08", [], None)}}
+            "views": {"slowest": view("wafer1/die15_11", [8.1, 32.0, 72.4], ["read", "reset"], dict(SIGMA),
+                                      constraints(-2.188e-10, 1.875e-10, -1.836e-10, 2.227e-10)),
+                      "nominal": view("nominal", [0.0, 0.0, 0.0], [], None, constraints())}}
 
 
 @pytest.fixture(scope="module")
@@ -117,7 +120,9 @@ def test_comment_names_command_die_and_shifts(kit_views):
     assert f"read from $PDK_ROOT/sky130A/libs.ref/sky130_sram_macros/lib/{MACRO}_TT_1p8V_25C.lib" in head
     assert "arcs of port 1: read, reset, LVF sigma from 12 Monte Carlo samples" in head
     assert "port 0's arcs are left out" in head
-    assert "every input pin's capacitance are the\n   nominal die's, not this view's die's" in head
+    assert ("setup and hold of port 1 are bisected at this view's die at the index's middle point, and every\n"
+            "   input pin's capacitance is the nominal die's") in head
+    assert "not this view's die's" not in head
 
 
 def test_comment_names_a_view_without_arcs_pins_only(kit_views):
@@ -125,6 +130,7 @@ def test_comment_names_a_view_without_arcs_pins_only(kit_views):
 
     assert "a pins-only view: it holds no arc" in head
     assert "arcs of port 1" not in head
+    assert head.endswith("every input pin's capacitance are the\n   nominal die's ")
 
 
 def test_kit_file_is_named_under_pdk_root(monkeypatch, tmp_path):
@@ -191,19 +197,29 @@ def test_constraints_keep_only_the_measured_edge_in_ns(kit_views):
 
     assert (setup["timing_type"], hold["timing_type"]) == ("setup_rising", "hold_rising")
     assert [group.group_name for group in setup.groups] == ["rise_constraint"]
-    assert setup.groups[0]["values"][0].value == "-0.1953"
+    assert setup.groups[0]["values"][0].value == "-0.2188"
     assert [group.group_name for group in hold.groups] == ["fall_constraint"]
-    assert hold.groups[0]["values"][0].value == "0.1719"
+    assert hold.groups[0]["values"][0].value == "0.1875"
+
+
+def test_each_view_carries_its_own_dies_constraints(kit_views):
+    slowest = liberty.read_view(kit_views["slowest"]).constraints
+    nominal = liberty.read_view(kit_views["nominal"]).constraints
+
+    assert slowest["csb1", "hold"] == ("rise", exactly(2.227e-10))
+    assert nominal["csb1", "hold"] == ("rise", exactly(1.992e-10))
+    assert slowest["addr1[3]", "setup"] == ("rise", exactly(-2.188e-10))
+    assert nominal["addr1[3]", "setup"] == ("rise", exactly(-1.953e-10))
 
 
 def test_constraints_read_back_by_pin_with_their_edge_in_seconds(kit_views):
-    constraints = liberty.read_view(kit_views["slowest"]).constraints
+    written = liberty.read_view(kit_views["slowest"]).constraints
 
-    assert len(constraints) == 18
-    assert constraints["addr1[7]", "setup"] == ("rise", exactly(-1.953e-10))
-    assert constraints["addr1[0]", "hold"] == ("fall", exactly(1.719e-10))
-    assert constraints["csb1", "setup"] == ("fall", exactly(-1.680e-10))
-    assert constraints["csb1", "hold"] == ("rise", exactly(1.992e-10))
+    assert len(written) == 18
+    assert written["addr1[7]", "setup"] == ("rise", exactly(-2.188e-10))
+    assert written["addr1[0]", "hold"] == ("fall", exactly(1.875e-10))
+    assert written["csb1", "setup"] == ("fall", exactly(-1.836e-10))
+    assert written["csb1", "hold"] == ("rise", exactly(2.227e-10))
 
 
 def test_nominal_view_has_no_timing_on_dout1(kit_views):
@@ -291,14 +307,15 @@ def test_samples_and_index_at_their_limits_are_taken(kit_measured):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda constraints: constraints.pop(3), "no measured constraint for hold of csb1"),
-    (lambda constraints: constraints.append({**constraints[0], "edge": "fall"}), "second setup"),
-    (lambda constraints: constraints[0].update(pin="addr0"), "on the rise edge of addr0"),
-    (lambda constraints: constraints[0].update(measured_on="din0[0]"), r"measured on 'din0\[0\]'"),
+    (lambda entries: entries.pop(3), "view slowest: no measured constraint for hold of csb1"),
+    (lambda entries: entries.append({**entries[0], "edge": "fall"}), "second setup"),
+    (lambda entries: entries[0].update(pin="addr0"), "on the rise edge of addr0"),
+    (lambda entries: entries[0].update(measured_on="din0[0]"), r"measured on 'din0\[0\]'"),
+    (lambda entries: entries[2].update(seconds="late"), "constraint 2 seconds is not a number"),
 ])
 def test_faulty_constraints_are_refused(kit_measured, change, message):
     faulty = copy.deepcopy(kit_measured)
-    change(faulty["constraints"])
+    change(faulty["views"]["slowest"]["constraints"])
 
     with pytest.raises(LibertyError, match=message):
         liberty.write_view(faulty, "slowest")
@@ -326,8 +343,8 @@ def test_shipped_cell_part_that_a_view_cannot_carry_fails(cases, tmp_path):
     ('time_unit : "1ns"', 'time_unit : "1nsec"', "cannot read the time_unit"),
     ("timing_type : rising_edge", "timing_type : falling_edge", "two read arcs"),
     ("capacitance : 0.001841 ;", "", r"pin\(clk0\) has no capacitance"),
-    ('values ("0.1992")', 'values ("0.1992, 0.2")', r"pin\(csb1\) rise_constraint is not one value"),
-    ('values ("-0.1953")', 'values ("-0.19x")', "cannot read '-0.19x'"),
+    ('values ("0.2227")', 'values ("0.2227, 0.2")', r"pin\(csb1\) rise_constraint is not one value"),
+    ('values ("-0.2188")', 'values ("-0.21x")', "cannot read '-0.21x'"),
     ("timing_type : hold_rising", "timing_type : recovery_rising", "type recovery_rising from"),
     ("      fall_constraint (scalar) {", "      fall_constraint (scalar) {\n      }\n      rise_constraint (scalar) {",
      "holds 2 constraint tables"),

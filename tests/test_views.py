@@ -141,7 +141,7 @@ def test_measured_file_missing_or_garbled_fails(tmp_path):
     (tmp_path / "measured.json").write_text("{not json")
     with pytest.raises(views.ViewError, match="not JSON"):
         views.load(tmp_path / "measured.json")
-    (tmp_path / "measured.json").write_text(json.dumps({"cell": "x", "shipped": "y", "pins": {}, "constraints": [],
+    (tmp_path / "measured.json").write_text(json.dumps({"cell": "x", "shipped": "y", "pins": {},
                                                         "views": {"fastest": {}, "slowest": {}}, "sigma_die": {}}))
     with pytest.raises(views.ViewError, match="no view nominal"):
         views.load(tmp_path / "measured.json")
@@ -279,7 +279,7 @@ def test_constraints_bench_without_constraints_at_the_die_fails(tmp_path, monkey
     target = views.folder("nokit")
     target.mkdir(parents=True)
     (target / "measured.json").write_text(json.dumps({
-        "cell": "x", "shipped": "y", "pins": {}, "constraints": [], "sigma_die": {},
+        "cell": "x", "shipped": "y", "pins": {}, "sigma_die": {},
         "views": {"fastest": {}, "slowest": {}, "nominal": {}}}))
     with pytest.raises(views.ViewError, match="holds no setup and hold measured at its die"):
         views.constraints_bench(SimpleNamespace(name="nokit"), "slowest")

@@ -2,7 +2,7 @@
 
 oblate-wafer carries a hierarchical process-variability model into the timing of a sky130 SRAM macro. The model, after "Hierarchical Modeling of Spatial Variability with a 45nm Example" (Qian, Nikolić and Spanos), splits each of three device parameters (ΔL, ΔVTHn and ΔVTHp) into a wafer offset, an across-wafer quadratic, a die-to-die draw, a within-die quadratic, a layout-pattern offset and a device-to-device draw. The package plants the model on a virtual wafer, injects the offsets into the kit's own devices in ngspice, and measures ring-oscillator and leakage monitors at each site.
 
-This release holds the variation model, its injection into the kit's devices with a readback in every deck, the virtual wafer with its three sampling plans, the odds study that sets the planted values, the monitor study that runs the monitor deck at every site of a plan, the extraction, which recovers each site's shifts through a forward surface of the monitors and fits the wafer model and its variance components back, and the read-path slice of the macro, with its repeated cells merged, its read and reset arcs and read current at one point. The slice's grid over the shipped read arc's index at three corners is measured and compared with the shipped macro Liberty, with setup and hold of the address and chip select at one point and every input pin's capacitance. The prediction gives every die's shifts from one plan's extraction and the macro's mean read arc, reset arc and read current at each die from a response surface of the slice, proven against direct slice runs of unseen dies. Device mismatch is drawn in every slice device by its flavour and geometry, and the sigma at the fastest and slowest predicted die comes from Monte Carlo samples of the slice, proven against direct Monte Carlo at the slowest die and carried to every die by a model. A Markdown report of the study gives both. Liberty views of the macro at the fastest and slowest predicted die carry port 1's read and reset arcs with their LVF sigma, setup and hold of port 1's address and chip select, and every input pin's capacitance, beside a nominal view that holds only what meets the shipped table. OpenSTA times whole paths with them and Yosys maps a small design with them. Every part that is not built stands in `signoff/pending`.
+This release holds the variation model, its injection into the kit's devices with a readback in every deck, the virtual wafer with its three sampling plans, the odds study that sets the planted values, the monitor study that runs the monitor deck at every site of a plan, the extraction, which recovers each site's shifts through a forward surface of the monitors and fits the wafer model and its variance components back, and the read-path slice of the macro, with its repeated cells merged, its read and reset arcs and read current at one point. The slice's grid over the shipped read arc's index at three corners is measured and compared with the shipped macro Liberty, with setup and hold of the address and chip select at one point and every input pin's capacitance. The prediction gives every die's shifts from one plan's extraction and the macro's mean read arc, reset arc and read current at each die from a response surface of the slice, proven against direct slice runs of unseen dies. Device mismatch is drawn in every slice device by its flavour and geometry, and the sigma at the fastest and slowest predicted die comes from Monte Carlo samples of the slice, proven against direct Monte Carlo at the slowest die and carried to every die by a model. A Markdown report of the study gives both. Liberty views of the macro at the fastest and slowest predicted die carry port 1's read and reset arcs with their LVF sigma, setup and hold of port 1's address and chip select bisected at the view's die, and every input pin's capacitance, beside a nominal view that holds only what meets the shipped table. OpenSTA times whole paths with them and Yosys maps a small design with them. Every part that is not built stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -34,13 +34,13 @@ pip installs the Python packages that the project imports: numpy, Jinja2, statsm
 | `oblate-wafer extract [STUDY] --plan NAME` | the monitor study of the plan, the forward surface over the study's written span or one derived from the sites' own figures, its round trip, each site's recovered shifts, and every planted coefficient, wafer offset, variance component and A_VT beside the recovered one with their ratio; exits 1 when a site cannot be placed |
 | `oblate-wafer slice [STUDY] [--corner C] [--report-only] [--unmerged] [--period] [--one-read] [--constraints] [--whole-macro]` | cuts the read-path slice of `sky130_sram_1kbyte_1rw1r_32x256_8` from the kit's netlist, merges its repeated cells, writes `build/slice/report.txt`, and runs the slice at the nominal, a slow and a fast die with the corner's clock (read and reset arcs, sense enable, read current, readback of every flavour); `--one-read` runs the one-read deck that every stage takes against the two-read deck at those three dies and prints each figure's ratio; `--unmerged` runs every cell as cut, `--period` runs the corner's period die on a 10 ns clock and prints the clock phases it sets, `--constraints` finds the setup and hold of `addr1[0]` and `csb1` by bisection (`--record PATH` writes them as the record that the views read), and `--whole-macro` reads the whole macro the same way instead (outside CI, about an hour on one core) |
 | `oblate-wafer grid [STUDY] [--corner C] [--check ROUNDS]` | the nominal slice over the shipped read arc's index (clock slew by output load) with the corner's added points, both arcs, their slews and the sense enable at each point; at `tt` the comparison with the shipped macro Liberty entry by entry, its median and every miss by name; `--check` runs the points halfway between neighbours and adds those whose interpolation misses 5% or 2 ps |
-| `oblate-wafer bench NAME [--study STUDY]` | one bench (`readback`, `sense`, `mismatch`, `ringref`, `vthref`, `odds`, `extract`, `slice`, `grid`, `pins`, `predict`, `views`), printing `name = value` lines |
+| `oblate-wafer bench NAME [--study STUDY]` | one bench (`readback`, `sense`, `mismatch`, `ringref`, `vthref`, `odds`, `extract`, `slice`, `grid`, `pins`, `predict`, `views`, `edges`, `constraints`), printing `name = value` lines |
 
 A study is a TOML file (see `oblate_wafer/studies/default.toml`), and an unknown key, a missing key or a garbled file stops with a message that names it. The embedded studies are `default` (15 by 15 dies, the kit's own mismatch), `ci` (the CI study, two wafers of 17 by 17 dies) and `within` (the CI study's within-die case on one wafer). Inside signoff a bench takes the corner's model header and the cell's netlist from signoff (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), and outside it builds them from the study and the kit. ngspice results are cached under `build/cache/`, keyed by the deck's text, the ngspice version and the content of every model file that the deck loads. `OBLATE_WAFER_WORKERS` sets the number of parallel ngspice runs (default: every core), each with one thread.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/monitors.toml` judges the readback, monitor sense, mismatch and reference benches at the `tt`, `ss` and `ff` corners and plants the faults in `tests/faults/`. `signoff run signoff/study.toml` judges the odds of every plan of the CI studies, runs their monitor studies at `tt`, and holds the extraction's round trip and every recovered coefficient, wafer offset, die sigma and A_VT to the specification's limits, with the faults `leakage_swap`, `dropped_terms` and `transposed_axes` planted. `signoff run signoff/slice.toml` cuts and merges the slice from the netlist that signoff hands it and judges the readback of every flavour, the sense of both arcs and of the read current under a slow and a fast die, the absence of an output edge on a read of 0, the read current against its access device alone, and the one-read deck that every stage runs against the two-read deck at the nominal die, at `tt`, `ss` and `ff`, and the merged slice against the unmerged one at `tt`; its grid bench runs the nominal slice over the shipped read arc's index at the three corners and holds both arcs to rise with the load, and its pins bench measures every input pin's capacitance with a second simulation of one pin. `signoff run signoff/predict.toml` runs the prediction of the CI study at `tt` and holds the slice surface's check to 1%, the eight unseen dies' worst error to 5% or 2 ps, the refused dies to none, the predicted sigma of the read arc at the slowest die to 25% of direct Monte Carlo, and the read current's sigma to its operating-point estimate; its bench also writes the three views. `signoff run signoff/liberty.toml` has OpenSTA and Yosys read the views, one corner a view (`fastest`, `slowest`, `nominal`), and its `views` bench, which stands in for the macro, replays each die view's tables against direct slice decks off the grid, the slowest view's middle LVF entry against the sigma die's direct Monte Carlo, and whole timed paths against ngspice, with the picosecond LVF fault planted; it reads the views that `signoff/predict.toml` wrote, so it runs after it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/monitors.toml` judges the readback, monitor sense, mismatch and reference benches at the `tt`, `ss` and `ff` corners and plants the faults in `tests/faults/`. `signoff run signoff/study.toml` judges the odds of every plan of the CI studies, runs their monitor studies at `tt`, and holds the extraction's round trip and every recovered coefficient, wafer offset, die sigma and A_VT to the specification's limits, with the faults `leakage_swap`, `dropped_terms` and `transposed_axes` planted. `signoff run signoff/slice.toml` cuts and merges the slice from the netlist that signoff hands it and judges the readback of every flavour, the sense of both arcs and of the read current under a slow and a fast die, the absence of an output edge on a read of 0, the read current against its access device alone, and the one-read deck that every stage runs against the two-read deck at the nominal die, at `tt`, `ss` and `ff`, and the merged slice against the unmerged one at `tt`; its grid bench runs the nominal slice over the shipped read arc's index at the three corners and holds both arcs to rise with the load, and its pins bench measures every input pin's capacitance with a second simulation of one pin. `signoff run signoff/predict.toml` runs the prediction of the CI study at `tt` and holds the slice surface's check to 1%, the eight unseen dies' worst error to 5% or 2 ps, the refused dies to none, the predicted sigma of the read arc at the slowest die to 25% of direct Monte Carlo, and the read current's sigma to its operating-point estimate; its bench also bisects setup and hold of `addr1[0]` and `csb1` at the fastest and slowest die and writes the three views. `signoff run signoff/liberty.toml` has OpenSTA and Yosys read the views, one corner a view (`fastest`, `slowest`, `nominal`), and its `views` bench, which stands in for the macro, replays each die view's tables against direct slice decks off the grid, the slowest view's middle LVF entry against the sigma die's direct Monte Carlo, and whole timed paths against ngspice, with the picosecond LVF fault planted; its `edges` bench counts the setup and hold edges of port 1's inputs that OpenSTA finds in each view, and its `constraints` bench holds each die view's written setup and hold to the bisection at its die, with a fault that writes the nominal record into every view; it reads the views that `signoff/predict.toml` wrote, so it runs after it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Documents
 
