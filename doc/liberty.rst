@@ -1,7 +1,7 @@
 Liberty views
 =============
 
-The macro's views carry ``sky130_sram_1kbyte_1rw1r_32x256_8`` at the fastest and the slowest predicted die of a study, and at the nominal die. Each view keeps the shipped macro Liberty's cell name, pins, buses, bus types, memory groups, area and design limits, and its header is read from the shipped file with liberty-parser and written unchanged: units, thresholds (50% delay, 10% to 90% slew), the operating conditions, the defaults and the voltage map. The shipped file sets no ``slew_derate_from_library``, so the views set none. ``oblate_wafer/liberty.py`` writes and reads the views, and ``oblate_wafer/views.py`` measures what they are written from.
+The macro's views carry ``sky130_sram_1kbyte_1rw1r_32x256_8`` at the fastest and the slowest predicted die of a study, and at the nominal die. Every table and pin capacitance is measured on the kit's plain netlist, which carries no wiring and no junction capacitance, so the views leave out those of the macro's layout. Each view keeps the shipped macro Liberty's cell name, pins, buses, bus types, memory groups, area and design limits, and its header is read from the shipped file with liberty-parser and written unchanged: units, thresholds (50% delay, 10% to 90% slew), the operating conditions, the defaults and the voltage map. The shipped file sets no ``slew_derate_from_library``, so the views set none. ``oblate_wafer/liberty.py`` writes and reads the views, and ``oblate_wafer/views.py`` measures what they are written from.
 
 ``oblate-wafer liberty STUDY`` runs the study's prediction and its sigma stage, measures the views and writes them under ``build/liberty/STUDY/`` with ``measured.json``, the measurements they are written from. ``oblate-wafer run`` ends with the same step. In CI the predict bench of ``signoff/predict.toml`` writes the CI study's views, because its decks run under signoff's model header and the views' decks must share them. ``oblate-wafer liberty STUDY --from-measured`` writes the views again from ``measured.json`` and runs no deck. ``doc/views/sky130_sram_1kbyte_1rw1r_32x256_8_slowest.lib`` is the CI study's slowest view as that bench wrote it, and signoff's ``rebuilt`` check holds it to the view built in each run. Each view's header comment names the command, the die and its shifts, the shipped file under ``$PDK_ROOT``, its arcs (a view with none is named a pins-only view), that port 0's arcs are left out, the die at which its setup and hold were bisected, and that every input pin's capacitance is the nominal die's.
 

@@ -984,7 +984,7 @@ The run took 749 core-seconds for its 44 decks (2026-12-20). Both setups are neg
 Input pins
 ----------
 
-Every input pin of the macro, port 0's included, is measured on the cells that it drives (``pins.pin_bench``, the ``pins`` bench of ``signoff/slice.toml``). An input pin is a top-level port that reaches only transistor gates, 57 in all: ``din0`` (32), ``addr0`` and ``addr1`` (8 each), ``wmask0`` (4), ``csb0``, ``csb1``, ``web0``, ``clk0`` and ``clk1``. Each reaches one inverter, the input stage of its flop or the first stage of its clock buffer, and the deck holds the whole cell instance of that inverter on the global-scope library, with the cell's other inputs held low. A source ramps the pin from 0 to the supply in 100 ps and back after 2 ns, and its charge over each swing divided by the swing is the pin's rise and fall capacitance. The view carries their mean.
+Every input pin of the macro, port 0's included, is measured on the cells that it drives in the plain netlist, so the pin's wiring is not included (``pins.pin_bench``, the ``pins`` bench of ``signoff/slice.toml``). An input pin is a top-level port that reaches only transistor gates, 57 in all: ``din0`` (32), ``addr0`` and ``addr1`` (8 each), ``wmask0`` (4), ``csb0``, ``csb1``, ``web0``, ``clk0`` and ``clk1``. Each reaches one inverter, the input stage of its flop or the first stage of its clock buffer, and the deck holds the whole cell instance of that inverter on the global-scope library, with the cell's other inputs held low. A source ramps the pin from 0 to the supply in 100 ps and back after 2 ns, and its charge over each swing divided by the swing is the pin's rise and fall capacitance. The view carries their mean.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 oblate-wafer carries a hierarchical process-variability model into the timing of a sky130 SRAM macro. The model, after "Hierarchical Modeling of Spatial Variability with a 45nm Example" (Qian, Nikolić and Spanos), splits each of three device parameters (ΔL, ΔVTHn and ΔVTHp) into a wafer offset, an across-wafer quadratic, a die-to-die draw, a within-die quadratic, a layout-pattern offset and a device-to-device draw. The package plants the model on a virtual wafer, injects the offsets into the kit's own devices in ngspice, and measures ring-oscillator and leakage monitors at each site.
 
-This release holds the variation model, its injection into the kit's devices with a readback in every deck, the virtual wafer with its three sampling plans, the odds study that sets the planted values, the monitor study that runs the monitor deck at every site of a plan, the extraction, which recovers each site's shifts through a forward surface of the monitors and fits the wafer model and its variance components back, and the read-path slice of the macro, with its repeated cells merged, its read and reset arcs and read current at one point. The slice's grid over the shipped read arc's index at three corners is measured and compared with the shipped macro Liberty, with setup and hold of the address and chip select at one point and every input pin's capacitance. The prediction gives every die's shifts from one plan's extraction and the macro's mean read arc, reset arc and read current at each die from a response surface of the slice, proven against direct slice runs of unseen dies. Device mismatch is drawn in every slice device by its flavour and geometry, and the sigma at the fastest and slowest predicted die comes from Monte Carlo samples of the slice, proven against direct Monte Carlo at the slowest die and carried to every die by a model. A Markdown report of the study gives both. Liberty views of the macro at the fastest and slowest predicted die carry port 1's read and reset arcs with their LVF sigma, setup and hold of port 1's address and chip select bisected at the view's die, and every input pin's capacitance, beside a nominal view that holds only what meets the shipped table. OpenSTA times whole paths with them and Yosys maps a small design with them. Every part that is not built stands in `signoff/pending`.
+This release holds the variation model, its injection into the kit's devices with a readback in every deck, the virtual wafer with its three sampling plans, the odds study that sets the planted values, the monitor study that runs the monitor deck at every site of a plan, the extraction, which recovers each site's shifts through a forward surface of the monitors and fits the wafer model and its variance components back, and the read-path slice of the macro, with its repeated cells merged, its read and reset arcs and read current at one point. The slice's grid over the shipped read arc's index at three corners is measured and compared with the shipped macro Liberty, with setup and hold of the address and chip select at one point and every input pin's capacitance. The prediction gives every die's shifts from one plan's extraction and the macro's mean read arc, reset arc and read current at each die from a response surface of the slice, proven against direct slice runs of unseen dies. Device mismatch is drawn in every slice device by its flavour and geometry, and the sigma at the fastest and slowest predicted die comes from Monte Carlo samples of the slice, proven against direct Monte Carlo at the slowest die and carried to every die by a model. A Markdown report of the study gives both. Liberty views of the macro at the fastest and slowest predicted die (from the kit's plain netlist, without the layout's wiring and junction capacitance) carry port 1's read and reset arcs with their LVF sigma, setup and hold of port 1's address and chip select bisected at the view's die, and every input pin's capacitance, beside a nominal view that holds only what meets the shipped table. OpenSTA times whole paths with them and Yosys maps a small design with them. Every part that is not built stands in `signoff/pending`.
 
 ## Set-up and use
 
