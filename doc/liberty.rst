@@ -204,7 +204,7 @@ The ratio of OpenSTA to ngspice stands beside each OpenSTA figure. OpenSTA's rea
 
 Every input pin carries its charge-over-swing capacitance at ``tt``: 4.758 fF for the 55 pins that reach a flop's input inverter and 1.841 fF for ``clk0`` and ``clk1``, against the shipped 6.89 fF.
 
-The setup and hold entries below are from ``measured.json`` of ``signoff run signoff/predict.toml`` at commit 6dff6e2 (2026-12-22, 8 ngspice workers), whose 32 constraint decks, 4 for each search, never touched a window end. The nominal column is the record.
+The setup and hold entries below are from ``measured.json`` of the ``.ci/run`` of commit 4affbd4 held to 2 cores (2026-12-22), whose 32 constraint decks, 4 for each search, never touched a window end, and ``signoff run signoff/predict.toml`` at commit 6dff6e2 with 8 ngspice workers gave the same. The nominal column is the record.
 
 .. list-table::
    :header-rows: 1
@@ -233,4 +233,4 @@ The setup and hold entries below are from ``measured.json`` of ``signoff run sig
 
 The flops of ``addr1`` and ``csb1`` see ``clk1`` through its buffer, which is slower at the slowest die, so they capture later there. Both holds are longer and both setups more negative than the nominal die's.
 
-With ``tests/faults/die_views_nominal_constraints.patch`` planted, the worst share of row ``constraint_at_die`` is 2.14 at the slowest view (the setup of ``addr1``) and 0.833 at the fastest (the same constraint), so the row fails at the slowest view alone (the fault run of ``signoff run signoff/liberty.toml`` at the same commit).
+With ``tests/faults/die_views_nominal_constraints.patch`` planted, the worst share of row ``constraint_at_die`` is 2.14 at the slowest view (the setup of ``addr1``) and 0.833 at the fastest (the same constraint), so the row fails at the slowest view alone (the fault's run in the same ``.ci/run``). Without the fault the worst share is 6.1e-5 at the fastest view and 2.7e-5 at the slowest, the rounding of the written numbers.

@@ -18,7 +18,7 @@ and the tests with
 
 pip installs the Python packages that the project imports: numpy, Jinja2, statsmodels (REML of the variance components, which brings pandas and patsy), scipy (the chi-square quantiles of each sigma's sampling interval) and liberty-parser (the shipped macro Liberty's header and read arc, which brings lark and sympy; its licence is GPL-3.0-or-later). The least squares are the project's own, on numpy.
 
-`.ci/run` runs the test command, then `signoff run signoff/monitors.toml`, `signoff run signoff/study.toml`, `signoff run signoff/slice.toml` and `signoff run signoff/predict.toml`, and prints `signoff/pending`.
+`.ci/run` runs the test command, then `signoff run signoff/monitors.toml`, `signoff run signoff/study.toml`, `signoff run signoff/slice.toml`, `signoff run signoff/predict.toml` and `signoff run signoff/liberty.toml`, and prints `signoff/pending`.
 
 | command | what it does |
 |---|---|
